@@ -1,0 +1,19 @@
+# Nahanni-TX build
+
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BLOCKS := bias_mirror cascode_bias lo_driver dac_array
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(BLOCKS)))
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+
+.PHONY: all netlist
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
+	  -o build/netlist -N $*.spice $<
+	@test -s $@
