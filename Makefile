@@ -17,3 +17,18 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
 	  --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
+
+# logic: the compiled model that d_cosim loads, and its testbench
+.PHONY: logic logic-bench
+logic: build/logic/nahanni_logic.vvp
+
+build/logic/nahanni_logic.vvp: rtl/nahanni_logic.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+build/logic/nahanni_logic_tb.vvp: rtl/nahanni_logic.sv tb/nahanni_logic_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+logic-bench: build/logic/nahanni_logic_tb.vvp
+	vvp -n $<

@@ -1,0 +1,30 @@
+Nahanni-TX board fixture step
+* The die is replaced by two current sources that carry the mixing DAC's
+* output: half of full scale each, plus or minus the carrier, whose amplitude
+* steps from code 128 to full scale at 20 ns.
+
+.include benches/clock_plan.spice
+.include spice/board.spice
+.param ifs=4.59m tstep=20n
+
+vbrd vbrd 0 {vdd}
+xbrd dp dn vbrd RF nahanni_board
+vlo lo 0 pulse(-1 1 0 {t_edge} {t_edge} {t_lo/2 - t_edge} {t_lo})
+venv env 0 pwl(0 {1/255} {tstep} {1/255} {tstep + 80p} 1)
+bp vbrd dp i = {ifs/2}*(1 + v(env)*v(lo))
+bn vbrd dn i = {ifs/2}*(1 - v(env)*v(lo))
+
+* array and wire capacitance at each output
+cdp dp 0 0.6p
+cdn dn 0 0.6p
+
+.control
+set num_threads=1
+save v(rf)
+tran 5p 100n
+let rf = v(rf)
+set wr_singlescale
+set wr_vecnames
+wrdata fixture.txt rf
+.endc
+.end

@@ -1,0 +1,31 @@
+Nahanni-TX two-tone
+* Code 128 (reset), then 12 words of code 255 for the full-scale reference,
+* then the two-tone codes: 7 words to settle and one coherent period of 32
+* words (158.8 ns) measured. Supply power is taken over the same period.
+
+.include benches/harness.spice
+.include benches/start_code128.spice
+.model codes d_source(input_file="$ROOT/tests/cases/twotone_codes.txt")
+.model logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/nahanni_logic.vvp"])
+
+vlo lo_src 0 pulse(0 {vddl} {lo_delay} {t_edge} {t_edge} {t_lo/2 - t_edge} {t_lo})
+rlo lo_src LO_IN 50
+xbrd OUTP OUTN vdd_src RF nahanni_board
+
+.tran 5p {tstop_twotone} 0 10p
+
+.control
+set num_threads=1
+save v(rf) v(vdd_src) v(vddl_src) i(vdd_src) i(vddl_src) i(v.xbrd.xfeedp.vmeter) i(v.xbrd.xfeedn.vmeter)
+run
+let rf = v(rf)
+let i_vdd = -i(vdd_src)
+let i_vddl = -i(vddl_src)
+let i_choke_p = i(v.xbrd.xfeedp.vmeter)
+let i_choke_n = i(v.xbrd.xfeedn.vmeter)
+set wr_singlescale
+set wr_vecnames
+wrdata twotone.txt rf vdd_src i_vdd vddl_src i_vddl
+wrdata chokes.txt i_choke_p i_choke_n
+.endc
+.end

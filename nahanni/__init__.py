@@ -1,0 +1,1 @@
+"""Measurement, stimulus and post-processing code of the Nahanni-TX benches."""

@@ -1,0 +1,220 @@
+"""Post-processing of the circuit benches: reads what a run wrote, prints figures.
+
+Run as `python3 -m nahanni.post BENCH` after the deck, in the project root,
+with SIGNOFF_DIR naming the run folder. Every figure is printed as
+"name = value". Anything missing or unreadable ends the run with an error.
+"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import measure, stimulus, timing
+from .waveform import WaveformError, read_wrdata
+
+CHOKE_TOLERANCE = 50e-6
+SETTLE = 30e-9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveformError("SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def check_chokes(folder):
+    """Both choke currents at t = 0, each against half the sum of the two.
+
+    The cells' current all flows through one choke or the other, so the sum is
+    this die's full-scale current.
+    """
+    time, (positive, negative) = read_wrdata(folder / "chokes.txt", ["i_choke_p", "i_choke_n"])
+    full_scale = positive[0] + negative[0]
+    figures = {"choke_p_ma": positive[0] * 1e3, "choke_n_ma": negative[0] * 1e3}
+    error = max(abs(positive[0] - full_scale / 2), abs(negative[0] - full_scale / 2))
+    if error > CHOKE_TOLERANCE:
+        raise WaveformError(
+            f"choke currents at t = 0 are {positive[0]*1e3:.4f} and {negative[0]*1e3:.4f} mA, "
+            f"{error*1e6:.1f} uA from half of full scale: the run did not start at code 128"
+        )
+    return figures
+
+
+def level_crossings(time, values, level, rising):
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edge_times(time, values, low, high, rising):
+    """10-90% transition times of every full edge of one direction."""
+    span = high - low
+    first = level_crossings(time, values, low + (0.1 if rising else 0.9) * span, rising)
+    second = level_crossings(time, values, low + (0.9 if rising else 0.1) * span, rising)
+    durations = []
+    for start in first:
+        later = second[second > start]
+        if len(later):
+            durations.append(later[0] - start)
+    if not durations:
+        raise WaveformError("no complete edge in the window")
+    return np.array(durations)
+
+
+def lo_figures(time, lo, lob, start, stop):
+    """Worst LO/LOB edge and worst crossing skew between LO and LOB."""
+    keep = (time >= start) & (time <= stop)
+    time, lo, lob = time[keep], lo[keep], lob[keep]
+    low, high = min(lo.min(), lob.min()), max(lo.max(), lob.max())
+    if high - low < 0.5:
+        raise WaveformError("LO does not swing in the window")
+    worst_edge = max(
+        edge_times(time, wave, low, high, rising).max()
+        for wave in (lo, lob)
+        for rising in (True, False)
+    )
+    middle = (low + high) / 2
+    skews = []
+    for rising in (True, False):
+        lo_edges = level_crossings(time, lo, middle, rising)
+        lob_edges = level_crossings(time, lob, middle, not rising)
+        for edge in lo_edges:
+            skews.append(np.min(np.abs(lob_edges - edge)))
+    return {"lo_edge_ps": worst_edge * 1e12, "lo_skew_ps": max(skews) * 1e12}
+
+
+def fullscale(folder):
+    figures = check_chokes(folder)
+    time, (load, lo, lob, common) = read_wrdata(
+        folder / "fullscale.txt", ["rf", "lo", "lob", "common"]
+    )
+    start = timing.d_change(stimulus.RESET_WORDS) + SETTLE
+    cycles = 16
+    stop = start + cycles * timing.T_LO
+    amplitude = measure.carrier(time, load, start, cycles)
+    figures["carrier_mv"] = amplitude * 1e3
+    figures["pout_dbm"] = measure.dbm(amplitude)
+    figures.update(lo_figures(time, lo, lob, start, stop))
+    keep = (time >= start) & (time <= stop)
+    figures["common_dip_mv"] = (np.mean(common[keep]) - np.min(common[keep])) * 1e3
+    return figures
+
+
+def leakage(folder):
+    figures = check_chokes(folder)
+    time, (load,) = read_wrdata(folder / "leakage.txt", ["rf"])
+    cycles = 8
+    residual = measure.carrier(time, load, timing.LO_DELAY + SETTLE, cycles)
+    step = timing.d_change(stimulus.RESET_WORDS + stimulus.LEAKAGE_MID_WORDS)
+    full = measure.carrier(time, load, step + stimulus.LEAKAGE_SETTLE, cycles)
+    figures["residual_uv"] = residual * 1e6
+    figures["fullscale_mv"] = full * 1e3
+    figures["carrier_dbc"] = measure.carrier_dbc(residual, full)
+    return figures
+
+
+def twotone(folder):
+    figures = check_chokes(folder)
+    time, (load, vdd, idd, vddl, iddl) = read_wrdata(
+        folder / "twotone.txt", ["rf", "vdd_src", "i_vdd", "vddl_src", "i_vddl"]
+    )
+    reference = measure.carrier(
+        time, load, timing.d_change(stimulus.RESET_WORDS) + SETTLE, 8
+    )
+    first = stimulus.RESET_WORDS + stimulus.TWO_TONE_REFERENCE_WORDS + stimulus.TWO_TONE_SETTLE_WORDS
+    start = timing.d_change(first)
+    result = measure.two_tone(time, load, start)
+    figures["fullscale_mv"] = reference * 1e3
+    figures["im3_dbc"] = measure.im3_dbc(result["tones"], result["products"])
+    figures["tone_dbfs"] = measure.tone_dbfs(result["tones"], reference)
+    figures["stimulus_im3_dbc"] = stimulus.ideal_im3_dbc(stimulus.two_tone_codes())
+
+    keep = (time >= start) & (time <= start + timing.TWO_TONE_PERIOD)
+    power = measure.mean_power(time[keep], vdd[keep], idd[keep]) + measure.mean_power(
+        time[keep], vddl[keep], iddl[keep]
+    )
+    figures["supply_mw"] = power * 1e3
+    return figures
+
+
+def inl(folder):
+    time, (positive, negative) = read_wrdata(folder / "inl.txt", ["i_out_p", "i_out_n"])
+    codes = stimulus.INL_STATES + stimulus.INL_DIRECT
+    measured = {}
+    for slot, code in enumerate(codes):
+        edge = stimulus.RESET_WORDS + stimulus.INL_SLOT_WORDS * (slot + 1)
+        start = timing.CLK_EDGE0 + edge * timing.T_CLK
+        keep = (time >= start) & (time <= start + timing.T_CLK / 2)
+        if keep.sum() < 2:
+            raise WaveformError(f"no samples in the slot of code {code}")
+        measured.setdefault(code, []).append(float(np.mean(positive[keep] - negative[keep])))
+    states = {code: values[0] for code, values in measured.items()}
+    currents = measure.superposed_currents(states)
+    worst, code = measure.inl_lsb(currents)
+    lsb = (currents[255] - currents[0]) / 255
+    figures = {"inl_lsb": worst, "inl_worst_code": code, "lsb_ua": lsb * 1e6}
+    errors = []
+    for direct in stimulus.INL_DIRECT:
+        error = (measured[direct][-1] - currents[direct]) / lsb
+        figures[f"superposition_error_{direct}_lsb"] = error
+        errors.append(abs(error))
+    figures["superposition_error_lsb"] = max(errors)
+    return figures
+
+
+def fixture(folder):
+    time, (load,) = read_wrdata(folder / "fixture.txt", ["rf"])
+    step = 20e-9
+    cycles = int((time[-1] - step) / timing.T_LO) - 1
+    amplitudes, means = [], []
+    for cycle in range(cycles):
+        start = step + cycle * timing.T_LO
+        amplitudes.append(measure.carrier(time, load, start, 1))
+        keep = (time >= start) & (time < start + timing.T_LO)
+        means.append(np.mean(load[keep]))
+    final_amplitude, final_mean = amplitudes[-1], means[-1]
+    tolerance = 0.01 * final_amplitude
+    unsettled = [
+        cycle
+        for cycle in range(cycles)
+        if abs(amplitudes[cycle] - final_amplitude) > tolerance or abs(means[cycle] - final_mean) > tolerance
+    ]
+    last = unsettled[-1] + 1 if unsettled else 0
+    if last >= cycles - 4:
+        raise WaveformError("the fixture has not settled by the end of the run")
+    return {"settle_ns": last * timing.T_LO * 1e9, "fullscale_mv": final_amplitude * 1e3}
+
+
+BENCHES = {
+    "fullscale": fullscale,
+    "leakage": leakage,
+    "twotone": twotone,
+    "inl": inl,
+    "fixture": fixture,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m nahanni.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](run_folder())
+    except (WaveformError, OSError) as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

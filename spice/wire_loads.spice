@@ -1,0 +1,37 @@
+* Nahanni-TX estimated wire loads, plain capacitors until the array is drawn
+
+.subckt nahanni_wires VSS LO LOB VB VCAS OUTP OUTN
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3
+* LO and LOB from the driver across the switch row, about 500 um each
+clo LO VSS 0.1p
+clob LOB VSS 0.1p
+
+* bias lines along the source grid
+cvb VB VSS 0.2p
+cvcas VCAS VSS 0.2p
+
+* outputs to their pads
+coutp OUTP VSS 0.15p
+coutn OUTN VSS 0.15p
+
+* data lines from the logic
+ct1 T1 VSS 20f
+ct2 T2 VSS 20f
+ct3 T3 VSS 20f
+ct4 T4 VSS 20f
+ct5 T5 VSS 20f
+ct6 T6 VSS 20f
+ct7 T7 VSS 20f
+ct8 T8 VSS 20f
+ct9 T9 VSS 20f
+ct10 T10 VSS 20f
+ct11 T11 VSS 20f
+ct12 T12 VSS 20f
+ct13 T13 VSS 20f
+ct14 T14 VSS 20f
+ct15 T15 VSS 20f
+cb0 B0 VSS 20f
+cb1 B1 VSS 20f
+cb2 B2 VSS 20f
+cb3 B3 VSS 20f
+.ends nahanni_wires

@@ -1,0 +1,67 @@
+import numpy as np
+import pytest
+
+from nahanni import post
+from nahanni.waveform import WaveformError
+
+
+def write_chokes(folder, positive, negative):
+    (folder / "chokes.txt").write_text(
+        f" time i_choke_p i_choke_n\n0 {positive} {negative}\n1e-12 {positive} {negative}\n"
+    )
+
+
+def test_chokes_near_half_of_full_scale_pass(tmp_path):
+    write_chokes(tmp_path, 2.300e-3, 2.290e-3)
+    figures = post.check_chokes(tmp_path)
+    assert figures["choke_p_ma"] == pytest.approx(2.3)
+
+
+@pytest.mark.parametrize("positive, negative", [(2.4e-3, 2.19e-3), (2.19e-3, 2.4e-3)])
+def test_chokes_off_balance_fail_either_way(tmp_path, positive, negative):
+    write_chokes(tmp_path, positive, negative)
+    with pytest.raises(WaveformError):
+        post.check_chokes(tmp_path)
+
+
+def test_chokes_garbled_fail(tmp_path):
+    (tmp_path / "chokes.txt").write_text(" time i_choke_p\n0 1\n1 2\n")
+    with pytest.raises(WaveformError):
+        post.check_chokes(tmp_path)
+
+
+def square(time, period, delay, edge, low=0.0, high=1.8):
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return low + (high - low) * (rise - fall)
+
+
+@pytest.mark.parametrize("lob_delay", [3e-12, -3e-12])
+def test_lo_edges_and_skew(lob_delay):
+    period = 2.4814e-9
+    time = np.linspace(0, 10 * period, 200001)
+    edge = 62.5e-12
+    lo = square(time, period, 0.0, edge)
+    lob = square(time, period, period / 2 + lob_delay, edge)
+    figures = post.lo_figures(time, lo, lob, period, 9 * period)
+    assert figures["lo_edge_ps"] == pytest.approx(50.0, abs=0.5)
+    assert figures["lo_skew_ps"] == pytest.approx(3.0, abs=0.2)
+
+
+def test_lo_that_does_not_swing_fails():
+    time = np.linspace(0, 1e-8, 1000)
+    with pytest.raises(WaveformError):
+        post.lo_figures(time, np.full(1000, 0.9), np.full(1000, 0.9), 0, 1e-8)
+
+
+def test_post_without_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["fullscale"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_post_with_empty_run_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for bench in post.BENCHES:
+        assert post.main([bench]) == 1

@@ -1,0 +1,56 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from nahanni import stimulus, timing
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def test_two_tone_codes_span_a_half_of_full_scale():
+    codes = stimulus.two_tone_codes()
+    assert len(codes) == 32
+    assert codes[0] == 191
+    assert codes[16] == 64
+    assert np.mean(codes) == pytest.approx(127.5, abs=0.1)
+
+
+@pytest.mark.parametrize("phase, expected", [(0.0, -48.8), (0.12, -81.9)])
+def test_quantized_stimulus_im3(phase, expected):
+    assert stimulus.ideal_im3_dbc(stimulus.two_tone_codes(phase)) == pytest.approx(expected, abs=0.1)
+
+
+def test_ideal_im3_sees_a_cubic():
+    # a cubic on the envelope puts a known product beside the tones
+    n = np.arange(32)
+    envelope = np.cos(2 * np.pi * n / 32)
+    distorted = envelope + 0.01 * envelope**3
+    codes_like = (distorted * 127.5 + 255) / 2
+    expected = 20 * np.log10((0.01 / 4) / (1 + 0.0075)) + 20 * np.log10(np.sinc(3 / 32) / np.sinc(1 / 32))
+    assert stimulus.ideal_im3_dbc(codes_like) == pytest.approx(expected, abs=0.01)
+
+
+def test_dsource_lines_put_msb_first_and_hold_reset():
+    lines = stimulus.dsource_lines([128, 128, 19], 2e-9)
+    assert lines[1].split()[1:] == ["0s", "1s", "0s", "0s", "0s", "0s", "0s", "0s", "0s"]
+    assert lines[3].split()[1:] == ["1s", "0s", "0s", "0s", "1s", "0s", "0s", "1s", "1s"]
+    assert float(lines[3].split()[0]) == pytest.approx(2e-9 + 1.5 * timing.T_CLK)
+
+
+def test_dsource_refuses_a_code_out_of_range():
+    with pytest.raises(ValueError):
+        stimulus.dsource_lines([256], 0.0)
+
+
+def test_committed_cases_match_the_generator(tmp_path):
+    plan = tmp_path / "clock_plan.spice"
+    for path in stimulus.write_cases(tmp_path, plan):
+        committed = (ROOT / "tests/cases" / path.name) if path != plan else ROOT / "benches/clock_plan.spice"
+        assert committed.read_text() == path.read_text(), f"{committed} is out of date"
+
+
+def test_every_bench_ends_after_its_last_word():
+    for bench in stimulus.BENCHES:
+        words = len(stimulus.schedule(bench))
+        assert stimulus.stop_time(bench) > timing.d_change(words - 1)
