@@ -1,5 +1,6 @@
 # Nahanni-TX build
 
+PDK_ROOT ?= /opt/pdk
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := bias_mirror cascode_bias lo_driver dac_array
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(BLOCKS)))
@@ -32,3 +33,19 @@ build/logic/nahanni_logic_tb.vvp: rtl/nahanni_logic.sv tb/nahanni_logic_tb.sv
 
 logic-bench: build/logic/nahanni_logic_tb.vvp
 	vvp -n $<
+
+# stimulus files and clock plan, regenerated from nahanni/stimulus.py
+.PHONY: cases
+cases:
+	python3 -m nahanni.stimulus
+
+# tests of the measurement code, then the whole sign-off
+JOBS ?= $(shell nproc)
+.PHONY: test check
+test:
+	python3 -m pytest -q tests
+
+check: netlist logic test
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+	signoff run signoff/nahanni.toml -j $(JOBS)

@@ -120,20 +120,34 @@ def leakage(folder):
     return figures
 
 
+def two_tone_figures(time, load):
+    """Full-scale reference, tones and products of the twotone schedule."""
+    reference = measure.carrier(time, load, timing.d_change(stimulus.RESET_WORDS) + SETTLE, 8)
+    first = stimulus.RESET_WORDS + stimulus.TWO_TONE_REFERENCE_WORDS + stimulus.TWO_TONE_SETTLE_WORDS
+    start = timing.d_change(first)
+    result = measure.two_tone(time, load, start)
+    figures = {
+        "fullscale_mv": reference * 1e3,
+        "im3_dbc": measure.im3_dbc(result["tones"], result["products"]),
+        "tone_dbfs": measure.tone_dbfs(result["tones"], reference),
+    }
+    return figures, start
+
+
+def floor(folder):
+    time, (load,) = read_wrdata(folder / "floor.txt", ["rf"])
+    figures, _ = two_tone_figures(time, load)
+    figures["floor_dbc"] = figures.pop("im3_dbc")
+    return figures
+
+
 def twotone(folder):
     figures = check_chokes(folder)
     time, (load, vdd, idd, vddl, iddl) = read_wrdata(
         folder / "twotone.txt", ["rf", "vdd_src", "i_vdd", "vddl_src", "i_vddl"]
     )
-    reference = measure.carrier(
-        time, load, timing.d_change(stimulus.RESET_WORDS) + SETTLE, 8
-    )
-    first = stimulus.RESET_WORDS + stimulus.TWO_TONE_REFERENCE_WORDS + stimulus.TWO_TONE_SETTLE_WORDS
-    start = timing.d_change(first)
-    result = measure.two_tone(time, load, start)
-    figures["fullscale_mv"] = reference * 1e3
-    figures["im3_dbc"] = measure.im3_dbc(result["tones"], result["products"])
-    figures["tone_dbfs"] = measure.tone_dbfs(result["tones"], reference)
+    tones, start = two_tone_figures(time, load)
+    figures.update(tones)
     figures["stimulus_im3_dbc"] = stimulus.ideal_im3_dbc(stimulus.two_tone_codes())
 
     keep = (time >= start) & (time <= start + timing.TWO_TONE_PERIOD)
@@ -198,6 +212,7 @@ BENCHES = {
     "twotone": twotone,
     "inl": inl,
     "fixture": fixture,
+    "floor": floor,
 }
 
 

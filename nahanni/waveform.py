@@ -52,8 +52,11 @@ def read_wrdata(path, names):
 def window(time, values, start, length, points):
     """Uniform samples of a piecewise-linear waveform over [start, start + length).
 
-    The window must lie inside the simulated time, so a measurement never
-    reads past the end of a run.
+    The straight line through the samples at both ends of the record is taken
+    off, so a slow drift of the baseline (the board's DC feed still settling)
+    does not leak across the spectrum of the record. A periodic waveform has
+    equal ends and is left as it is. The window must lie inside the simulated
+    time, so a measurement never reads past the end of a run.
     """
     if length <= 0 or points < 2:
         raise WaveformError("empty window")
@@ -62,8 +65,10 @@ def window(time, values, start, length, points):
         raise WaveformError(
             f"window {start:.4e} to {stop:.4e} s lies outside the run ({time[0]:.4e} to {time[-1]:.4e} s)"
         )
-    grid = start + np.arange(points) * (length / points)
-    return np.interp(grid, time, values)
+    grid = start + np.arange(points + 1) * (length / points)
+    samples = np.interp(grid, time, values)
+    drift = (samples[-1] - samples[0]) * np.arange(points) / points
+    return samples[:-1] - drift
 
 
 def bin_amplitudes(samples, bins):

@@ -128,3 +128,10 @@ def test_window_outside_the_run_fails():
     time = np.linspace(0, 10e-9, 100)
     with pytest.raises(WaveformError):
         window(time, np.zeros(100), 5e-9, 10e-9, 64)
+
+
+def test_baseline_drift_does_not_leak_into_the_products():
+    time = uneven_grid(200e-9, 200000)
+    wave = two_tone_wave(time, 0.1, 0.1, 1e-5, 2e-5) + 5e-3 * time / 200e-9
+    result = measure.two_tone(time, wave, 20e-9)
+    assert result["products"] == pytest.approx((1e-5, 2e-5), rel=0.05)

@@ -1,0 +1,33 @@
+Nahanni-TX two-tone numerical floor
+* The twotone bench with the die replaced by two current sources whose
+* carrier envelope is an exact cosine, so the output holds no third-order
+* product and whatever the measurement finds there is the floor of the
+* transient and its spectrum. Same timing, board and step control as twotone.
+
+.include benches/clock_plan.spice
+.include spice/board.spice
+.param ifs=4.59m
+.param t_ref={lo_delay}
+.param t_tone={clk_delay + t_edge/2 + 15*t_clk + bridge_delay + data_edge/2}
+
+vbrd vdd_src 0 {vdd}
+xbrd dp dn vdd_src RF nahanni_board
+vlo lo 0 pulse(-1 1 {lo_delay} {t_edge} {t_edge} {t_lo/2 - t_edge} {t_lo})
+benv env 0 v = time < t_tone ? 1 : 0.5*cos(2*3.141592653589793*(time - t_tone)/(32*t_clk))
+bp vdd_src dp i = {ifs/2}*(1 + v(env)*v(lo))
+bn vdd_src dn i = {ifs/2}*(1 - v(env)*v(lo))
+cdp dp 0 0.6p
+cdn dn 0 0.6p
+
+.tran 5p {tstop_twotone} 0 10p
+
+.control
+set num_threads=1
+save v(rf)
+run
+let rf = v(rf)
+set wr_singlescale
+set wr_vecnames
+wrdata floor.txt rf
+.endc
+.end
