@@ -14,7 +14,7 @@ TWO_TONE_PERIOD = TWO_TONE_WORDS * T_CLK
 # at tt, with one fixed phase for every corner
 EDGE = 60e-12
 LO_DELAY = 1.0e-9
-CLK_PHASE = 0.77e-9
+CLK_PHASE = 0.88e-9
 CLK_DELAY = LO_DELAY + CLK_PHASE
 CLK_EDGE0 = CLK_DELAY + EDGE / 2
 BRIDGE_DELAY = 10e-12
