@@ -16,12 +16,12 @@ xbrd OUTP OUTN vdd_src RF nahanni_board
 
 .control
 set num_threads=1
-save v(rf) v(xdut.lo) v(xdut.lob) v(xdut.xarr.xt1.common) i(v.xbrd.xfeedp.vmeter) i(v.xbrd.xfeedn.vmeter)
+save v(rf) v(xdut.lo) v(xdut.lob) v(xdut.xarr.xt1.com) i(v.xbrd.xfeedp.vmeter) i(v.xbrd.xfeedn.vmeter)
 run
 let rf = v(rf)
 let lo = v(xdut.lo)
 let lob = v(xdut.lob)
-let common = v(xdut.xarr.xt1.common)
+let common = v(xdut.xarr.xt1.com)
 let i_choke_p = i(v.xbrd.xfeedp.vmeter)
 let i_choke_n = i(v.xbrd.xfeedn.vmeter)
 set wr_singlescale

@@ -54,27 +54,44 @@ def level_crossings(time, values, level, rising):
 
 
 def edge_times(time, values, low, high, rising):
-    """10-90% transition times of every full edge of one direction."""
+    """10-90% transition times of every full edge of one direction.
+
+    Each edge is found at its 50% crossing, then timed from the last 10% (or
+    90%) crossing before it to the first 90% (or 10%) crossing after it, so
+    supply ringing that wanders across a threshold between edges is ignored.
+    """
     span = high - low
-    first = level_crossings(time, values, low + (0.1 if rising else 0.9) * span, rising)
-    second = level_crossings(time, values, low + (0.9 if rising else 0.1) * span, rising)
+    start_level = low + (0.1 if rising else 0.9) * span
+    stop_level = low + (0.9 if rising else 0.1) * span
+    starts = level_crossings(time, values, start_level, rising)
+    stops = level_crossings(time, values, stop_level, rising)
     durations = []
-    for start in first:
-        later = second[second > start]
-        if len(later):
-            durations.append(later[0] - start)
+    for middle in level_crossings(time, values, low + 0.5 * span, rising):
+        before = starts[starts <= middle]
+        after = stops[stops >= middle]
+        if len(before) and len(after):
+            durations.append(after[0] - before[-1])
     if not durations:
         raise WaveformError("no complete edge in the window")
     return np.array(durations)
+
+
+def rail_levels(values):
+    """Settled low and high levels of a two-level waveform (medians of each half)."""
+    middle = (np.max(values) + np.min(values)) / 2
+    lower, upper = values[values < middle], values[values >= middle]
+    if not len(lower) or not len(upper):
+        raise WaveformError("the waveform does not swing")
+    return float(np.median(lower)), float(np.median(upper))
 
 
 def lo_figures(time, lo, lob, start, stop):
     """Worst LO/LOB edge and worst crossing skew between LO and LOB."""
     keep = (time >= start) & (time <= stop)
     time, lo, lob = time[keep], lo[keep], lob[keep]
-    low, high = min(lo.min(), lob.min()), max(lo.max(), lob.max())
-    if high - low < 0.5:
+    if max(np.ptp(lo), np.ptp(lob)) < 0.5:
         raise WaveformError("LO does not swing in the window")
+    low, high = rail_levels(np.concatenate([lo, lob]))
     worst_edge = max(
         edge_times(time, wave, low, high, rising).max()
         for wave in (lo, lob)

@@ -65,3 +65,13 @@ def test_post_with_empty_run_folder_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for bench in post.BENCHES:
         assert post.main([bench]) == 1
+
+
+def test_ringing_between_edges_is_not_an_edge():
+    period = 2.4814e-9
+    time = np.linspace(0, 10 * period, 400001)
+    ringing = 0.15 * np.sin(2 * np.pi * 8e9 * time)
+    lo = square(time, period, 0.0, 62.5e-12) + ringing
+    lob = square(time, period, period / 2, 62.5e-12) + ringing
+    figures = post.lo_figures(time, lo, lob, period, 9 * period)
+    assert figures["lo_edge_ps"] < 80

@@ -46,7 +46,7 @@ def test_dsource_refuses_a_code_out_of_range():
 def test_committed_cases_match_the_generator(tmp_path):
     plan = tmp_path / "clock_plan.spice"
     for path in stimulus.write_cases(tmp_path, plan):
-        committed = (ROOT / "tests/cases" / path.name) if path != plan else ROOT / "benches/clock_plan.spice"
+        committed = ROOT / ("benches" if path.suffix == ".spice" else "tests/cases") / path.name
         assert committed.read_text() == path.read_text(), f"{committed} is out of date"
 
 
@@ -54,3 +54,22 @@ def test_every_bench_ends_after_its_last_word():
     for bench in stimulus.BENCHES:
         words = len(stimulus.schedule(bench))
         assert stimulus.stop_time(bench) > timing.d_change(words - 1)
+
+
+def test_cell_bits_of_code_128_and_255():
+    assert stimulus.cell_bits(128) == [True] * 8 + [False] * 7 + [False] * 4
+    assert stimulus.cell_bits(255) == [True] * 19
+    assert stimulus.cell_bits(19) == [True] + [False] * 14 + [True, True, False, False]
+
+
+def test_start_nodes_exist_in_the_array_netlist():
+    netlist = (ROOT / "build/netlist/dac_array.spice").read_text().lower()
+    cells = {line.split()[0] for line in netlist.splitlines() if line.startswith("x")}
+    for cell in stimulus.CELLS:
+        assert f"x{cell}" in cells
+    for flop in stimulus.FLOPS:
+        assert f"\n{flop} " in netlist
+    flop = netlist[netlist.index(".subckt retime_flop"):]
+    flop = flop[: flop.index(".ends")]
+    for node in (" m ", " s "):
+        assert node in flop
