@@ -6,8 +6,15 @@ BLOCKS := bias_mirror cascode_bias lo_driver dac_array
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(BLOCKS)))
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlist
-all: netlist
+.PHONY: all netlist twotone
+all: netlist logic twotone
+
+# two-tone at tt, its figures and the spectrum plot of the datasheet
+TWOTONE_RUN := build/signoff/nahanni.sim.twotone/spec/twotone/tt
+twotone: netlist logic
+	signoff sim signoff/nahanni.toml twotone --corner tt
+	@mkdir -p doc/plots
+	python3 -m nahanni.plot $(TWOTONE_RUN) doc/plots/twotone_spectrum.png
 
 netlist: $(NETLISTS)
 
@@ -49,3 +56,15 @@ check: netlist logic test
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	signoff run signoff/nahanni.toml -j $(JOBS)
+
+# recorded runs: the twotone bench's numerical floor and the full INL sweep
+.PHONY: floor inl-sweep
+floor:
+	@mkdir -p runs
+	signoff sim signoff/nahanni.toml floor --corner tt | tee build/floor.log
+	python3 -m nahanni.record floor build/floor.log runs/floor.md
+
+inl-sweep: netlist logic
+	@mkdir -p runs
+	signoff sim signoff/nahanni.toml inl_sweep --corner tt | tee build/inl_sweep.log
+	python3 -m nahanni.record inl_sweep build/inl_sweep.log runs/inl_sweep.md

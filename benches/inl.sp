@@ -9,13 +9,7 @@ Nahanni-TX static INL with the LO held
 .model codes d_source(input_file="$ROOT/tests/cases/inl_codes.txt")
 .model logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/nahanni_logic.vvp"])
 
-vlo lo_src 0 pulse({vddl} 0 {inl_lo_delay} {t_edge} {t_edge} {t_lo/2 - t_edge} {inl_slot})
-rlo lo_src LO_IN 50
-
-vmeter_p vdd_src load_p 0
-rload_p load_p OUTP 100
-vmeter_n vdd_src load_n 0
-rload_n load_n OUTN 100
+.include benches/inl_drive.spice
 
 .tran 20p {tstop_inl} 0 100p
 

@@ -175,17 +175,22 @@ def twotone(folder):
     return figures
 
 
-def inl(folder):
-    time, (positive, negative) = read_wrdata(folder / "inl.txt", ["i_out_p", "i_out_n"])
-    codes = stimulus.INL_STATES + stimulus.INL_DIRECT
+def inl_slots(folder, bench):
+    """Differential output current at the end of every INL slot, by code."""
+    time, (positive, negative) = read_wrdata(folder / f"{bench}.txt", ["i_out_p", "i_out_n"])
     measured = {}
-    for slot, code in enumerate(codes):
+    for slot, code in enumerate(stimulus.inl_codes(bench)):
         edge = stimulus.RESET_WORDS + stimulus.INL_SLOT_WORDS * (slot + 1)
         start = timing.CLK_EDGE0 + edge * timing.T_CLK
         keep = (time >= start) & (time <= start + timing.T_CLK / 2)
         if keep.sum() < 2:
             raise WaveformError(f"no samples in the slot of code {code}")
         measured.setdefault(code, []).append(float(np.mean(positive[keep] - negative[keep])))
+    return measured
+
+
+def inl(folder):
+    measured = inl_slots(folder, "inl")
     states = {code: values[0] for code, values in measured.items()}
     currents = measure.superposed_currents(states)
     worst, code = measure.inl_lsb(currents)
@@ -198,6 +203,22 @@ def inl(folder):
         errors.append(abs(error))
     figures["superposition_error_lsb"] = max(errors)
     return figures
+
+
+def inl_sweep(folder):
+    measured = inl_slots(folder, "inl_sweep")
+    currents = np.array([measured[code][0] for code in range(256)])
+    worst, code = measure.inl_lsb(currents)
+    states = {code: currents[code] for code in stimulus.INL_STATES}
+    superposed = measure.superposed_currents(states)
+    lsb = (currents[255] - currents[0]) / 255
+    return {
+        "inl_lsb": worst,
+        "inl_worst_code": code,
+        "inl_superposed_lsb": measure.inl_lsb(superposed)[0],
+        "superposition_error_lsb": float(np.max(np.abs(currents - superposed)) / lsb),
+        "dnl_lsb": float(np.max(np.abs(np.diff(currents) / lsb - 1))),
+    }
 
 
 def fixture(folder):
@@ -228,6 +249,7 @@ BENCHES = {
     "leakage": leakage,
     "twotone": twotone,
     "inl": inl,
+    "inl_sweep": inl_sweep,
     "fixture": fixture,
     "floor": floor,
 }

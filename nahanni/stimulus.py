@@ -67,6 +67,11 @@ def dsource_lines(words, clk_edge0, reset_words=RESET_WORDS):
     return lines
 
 
+def inl_codes(bench):
+    """Codes of the INL slots, in order: the superposition states or all 256."""
+    return INL_STATES + INL_DIRECT if bench == "inl" else list(range(256))
+
+
 def schedule(bench, phase=0.0):
     """Words of one bench: reset at code 128, then the bench's own codes."""
     reset = [128] * RESET_WORDS
@@ -77,9 +82,9 @@ def schedule(bench, phase=0.0):
     if bench == "twotone":
         pattern = two_tone_codes(phase) * 2
         return reset + [255] * TWO_TONE_REFERENCE_WORDS + pattern[: TWO_TONE_SETTLE_WORDS + timing.TWO_TONE_WORDS]
-    if bench == "inl":
+    if bench in ("inl", "inl_sweep"):
         slots = []
-        for code in INL_STATES + INL_DIRECT:
+        for code in inl_codes(bench):
             slots += [code] * INL_SLOT_WORDS
         return reset + slots
     raise ValueError(f"no schedule for bench {bench}")
@@ -124,7 +129,7 @@ def write_cases(folder, plan):
     return written
 
 
-BENCHES = ["fullscale", "leakage", "twotone", "inl"]
+BENCHES = ["fullscale", "leakage", "twotone", "inl", "inl_sweep"]
 
 # retiming flops of every cell in the die: a master node that holds D and a
 # slave node that holds its complement

@@ -1,0 +1,79 @@
+# Nahanni-TX
+
+Nahanni-TX is an 8-bit band-pass current-steering RF DAC for SKY130, the
+transmitter core of a body-worn medical radio hub at a 403 MHz carrier. It
+takes an 8-bit amplitude code at fs = 201.5 MHz and drives the modulated
+carrier (fc = 2 fs) into an off-chip lattice balun and a 50 ohm load.
+
+It is a mixing DAC. Every cell's current is commutated between the two outputs
+by the LO, and the data bit only sets the sign of that cell's share, so each
+output sees every cell for half of each LO period and the output conductance
+is the same at every code. Fifteen unary cells (weight 16) carry the upper
+four bits and four binary cells (8, 4, 2, 1) the lower four, 18 uA per unit
+and 4.59 mA at full scale.
+
+```
+ code[7:0] ─► nahanni_logic ── T1..T15, B0..B3 ──► dac_array ── OUTP, OUTN ─► chokes, DC blocks,
+ CLK 201.5 MHz ─┘  (SystemVerilog,                    ▲   ▲                    lattice balun ─► 50 Ω
+                    d_cosim in ngspice)                │   │
+ LO_IN 403 MHz ─► lo_driver ──── LO, LOB ─────────────┘   │      VDDL, VSSL: lo_driver, cell logic
+ IREF 72 µA ───► bias_mirror ─ VB ─┬──────────────────────┤      VDD, VSS: bias, current cells
+                 cascode_bias ─ VCAS ─────────────────────┘
+```
+
+## Blocks
+
+| Block | Source | Ports | Function |
+|---|---|---|---|
+| bias_mirror | `xschem/bias_mirror.sch` | VDD VSS IREF VCAS VB IBC | IREF into an NMOS diode, copied by a PMOS mirror into a cascoded four-unit master that sets VB; IBC sources a copy of IREF to cascode_bias |
+| cascode_bias | `xschem/cascode_bias.sch` | VDD VSS IBC VCAS | wide-swing stack that puts every M1 drain at Vdsat + 0.1 V at ss_cold |
+| lo_driver | `xschem/lo_driver.sch` | VDDL VSSL LO_IN LO LOB | five tapered inverter stages split into LO and LOB rails with cross-coupled pairs |
+| dac_array | `xschem/dac_array.sch` | VDD VSS VDDL VSSL T1..T15 B0..B3 LO LOB VB VCAS OUTP OUTN | nineteen cells, each with two retiming flops, a steering multiplexer, switch drivers and a four-transistor current stack |
+| nahanni_tx | `spice/nahanni_tx.spice` | VDD VSS VDDL VSSL IREF LO_IN T1..T15 B0..B3 OUTP OUTN | the four blocks, supply decoupling on both domains and the estimated wire loads (`spice/wire_loads.spice`) |
+| nahanni_logic | `rtl/nahanni_logic.sv` | clk rst_n code[7:0] therm[14:0] bin[3:0] | input register, thermometer decoder, output register; reset gives code 128 |
+
+The board fixture (`spice/board.spice`) holds the pads, bond wires, damped DC
+feed, DC blocks, the lattice balun (39.5 nH and 3.95 pF, Q 30, retuned for
+0.9 pF of die output capacitance per side) and the 50 ohm load.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and Icarus Verilog's libvvp (the
+logic runs inside every circuit bench through d_cosim), Icarus Verilog,
+xschem, the sky130A PDK under `PDK_ROOT`, OpenROAD-flow-scripts under
+`FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, and `signoff`, the
+project's sign-off tool. `signoff run signoff/nahanni.toml` runs every bench
+at the corners its rows name and judges each figure against the locked
+limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed, with its reason, in
+`signoff/pending`.
+
+## Building and testing
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the schematics, compiles the logic, runs the twotone bench at tt and writes `doc/plots/twotone_spectrum.png` |
+| `make check` | the test command of CI: netlists, logic, the measurement tests, then `signoff run` |
+| `make floor` | the twotone bench's numerical floor, recorded in `runs/floor.md` |
+| `make inl-sweep` | the full 256-code INL at tt, recorded in `runs/inl_sweep.md` |
+| `make cases` | regenerates the code files in `tests/cases` and the clock plan |
+
+`.ci/run` installs what the build uses and calls `make check`.
+
+## Tree
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | block and cell schematics |
+| `spice/` | top level, wire loads, board fixture |
+| `rtl/`, `tb/` | logic and its self-checking testbench |
+| `flow/` | the logic through the stock OpenROAD flow on sky130hd |
+| `benches/` | whole-circuit benches, block benches, clock plan |
+| `nahanni/` | stimulus, measurement and post-processing code |
+| `tests/` | tests of the measurement code; `tests/cases` holds generated code files |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table, design notes, datasheet and plots |
