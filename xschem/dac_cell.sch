@@ -39,17 +39,17 @@ C {devices/lab_pin.sym} 320 360 0 0 {name=l25 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 320 380 0 0 {name=l26 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l27 sig_type=std_logic lab=LOB}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l28 sig_type=std_logic lab=YN}
-C {switch_driver.sym} 800 0 0 0 {name=XDP}
+C {switch_driver.sym} 800 0 0 0 {name=XDP wt=wt}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l29 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 720 20 0 0 {name=l30 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} 720 40 0 0 {name=l31 sig_type=std_logic lab=YP}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l32 sig_type=std_logic lab=SP}
-C {switch_driver.sym} 800 300 0 0 {name=XDN}
+C {switch_driver.sym} 800 300 0 0 {name=XDN wt=wt}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l33 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 720 320 0 0 {name=l34 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} 720 340 0 0 {name=l35 sig_type=std_logic lab=YN}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l36 sig_type=std_logic lab=SN}
-T {same driver and the same switch in every cell, so binary and unary cells switch together} 740 -60 0 0 0.2 0.2 {}
+T {driver slices and switch fingers scale with the weight, so every cell moves charge in proportion to its current} 740 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M4P
 L=0.15
 W="'1*wt'"
@@ -90,8 +90,8 @@ C {devices/lab_pin.sym} 1820 0 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {matches M4P} 1860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=M3P
 L=0.15
-W=24
-nf=16
+W="'1.8*wt'"
+nf=wt
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,11 +106,11 @@ C {devices/lab_pin.sym} 1320 170 0 0 {name=l45 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l46 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l47 sig_type=std_logic lab=COM}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {24 um in every weight so every driver sees the same load, 1.5 um per unit keeps the unary common node above 0.57 V at ss_cold} 1360 180 0 0 0.2 0.2 {}
+T {1.8 um per unit so the switch charge scales with the weight, clear of the broken 5 to 7 um bin at every weight, and the unary common node above the ss_cold headroom rule} 1360 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M3N
 L=0.15
-W=24
-nf=16
+W="'1.8*wt'"
+nf=wt
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -44,9 +44,9 @@ C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=VSSL}
 T {buffer} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2P
 L=0.15
-W=6
-nf=2
-mult=1
+W=0.42
+nf=1
+mult=wt
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -60,9 +60,28 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VDDL}
-T {strong pull-up, fast rising edge on the switch gate} 460 -20 0 0 0.2 0.2 {}
+T {one pull-up slice per switch finger, fast rising edge} 460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3P
+L=0.15
+W=0.42
+nf=1
+mult="'17-wt'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l14 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l15 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l16 sig_type=std_logic lab=VDDL}
+T {dummy slices, output unused, so the buffer sees 17 slices in every weight} 860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M2N
-L=0.4
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -75,12 +94,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 170 0 0 {name=l13 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l14 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l15 sig_type=std_logic lab=VSSL}
-C {devices/lab_pin.sym} 420 200 0 0 {name=l16 sig_type=std_logic lab=VSSL}
-T {weak pull-down, slow falling edge puts the SP and SN crossing near 90 percent of VDDL} 460 180 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p17 lab=VDDL}
-C {devices/iopin.sym} -400 40 0 0 {name=p18 lab=VSSL}
-C {devices/ipin.sym} -400 80 0 0 {name=p19 lab=IN}
-C {devices/opin.sym} -400 120 0 0 {name=p20 lab=OUT}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l17 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l18 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l19 sig_type=std_logic lab=f}
+C {devices/lab_pin.sym} 420 200 0 0 {name=l20 sig_type=std_logic lab=VSSL}
+T {pull-down switch, same in every weight} 460 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M2F
+L=12
+W=0.42
+nf=1
+mult=wt
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l21 sig_type=std_logic lab=f}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l22 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l23 sig_type=std_logic lab=VSSL}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l24 sig_type=std_logic lab=VSSL}
+T {one weak footer per switch finger, gate static, slow fall puts the SP and SN crossing near 90 percent of VDDL} 460 380 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 0 0 0 {name=p25 lab=VDDL}
+C {devices/iopin.sym} -400 40 0 0 {name=p26 lab=VSSL}
+C {devices/ipin.sym} -400 80 0 0 {name=p27 lab=IN}
+C {devices/opin.sym} -400 120 0 0 {name=p28 lab=OUT}

@@ -37,6 +37,26 @@ xdut vdd 0 vddl 0 d16 vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0
 rp vdd outp 100
 rn vdd outn 100
 
+* held-data cells: a weight-16 and a weight-1 cell with D = 1 and D = 0, on
+* their own LO source, outputs held at a quiet level through ammeters
+vlo2 lo2_src 0 pulse(0 {vddl} {tdelay} 60p 60p {half - 60p} {per})
+vlob2 lob2_src 0 pulse({vddl} 0 {tdelay} 60p 60p {half - 60p} {per})
+rlo2 lo2_src lo2 50
+rlob2 lob2_src lob2 50
+vhold hold 0 {vdd - 0.2}
+xh16a vdd 0 vddl 0 vddl lo2 lob2 vb vcas op16a on16a dac_cell wt=16
+xh16b vdd 0 vddl 0 0 lo2 lob2 vb vcas op16b on16b dac_cell wt=16
+xh1a vdd 0 vddl 0 vddl lo2 lob2 vb vcas op1a on1a dac_cell wt=1
+xh1b vdd 0 vddl 0 0 lo2 lob2 vb vcas op1b on1b dac_cell wt=1
+vp16a hold op16a 0
+vn16a hold on16a 0
+vp16b hold op16b 0
+vn16b hold on16b 0
+vp1a hold op1a 0
+vn1a hold on1a 0
+vp1b hold op1b 0
+vn1b hold on1b 0
+
 .nodeset v(xdut.xt1.xfa.m)=0 v(xdut.xt1.xfb.m)=0 v(xdut.xb0.xfa.m)=0 v(xdut.xb0.xfb.m)=0
 
 .control
@@ -45,6 +65,7 @@ save v(lo) v(lob) v(d) v(outp) v(outn) v(vb) v(vcas) v(vdd)
 + v(xdut.xt1.sp) v(xdut.xt1.sn) v(xdut.xb0.sp) v(xdut.xb0.sn)
 + v(xdut.xt1.com) v(xdut.xt1.ns) v(xdut.xt1.dp)
 + i(vvddl) i(vmlo) i(vmlob) i(vmd)
++ i(vp16a) i(vn16a) i(vp16b) i(vn16b) i(vp1a) i(vn1a) i(vp1b) i(vn1b)
 + @m.xdut.xt1.xm4p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt1.xm4n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xb0.xm4p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb0.xm4n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xb1.xm4p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb1.xm4n.msky130_fd_pr__nfet_01v8[id]
@@ -163,7 +184,7 @@ echo "skew_bin_unary_ps = $&skps"
 echo "clk_to_sp_ps = $&c2sps"
 echo "clk_to_sp_spread_ps = $&c2sspread"
 
-* VDDL power: the 19 cells carry the same logic and the same switch load
+* VDDL power of the 19 cells' flops, multiplexers and drivers
 meas tran ivddl avg i(vvddl) from=$&t0 to=$&t1
 let parray = -ivddl*vsup*1000
 let pcell = parray/19
@@ -216,5 +237,67 @@ end
 let amp = amp/14*1e6
 echo "carrier_errors = $&errors"
 echo "carrier_half_ua = $&amp"
+
+* carrier of the held-data cells over the window, in units of one unit's
+* square-wave carrier (4 * 18 uA / pi, in phase with LO)
+let omega = 2*pi/per
+let tref = 0.4e-9 + 30e-12
+let unit = 4*18e-6/pi
+let ang = omega*(time - tref)
+let id16a = i(vp16a) - i(vn16a)
+let id16b = i(vp16b) - i(vn16b)
+let id1a = i(vp1a) - i(vn1a)
+let id1b = i(vp1b) - i(vn1b)
+let x16a = id16a*sin(ang)
+let y16a = id16a*cos(ang)
+let x16b = id16b*sin(ang)
+let y16b = id16b*cos(ang)
+let x1a = id1a*sin(ang)
+let y1a = id1a*cos(ang)
+let x1b = id1b*sin(ang)
+let y1b = id1b*cos(ang)
+meas tran sx16a integ x16a from=$&t0 to=$&t1
+meas tran sy16a integ y16a from=$&t0 to=$&t1
+meas tran sx16b integ x16b from=$&t0 to=$&t1
+meas tran sy16b integ y16b from=$&t0 to=$&t1
+meas tran sx1a integ x1a from=$&t0 to=$&t1
+meas tran sy1a integ y1a from=$&t0 to=$&t1
+meas tran sx1b integ x1b from=$&t0 to=$&t1
+meas tran sy1b integ y1b from=$&t0 to=$&t1
+let norm = 2/(t1 - t0)/unit
+let a16re = sx16a*norm
+let a16im = sy16a*norm
+let b16re = sx16b*norm
+let b16im = sy16b*norm
+let a1re = sx1a*norm
+let a1im = sy1a*norm
+let b1re = sx1b*norm
+let b1im = sy1b*norm
+echo "carrier_d1_w16_units = $&a16re $&a16im"
+echo "carrier_d0_w16_units = $&b16re $&b16im"
+echo "carrier_d1_w1_units = $&a1re $&a1im"
+echo "carrier_d0_w1_units = $&b1re $&b1im"
+
+* even part (A1 + A0)/2 is carrier that ignores D; odd part (A1 - A0)/2
+* should be the weight times a common gain, and its fit leaves the charge
+* each cell carries whatever its weight
+let e16 = sqrt((a16re + b16re)^2 + (a16im + b16im)^2)/2
+let e1 = sqrt((a1re + b1re)^2 + (a1im + b1im)^2)/2
+echo "e16_units = $&e16"
+echo "e1_units = $&e1"
+let o16re = (a16re - b16re)/2
+let o16im = (a16im - b16im)/2
+let o1re = (a1re - b1re)/2
+let o1im = (a1im - b1im)/2
+let gre = (o16re - o1re)/15
+let gim = (o16im - o1im)/15
+let fre = (16*o1re - o16re)/15
+let fim = (16*o1im - o16im)/15
+let fmag = sqrt(fre^2 + fim^2)
+echo "odd_w16_units = $&o16re $&o16im"
+echo "odd_w1_units = $&o1re $&o1im"
+echo "unit_gain = $&gre $&gim"
+echo "fixed_charge_units = $&fmag"
+echo "fixed_charge_re_im_units = $&fre $&fim"
 .endc
 .end
