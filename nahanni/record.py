@@ -10,6 +10,10 @@ COMMANDS = {
     "floor": "make floor (signoff sim signoff/nahanni.toml floor --corner tt)",
     "inl_sweep": "make inl-sweep (signoff sim signoff/nahanni.toml inl_sweep --corner tt)",
 }
+SOURCES = {
+    "floor": "the twotone bench with the die replaced by exact current sources",
+    "inl_sweep": "the transistor-level schematic with estimated wire loads, without mismatch",
+}
 
 
 def main(argv=None):
@@ -31,7 +35,7 @@ def main(argv=None):
         f"# Recorded run: {args.bench}",
         "",
         f"Written by `python3 -m nahanni.record` from the log of {COMMANDS[args.bench]},",
-        f"run at {stamp} on commit {commit} ({platform.machine()}), on the schematic.",
+        f"run at {stamp} on commit {commit} ({platform.machine()}), on {SOURCES[args.bench]}.",
         "",
         "```",
         *lines,
