@@ -108,6 +108,8 @@ that shows the finding is handled, or that it is still open.
      - medium
      - The twotone bench (and the model, when built) use code phase 0, whose
        own product of -48.8 dBc meets both IM3 rows. Binary-to-unary skew
-       joins the budget of unseen terms.
-     - ``twotone`` (``stimulus_im3_dbc``); the ``cell`` block bench prints
-       ``skew_bin_unary_ps``
+       joins the budget of unseen terms. The binary cells still switch 43 to
+       70 ps early, which is listed as open.
+     - ``twotone`` (``im3_dbc`` beside ``stimulus_im3_dbc``); the ``cell``
+       block bench prints ``skew_bin_unary_ps``; ``binary_skew`` in
+       ``signoff/pending``
