@@ -10,6 +10,7 @@ COMMANDS = {
     "floor": "make floor (signoff sim signoff/nahanni.toml floor --corner tt)",
     "inl_sweep": "make inl-sweep (signoff sim signoff/nahanni.toml inl_sweep --corner tt)",
 }
+MAIN_FIGURE = {"floor": "floor_dbc=", "inl_sweep": "inl_lsb="}
 SOURCES = {
     "floor": "the twotone bench with the die replaced by exact current sources",
     "inl_sweep": "the transistor-level schematic with estimated wire loads, without mismatch",
@@ -24,7 +25,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     lines = args.log.read_text().splitlines()
-    figures = [line for line in lines if line.startswith(f"{args.bench} ")]
+    figures = [
+        line for line in lines if line.startswith(f"{args.bench} ") and MAIN_FIGURE[args.bench] in line
+    ]
     if not figures:
         raise SystemExit(f"error: {args.log} holds no figures of {args.bench}; the run failed")
     commit = subprocess.run(
