@@ -28,8 +28,7 @@ def main(argv=None):
     figures = [
         line for line in lines if line.startswith(f"{args.bench} ") and MAIN_FIGURE[args.bench] in line
     ]
-    if not figures:
-        raise SystemExit(f"error: {args.log} holds no figures of {args.bench}; the run failed")
+    outcome = "It finished and printed its figures." if figures else "It failed: it printed no figures."
     commit = subprocess.run(
         ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=False
     ).stdout.strip() or "unknown"
@@ -39,6 +38,7 @@ def main(argv=None):
         "",
         f"Written by `python3 -m nahanni.record` from the log of {COMMANDS[args.bench]},",
         f"run at {stamp} on commit {commit} ({platform.machine()}), on {SOURCES[args.bench]}.",
+        outcome,
         "",
         "```",
         *lines,
@@ -47,6 +47,8 @@ def main(argv=None):
     ]
     args.output.write_text("\n".join(text))
     print(args.output)
+    if not figures:
+        raise SystemExit(f"error: {args.log} holds no figures of {args.bench}; the failure is recorded")
 
 
 if __name__ == "__main__":
