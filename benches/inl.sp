@@ -1,6 +1,6 @@
 Nahanni-TX static INL with the LO held
 * The chokes and balun give way to 100 ohm to VDD on each side. LO_IN is held
-* high and pulsed low once per slot of two words, after the slot's code has
+* high and pulsed low once per slot of four words, after the slot's code has
 * reached the cells' D, which loads both retiming flops. The differential
 * output current is sampled at the end of each slot.
 
@@ -11,7 +11,7 @@ Nahanni-TX static INL with the LO held
 
 .include benches/inl_drive.spice
 
-.tran 5p {tstop_inl} 0 10p
+.tran 20p {tstop_inl} 0 100p
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ Nahanni-TX static INL over all 256 codes
 
 .include benches/inl_drive.spice
 
-.tran 5p {tstop_inl_sweep} 0 10p
+.tran 20p {tstop_inl_sweep} 0 100p
 
 .control
 set num_threads=1

@@ -69,7 +69,7 @@ that shows the finding is handled, or that it is still open.
      - INL slots that are not whole CLK periods, and that ignore the logic's
        two-register latency, load the old code in some slots.
      - medium
-     - Each INL slot is two CLK periods, and the LO pulse comes 1 ns after
+     - Each INL slot is four CLK periods, and the LO pulse comes 1 ns after
        the slot's code reaches the cells' D. Windows are timed from D.
      - ``inl``; the logic testbench checks the two-cycle latency
    * - R7

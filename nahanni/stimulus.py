@@ -13,7 +13,7 @@ RESET_WORDS = 2
 # INL: 21 states for superposition, then four codes measured directly
 INL_STATES = [0, 1, 2, 4, 8] + [16 * k for k in range(1, 16)] + [255]
 INL_DIRECT = [64, 127, 128, 191]
-INL_SLOT_WORDS = 2
+INL_SLOT_WORDS = 4
 
 FULLSCALE_WORDS = 16
 LEAKAGE_MID_WORDS = 8

@@ -38,7 +38,30 @@ feed, DC blocks, the lattice balun (39.5 nH and 3.95 pF, Q 30, retuned for
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/nahanni.toml` under `.ci/run` on a
+clean clone of commit 98ede28, on the transistor-level schematic with
+estimated wire loads. No layout is drawn yet, so none is extracted. The INL
+row comes from the rerun described below the table.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Full-scale power into 50 ohm (dBm) | at least -3 | -1.55 | -1.75 | -1.41 | met on the schematic |
+| Two-tone IM3 (dBc) | at most -40 | -46.9 | -44.0 | -48.3 | met on the schematic |
+| Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.05 | -12.04 | -12.06 | met on the schematic |
+| Supply power, two-tone (mW) | at most 20 | 13.6 | | | met on the schematic |
+| Carrier at code 128, 8 mismatch samples (dBc) | at most -40 | -43.6 worst | -39.0 worst | -44.8 worst | missed at ss_cold sample 3 |
+| Static INL, 10 mismatch samples (LSB) | at most 0.6 | INL_FIGURE | | | INL_STATUS |
+| Logic testbench failures, unknowns after reset | 0 | 0, 0 | | | met |
+| Logic routing violations | 0 | 0 | | | met |
+| Logic setup and hold slack, slow and fast corners (ns) | at least 0 | -0.44, -0.53 | | | missed (review case R9) |
+| Board fixture settling to 1% (ns) | at most 30 | 7.4 | | | met |
+| Two-tone IM3 stretch (dBc) | at most -46 | -46.9 | | | met on the schematic |
+| Model ACPR and IM3 | | | | | not built |
+
+The quantized two-tone stimulus has its own third-order product at -48.8 dBc
+(code phase 0), and the twotone bench's numerical floor is -90.0 dBc
+(`runs/floor.md`). Every row that is not met stands in `signoff/pending`
+with its reason.
 
 ## Tools
 

@@ -36,7 +36,24 @@ puts the change of D in the middle of an LO-high half period at tt.
 
 ## Performance
 
-PERFORMANCE_TABLE
+Figures from `signoff run` in CI on a clean clone of commit 98ede28, on the
+schematic with estimated wire loads. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
+
+| Parameter | Condition | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Full-scale output power | code 255, 50 ohm through the balun | -1.55 | -1.75 | -1.41 | dBm |
+| Two-tone IM3 | tones at fc plus and minus fs/32, each at a quarter of full scale | -46.9 | -44.0 | -48.3 | dBc |
+| Tone level | against the same run's full-scale carrier | -12.05 | -12.04 | -12.06 | dBFS |
+| Supply power | two-tone, VDD and VDDL, including the output current | 13.6 | 11.4 | 16.1 | mW |
+| Carrier at code 128 | worst of 8 mismatch samples | -43.6 | -39.0 | -44.8 | dBc |
+| LO edge at the cells | 10 to 90% | 34 | 42 | 31 | ps |
+| LO/LOB crossing skew | at the cells | 0.4 | 1.8 | 1.1 | ps |
+| Switch common-node dip | unary cell, full scale | 95 | 68 | 110 | mV |
+
+The supply power at ss_cold and ff_hot and the LO and common-node figures come
+from the same benches at those corners, which print them beside their rows.
+The limits of the specification, and the rows still open, are in the README.
 
 ## Plots
 
