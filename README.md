@@ -40,8 +40,7 @@ feed, DC blocks, the lattice balun (39.5 nH and 3.95 pF, Q 30, retuned for
 
 All figures come from `signoff run signoff/nahanni.toml` under `.ci/run` on a
 clean clone of commit 98ede28, on the transistor-level schematic with
-estimated wire loads. No layout is drawn yet, so none is extracted. The INL
-row comes from the rerun described below the table.
+estimated wire loads. No layout is drawn yet, so none is extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -50,7 +49,7 @@ row comes from the rerun described below the table.
 | Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.05 | -12.04 | -12.06 | met on the schematic |
 | Supply power, two-tone (mW) | at most 20 | 13.6 | | | met on the schematic |
 | Carrier at code 128, 8 mismatch samples (dBc) | at most -40 | -43.6 worst | -39.0 worst | -44.8 worst | missed at ss_cold sample 3 |
-| Static INL, 10 mismatch samples (LSB) | at most 0.6 | INL_FIGURE | | | INL_STATUS |
+| Static INL, 10 mismatch samples (LSB) | at most 0.6 | 0.061 to 0.133 (4 samples) | | | not measured: six samples stopped on time-step failures |
 | Logic testbench failures, unknowns after reset | 0 | 0, 0 | | | met |
 | Logic routing violations | 0 | 0 | | | met |
 | Logic setup and hold slack, slow and fast corners (ns) | at least 0 | -0.44, -0.53 | | | missed (review case R9) |
