@@ -5,12 +5,12 @@ Nahanni-TX board fixture step
 
 .include benches/clock_plan.spice
 .include spice/board.spice
-.param ifs=4.59m tstep=20n
+.param ifs=4.59m
 
 vbrd vbrd 0 {vdd}
 xbrd dp dn vbrd RF nahanni_board
 vlo lo 0 pulse(-1 1 0 {t_edge} {t_edge} {t_lo/2 - t_edge} {t_lo})
-venv env 0 pwl(0 {1/255} {tstep} {1/255} {tstep + 80p} 1)
+venv env 0 pwl(0 {1/255} {fixture_step} {1/255} {fixture_step + 80p} 1)
 bp vbrd dp i = {ifs/2}*(1 + v(env)*v(lo))
 bn vbrd dn i = {ifs/2}*(1 - v(env)*v(lo))
 

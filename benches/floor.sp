@@ -8,12 +8,11 @@ Nahanni-TX two-tone numerical floor
 .include spice/board.spice
 .param ifs=4.59m
 .param t_ref={lo_delay}
-.param t_tone={clk_delay + t_edge/2 + 15*t_clk + bridge_delay + data_edge/2}
 
 vbrd vdd_src 0 {vdd}
 xbrd dp dn vdd_src RF nahanni_board
 vlo lo 0 pulse(-1 1 {lo_delay} {t_edge} {t_edge} {t_lo/2 - t_edge} {t_lo})
-benv env 0 v = time < t_tone ? 1 : 0.5*cos(2*3.141592653589793*(time - t_tone)/(32*t_clk))
+benv env 0 v = time < t_two_tone ? 1 : 0.5*cos(2*3.141592653589793*(time - t_two_tone)/(32*t_clk))
 bp vdd_src dp i = {ifs/2}*(1 + v(env)*v(lo))
 bn vdd_src dn i = {ifs/2}*(1 - v(env)*v(lo))
 cdp dp 0 0.6p

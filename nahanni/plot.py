@@ -9,15 +9,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import measure, stimulus, timing  # noqa: E402
+from . import measure, timing  # noqa: E402
+from .post import two_tone_window  # noqa: E402
 from .waveform import read_wrdata, window  # noqa: E402
 
 
 def two_tone_spectrum(folder):
     time, (load,) = read_wrdata(pathlib.Path(folder) / "twotone.txt", ["rf"])
-    reference = measure.carrier(time, load, timing.d_change(stimulus.RESET_WORDS) + 30e-9, 8)
-    first = stimulus.RESET_WORDS + stimulus.TWO_TONE_REFERENCE_WORDS + stimulus.TWO_TONE_SETTLE_WORDS
-    start = timing.d_change(first)
+    reference, start = two_tone_window(time, load)
     cycles = round(timing.TWO_TONE_PERIOD * timing.F_LO)
     samples = window(time, load, start, timing.TWO_TONE_PERIOD, cycles * measure.POINTS_PER_LO_CYCLE)
     spectrum = 2 * np.abs(np.fft.rfft(samples)) / len(samples)

@@ -137,11 +137,16 @@ def leakage(folder):
     return figures
 
 
-def two_tone_figures(time, load):
-    """Full-scale reference, tones and products of the twotone schedule."""
+def two_tone_window(time, load):
+    """Full-scale reference carrier and start of the coherent two-tone record."""
     reference = measure.carrier(time, load, timing.d_change(stimulus.RESET_WORDS) + SETTLE, 8)
     first = stimulus.RESET_WORDS + stimulus.TWO_TONE_REFERENCE_WORDS + stimulus.TWO_TONE_SETTLE_WORDS
-    start = timing.d_change(first)
+    return reference, timing.d_change(first)
+
+
+def two_tone_figures(time, load):
+    """Full-scale reference, tones and products of the twotone schedule."""
+    reference, start = two_tone_window(time, load)
     result = measure.two_tone(time, load, start)
     figures = {
         "fullscale_mv": reference * 1e3,
@@ -223,7 +228,7 @@ def inl_sweep(folder):
 
 def fixture(folder):
     time, (load,) = read_wrdata(folder / "fixture.txt", ["rf"])
-    step = 20e-9
+    step = stimulus.FIXTURE_STEP
     cycles = int((time[-1] - step) / timing.T_LO) - 1
     amplitudes, means = [], []
     for cycle in range(cycles):

@@ -21,6 +21,7 @@ LEAKAGE_FULL_WORDS = 10
 LEAKAGE_SETTLE = 25e-9
 TWO_TONE_REFERENCE_WORDS = 12
 TWO_TONE_SETTLE_WORDS = 7
+FIXTURE_STEP = 20e-9
 
 
 def two_tone_codes(phase=0.0, words=timing.TWO_TONE_WORDS):
@@ -104,6 +105,9 @@ def plan_params():
     inl_pulse = timing.d_change(RESET_WORDS) + 1.0e-9
     lines.append(f".param inl_lo_delay={inl_pulse:.9e}")
     lines.append(f".param inl_slot={INL_SLOT_WORDS * timing.T_CLK:.9e}")
+    two_tone = timing.d_change(RESET_WORDS + TWO_TONE_REFERENCE_WORDS)
+    lines.append(f".param t_two_tone={two_tone:.9e}")
+    lines.append(f".param fixture_step={FIXTURE_STEP:.9e}")
     return lines
 
 

@@ -61,4 +61,6 @@ The limits of the specification, and the rows still open, are in the README.
 
 The two-tone spectrum at the 50 ohm load (tt, tones at the carrier plus and
 minus fs/32, each at a quarter of full scale), relative to the full-scale
-carrier of the same run. It is written by `make`, from the twotone bench.
+carrier of the same run. This one is drawn by `python3 -m nahanni.plot` from
+the twotone run at tt of the CI run on commit 98ede28, and `make` redraws it
+from a fresh twotone run.
