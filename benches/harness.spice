@@ -42,5 +42,5 @@ adata [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 e0 e1 e2 e3]
 + t_rise={data_edge} t_fall={data_edge})
 
 * the die
-xdut VDD VSS VDDL VSSL IREF LO_IN
+xdut VDD VSS VDDL VSSL IREF LO_IN CLK
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3 OUTP OUTN nahanni_tx

@@ -15,7 +15,6 @@ from . import measure, stimulus, timing
 from .waveform import WaveformError, read_wrdata
 
 CHOKE_TOLERANCE = 50e-6
-SETTLE = 30e-9
 
 
 def run_folder():
@@ -112,8 +111,8 @@ def fullscale(folder):
     time, (load, lo, lob, common) = read_wrdata(
         folder / "fullscale.txt", ["rf", "lo", "lob", "common"]
     )
-    start = timing.d_change(stimulus.RESET_WORDS) + SETTLE
-    cycles = 16
+    start = timing.d_change(stimulus.RESET_WORDS) + stimulus.SETTLE
+    cycles = stimulus.MEASURE_CYCLES
     stop = start + cycles * timing.T_LO
     amplitude = measure.carrier(time, load, start, cycles)
     figures["carrier_mv"] = amplitude * 1e3
@@ -127,10 +126,10 @@ def fullscale(folder):
 def leakage(folder):
     figures = check_chokes(folder)
     time, (load,) = read_wrdata(folder / "leakage.txt", ["rf"])
-    cycles = 8
-    residual = measure.carrier(time, load, timing.LO_DELAY + SETTLE, cycles)
-    step = timing.d_change(stimulus.RESET_WORDS + stimulus.LEAKAGE_MID_WORDS)
-    full = measure.carrier(time, load, step + stimulus.LEAKAGE_SETTLE, cycles)
+    cycles = stimulus.MEASURE_CYCLES
+    residual = measure.carrier(time, load, timing.LO_DELAY + stimulus.SETTLE, cycles)
+    step = timing.d_change(stimulus.RESET_WORDS + stimulus.leakage_mid_words())
+    full = measure.carrier(time, load, step + stimulus.SETTLE, cycles)
     figures["residual_uv"] = residual * 1e6
     figures["fullscale_mv"] = full * 1e3
     figures["carrier_dbc"] = measure.carrier_dbc(residual, full)
@@ -139,9 +138,9 @@ def leakage(folder):
 
 def two_tone_window(time, load):
     """Full-scale reference carrier and start of the coherent two-tone record."""
-    reference = measure.carrier(time, load, timing.d_change(stimulus.RESET_WORDS) + SETTLE, 8)
-    first = stimulus.RESET_WORDS + stimulus.TWO_TONE_REFERENCE_WORDS + stimulus.TWO_TONE_SETTLE_WORDS
-    return reference, timing.d_change(first)
+    start = stimulus.two_tone_reference_start() + stimulus.SETTLE
+    reference = measure.carrier(time, load, start, stimulus.MEASURE_CYCLES)
+    return reference, stimulus.two_tone_start()
 
 
 def two_tone_figures(time, load):
@@ -226,6 +225,36 @@ def inl_sweep(folder):
     }
 
 
+def loaded_bits(time, storage, check_times):
+    """Bit held by each flop A at each check time, from its slave node (which holds not D)."""
+    bits = []
+    for when in check_times:
+        if not time[0] <= when <= time[-1]:
+            raise WaveformError(f"no samples at {when:.4g} s")
+        levels = [float(np.interp(when, time, node)) for node in storage]
+        high = max(max(node) for node in storage)
+        bits.append([level < high / 2 for level in levels])
+    return bits
+
+
+def inl_load(folder):
+    names = ["i_out_p", "i_out_n"] + [f"a_{cell}" for cell in stimulus.CELLS]
+    time, columns = read_wrdata(folder / "inl_load.txt", names)
+    positive, negative, storage = columns[0], columns[1], columns[2:]
+    checks = [stimulus.load_check_time(slot) for slot in range(len(stimulus.LOAD_CODES))]
+    held = loaded_bits(time, storage, checks)
+    figures = {}
+    errors = 0
+    for code, bits, when in zip(stimulus.LOAD_CODES, held, checks):
+        wrong = sum(bit != expected for bit, expected in zip(bits, stimulus.cell_bits(code)))
+        errors += wrong
+        current = float(np.interp(when, time, positive - negative))
+        figures[f"current_{code}_ua"] = current * 1e6
+    figures["load_errors"] = errors
+    figures["load_codes"] = len(stimulus.LOAD_CODES)
+    return figures
+
+
 def fixture(folder):
     time, (load,) = read_wrdata(folder / "fixture.txt", ["rf"])
     step = stimulus.FIXTURE_STEP
@@ -255,6 +284,7 @@ BENCHES = {
     "twotone": twotone,
     "inl": inl,
     "inl_sweep": inl_sweep,
+    "inl_load": inl_load,
     "fixture": fixture,
     "floor": floor,
 }

@@ -8,19 +8,33 @@ import numpy as np
 
 from . import timing
 
-RESET_WORDS = 2
+RESET_WORDS = 1
 
 # INL: 21 states for superposition, then four codes measured directly
 INL_STATES = [0, 1, 2, 4, 8] + [16 * k for k in range(1, 16)] + [255]
 INL_DIRECT = [64, 127, 128, 191]
 INL_SLOT_WORDS = 4
 
-FULLSCALE_WORDS = 16
-LEAKAGE_MID_WORDS = 8
-LEAKAGE_FULL_WORDS = 10
-LEAKAGE_SETTLE = 25e-9
-TWO_TONE_REFERENCE_WORDS = 12
-TWO_TONE_SETTLE_WORDS = 7
+# Word-load check: a few codes loaded through the logic, the capture flops
+# and flop A by LO bursts of four periods, with LO_IN held high in between.
+LOAD_CODES = [255, 0, 90, 165]
+LOAD_SLOT_WORDS = 4
+LOAD_BURST_PERIODS = 4
+
+# Every figure is read over MEASURE_CYCLES whole LO periods, SETTLE after
+# the LO starts or after a code step. The board feed settles to 1% in about
+# 7.4 ns, so SETTLE keeps twice that.
+SETTLE = 15e-9
+MEASURE_CYCLES = 8
+HOLD_WORDS = math.ceil((SETTLE + MEASURE_CYCLES * timing.T_LO) / timing.T_CLK)
+
+FULLSCALE_WORDS = HOLD_WORDS
+LEAKAGE_FULL_WORDS = HOLD_WORDS
+TWO_TONE_REFERENCE_WORDS = HOLD_WORDS
+
+# The two-tone record follows the reset code 128, its own mean, so the board
+# sees no step in the mean current and three words settle it.
+TWO_TONE_SETTLE_WORDS = 3
 FIXTURE_STEP = 20e-9
 
 
@@ -79,10 +93,12 @@ def schedule(bench, phase=0.0):
     if bench == "fullscale":
         return reset + [255] * FULLSCALE_WORDS
     if bench == "leakage":
-        return reset + [128] * LEAKAGE_MID_WORDS + [255] * LEAKAGE_FULL_WORDS
+        return reset + [128] * leakage_mid_words() + [255] * LEAKAGE_FULL_WORDS
     if bench == "twotone":
         pattern = two_tone_codes(phase) * 2
-        return reset + [255] * TWO_TONE_REFERENCE_WORDS + pattern[: TWO_TONE_SETTLE_WORDS + timing.TWO_TONE_WORDS]
+        return reset + pattern[: TWO_TONE_SETTLE_WORDS + timing.TWO_TONE_WORDS] + [255] * TWO_TONE_REFERENCE_WORDS
+    if bench == "inl_load":
+        return reset + [code for code in LOAD_CODES for _ in range(LOAD_SLOT_WORDS)]
     if bench in ("inl", "inl_sweep"):
         slots = []
         for code in inl_codes(bench):
@@ -91,10 +107,59 @@ def schedule(bench, phase=0.0):
     raise ValueError(f"no schedule for bench {bench}")
 
 
+def leakage_mid_words():
+    """Words of code 128 after reset that cover the code-128 record from the LO's start."""
+    end = timing.LO_DELAY + SETTLE + MEASURE_CYCLES * timing.T_LO
+    words = 0
+    while timing.d_change(RESET_WORDS + words) < end:
+        words += 1
+    return words
+
+
+def two_tone_start():
+    """Switch time of the first word of the coherent two-tone record."""
+    return timing.d_change(RESET_WORDS + TWO_TONE_SETTLE_WORDS)
+
+
+def two_tone_reference_start():
+    """Switch time of the first full-scale word after the two-tone record."""
+    return timing.d_change(RESET_WORDS + TWO_TONE_SETTLE_WORDS + timing.TWO_TONE_WORDS)
+
+
+def load_burst_start(slot):
+    """First LO_IN falling edge of the burst that loads slot's code.
+
+    The burst starts on the CLK edge after the one that launches the code, on
+    the LO_IN falling edge that belongs to the running LO's phase, so its four
+    rising edges sample CLK half an LO period away from every CLK edge.
+    """
+    word = RESET_WORDS + slot * LOAD_SLOT_WORDS
+    return timing.CLK_DELAY + (word + 2) * timing.T_CLK
+
+
+def load_check_time(slot):
+    """End of slot's static hold, where the loaded state is read."""
+    return load_burst_start(slot + 1) - timing.T_LO / 2
+
+
+def load_lo_lines():
+    """PWL source of LO_IN for the word-load check: held high, four-period bursts."""
+    high, edge = "{vddl}", timing.EDGE
+    points = [(0.0, high)]
+    for slot in range(len(LOAD_CODES)):
+        start = load_burst_start(slot)
+        for period in range(LOAD_BURST_PERIODS):
+            fall = start + period * timing.T_LO
+            rise = fall + timing.T_LO / 2
+            points += [(fall, high), (fall + edge, "0"), (rise, "0"), (rise + edge, high)]
+    body = " ".join(f"{time:.6e} {value}" for time, value in points)
+    return [f"vlo lo_src 0 pwl({body})", "rlo lo_src LO_IN 50"]
+
+
 def stop_time(bench):
     """End of a bench's transient: the last word of its schedule, plus one LO period."""
     words = len(schedule(bench))
-    return timing.d_change(words - 1) + timing.T_CLK + timing.T_LO
+    return timing.d_change(words - 1) + timing.T_CLK
 
 
 def plan_params():
@@ -105,8 +170,8 @@ def plan_params():
     inl_pulse = timing.d_change(RESET_WORDS) + 1.0e-9
     lines.append(f".param inl_lo_delay={inl_pulse:.9e}")
     lines.append(f".param inl_slot={INL_SLOT_WORDS * timing.T_CLK:.9e}")
-    two_tone = timing.d_change(RESET_WORDS + TWO_TONE_REFERENCE_WORDS)
-    lines.append(f".param t_two_tone={two_tone:.9e}")
+    lines.append(f".param t_two_tone={two_tone_start():.9e}")
+    lines.append(f".param t_two_tone_reference={two_tone_reference_start():.9e}")
     lines.append(f".param fixture_step={FIXTURE_STEP:.9e}")
     return lines
 
@@ -126,19 +191,24 @@ def write_cases(folder, plan):
     header = "* bench clock plan, generated by python3 -m nahanni.stimulus; do not edit"
     plan.write_text("\n".join([header] + plan_params()) + "\n")
     written.append(plan)
+    burst = plan.parent / "inl_load_lo.spice"
+    header = "* LO_IN bursts of the word-load check, generated by python3 -m nahanni.stimulus; do not edit"
+    burst.write_text("\n".join([header] + load_lo_lines()) + "\n")
+    written.append(burst)
     start = plan.parent / "start_code128.spice"
-    header = "* retiming flops loaded with code 128, generated by python3 -m nahanni.stimulus; do not edit"
+    header = "* cell flops loaded with code 128, generated by python3 -m nahanni.stimulus; do not edit"
     start.write_text("\n".join([header] + start_lines(128)) + "\n")
     written.append(start)
     return written
 
 
-BENCHES = ["fullscale", "leakage", "twotone", "inl", "inl_sweep"]
+BENCHES = ["fullscale", "leakage", "twotone", "inl", "inl_sweep", "inl_load"]
 
-# retiming flops of every cell in the die: a master node that holds D and a
-# slave node that holds its complement
+# capture and retiming flops of every cell in the die: a master node that
+# holds D and a slave node that holds its complement
 CELLS = [f"t{index}" for index in range(1, 16)] + [f"b{bit}" for bit in range(4)]
-FLOPS = ["xfa", "xfb"]
+FLOPS = ["xfc", "xfa", "xfb"]
+WORD_CLOCK_FLOP = "xdut.xlo.xfw"
 
 
 def cell_bits(code):
@@ -148,8 +218,12 @@ def cell_bits(code):
 
 
 def start_lines(code=128):
-    """.ic lines that load both retiming flops of every cell with a code."""
-    lines = []
+    """.ic lines that load every cell's flops with a code.
+
+    The word clock flop starts at the CLK level that it samples first, which
+    is low, because CLK rises only after the first LO_IN rising edge.
+    """
+    lines = [f".ic v({WORD_CLOCK_FLOP}.m)=0 v({WORD_CLOCK_FLOP}.s)={{vddl}}"]
     for cell, bit in zip(CELLS, cell_bits(code)):
         high, low = ("{vddl}", "0") if bit else ("0", "{vddl}")
         for flop in FLOPS:

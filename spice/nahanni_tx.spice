@@ -2,7 +2,7 @@
 
 .include spice/wire_loads.spice
 
-.subckt nahanni_tx VDD VSS VDDL VSSL IREF LO_IN
+.subckt nahanni_tx VDD VSS VDDL VSSL IREF LO_IN CLK
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3 OUTP OUTN
 
 * bias
@@ -10,13 +10,13 @@ xmirror VDD VSS IREF VCAS VB IBC bias_mirror
 xcascode VDD VSS IBC VCAS cascode_bias
 
 * LO
-xlo VDDL VSSL LO_IN LO LOB lo_driver
+xlo VDDL VSSL LO_IN CLK LO LOB WCK lo_driver
 
 * cell array
 xarr VDD VSS VDDL VSSL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3
-+ LO LOB VB VCAS OUTP OUTN dac_array
++ LO LOB WCK VB VCAS OUTP OUTN dac_array
 
-xwires VSS LO LOB VB VCAS OUTP OUTN
+xwires VSS LO LOB WCK VB VCAS OUTP OUTN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3 nahanni_wires
 
 * VDDL decoupling, 100 pF of gate and 20 pF of MIM

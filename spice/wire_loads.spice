@@ -1,10 +1,11 @@
 * Nahanni-TX estimated wire loads, plain capacitors until the array is drawn
 
-.subckt nahanni_wires VSS LO LOB VB VCAS OUTP OUTN
+.subckt nahanni_wires VSS LO LOB WCK VB VCAS OUTP OUTN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3
 * LO and LOB from the driver across the switch row, about 500 um each
 clo LO VSS 0.1p
 clob LOB VSS 0.1p
+cwck WCK VSS 0.1p
 
 * bias lines along the source grid
 cvb VB VSS 0.2p

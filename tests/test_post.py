@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nahanni import post
+from nahanni import post, stimulus
 from nahanni.waveform import WaveformError
 
 
@@ -75,3 +75,50 @@ def test_ringing_between_edges_is_not_an_edge():
     lob = square(time, period, period / 2, 62.5e-12) + ringing
     figures = post.lo_figures(time, lo, lob, period, 9 * period)
     assert figures["lo_edge_ps"] < 80
+
+
+def test_loaded_bits_reads_the_slave_node_as_not_d():
+    time = np.linspace(0.0, 10e-9, 11)
+    low, high = np.zeros(11), np.full(11, 1.8)
+    assert post.loaded_bits(time, [low, high], [5e-9]) == [[True, False]]
+
+
+def test_loaded_bits_follow_a_change():
+    time = np.linspace(0.0, 10e-9, 11)
+    node = np.where(time < 4e-9, 1.8, 0.0)
+    assert post.loaded_bits(time, [node, np.full(11, 1.8)], [2e-9, 8e-9]) == [[False, False], [True, False]]
+
+
+def test_loaded_bits_refuse_a_time_outside_the_run():
+    time = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(WaveformError):
+        post.loaded_bits(time, [np.zeros(11)], [12e-9])
+
+
+def test_inl_load_counts_a_wrong_cell(tmp_path, monkeypatch):
+    time = np.linspace(0.0, 120e-9, 1201)
+    columns = {"i_out_p": np.zeros_like(time), "i_out_n": np.zeros_like(time)}
+    for index, cell in enumerate(stimulus.CELLS):
+        node = np.full_like(time, 1.8)
+        for slot, code in enumerate(stimulus.LOAD_CODES):
+            start = stimulus.load_burst_start(slot)
+            if stimulus.cell_bits(code)[index]:
+                node[time >= start] = 0.0
+            else:
+                node[time >= start] = 1.8
+        columns[f"a_{cell}"] = node
+    # cell t3 holds the wrong bit through the last slot
+    last = stimulus.load_burst_start(len(stimulus.LOAD_CODES) - 1)
+    columns["a_t3"][time >= last] = 1.8 - columns["a_t3"][time >= last]
+    names = list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in names])
+    path = tmp_path / "inl_load.txt"
+    np.savetxt(path, rows, header=" ".join(["time"] + names), comments="")
+    figures = post.inl_load(tmp_path)
+    assert figures["load_codes"] == 4
+    assert figures["load_errors"] == 1
+
+
+def test_inl_load_fails_without_its_file(tmp_path):
+    with pytest.raises(WaveformError):
+        post.inl_load(tmp_path)

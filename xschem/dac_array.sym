@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 540 -60 540 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 560 -60 560 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 L 4 -80 0 -60 0 {}
 T {VDD} -55 -6 0 0 0.15 0.15 {}
@@ -83,6 +83,9 @@ T {LO} -55 454 0 0 0.15 0.15 {}
 B 5 -82.5 477.5 -77.5 482.5 {name=LOB dir=in}
 L 4 -80 480 -60 480 {}
 T {LOB} -55 474 0 0 0.15 0.15 {}
+B 5 -82.5 537.5 -77.5 542.5 {name=WCK dir=in}
+L 4 -80 540 -60 540 {}
+T {WCK} -55 534 0 0 0.15 0.15 {}
 B 5 -82.5 497.5 -77.5 502.5 {name=VB dir=in}
 L 4 -80 500 -60 500 {}
 T {VB} -55 494 0 0 0.15 0.15 {}
@@ -95,5 +98,5 @@ T {OUTP} 55 -6 0 1 0.15 0.15 {}
 B 5 77.5 17.5 82.5 22.5 {name=OUTN dir=out}
 L 4 80 20 60 20 {}
 T {OUTN} 55 14 0 1 0.15 0.15 {}
-T {@symname} -55 545 0 0 0.2 0.2 {}
+T {@symname} -55 565 0 0 0.2 0.2 {}
 T {@name} -55 -35 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ E {}
 C {retime_flop.sym} 0 0 0 0 {name=XFA}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -80 20 0 0 {name=l2 sig_type=std_logic lab=VSSL}
-C {devices/lab_pin.sym} -80 40 0 0 {name=l3 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} -80 40 0 0 {name=l3 sig_type=std_logic lab=QC}
 C {devices/lab_pin.sym} -80 60 0 0 {name=l4 sig_type=std_logic lab=LOB}
 C {devices/lab_pin.sym} -80 80 0 0 {name=l5 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l6 sig_type=std_logic lab=QA}
@@ -16,7 +16,7 @@ T {flop A captures on the LO falling edge} -60 -60 0 0 0.2 0.2 {}
 C {retime_flop.sym} 0 300 0 0 {name=XFB}
 C {devices/lab_pin.sym} -80 300 0 0 {name=l8 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -80 320 0 0 {name=l9 sig_type=std_logic lab=VSSL}
-C {devices/lab_pin.sym} -80 340 0 0 {name=l10 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} -80 340 0 0 {name=l10 sig_type=std_logic lab=QC}
 C {devices/lab_pin.sym} -80 360 0 0 {name=l11 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} -80 380 0 0 {name=l12 sig_type=std_logic lab=LOB}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l13 sig_type=std_logic lab=QB}
@@ -164,6 +164,53 @@ C {devices/lab_pin.sym} 1280 600 0 0 {name=l58 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1320 630 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {unit 3/2 for 0.9 percent unit matching, shared with the bias master} 1360 580 0 0 0.2 0.2 {}
+C {retime_flop.sym} 0 -400 0 0 {name=XFC}
+C {devices/lab_pin.sym} -80 -400 0 0 {name=l900 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -80 -380 0 0 {name=l901 sig_type=std_logic lab=VSSL}
+C {devices/lab_pin.sym} -80 -360 0 0 {name=l902 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} -80 -340 0 0 {name=l903 sig_type=std_logic lab=WCKB}
+C {devices/lab_pin.sym} -80 -320 0 0 {name=l904 sig_type=std_logic lab=WCK}
+C {devices/lab_pin.sym} 80 -400 0 0 {name=l905 sig_type=std_logic lab=QC}
+C {devices/lab_pin.sym} 80 -380 0 0 {name=l906 sig_type=std_logic lab=QCN}
+T {flop C takes the word on the WCK falling edge} -60 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MWP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -430 0 0 {name=l500 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l501 sig_type=std_logic lab=WCK}
+C {devices/lab_pin.sym} 420 -370 0 0 {name=l502 sig_type=std_logic lab=WCKB}
+C {devices/lab_pin.sym} 420 -400 0 0 {name=l503 sig_type=std_logic lab=VDDL}
+T {local WCK inverter, one small gate on the WCK line per cell} 460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MWN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l504 sig_type=std_logic lab=WCKB}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l505 sig_type=std_logic lab=WCK}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l506 sig_type=std_logic lab=VSSL}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l507 sig_type=std_logic lab=VSSL}
+T {local WCK inverter} 460 -220 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -500 0 0 0 {name=p61 lab=VDD}
 C {devices/iopin.sym} -500 40 0 0 {name=p62 lab=VSS}
 C {devices/iopin.sym} -500 80 0 0 {name=p63 lab=VDDL}
@@ -171,6 +218,7 @@ C {devices/iopin.sym} -500 120 0 0 {name=p64 lab=VSSL}
 C {devices/ipin.sym} -500 160 0 0 {name=p65 lab=D}
 C {devices/ipin.sym} -500 200 0 0 {name=p66 lab=LO}
 C {devices/ipin.sym} -500 240 0 0 {name=p67 lab=LOB}
+C {devices/ipin.sym} -500 260 0 0 {name=p72 lab=WCK}
 C {devices/ipin.sym} -500 280 0 0 {name=p68 lab=VB}
 C {devices/ipin.sym} -500 320 0 0 {name=p69 lab=VCAS}
 C {devices/iopin.sym} -500 360 0 0 {name=p70 lab=OUTP}

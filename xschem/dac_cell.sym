@@ -7,7 +7,7 @@ template="name=x1 wt=16"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 180 -60 180 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 200 -60 200 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 L 4 -80 0 -60 0 {}
 T {VDD} -55 -6 0 0 0.15 0.15 {}
@@ -29,6 +29,9 @@ T {LO} -55 94 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=LOB dir=in}
 L 4 -80 120 -60 120 {}
 T {LOB} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=WCK dir=in}
+L 4 -80 180 -60 180 {}
+T {WCK} -55 174 0 0 0.15 0.15 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=VB dir=in}
 L 4 -80 140 -60 140 {}
 T {VB} -55 134 0 0 0.15 0.15 {}
@@ -41,5 +44,5 @@ T {OUTP} 55 -6 0 1 0.15 0.15 {}
 B 5 77.5 17.5 82.5 22.5 {name=OUTN dir=inout}
 L 4 80 20 60 20 {}
 T {OUTN} 55 14 0 1 0.15 0.15 {}
-T {@symname} -55 185 0 0 0.2 0.2 {}
+T {@symname} -55 205 0 0 0.2 0.2 {}
 T {@name} -55 -35 0 0 0.2 0.2 {}

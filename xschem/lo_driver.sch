@@ -5,11 +5,98 @@ K {}
 V {}
 S {}
 E {}
+C {retime_flop.sym} 0 1100 0 0 {name=XFW}
+C {devices/lab_pin.sym} -80 1100 0 0 {name=lw0 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -80 1120 0 0 {name=lw1 sig_type=std_logic lab=VSSL}
+C {devices/lab_pin.sym} -80 1140 0 0 {name=lw2 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} -80 1160 0 0 {name=lw3 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} -80 1180 0 0 {name=lw4 sig_type=std_logic lab=LOB}
+C {devices/lab_pin.sym} 80 1100 0 0 {name=lw5 sig_type=std_logic lab=wq}
+C {devices/lab_pin.sym} 80 1120 0 0 {name=lw6 sig_type=std_logic lab=wqn}
+T {word clock flop samples CLK on the LO rising edge, half an LO period from either CLK edge} -60 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 1100 0 0 {name=MPW1
+L=0.15
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 270 1070 0 0 {name=l500 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 230 1100 0 0 {name=l501 sig_type=std_logic lab=wq}
+C {devices/lab_pin.sym} 270 1130 0 0 {name=l502 sig_type=std_logic lab=wb}
+C {devices/lab_pin.sym} 270 1100 0 0 {name=l503 sig_type=std_logic lab=VDDL}
+T {WCK buffer stage 1, 3/1 um} 310 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 1300 0 0 {name=MNW1
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 270 1270 0 0 {name=l504 sig_type=std_logic lab=wb}
+C {devices/lab_pin.sym} 230 1300 0 0 {name=l505 sig_type=std_logic lab=wq}
+C {devices/lab_pin.sym} 270 1330 0 0 {name=l506 sig_type=std_logic lab=VSSL}
+C {devices/lab_pin.sym} 270 1300 0 0 {name=l507 sig_type=std_logic lab=VSSL}
+T {WCK buffer stage 1} 310 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1100 0 0 {name=MPW2
+L=0.15
+W=12
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 1070 0 0 {name=l508 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 480 1100 0 0 {name=l509 sig_type=std_logic lab=wb}
+C {devices/lab_pin.sym} 520 1130 0 0 {name=l510 sig_type=std_logic lab=WCK}
+C {devices/lab_pin.sym} 520 1100 0 0 {name=l511 sig_type=std_logic lab=VDDL}
+T {stage 2, 12/4 um: 19 cells and the line, edges near 60 ps} 560 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MNW2
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 1270 0 0 {name=l512 sig_type=std_logic lab=WCK}
+C {devices/lab_pin.sym} 480 1300 0 0 {name=l513 sig_type=std_logic lab=wb}
+C {devices/lab_pin.sym} 520 1330 0 0 {name=l514 sig_type=std_logic lab=VSSL}
+C {devices/lab_pin.sym} 520 1300 0 0 {name=l515 sig_type=std_logic lab=VSSL}
+T {WCK buffer stage 2} 560 1280 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -600 0 0 {name=p1 lab=VDDL}
 C {devices/iopin.sym} -300 -560 0 0 {name=p2 lab=VSSL}
 C {devices/ipin.sym} -300 -520 0 0 {name=p3 lab=LO_IN}
+C {devices/ipin.sym} -300 -500 0 0 {name=p6 lab=CLK}
 C {devices/opin.sym} -300 -480 0 0 {name=p4 lab=LO}
 C {devices/opin.sym} -300 -440 0 0 {name=p5 lab=LOB}
+C {devices/opin.sym} -300 -420 0 0 {name=p7 lab=WCK}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -210 0 0 {name=MP1
 L=0.15
 W=11.4

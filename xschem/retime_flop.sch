@@ -172,9 +172,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 470 0 0 {name=l33 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l34 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 420 530 0 0 {name=l35 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 420 530 0 0 {name=l35 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l36 sig_type=std_logic lab=VDDL}
-T {slave inverter drives Q and the mux} 460 480 0 0 0.2 0.2 {}
+T {slave inverter, inside the loop} 460 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MQN
 L=0.15
 W=0.42
@@ -189,7 +189,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 670 0 0 {name=l37 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 420 670 0 0 {name=l37 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l38 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 420 730 0 0 {name=l39 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l40 sig_type=std_logic lab=VSSL}
@@ -209,7 +209,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 470 0 0 {name=l41 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 780 500 0 0 {name=l42 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l42 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l43 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l44 sig_type=std_logic lab=VDDL}
 T {weak keeper, long L so the pass gate overrides it} 860 480 0 0 0.2 0.2 {}
@@ -228,7 +228,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 670 0 0 {name=l45 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l46 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l46 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 820 730 0 0 {name=l47 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} 820 700 0 0 {name=l48 sig_type=std_logic lab=VSSL}
 T {weak keeper, long L so the pass gate overrides it} 860 680 0 0 0.2 0.2 {}
@@ -247,10 +247,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l49 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l50 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l50 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=l51 sig_type=std_logic lab=QN}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l52 sig_type=std_logic lab=VDDL}
-T {complement output, keeps the storage node off the mux} 1260 480 0 0 0.2 0.2 {}
+T {QN output inverter, same as the Q one} 1260 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MON
 L=0.15
 W=0.42
@@ -266,10 +266,48 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l53 sig_type=std_logic lab=QN}
-C {devices/lab_pin.sym} 1180 700 0 0 {name=l54 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l54 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 1220 730 0 0 {name=l55 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l56 sig_type=std_logic lab=VSSL}
-T {complement output} 1260 680 0 0 0.2 0.2 {}
+T {QN output inverter} 1260 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 500 0 0 {name=MRP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 470 0 0 {name=l500 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1580 500 0 0 {name=l501 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 1620 530 0 0 {name=l502 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1620 500 0 0 {name=l503 sig_type=std_logic lab=VDDL}
+T {Q and QN come from equal inverters with equal loads, so a held one and a held zero feed the muxes alike} 1660 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=MRN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 670 0 0 {name=l504 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1580 700 0 0 {name=l505 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 1620 730 0 0 {name=l506 sig_type=std_logic lab=VSSL}
+C {devices/lab_pin.sym} 1620 700 0 0 {name=l507 sig_type=std_logic lab=VSSL}
+T {Q output inverter} 1660 680 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p57 lab=VDDL}
 C {devices/iopin.sym} -400 40 0 0 {name=p58 lab=VSSL}
 C {devices/ipin.sym} -400 80 0 0 {name=p59 lab=D}

@@ -1,24 +1,29 @@
-* Nahanni-TX cell testbench: one weight-16 and one weight-1 cell
+* Nahanni-TX cell testbench: the array behind the LO driver, and held-data cells of every weight
 
-.param per=2.4814n half={per/2} tdelay=0.4n
-.param tdata={tdelay + 2*per + 60p + half/2 - 40p}
+.param per=2.4814n half={per/2} tclk={2*per} tdelay=0.4n
+.param tclk0={tdelay + half + 30p}
+.param tout=3.8n
 
 * supplies
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
+vvddl_lo vddl_lo 0 {vddl}
 
-* LO and LOB through 50 ohm, 60 ps edges
+* LO_IN and CLK through 50 ohm, 60 ps edges; CLK rises on an LO_IN falling edge
 vlo lo_src 0 pulse(0 {vddl} {tdelay} 60p 60p {half - 60p} {per})
-vlob lob_src 0 pulse({vddl} 0 {tdelay} 60p 60p {half - 60p} {per})
-rlo lo_src lo 50
-rlob lob_src lob 50
+rlo lo_src lo_in 50
+vclk clk_src 0 pulse(0 {vddl} {tdelay + half} 60p 60p {per - 60p} {tclk})
+rclk clk_src clk 50
+xlodrv vddl_lo 0 lo_in clk lo lob wck lo_driver
+clo lo 0 0.1p
+clob lob 0 0.1p
+cwck wck 0 0.1p
 vmlo lo lo_cells 0
 vmlob lob lob_cells 0
 
-* data toggles every two LO periods, in the middle of an LO-high half
-vd d_src 0 pulse(0 {vddl} {tdata} 80p 80p {2*per - 80p} {4*per})
+* data at the latest time the logic may move it, toggling every word
+vd d_src 0 pulse(0 {vddl} {tclk0 + tout} 80p 80p {tclk - 80p} {2*tclk})
 rd d_src d 50
-vmd d d16 0
 
 * bias replicas: 4-unit high-swing master for VB, M2 replica on a 0.4 V source for VCAS
 ivb vdd vb 72u
@@ -30,113 +35,68 @@ vnc nc 0 0.4
 cvb vb 0 10p
 cvc vcas 0 10p
 
-* T1 (weight 16) and B0 (weight 1) take the data; the other cells hold a
-* balanced pattern. Outputs to VDD through 100 ohm.
-xdut vdd 0 vddl 0 d16 vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0
-+ d vddl 0 vddl lo_cells lob_cells vb vcas outp outn dac_array
+* T1 and every binary cell take the data; T2..T15 hold a balanced pattern.
+* Outputs to VDD through 100 ohm.
+xdut vdd 0 vddl 0 d vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0
++ d d d d lo_cells lob_cells wck vb vcas outp outn dac_array
 rp vdd outp 100
 rn vdd outn 100
 
-* held-data cells: a weight-16 and a weight-1 cell with D = 1 and D = 0, on
-* their own LO source, outputs held at a quiet level through ammeters
+* held-data cells of every weight with D = 1 and D = 0, on their own LO and
+* word clock, outputs held at a quiet level through ammeters
 vlo2 lo2_src 0 pulse(0 {vddl} {tdelay} 60p 60p {half - 60p} {per})
 vlob2 lob2_src 0 pulse({vddl} 0 {tdelay} 60p 60p {half - 60p} {per})
+vwck2 wck2_src 0 pulse(0 {vddl} {tdelay + per} 60p 60p {per - 60p} {tclk})
 rlo2 lo2_src lo2 50
 rlob2 lob2_src lob2 50
+rwck2 wck2_src wck2 50
 vhold hold 0 {vdd - 0.2}
-xh16a vdd 0 vddl 0 vddl lo2 lob2 vb vcas op16a on16a dac_cell wt=16
-xh16b vdd 0 vddl 0 0 lo2 lob2 vb vcas op16b on16b dac_cell wt=16
-xh1a vdd 0 vddl 0 vddl lo2 lob2 vb vcas op1a on1a dac_cell wt=1
-xh1b vdd 0 vddl 0 0 lo2 lob2 vb vcas op1b on1b dac_cell wt=1
-vp16a hold op16a 0
-vn16a hold on16a 0
-vp16b hold op16b 0
-vn16b hold on16b 0
-vp1a hold op1a 0
-vn1a hold on1a 0
-vp1b hold op1b 0
-vn1b hold on1b 0
+.subckt held_pair VDD VDDL LO LOB WCK VB VCAS HOLD wt=16
+xone VDD 0 VDDL 0 VDDL LO LOB WCK VB VCAS op1 on1 dac_cell wt={wt}
+xzero VDD 0 VDDL 0 0 LO LOB WCK VB VCAS op0 on0 dac_cell wt={wt}
+vp1 HOLD op1 0
+vn1 HOLD on1 0
+vp0 HOLD op0 0
+vn0 HOLD on0 0
+.ends held_pair
+xh16 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=16
+xh8 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=8
+xh4 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=4
+xh2 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=2
+xh1 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=1
 
-.nodeset v(xdut.xt1.xfa.m)=0 v(xdut.xt1.xfb.m)=0 v(xdut.xb0.xfa.m)=0 v(xdut.xb0.xfb.m)=0
+.ic v(xlodrv.xfw.m)=0 v(xlodrv.xfw.s)={vddl}
+.nodeset v(xdut.xt1.xfc.m)=0 v(xdut.xt1.xfa.m)=0 v(xdut.xt1.xfb.m)=0
 
 .control
 set num_threads=1
-save v(lo) v(lob) v(d) v(outp) v(outn) v(vb) v(vcas) v(vdd)
-+ v(xdut.xt1.sp) v(xdut.xt1.sn) v(xdut.xb0.sp) v(xdut.xb0.sn)
-+ v(xdut.xt1.com) v(xdut.xt1.ns) v(xdut.xt1.dp)
-+ i(vvddl) i(vmlo) i(vmlob) i(vmd)
-+ i(vp16a) i(vn16a) i(vp16b) i(vn16b) i(vp1a) i(vn1a) i(vp1b) i(vn1b)
-+ @m.xdut.xt1.xm4p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt1.xm4n.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xb0.xm4p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb0.xm4n.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xb1.xm4p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb1.xm4n.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xb2.xm4p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb2.xm4n.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xb3.xm4p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb3.xm4n.msky130_fd_pr__nfet_01v8[id]
+save v(lo) v(lob) v(clk) v(wck) v(d) v(vdd) v(outp)
++ v(xdut.xt1.qc) v(xdut.xt1.com) v(xdut.xt1.ns) v(xdut.xt1.dp)
++ v(xdut.xt1.sp) v(xdut.xt1.sn) v(xdut.xb3.sp) v(xdut.xb3.sn) v(xdut.xb2.sp) v(xdut.xb2.sn)
++ v(xdut.xb1.sp) v(xdut.xb1.sn) v(xdut.xb0.sp) v(xdut.xb0.sn)
++ v(xdut.xb3.com) v(xdut.xb2.com) v(xdut.xb1.com) v(xdut.xb0.com)
++ i(vvddl) i(vvddl_lo) i(vmlo) i(vmlob)
++ i(v.xh16.vp1) i(v.xh16.vn1) i(v.xh16.vp0) i(v.xh16.vn0)
++ i(v.xh8.vp1) i(v.xh8.vn1) i(v.xh8.vp0) i(v.xh8.vn0)
++ i(v.xh4.vp1) i(v.xh4.vn1) i(v.xh4.vp0) i(v.xh4.vn0)
++ i(v.xh2.vp1) i(v.xh2.vn1) i(v.xh2.vp0) i(v.xh2.vn0)
++ i(v.xh1.vp1) i(v.xh1.vn1) i(v.xh1.vp0) i(v.xh1.vn0)
 + @m.xdut.xt1.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xt1.xm4p.msky130_fd_pr__nfet_01v8[vdsat]
-tran 5p 25n
+tran 5p 28n
 
 let per = 2.4814e-9
+let tclk = 2*per
 let t0 = 0.4e-9 + 4*per
-let t1 = t0 + 8*per
+let t1 = t0 + 6*per
 meas tran vsup avg v(vdd) from=0 to=1n
-let ip16 = @m.xdut.xt1.xm4p.msky130_fd_pr__nfet_01v8[id]
-let in16 = @m.xdut.xt1.xm4n.msky130_fd_pr__nfet_01v8[id]
-let ip1 = @m.xdut.xb0.xm4p.msky130_fd_pr__nfet_01v8[id]
-let in1 = @m.xdut.xb0.xm4n.msky130_fd_pr__nfet_01v8[id]
-let idiff16 = ip16 - in16
-let isum16 = ip16 + in16
-let isum1 = ip1 + in1
 
-* unit current
-meas tran isum16_avg avg isum16 from=$&t0 to=$&t1
-meas tran isum1_avg avg isum1 from=$&t0 to=$&t1
-let iu = isum16_avg/16*1e6
-let iu1 = isum1_avg*1e6
-echo "i_unit_ua = $&iu"
-echo "i_unit_b0_ua = $&iu1"
-let ib1 = @m.xdut.xb1.xm4p.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xb1.xm4n.msky130_fd_pr__nfet_01v8[id]
-meas tran ib1_avg avg ib1 from=$&t0 to=$&t1
-let iub1 = ib1_avg/2*1e6
-echo "i_unit_b1_ua = $&iub1"
-let ib2 = @m.xdut.xb2.xm4p.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xb2.xm4n.msky130_fd_pr__nfet_01v8[id]
-meas tran ib2_avg avg ib2 from=$&t0 to=$&t1
-let iub2 = ib2_avg/4*1e6
-echo "i_unit_b2_ua = $&iub2"
-let ib3 = @m.xdut.xb3.xm4p.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xb3.xm4n.msky130_fd_pr__nfet_01v8[id]
-meas tran ib3_avg avg ib3 from=$&t0 to=$&t1
-let iub3 = ib3_avg/8*1e6
-echo "i_unit_b3_ua = $&iub3"
-
-* switch drive
-meas tran spx find v(xdut.xt1.sp) when v(xdut.xt1.sp)=v(xdut.xt1.sn) cross=9
-meas tran spx2 find v(xdut.xt1.sp) when v(xdut.xt1.sp)=v(xdut.xt1.sn) cross=10
-let spxm = (spx + spx2)/2
-let spxr = spxm/vsup
-echo "sp_cross_v = $&spxm"
-echo "sp_cross_frac = $&spxr"
-
-* common node
-meas tran com_avg avg v(xdut.xt1.com) from=$&t0 to=$&t1
-meas tran com_min min v(xdut.xt1.com) from=$&t0 to=$&t1
-let dip = (com_avg - com_min)*1000
-echo "common_dip_mv = $&dip"
-
-* settled stack voltages just before an LO edge
+* settled stack voltages just before an LO edge, and headroom margins
 let tq = t0 + 2*per - 50e-12
 meas tran vdm1 find v(xdut.xt1.ns) at=$&tq
 meas tran vsw find v(xdut.xt1.com) at=$&tq
 meas tran vdsw find v(xdut.xt1.dp) at=$&tq
-meas tran vbx find v(vb) at=$&tq
-meas tran vcx find v(vcas) at=$&tq
 meas tran outmin min v(outp) from=$&t0 to=$&t1
-echo "vd_m1 = $&vdm1"
-echo "vs_switch = $&vsw"
-echo "vd_switch = $&vdsw"
-echo "out_min_v = $&outmin"
-echo "vb_v = $&vbx"
-echo "vcas_v = $&vcx"
-
-* headroom margins at the same instant, each against its rule
 let vdsat1 = @m.xdut.xt1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat2 = @m.xdut.xt1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat4 = @m.xdut.xt1.xm4p.msky130_fd_pr__nfet_01v8[vdsat]
@@ -146,158 +106,204 @@ meas tran vds4 find vdsat4 at=$&tq
 let m1_margin = vdm1 - vds1 - 0.1
 let sw_margin = vsw - vdm1 - vds2 - 0.05
 let out_margin = outmin - vdsw - vds4 - 0.1
-echo "vdsat2_v = $&vds2"
+echo "vd_m1 = $&vdm1"
+echo "vs_switch = $&vsw"
 echo "m1_drain_margin_v = $&m1_margin"
 echo "switch_source_margin_v = $&sw_margin"
 echo "output_margin_v = $&out_margin"
 
-* timing: every LO edge in the window that moves SP; the skew keeps its sign
-* (positive when the weight-1 cell is late)
-let skew_max = 0
-let c2s_max = 0
-let c2s_min = 1
-let k = 9
+* switch crossing of every weight at every LO edge that moves it: time
+* against the unary cell (positive when late), level against VDDL, and the
+* common node's dip below its mean
+let skew8 = 0
+let skew4 = 0
+let skew2 = 0
+let skew1 = 0
+let lvl16 = 0
+let lvl8 = 0
+let lvl4 = 0
+let lvl2 = 0
+let lvl1 = 0
+let edges = 0
+let k = 5
 while k lt 19
   meas tran tlo when v(lo)=v(lob) cross=$&k
-  let tsearch = tlo - 20e-12
-  meas tran t16 when v(xdut.xt1.sp)=v(xdut.xt1.sn) cross=1 td=$&tsearch
-  meas tran t1 when v(xdut.xb0.sp)=v(xdut.xb0.sn) cross=1 td=$&tsearch
-  let c2s = t16 - tlo
-  if c2s lt per/2
-    let sk = t1 - t16
-    if abs(sk) gt abs(skew_max)
-      let skew_max = sk
+  let ts = tlo - 20e-12
+  meas tran t16 when v(xdut.xt1.sp)=v(xdut.xt1.sn) cross=1 td=$&ts
+  if (t16 - tlo) lt per/2
+    let edges = edges + 1
+    meas tran v16 find v(xdut.xt1.sp) when v(xdut.xt1.sp)=v(xdut.xt1.sn) cross=1 td=$&ts
+    meas tran t8 when v(xdut.xb3.sp)=v(xdut.xb3.sn) cross=1 td=$&ts
+    meas tran v8 find v(xdut.xb3.sp) when v(xdut.xb3.sp)=v(xdut.xb3.sn) cross=1 td=$&ts
+    meas tran t4 when v(xdut.xb2.sp)=v(xdut.xb2.sn) cross=1 td=$&ts
+    meas tran v4 find v(xdut.xb2.sp) when v(xdut.xb2.sp)=v(xdut.xb2.sn) cross=1 td=$&ts
+    meas tran t2 when v(xdut.xb1.sp)=v(xdut.xb1.sn) cross=1 td=$&ts
+    meas tran v2 find v(xdut.xb1.sp) when v(xdut.xb1.sp)=v(xdut.xb1.sn) cross=1 td=$&ts
+    meas tran tb when v(xdut.xb0.sp)=v(xdut.xb0.sn) cross=1 td=$&ts
+    meas tran vb1 find v(xdut.xb0.sp) when v(xdut.xb0.sp)=v(xdut.xb0.sn) cross=1 td=$&ts
+    if abs(t8 - t16) gt abs(skew8)
+      let skew8 = t8 - t16
     end
-    if c2s gt c2s_max
-      let c2s_max = c2s
+    if abs(t4 - t16) gt abs(skew4)
+      let skew4 = t4 - t16
     end
-    if c2s lt c2s_min
-      let c2s_min = c2s
+    if abs(t2 - t16) gt abs(skew2)
+      let skew2 = t2 - t16
     end
+    if abs(tb - t16) gt abs(skew1)
+      let skew1 = tb - t16
+    end
+    let lvl16 = lvl16 + v16
+    let lvl8 = lvl8 + v8
+    let lvl4 = lvl4 + v4
+    let lvl2 = lvl2 + v2
+    let lvl1 = lvl1 + vb1
   end
   let k = k + 1
 end
-let skps = skew_max*1e12
-let c2sps = c2s_max*1e12
-let c2sspread = (c2s_max - c2s_min)*1e12
-echo "skew_bin_unary_ps = $&skps"
-echo "clk_to_sp_ps = $&c2sps"
-echo "clk_to_sp_spread_ps = $&c2sspread"
+let s8 = skew8*1e12
+let s4 = skew4*1e12
+let s2 = skew2*1e12
+let s1 = skew1*1e12
+echo "switch_edges = $&edges"
+echo "skew_w8_ps = $&s8"
+echo "skew_w4_ps = $&s4"
+echo "skew_w2_ps = $&s2"
+echo "skew_w1_ps = $&s1"
+let f16 = lvl16/edges/vsup
+let f8 = lvl8/edges/vsup
+let f4 = lvl4/edges/vsup
+let f2 = lvl2/edges/vsup
+let f1 = lvl1/edges/vsup
+echo "cross_w16_frac = $&f16"
+echo "cross_w8_frac = $&f8"
+echo "cross_w4_frac = $&f4"
+echo "cross_w2_frac = $&f2"
+echo "cross_w1_frac = $&f1"
+meas tran ca16 avg v(xdut.xt1.com) from=$&t0 to=$&t1
+meas tran cm16 min v(xdut.xt1.com) from=$&t0 to=$&t1
+meas tran ca8 avg v(xdut.xb3.com) from=$&t0 to=$&t1
+meas tran cm8 min v(xdut.xb3.com) from=$&t0 to=$&t1
+meas tran ca4 avg v(xdut.xb2.com) from=$&t0 to=$&t1
+meas tran cm4 min v(xdut.xb2.com) from=$&t0 to=$&t1
+meas tran ca2 avg v(xdut.xb1.com) from=$&t0 to=$&t1
+meas tran cm2 min v(xdut.xb1.com) from=$&t0 to=$&t1
+meas tran ca1 avg v(xdut.xb0.com) from=$&t0 to=$&t1
+meas tran cm1 min v(xdut.xb0.com) from=$&t0 to=$&t1
+let d16 = (ca16 - cm16)*1000
+let d8 = (ca8 - cm8)*1000
+let d4 = (ca4 - cm4)*1000
+let d2 = (ca2 - cm2)*1000
+let d1 = (ca1 - cm1)*1000
+echo "dip_w16_mv = $&d16"
+echo "dip_w8_mv = $&d8"
+echo "dip_w4_mv = $&d4"
+echo "dip_w2_mv = $&d2"
+echo "dip_w1_mv = $&d1"
+echo "com_min_w1_v = $&cm1"
 
-* VDDL power of the 19 cells' flops, multiplexers and drivers
+* word capture: C's setup from the data edge to the WCK fall, then A's setup
+* from QC to the LO fall, and B's hold from the LO rise that also starts the
+* capture to QC
+let tdat = 0.4e-9 + per/2 + 30e-12 + 3.8e-9 + 40e-12 + 4*tclk
+meas tran twf when v(wck)=$&vsup/2 fall=1 td=$&tdat
+meas tran tqc when v(xdut.xt1.qc)=$&vsup/2 cross=1 td=$&twf
+let tprev = twf - per/2
+meas tran tlr when v(lo)=v(lob) cross=1 td=$&tprev
+meas tran tlf when v(lo)=v(lob) cross=1 td=$&tqc
+let c_setup = (twf - tdat)*1e12
+let a_setup = (tlf - tqc)*1e12
+let b_hold = (tqc - tlr)*1e12
+let c_take = (twf - tdat + 3.8e-9)*1e9
+echo "c_setup_ps = $&c_setup"
+echo "a_setup_ps = $&a_setup"
+echo "b_hold_ps = $&b_hold"
+echo "c_capture_after_clk_ns = $&c_take"
+
+* VDDL power of the 19 cells, and of the LO driver with WCK
 meas tran ivddl avg i(vvddl) from=$&t0 to=$&t1
-let parray = -ivddl*vsup*1000
-let pcell = parray/19
-echo "p_vddl_array_mw = $&parray"
-echo "p_vddl_mw_per_cell = $&pcell"
+meas tran ivddl_lo avg i(vvddl_lo) from=$&t0 to=$&t1
+let pvddl = -ivddl*vsup*1000
+let pvddl_lo = -ivddl_lo*vsup*1000
+echo "p_vddl_array_mw = $&pvddl"
+echo "p_vddl_lo_driver_mw = $&pvddl_lo"
 
-* LO, LOB and D charge over one edge, as an equivalent capacitance
-let tlo_r = 0.4e-9 + 5*per
-let tlo_e = tlo_r + 0.6e-9
-meas tran qlo integ i(vmlo) from=$&tlo_r to=$&tlo_e
-meas tran qlob integ i(vmlob) from=$&tlo_r to=$&tlo_e
-let clo = abs(qlo)/vsup*1e15
-let clob = abs(qlob)/vsup*1e15
-echo "c_lo_array_ff = $&clo"
-echo "c_lob_array_ff = $&clob"
-let tdr = 0.4e-9 + 6*per + 60e-12 + per/4 - 40e-12
-let tdr0 = tdr - 0.1e-9
-let tdr1 = tdr + 0.5e-9
-meas tran qd integ i(vmd) from=$&tdr0 to=$&tdr1
-let cd = abs(qd)/vsup*1e15
-echo "c_d_cell_ff = $&cd"
-
-* carrier: T1 differential current in the middle of every half period
-let errors = 0
-let amp = 0
-let h = 0
-let drise = 0
-let dfall = 0
-while h < 16
-  let tedge = 0.4e-9 + 30e-12 + h*per/2
-  let tmid = tedge + per/4
-  meas tran dcap find v(d) at=$&tedge
-  meas tran idm find idiff16 at=$&tmid
-  if h % 2 eq 0
-    let drise = dcap
-    let spexp = dfall gt vsup/2
-  else
-    let dfall = dcap
-    let spexp = drise lt vsup/2
-  end
-  if h > 1
-    let sgn = idm gt 0
-    if sgn ne spexp
-      let errors = errors + 1
-    end
-    let amp = amp + abs(idm)
-  end
-  let h = h + 1
-end
-let amp = amp/14*1e6
-echo "carrier_errors = $&errors"
-echo "carrier_half_ua = $&amp"
-
-* carrier of the held-data cells over the window, in units of one unit's
-* square-wave carrier (4 * 18 uA / pi, in phase with LO)
+* carrier of the held-data cells, in units of one unit's square-wave carrier
+* (4 * 18 uA / pi, in phase with LO); the even part (A1 + A0)/2 ignores D
 let omega = 2*pi/per
 let tref = 0.4e-9 + 30e-12
 let unit = 4*18e-6/pi
 let ang = omega*(time - tref)
-let id16a = i(vp16a) - i(vn16a)
-let id16b = i(vp16b) - i(vn16b)
-let id1a = i(vp1a) - i(vn1a)
-let id1b = i(vp1b) - i(vn1b)
-let x16a = id16a*sin(ang)
-let y16a = id16a*cos(ang)
-let x16b = id16b*sin(ang)
-let y16b = id16b*cos(ang)
-let x1a = id1a*sin(ang)
-let y1a = id1a*cos(ang)
-let x1b = id1b*sin(ang)
-let y1b = id1b*cos(ang)
-meas tran sx16a integ x16a from=$&t0 to=$&t1
-meas tran sy16a integ y16a from=$&t0 to=$&t1
-meas tran sx16b integ x16b from=$&t0 to=$&t1
-meas tran sy16b integ y16b from=$&t0 to=$&t1
-meas tran sx1a integ x1a from=$&t0 to=$&t1
-meas tran sy1a integ y1a from=$&t0 to=$&t1
-meas tran sx1b integ x1b from=$&t0 to=$&t1
-meas tran sy1b integ y1b from=$&t0 to=$&t1
 let norm = 2/(t1 - t0)/unit
-let a16re = sx16a*norm
-let a16im = sy16a*norm
-let b16re = sx16b*norm
-let b16im = sy16b*norm
-let a1re = sx1a*norm
-let a1im = sy1a*norm
-let b1re = sx1b*norm
-let b1im = sy1b*norm
-echo "carrier_d1_w16_units = $&a16re $&a16im"
-echo "carrier_d0_w16_units = $&b16re $&b16im"
-echo "carrier_d1_w1_units = $&a1re $&a1im"
-echo "carrier_d0_w1_units = $&b1re $&b1im"
-
-* even part (A1 + A0)/2 is carrier that ignores D; odd part (A1 - A0)/2
-* should be the weight times a common gain, and its fit leaves the charge
-* each cell carries whatever its weight
-let e16 = sqrt((a16re + b16re)^2 + (a16im + b16im)^2)/2
-let e1 = sqrt((a1re + b1re)^2 + (a1im + b1im)^2)/2
-echo "e16_units = $&e16"
-echo "e1_units = $&e1"
-let o16re = (a16re - b16re)/2
-let o16im = (a16im - b16im)/2
-let o1re = (a1re - b1re)/2
-let o1im = (a1im - b1im)/2
-let gre = (o16re - o1re)/15
-let gim = (o16im - o1im)/15
-let fre = (16*o1re - o16re)/15
-let fim = (16*o1im - o16im)/15
-let fmag = sqrt(fre^2 + fim^2)
-echo "odd_w16_units = $&o16re $&o16im"
-echo "odd_w1_units = $&o1re $&o1im"
-echo "unit_gain = $&gre $&gim"
-echo "fixed_charge_units = $&fmag"
-echo "fixed_charge_re_im_units = $&fre $&fim"
+let id1 = i(v.xh16.vp1) - i(v.xh16.vn1)
+let id0 = i(v.xh16.vp0) - i(v.xh16.vn0)
+let p1 = id1*sin(ang)
+let q1 = id1*cos(ang)
+let p0 = id0*sin(ang)
+let q0 = id0*cos(ang)
+meas tran sp1 integ p1 from=$&t0 to=$&t1
+meas tran sq1 integ q1 from=$&t0 to=$&t1
+meas tran sp0 integ p0 from=$&t0 to=$&t1
+meas tran sq0 integ q0 from=$&t0 to=$&t1
+let e16 = sqrt((sp1 + sp0)^2 + (sq1 + sq0)^2)*norm/2/16
+let o16 = sqrt((sp1 - sp0)^2 + (sq1 - sq0)^2)*norm/2/16
+let id1 = i(v.xh8.vp1) - i(v.xh8.vn1)
+let id0 = i(v.xh8.vp0) - i(v.xh8.vn0)
+let p1 = id1*sin(ang)
+let q1 = id1*cos(ang)
+let p0 = id0*sin(ang)
+let q0 = id0*cos(ang)
+meas tran sp1 integ p1 from=$&t0 to=$&t1
+meas tran sq1 integ q1 from=$&t0 to=$&t1
+meas tran sp0 integ p0 from=$&t0 to=$&t1
+meas tran sq0 integ q0 from=$&t0 to=$&t1
+let e8 = sqrt((sp1 + sp0)^2 + (sq1 + sq0)^2)*norm/2/8
+let o8 = sqrt((sp1 - sp0)^2 + (sq1 - sq0)^2)*norm/2/8
+let id1 = i(v.xh4.vp1) - i(v.xh4.vn1)
+let id0 = i(v.xh4.vp0) - i(v.xh4.vn0)
+let p1 = id1*sin(ang)
+let q1 = id1*cos(ang)
+let p0 = id0*sin(ang)
+let q0 = id0*cos(ang)
+meas tran sp1 integ p1 from=$&t0 to=$&t1
+meas tran sq1 integ q1 from=$&t0 to=$&t1
+meas tran sp0 integ p0 from=$&t0 to=$&t1
+meas tran sq0 integ q0 from=$&t0 to=$&t1
+let e4 = sqrt((sp1 + sp0)^2 + (sq1 + sq0)^2)*norm/2/4
+let o4 = sqrt((sp1 - sp0)^2 + (sq1 - sq0)^2)*norm/2/4
+let id1 = i(v.xh2.vp1) - i(v.xh2.vn1)
+let id0 = i(v.xh2.vp0) - i(v.xh2.vn0)
+let p1 = id1*sin(ang)
+let q1 = id1*cos(ang)
+let p0 = id0*sin(ang)
+let q0 = id0*cos(ang)
+meas tran sp1 integ p1 from=$&t0 to=$&t1
+meas tran sq1 integ q1 from=$&t0 to=$&t1
+meas tran sp0 integ p0 from=$&t0 to=$&t1
+meas tran sq0 integ q0 from=$&t0 to=$&t1
+let e2 = sqrt((sp1 + sp0)^2 + (sq1 + sq0)^2)*norm/2/2
+let o2 = sqrt((sp1 - sp0)^2 + (sq1 - sq0)^2)*norm/2/2
+let id1 = i(v.xh1.vp1) - i(v.xh1.vn1)
+let id0 = i(v.xh1.vp0) - i(v.xh1.vn0)
+let p1 = id1*sin(ang)
+let q1 = id1*cos(ang)
+let p0 = id0*sin(ang)
+let q0 = id0*cos(ang)
+meas tran sp1 integ p1 from=$&t0 to=$&t1
+meas tran sq1 integ q1 from=$&t0 to=$&t1
+meas tran sp0 integ p0 from=$&t0 to=$&t1
+meas tran sq0 integ q0 from=$&t0 to=$&t1
+let e1 = sqrt((sp1 + sp0)^2 + (sq1 + sq0)^2)*norm/2
+let o1 = sqrt((sp1 - sp0)^2 + (sq1 - sq0)^2)*norm/2
+echo "even_w16_per_unit = $&e16"
+echo "even_w8_per_unit = $&e8"
+echo "even_w4_per_unit = $&e4"
+echo "even_w2_per_unit = $&e2"
+echo "even_w1_per_unit = $&e1"
+echo "odd_w16_per_unit = $&o16"
+echo "odd_w8_per_unit = $&o8"
+echo "odd_w4_per_unit = $&o4"
+echo "odd_w2_per_unit = $&o2"
+echo "odd_w1_per_unit = $&o1"
 .endc
 .end
