@@ -57,8 +57,9 @@ check: netlist logic test
 	@sed 's/^/  /' signoff/pending
 	signoff run signoff/nahanni.toml -j $(JOBS)
 
-# recorded runs: the twotone bench's numerical floor and the full INL sweep
-.PHONY: floor inl-sweep
+# recorded runs: the twotone bench's numerical floor, the full INL sweep and
+# the block benches at the crossed corners
+.PHONY: floor inl-sweep crossed
 floor:
 	@mkdir -p runs
 	signoff sim signoff/nahanni.toml floor --corner tt | tee build/floor.log
@@ -68,3 +69,11 @@ inl-sweep: netlist logic
 	@mkdir -p runs
 	signoff sim signoff/nahanni.toml inl_sweep --corner tt | tee build/inl_sweep.log
 	python3 -m nahanni.record inl_sweep build/inl_sweep.log runs/inl_sweep.md
+
+CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_cold_rc_low ff_hot_rc_high
+crossed: netlist
+	@mkdir -p runs build/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in bias lodrv cell; do \
+	  echo "$$bench $$corner"; done; done | xargs -P 4 -n 2 sh -c \
+	  'signoff sim benches/crossed/crossed.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 > build/crossed/$$0_$$1.log 2>&1 || true'
+	python3 -m nahanni.record crossed build/crossed runs/crossed.md

@@ -4,6 +4,7 @@ import argparse
 import datetime
 import pathlib
 import platform
+import re
 import subprocess
 
 COMMANDS = {
@@ -17,12 +18,67 @@ SOURCES = {
 }
 
 
+CROSSED_CORNERS = ["ss_cold_hv", "ff_hot_lv", "ss_cold_rc_low", "ff_hot_rc_high"]
+CROSSED_BENCHES = ["bias", "lodrv", "cell"]
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+def run_figures(log):
+    """Echoed 'name = value' figures of one run log, in order."""
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def crossed(folder, output):
+    """Table of every block bench's figures at the crossed corners, from the run logs."""
+    commit = subprocess.run(
+        ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=False
+    ).stdout.strip() or "unknown"
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    text = [
+        "# Recorded run: crossed corners",
+        "",
+        "Written by `python3 -m nahanni.record` from the run logs of make crossed",
+        f"(signoff sim benches/crossed/crossed.toml BENCH --corner CORNER), run at {stamp}",
+        f"on commit {commit} ({platform.machine()}), on the transistor-level schematic.",
+        "A dash is a run that printed no such figure.",
+        "",
+    ]
+    missing = []
+    for bench in CROSSED_BENCHES:
+        columns = {}
+        for corner in CROSSED_CORNERS:
+            logs = sorted((folder / f"{bench}_{corner}").glob(f"spec/{bench}/*/run.log"))
+            columns[corner] = run_figures(logs[0]) if logs else {}
+            if not columns[corner]:
+                missing.append(f"{bench} at {corner}")
+        names = list(dict.fromkeys(name for figures in columns.values() for name in figures))
+        text += [f"## {bench}", "", "| Figure | " + " | ".join(CROSSED_CORNERS) + " |",
+                 "|---" * (len(CROSSED_CORNERS) + 1) + "|"]
+        for name in names:
+            text.append(f"| {name} | " + " | ".join(columns[c].get(name, "-") for c in CROSSED_CORNERS) + " |")
+        text.append("")
+    if missing:
+        text += ["Runs that gave no figures: " + ", ".join(missing) + ".", ""]
+    output.write_text("\n".join(text))
+    print(output)
+    if missing:
+        raise SystemExit("error: no figures from " + ", ".join(missing) + "; the failure is recorded")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(COMMANDS))
-    parser.add_argument("log", type=pathlib.Path)
+    parser.add_argument("bench", choices=sorted(COMMANDS) + ["crossed"])
+    parser.add_argument("log", type=pathlib.Path, help="signoff sim log, or the run folder of make crossed")
     parser.add_argument("output", type=pathlib.Path)
     args = parser.parse_args(argv)
+    if args.bench == "crossed":
+        crossed(args.log, args.output)
+        return
 
     lines = args.log.read_text().splitlines()
     figures = [

@@ -1,4 +1,4 @@
-* lo_driver block testbench: 403 MHz LO_IN, 0.4 pF on LO and LOB
+* lo_driver block testbench: 403 MHz LO_IN, 0.4 pF on LO and LOB, CLK on the LO_IN falling edge
 
 .param period=2.4814n edge=60p
 
@@ -19,13 +19,19 @@ rdecouple decouple_mid vssl_pin 0.5
 vlo lo_source 0 pulse(0 {vddl} 0 {edge} {edge} {period/2-edge} {period})
 rlo lo_source lo_in 50
 
-xdut vddl_pin vssl_pin lo_in lo lob lo_driver
+* CLK from a 50 ohm source, rising on an LO_IN falling edge
+vclk clk_source 0 pulse(0 {vddl} {period/2} {edge} {edge} {period-edge} {2*period})
+rclk clk_source clk 50
+
+xdut vddl_pin vssl_pin lo_in clk lo lob wck lo_driver
+.ic v(xdut.xfw.m)=0 v(xdut.xfw.s)={vddl}
 
 * cell array, multiplexer gates and wire
 cload_lo lo vssl_pin 0.4p
 cload_lob lob vssl_pin 0.4p
+cload_wck wck vssl_pin 0.2p
 
-.save v(vddl_supply) v(lo) v(lob) v(lo_in) v(vddl_pin) v(vssl_pin) i(vvddl) i(vlo)
+.save v(vddl_supply) v(lo) v(lob) v(lo_in) v(clk) v(wck) v(vddl_pin) v(vssl_pin) i(vvddl) i(vlo)
 
 .control
 set num_threads=1
@@ -54,6 +60,19 @@ meas tran t_lo_up when v(lo)=$&lvl50 td=$&t_in_up rise=1
 meas tran t_lo_down when v(lo)=$&lvl50 td=$&t_in_down fall=1
 meas tran t_lob_down when v(lob)=$&lvl50 td=$&t_in_up fall=1
 meas tran t_lob_up when v(lob)=$&lvl50 td=$&t_in_down rise=1
+
+* word clock: its fall after the LO_IN rising edge that samples CLK low, and its edges
+meas tran t_clk_down when v(clk)=$&lvl50 td=$&t0 fall=1
+meas tran t_in_wck when v(lo_in)=$&lvl50 td=$&t_clk_down rise=1
+meas tran t_wck_down when v(wck)=$&lvl50 td=$&t_in_wck fall=1
+meas tran t_wck_fall trig v(wck) val=$&lvl90 td=$&t_in_wck fall=1 targ v(wck) val=$&lvl10 td=$&t_in_wck fall=1
+meas tran t_wck_rise trig v(wck) val=$&lvl10 td=$&t0 rise=1 targ v(wck) val=$&lvl90 td=$&t0 rise=1
+let wck_delay_ps = (t_wck_down-t_in_wck)*1e12
+let wck_fall_ps = t_wck_fall*1e12
+let wck_rise_ps = t_wck_rise*1e12
+echo "wck_delay_ps = $&wck_delay_ps"
+echo "wck_fall_ps = $&wck_fall_ps"
+echo "wck_rise_ps = $&wck_rise_ps"
 
 * supply power, LO_IN charge on its rising edge, local supply ripple
 meas tran i_vddl avg i(vvddl) from=$&t0 to=$&t1
