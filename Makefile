@@ -59,7 +59,7 @@ check: netlist logic test
 
 # recorded runs: the twotone bench's numerical floor, the full INL sweep and
 # the block benches at the crossed corners
-.PHONY: floor inl-sweep crossed
+.PHONY: floor inl-sweep crossed stress
 floor:
 	@mkdir -p runs
 	signoff sim signoff/nahanni.toml floor --corner tt | tee build/floor.log
@@ -69,6 +69,11 @@ inl-sweep: netlist logic
 	@mkdir -p runs
 	signoff sim signoff/nahanni.toml inl_sweep --corner tt | tee build/inl_sweep.log
 	python3 -m nahanni.record inl_sweep build/inl_sweep.log runs/inl_sweep.md
+
+stress: netlist logic
+	@mkdir -p runs
+	signoff sim signoff/nahanni.toml stress --corner ff_hot --schematic --out build/stress | tee build/stress.log
+	python3 -m nahanni.record stress build/stress.log runs/stress.md
 
 CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_cold_rc_low ff_hot_rc_high
 crossed: netlist

@@ -33,11 +33,9 @@ that shows the finding is handled, or that it is still open.
      - A 256-code INL sweep pulses the LO 256 times per sample and overruns
        the 30-minute run limit and the CPU budget.
      - high
-     - INL is built by superposition from 21 states per sample, and codes
-       64, 127, 128 and 191 are measured directly with the superposition
-       error printed. The full sweep is a make target.
-     - ``inl`` (``inl_lsb``, ``superposition_error_lsb``);
-       ``make inl-sweep``
+     - INL states are DC operating points with the LO held high (see R14).
+       The full sweep is a make target.
+     - ``inl`` (``inl_lsb``); ``make inl-sweep`` (``runs/inl_sweep.md``)
    * - R3
      - With the LO static at the operating point the retiming latches hold
        whatever the solver picked, so the whole full-scale current can start
@@ -53,9 +51,10 @@ that shows the finding is handled, or that it is still open.
      - Measuring code 128 right after a full-scale step reads the ringing
        charge packet of the step as carrier.
      - high
-     - The leakage bench measures code 128 first, after 30 ns of running LO,
-       and only then steps to full scale. The board's DC feed is damped so
-       the fixture settles to 1% within 30 ns after a step.
+     - The leakage bench measures code 128 first, after 15 ns of running LO
+       (twice the fixture's measured settling), and only then steps to full
+       scale. The board's DC feed is damped so the fixture settles to 1%
+       within 30 ns after a step.
      - ``leakage``; ``fixture`` (``settle_ns``, row ``fixture_settle``)
    * - R5
      - Switch drivers crossing at 70% of VDD leave both switches off at
@@ -94,13 +93,11 @@ that shows the finding is handled, or that it is still open.
        D can change after an LO falling edge and a cell holds one polarity
        for a whole LO period.
      - high
-     - One CLK-to-LO_IN phase holds at every corner, and the flow is
-       constrained with the output window that phase leaves. The flow shows
-       the spread (2.2 ns at the slow corner against 0.6 ns at the fast one),
-       so the row stays unmet until the output register is clocked from the
-       LO side of the chip.
-     - ``flow`` (``setup_slack_ns``, ``hold_slack_ns``); listed in
-       ``signoff/pending``
+     - Fixed with R13: every cell takes its word on a capture flop clocked by
+       WCK, so the logic's outputs need only be stable from 3.8 to 4.5 ns
+       after CLK.
+     - ``flow`` (``setup_slack_ns``, ``hold_slack_ns``, rows
+       ``logic_setup_slack`` and ``logic_hold_slack``)
    * - R10
      - With the two-tone code phase of 0.12 the stimulus's own product is at
        -81.8 dBc, so a 1 ps skew between binary and unary cells (-78.6 dBc)
@@ -108,8 +105,80 @@ that shows the finding is handled, or that it is still open.
      - medium
      - The twotone bench (and the model, when built) use code phase 0, whose
        own product of -48.8 dBc meets both IM3 rows. Binary-to-unary skew
-       joins the budget of unseen terms. The binary cells still switch 43 to
-       70 ps early, which is listed as open.
+       joins the budget of unseen terms, and R11 removes it.
      - ``twotone`` (``im3_dbc`` beside ``stimulus_im3_dbc``); the ``cell``
-       block bench prints ``skew_bin_unary_ps``; ``binary_skew`` in
-       ``signoff/pending``
+       block bench prints ``skew_w8_ps`` to ``skew_w1_ps``
+   * - R11
+     - Binary cells switch 43 to 70 ps ahead of the unary cells because one
+       pull-down device is the same in every weight, and the weight-1 cell
+       crosses near 1.0 V, so its common node collapses at every LO edge.
+     - high
+     - Every switch driver has 17 slices (pull-up, pull-down and footer),
+       wt of them on the switch gate and the rest on a dummy node carrying
+       one switch finger's gate each, and a 1.26 um buffer pull-down. Every
+       weight crosses within 2 ps of the unary cell near 90% of VDDL.
+     - ``cell`` block bench (``skew_w*_ps``, ``cross_w*_frac``,
+       ``dip_w*_mv``) at tt, ss_cold and ff_hot; ``leakage``
+   * - R12
+     - Every cell makes about 0.005 unit of carrier per unit of weight
+       whatever its data.
+     - high
+     - The source was the flop's two outputs, which reached the SP and SN
+       multiplexers from unlike nodes. Q and QN now come from equal
+       inverters with equal loads (doc/notes, carrier that ignores D).
+     - ``cell`` block bench (``even_w*_per_unit``); ``leakage``
+   * - R13
+     - The routed logic's CLK-to-output spread (0.6 to 2.2 ns) exceeds a
+       1.0 ns data window, and the last flop B sample of a word races the
+       next capture.
+     - high
+     - A capture flop C per cell on the falling edge of WCK, which the LO
+       driver makes by sampling CLK on the LO rising edge. The flow is
+       constrained with the 3.8 to 4.5 ns window.
+     - ``flow`` slack rows; ``cell`` block bench (``c_setup_ps``,
+       ``a_setup_ps``, ``b_hold_ps``) with B's hold at ff_hot; ``lodrv``
+       block bench (``wck_delay_ps``)
+   * - R14
+     - The held-LO INL transient stops on 'timestep too small' in most
+       samples.
+     - high
+     - INL states are DC operating points with the LO held high, set on
+       flop A and changed with ``alterparam`` and ``reset`` in one run.
+     - ``inl`` row, ten samples; ``inl_load`` (row ``inl_load_errors``)
+   * - R15
+     - A three-period LO burst whose first rising edge sees CLK low leaves
+       flop A with the previous word, and the WCK flop's start was not set.
+     - medium
+     - Bursts of four LO periods, the WCK flop started by ``.ic`` at the
+       CLK level it samples first, and the loaded state compared with the
+       commanded code.
+     - ``inl_load`` (``load_errors``, row ``inl_load_errors``);
+       ``tests/test_post.py``
+   * - R16
+     - At 0.3 CPU-minute per LO cycle the benches need far more than the
+       CPU target.
+     - medium
+     - Benches measure 8 whole LO periods, 15 ns after the LO starts or a
+       code step, the two-tone record follows code 128 directly, and the
+       bias fault runs on a block bench.
+     - the CI log's run times, given with each landing
+   * - R17
+     - The twotone IM3 includes the quantized stimulus's own -48.8 dBc,
+       which hides the circuit's own distortion.
+     - medium
+     - twotone prints ``im3_circuit_dbc``, with the ideal quantized sequence
+       scaled and phased by the run's own tones taken off.
+     - ``twotone`` at tt (``im3_circuit_dbc``); ``tests/test_measure.py``
+   * - R18
+     - A centre-fed LO row leaves a symmetric arrival profile that an order
+       against a linear gradient does not cancel.
+     - low
+     - The unary order is chosen against the symmetric profile too.
+     - ``array_leakage`` row on the extracted array
+   * - R19
+     - The lattice balun presents 120 ohm at -21 degrees to OUTP and 87 ohm
+       at +27 degrees to OUTN at the carrier.
+     - medium
+     - The balun is retuned for what the die shows through its pad and
+       bond wire.
+     - ``fixture`` bench, each side's impedance held by project rows

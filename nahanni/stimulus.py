@@ -173,6 +173,8 @@ def plan_params():
     lines.append(f".param t_two_tone={two_tone_start():.9e}")
     lines.append(f".param t_two_tone_reference={two_tone_reference_start():.9e}")
     lines.append(f".param fixture_step={FIXTURE_STEP:.9e}")
+    stress = timing.d_change(RESET_WORDS) + SETTLE
+    lines.append(f".param t_stress_start={stress:.9e}")
     return lines
 
 
