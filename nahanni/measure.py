@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from . import timing
-from .waveform import WaveformError, bin_amplitudes, tone, window
+from .waveform import WaveformError, bin_values, tone, window
 
 LOAD_OHMS = 50.0
 POINTS_PER_LO_CYCLE = 128
@@ -32,20 +32,44 @@ def two_tone(time, load, start):
     """Tone and third-order product amplitudes over one coherent two-tone period.
 
     The record holds exactly 32 words, so the carrier is bin 64, the tones
-    bins 63 and 65 and the third-order products bins 61 and 67.
+    bins 63 and 65 and the third-order products bins 61 and 67. The complex
+    values are kept by their offset from the carrier, in bins.
     """
     cycles = round(timing.TWO_TONE_PERIOD * timing.F_LO)
     samples = window(time, load, start, timing.TWO_TONE_PERIOD, cycles * POINTS_PER_LO_CYCLE)
-    center = cycles
-    lower, upper, im3_lower, im3_upper = bin_amplitudes(
-        samples, [center - 1, center + 1, center - 3, center + 3]
-    )
-    return {"tones": (lower, upper), "products": (im3_lower, im3_upper)}
+    offsets = [-1, 1, -3, 3]
+    values = dict(zip(offsets, bin_values(samples, [cycles + k for k in offsets])))
+    return {
+        "tones": (abs(values[-1]), abs(values[1])),
+        "products": (abs(values[-3]), abs(values[3])),
+        "bins": values,
+    }
 
 
 def im3_dbc(tones, products):
     """The larger third-order product against the smaller tone."""
     return db20(max(products) / min(tones))
+
+
+def circuit_products(bins, ideal):
+    """Third-order products left once the ideal quantized sequence is taken off.
+
+    bins and ideal map offsets -3, -1, 1 and 3 to complex sidebands. The ideal
+    sequence is scaled to the measured tones with a gain that may slope across
+    the band, as a delay and the balun's tilt make it: the gain at each product
+    is the nearer tone's gain times the upper-to-lower tone gain ratio (or its
+    inverse). A flat gain would leave -65 to -72 dBc of the stimulus's own
+    product behind with a 1 ns delay through the board at 403 MHz.
+    """
+    missing = [k for k in (-3, -1, 1, 3) if k not in bins or k not in ideal]
+    if missing:
+        raise WaveformError(f"no sideband at offsets {missing}")
+    if not all(abs(ideal[k]) > 0 and math.isfinite(abs(bins[k])) for k in (-3, -1, 1, 3)):
+        raise WaveformError("a sideband is zero or not finite")
+    lower = bins[-1] / ideal[-1]
+    upper = bins[1] / ideal[1]
+    tilt = upper / lower
+    return (abs(bins[-3] - lower / tilt * ideal[-3]), abs(bins[3] - upper * tilt * ideal[3]))
 
 
 def tone_dbfs(tones, fullscale):

@@ -156,6 +156,18 @@ def two_tone_figures(time, load):
     return figures, start
 
 
+def circuit_im3(time, load, start):
+    """IM3 of the circuit alone: the record less the ideal quantized sequence."""
+    first = stimulus.RESET_WORDS + stimulus.TWO_TONE_REFERENCE_WORDS + stimulus.TWO_TONE_SETTLE_WORDS
+    codes = stimulus.schedule("twotone")[first : first + timing.TWO_TONE_WORDS]
+    if len(codes) != timing.TWO_TONE_WORDS:
+        raise WaveformError("the twotone schedule ends inside the record")
+    result = measure.two_tone(time, load, start)
+    ideal = stimulus.ideal_sidebands(codes, [-3, -1, 1, 3])
+    products = measure.circuit_products(result["bins"], ideal)
+    return measure.im3_dbc(result["tones"], products)
+
+
 def floor(folder):
     time, (load,) = read_wrdata(folder / "floor.txt", ["rf"])
     figures, _ = two_tone_figures(time, load)
@@ -171,6 +183,7 @@ def twotone(folder):
     tones, start = two_tone_figures(time, load)
     figures.update(tones)
     figures["stimulus_im3_dbc"] = stimulus.ideal_im3_dbc(stimulus.two_tone_codes())
+    figures["im3_circuit_dbc"] = circuit_im3(time, load, start)
 
     keep = (time >= start) & (time <= start + timing.TWO_TONE_PERIOD)
     power = measure.mean_power(time[keep], vdd[keep], idd[keep]) + measure.mean_power(
@@ -226,7 +239,22 @@ def inl_sweep(folder):
     }
 
 
+def output_loads(folder):
+    """Magnitude (ohm) and phase (degrees) of the load that each output sees at the carrier."""
+    names = ["outp_re", "outp_im", "outn_re", "outn_im"]
+    frequency, columns = read_wrdata(folder / "fixture_ac.txt", names, scale="frequency", least=1)
+    if len(frequency) != 1 or abs(frequency[0] - timing.F_LO) > 1.0:
+        raise WaveformError(f"the AC run is not at the carrier alone ({frequency})")
+    figures = {}
+    for side, (real, imaginary) in (("outp", columns[0:2]), ("outn", columns[2:4])):
+        load = complex(real[0], imaginary[0])
+        figures[f"{side}_ohm"] = abs(load)
+        figures[f"{side}_deg"] = float(np.degrees(np.angle(load)))
+    return figures
+
+
 def fixture(folder):
+    figures = output_loads(folder)
     time, (load,) = read_wrdata(folder / "fixture.txt", ["rf"])
     step = stimulus.FIXTURE_STEP
     cycles = int((time[-1] - step) / timing.T_LO) - 1
@@ -246,7 +274,9 @@ def fixture(folder):
     last = unsettled[-1] + 1 if unsettled else 0
     if last >= cycles - 4:
         raise WaveformError("the fixture has not settled by the end of the run")
-    return {"settle_ns": last * timing.T_LO * 1e9, "fullscale_mv": final_amplitude * 1e3}
+    figures["settle_ns"] = last * timing.T_LO * 1e9
+    figures["fullscale_mv"] = final_amplitude * 1e3
+    return figures
 
 
 BENCHES = {

@@ -32,21 +32,29 @@ def two_tone_codes(phase=0.0, words=timing.TWO_TONE_WORDS):
     ]
 
 
-def ideal_im3_dbc(codes):
-    """IM3 of the quantized sequence itself on an ideal mixing DAC.
+def ideal_sidebands(codes, offsets):
+    """Complex sidebands of the quantized sequence itself on an ideal mixing DAC.
 
     The carrier amplitude of a word is 2*code - 255, held for one word, so the
-    sidebands are the DFT of that envelope weighted by the hold's sinc.
+    sideband k bins from the carrier is the DFT of that envelope times the
+    hold's sinc and its half-word delay. Word 0 starts the record.
     """
     envelope = 2.0 * np.asarray(codes, dtype=float) - 255.0
     count = len(envelope)
-    spectrum = np.abs(np.fft.fft(envelope)) / count
+    if count < 2 or not np.all(np.isfinite(envelope)):
+        raise ValueError("the sidebands need a sequence of at least two finite codes")
+    spectrum = np.fft.fft(envelope) / count
+    return {
+        k: spectrum[k % count] * np.sinc(k / count) * np.exp(-1j * math.pi * k / count)
+        for k in offsets
+    }
 
-    def held(k):
-        return spectrum[k % count] * abs(np.sinc(k / count))
 
-    tones = min(held(1), held(-1))
-    products = max(held(3), held(-3))
+def ideal_im3_dbc(codes):
+    """IM3 of the quantized sequence itself on an ideal mixing DAC."""
+    sidebands = {k: abs(value) for k, value in ideal_sidebands(codes, [-3, -1, 1, 3]).items()}
+    tones = min(sidebands[1], sidebands[-1])
+    products = max(sidebands[3], sidebands[-3])
     return 20.0 * math.log10(products / tones)
 
 

@@ -9,11 +9,12 @@ class WaveformError(ValueError):
     pass
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time", least=2):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns the time vector and one array for each requested name. Any missing
-    column, short file or non-numeric entry raises WaveformError.
+    Returns the scale vector (time, or frequency for an AC run) and one array
+    for each requested name. Any missing column, short file or non-numeric
+    entry raises WaveformError.
     """
     try:
         with open(path) as handle:
@@ -22,10 +23,10 @@ def read_wrdata(path, names):
     except OSError as error:
         raise WaveformError(f"cannot read {path}: {error}") from error
 
-    if not header or header[0].lower() != "time":
-        raise WaveformError(f"{path}: no 'time' header line")
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: fewer than two samples")
+    if not header or header[0].lower() != scale:
+        raise WaveformError(f"{path}: no '{scale}' header line")
+    if len(rows) < least:
+        raise WaveformError(f"{path}: fewer than {least} samples")
     for number, row in enumerate(rows, start=2):
         if len(row) != len(header):
             raise WaveformError(f"{path}:{number}: {len(row)} columns, header has {len(header)}")
@@ -45,7 +46,7 @@ def read_wrdata(path, names):
 
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
+        raise WaveformError(f"{path}: {scale} runs backwards")
     return time, columns
 
 
@@ -71,16 +72,21 @@ def window(time, values, start, length, points):
     return samples[:-1] - drift
 
 
-def bin_amplitudes(samples, bins):
-    """Peak amplitudes of the given DFT bins of one coherent record."""
+def bin_values(samples, bins):
+    """Complex peak values of the given DFT bins of one coherent record."""
     count = len(samples)
     spectrum = np.fft.rfft(samples) / count
-    amplitudes = []
+    values = []
     for index in bins:
         if index <= 0 or index >= count // 2:
             raise WaveformError(f"bin {index} is outside the record of {count} samples")
-        amplitudes.append(2.0 * abs(spectrum[index]))
-    return amplitudes
+        values.append(2.0 * spectrum[index])
+    return values
+
+
+def bin_amplitudes(samples, bins):
+    """Peak amplitudes of the given DFT bins of one coherent record."""
+    return [abs(value) for value in bin_values(samples, bins)]
 
 
 def tone(time, values, start, cycles, frequency, points_per_cycle=128):

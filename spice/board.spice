@@ -3,9 +3,11 @@
 * Q of 30 at the carrier for every board L and C
 .param board_fc=403e6 board_q=30
 .param board_w='2*3.141592653589793*board_fc'
-.param balun_l=39.5n balun_c=3.95p
-* die output capacitance per side (array drains, wires, pad) absorbed by the balun
-.param die_cout=0.9p
+* Balun elements solved so that each die output, with its own 0.6 pF of array
+* and wire, sees 100 ohm at 0 degrees through the pad and bond wire. The
+* lattice leaves the common mode nearly undetermined, so the four elements
+* differ and every one is set by the side-by-side balance, not by Z0 alone.
+.param balun_lser=40.1n balun_cser=3.84p balun_csh=3.12p balun_lsh=35.7n
 
 .subckt nahanni_board DIE_P DIE_N VBRD RF
 * pads and bond wires
@@ -22,19 +24,15 @@ xfeedn VBRD bn board_feed
 cblkp bp cp 100p
 cblkn bn cn 100p
 
-* lattice balun, Z0 = sqrt(L/C) = 100 ohm, so 50 ohm at RF looks like 100 ohm per side
-.param rl_series='board_w*balun_l/board_q'
-.param rc_series='1/(board_w*balun_c*board_q)'
-.param c_shunt='balun_c - die_cout'
-.param l_shunt='balun_l/(1 + (board_w)^2*balun_l*die_cout)'
-lser cp s1 {balun_l}
-rser s1 RF {rl_series}
-cser cn s2 {balun_c}
-rcser s2 RF {rc_series}
-csh cp s3 {c_shunt}
-rcsh s3 0 {rc_series}
-lsh cn s4 {l_shunt}
-rlsh s4 0 'board_w*l_shunt/board_q'
+* lattice balun around Z0 = 100 ohm, so 50 ohm at RF looks like 100 ohm per side
+lser cp s1 {balun_lser}
+rser s1 RF 'board_w*balun_lser/board_q'
+cser cn s2 {balun_cser}
+rcser s2 RF '1/(board_w*balun_cser*board_q)'
+csh cp s3 {balun_csh}
+rcsh s3 0 '1/(board_w*balun_csh*board_q)'
+lsh cn s4 {balun_lsh}
+rlsh s4 0 'board_w*balun_lsh/board_q'
 rload RF 0 50
 .ends nahanni_board
 

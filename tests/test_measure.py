@@ -135,3 +135,31 @@ def test_baseline_drift_does_not_leak_into_the_products():
     wave = two_tone_wave(time, 0.1, 0.1, 1e-5, 2e-5) + 5e-3 * time / 200e-9
     result = measure.two_tone(time, wave, 20e-9)
     assert result["products"] == pytest.approx((1e-5, 2e-5), rel=0.05)
+
+
+def sidebands(values):
+    return dict(zip((-3, -1, 1, 3), values))
+
+
+def test_circuit_products_take_off_a_delayed_ideal_sequence():
+    ideal = sidebands([0.004, 0.5 - 0.1j, 0.48 + 0.2j, -0.003 + 0.002j])
+    delay = {k: 0.9 * np.exp(-2j * math.pi * k * 0.02 + 0.7j) for k in (-3, -1, 1, 3)}
+    bins = {k: delay[k] * ideal[k] for k in ideal}
+    assert max(measure.circuit_products(bins, ideal)) < 1e-12
+
+
+@pytest.mark.parametrize("lower, upper", [(2e-4, 1e-4), (1e-4, 2e-4)])
+def test_circuit_products_keep_what_the_sequence_cannot_explain(lower, upper):
+    ideal = sidebands([0.004, 0.5, 0.5, 0.004])
+    bins = dict(ideal)
+    bins[-3] += lower
+    bins[3] -= 1j * upper
+    assert measure.circuit_products(bins, ideal) == pytest.approx((lower, upper), rel=1e-9)
+
+
+def test_circuit_products_refuse_a_missing_or_empty_sideband():
+    ideal = sidebands([0.004, 0.5, 0.5, 0.004])
+    with pytest.raises(WaveformError):
+        measure.circuit_products({-1: 0.5, 1: 0.5, 3: 0.004}, ideal)
+    with pytest.raises(WaveformError):
+        measure.circuit_products(ideal, sidebands([0.004, 0.0, 0.5, 0.004]))

@@ -75,3 +75,51 @@ def test_ringing_between_edges_is_not_an_edge():
     lob = square(time, period, period / 2, 62.5e-12) + ringing
     figures = post.lo_figures(time, lo, lob, period, 9 * period)
     assert figures["lo_edge_ps"] < 80
+
+
+def quantized_two_tone(added, delay=0.7e-9, points=400000):
+    """Load voltage of an ideal mixing DAC playing the twotone schedule, plus added products.
+
+    added maps an offset in bins (-3 or 3) to a product's level against the
+    smaller tone in dB and its phase in radians.
+    """
+    from nahanni import stimulus, timing
+
+    codes = stimulus.schedule("twotone")
+    first = stimulus.RESET_WORDS + stimulus.TWO_TONE_REFERENCE_WORDS + stimulus.TWO_TONE_SETTLE_WORDS
+    start = timing.d_change(first)
+    time = np.linspace(start - 20e-9, start + timing.TWO_TONE_PERIOD + 5e-9, points)
+    word = np.floor((time - delay - timing.d_change(0)) / timing.T_CLK).astype(int)
+    envelope = (2.0 * np.asarray(codes, dtype=float)[np.clip(word, 0, len(codes) - 1)] - 255) / 255
+    load = 0.27 * envelope * np.cos(2 * np.pi * timing.F_LO * time + 0.4)
+
+    tone = 0.27 * 63.75 / 127.5 * 0.5 * np.sinc(1 / 32)
+    for offset, (level, phase) in added.items():
+        frequency = timing.F_LO + offset * timing.F_S / 32
+        load = load + tone * 10 ** (level / 20) * np.cos(2 * np.pi * frequency * (time - start) + phase)
+    return time, load, start
+
+
+def test_circuit_im3_of_an_ideal_dac_is_deep():
+    time, load, start = quantized_two_tone({})
+    assert post.circuit_im3(time, load, start) < -85.0
+
+
+@pytest.mark.parametrize(
+    "added",
+    [
+        {3: (-60.0, 0.0), -3: (-66.0, 1.0)},
+        {-3: (-60.0, 2.5), 3: (-66.0, -0.5)},
+        {3: (-60.0, np.pi)},
+    ],
+)
+def test_circuit_im3_finds_an_added_product(added):
+    time, load, start = quantized_two_tone(added)
+    assert post.circuit_im3(time, load, start) == pytest.approx(-60.0, abs=0.3)
+
+
+def test_circuit_im3_of_a_record_cut_short_fails():
+    time, load, start = quantized_two_tone({})
+    keep = time < start + 100e-9
+    with pytest.raises(WaveformError):
+        post.circuit_im3(time[keep], load[keep], start)
