@@ -58,8 +58,8 @@ def circuit_products(bins, ideal):
     sequence is scaled to the measured tones with a gain that may slope across
     the band, as a delay and the balun's tilt make it: the gain at each product
     is the nearer tone's gain times the upper-to-lower tone gain ratio (or its
-    inverse). A flat gain would leave -65 to -72 dBc of the stimulus's own
-    product behind with a 1 ns delay through the board at 403 MHz.
+    inverse). With one flat gain for each side, the board and a 1 ns delay would leave
+    the stimulus's own product at about -65 dBc.
     """
     missing = [k for k in (-3, -1, 1, 3) if k not in bins or k not in ideal]
     if missing:

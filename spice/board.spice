@@ -3,10 +3,10 @@
 * Q of 30 at the carrier for every board L and C
 .param board_fc=403e6 board_q=30
 .param board_w='2*3.141592653589793*board_fc'
-* Balun elements solved so that each die output, with its own 0.6 pF of array
-* and wire, sees 100 ohm at 0 degrees through the pad and bond wire. The
-* lattice leaves the common mode nearly undetermined, so the four elements
-* differ and every one is set by the side-by-side balance, not by Z0 alone.
+* The four balun elements are solved together so that each die output, with
+* its own 0.6 pF of array and wire, sees 100 ohm at 0 degrees through its pad
+* and bond wire. Z0 alone fixes only the 200 ohm across both outputs, because
+* the lattice holds their common mode only through losses and detuning.
 .param balun_lser=40.1n balun_cser=3.84p balun_csh=3.12p balun_lsh=35.7n
 
 .subckt nahanni_board DIE_P DIE_N VBRD RF

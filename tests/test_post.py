@@ -123,3 +123,33 @@ def test_circuit_im3_of_a_record_cut_short_fails():
     keep = time < start + 100e-9
     with pytest.raises(WaveformError):
         post.circuit_im3(time[keep], load[keep], start)
+
+
+def write_loads(folder, frequency, outp, outn):
+    (folder / "fixture_ac.txt").write_text(
+        " frequency outp_re outp_im outn_re outn_im\n"
+        f" {frequency:.8e} {outp.real} {outp.imag} {outn.real} {outn.imag}\n"
+    )
+
+
+def test_output_loads_give_magnitude_and_phase_of_each_side(tmp_path):
+    from nahanni import timing
+
+    write_loads(tmp_path, timing.F_LO, complex(112.0, -43.0), complex(77.5, 39.5))
+    figures = post.output_loads(tmp_path)
+    assert figures["outp_ohm"] == pytest.approx(119.97, abs=0.01)
+    assert figures["outp_deg"] == pytest.approx(-21.0, abs=0.05)
+    assert figures["outn_ohm"] == pytest.approx(86.99, abs=0.01)
+    assert figures["outn_deg"] == pytest.approx(27.0, abs=0.05)
+
+
+def test_output_loads_refuse_another_frequency_or_a_garbled_file(tmp_path):
+    write_loads(tmp_path, 201.5e6, complex(100.0, 0.0), complex(100.0, 0.0))
+    with pytest.raises(WaveformError):
+        post.output_loads(tmp_path)
+    (tmp_path / "fixture_ac.txt").write_text(" time outp_re outp_im outn_re outn_im\n0 1 2 3 4\n")
+    with pytest.raises(WaveformError):
+        post.output_loads(tmp_path)
+    (tmp_path / "fixture_ac.txt").unlink()
+    with pytest.raises(WaveformError):
+        post.output_loads(tmp_path)

@@ -33,8 +33,10 @@ and 4.59 mA at full scale.
 | nahanni_logic | `rtl/nahanni_logic.sv` | clk rst_n code[7:0] therm[14:0] bin[3:0] | input register, thermometer decoder, output register; reset gives code 128 |
 
 The board fixture (`spice/board.spice`) holds the pads, bond wires, damped DC
-feed, DC blocks, the lattice balun (39.5 nH and 3.95 pF, Q 30, retuned for
-0.9 pF of die output capacitance per side) and the 50 ohm load.
+feed, DC blocks, the lattice balun and the 50 ohm load. The balun's four
+elements (Q 30) are solved so that each output, with its own 0.6 pF, sees
+100 ohm at 0 degrees through its pad and bond wire, and the fixture bench
+prints both loads at 403 MHz.
 
 ## Results
 
@@ -58,7 +60,11 @@ estimated wire loads. No layout is drawn yet, so none is extracted.
 | Model ACPR and IM3 | | | | | not built |
 
 The quantized two-tone stimulus has its own third-order product at -48.8 dBc
-(code phase 0), and the twotone bench's numerical floor is -90.0 dBc
+(code phase 0). The twotone bench also prints the circuit's own IM3, what is
+left once the ideal quantized sequence is taken off, which read -52.6 dBc
+against the -64 dBc row in a twotone run at tt on commit f9900ab (design note
+on the circuit's own IM3). The bench's floor is -81.2 dBc, set by the balun's
+settling after the reference step and not by the simulator
 (`runs/floor.md`). Every row that is not met stands in `signoff/pending`
 with its reason.
 
@@ -80,7 +86,7 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 |---|---|
 | `make` | netlists the schematics, compiles the logic, runs the twotone bench at tt and writes `doc/plots/twotone_spectrum.png` |
 | `make check` | the test command of CI: netlists, logic, the measurement tests, then `signoff run` |
-| `make floor` | the twotone bench's numerical floor, recorded in `runs/floor.md` |
+| `make floor` | the twotone bench's floor with exact current sources for the die, recorded in `runs/floor.md` |
 | `make inl-sweep` | the full 256-code INL at tt, recorded in `runs/inl_sweep.md` |
 | `make cases` | regenerates the code files in `tests/cases` and the clock plan |
 
