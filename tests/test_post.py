@@ -122,3 +122,81 @@ def test_inl_load_counts_a_wrong_cell(tmp_path, monkeypatch):
 def test_inl_load_fails_without_its_file(tmp_path):
     with pytest.raises(WaveformError):
         post.inl_load(tmp_path)
+
+
+def quantized_two_tone(added, delay=0.7e-9, points=400000):
+    """Load voltage of an ideal mixing DAC playing the twotone schedule, plus added products.
+
+    added maps an offset in bins (-3 or 3) to a product's level against the
+    smaller tone in dB and its phase in radians.
+    """
+    from nahanni import stimulus, timing
+
+    codes = stimulus.schedule("twotone")
+    first = stimulus.two_tone_first_word()
+    start = timing.d_change(first)
+    time = np.linspace(start - 20e-9, start + timing.TWO_TONE_PERIOD + 5e-9, points)
+    word = np.floor((time - delay - timing.d_change(0)) / timing.T_CLK).astype(int)
+    envelope = (2.0 * np.asarray(codes, dtype=float)[np.clip(word, 0, len(codes) - 1)] - 255) / 255
+    load = 0.27 * envelope * np.cos(2 * np.pi * timing.F_LO * time + 0.4)
+
+    tone = 0.27 * 63.75 / 127.5 * 0.5 * np.sinc(1 / 32)
+    for offset, (level, phase) in added.items():
+        frequency = timing.F_LO + offset * timing.F_S / 32
+        load = load + tone * 10 ** (level / 20) * np.cos(2 * np.pi * frequency * (time - start) + phase)
+    return time, load, start
+
+
+def test_circuit_im3_of_an_ideal_dac_is_deep():
+    time, load, start = quantized_two_tone({})
+    assert post.circuit_im3(time, load, start) < -85.0
+
+
+@pytest.mark.parametrize(
+    "added",
+    [
+        {3: (-60.0, 0.0), -3: (-66.0, 1.0)},
+        {-3: (-60.0, 2.5), 3: (-66.0, -0.5)},
+        {3: (-60.0, np.pi)},
+    ],
+)
+def test_circuit_im3_finds_an_added_product(added):
+    time, load, start = quantized_two_tone(added)
+    assert post.circuit_im3(time, load, start) == pytest.approx(-60.0, abs=0.3)
+
+
+def test_circuit_im3_of_a_record_cut_short_fails():
+    time, load, start = quantized_two_tone({})
+    keep = time < start + 100e-9
+    with pytest.raises(WaveformError):
+        post.circuit_im3(time[keep], load[keep], start)
+
+
+def write_loads(folder, frequency, outp, outn):
+    (folder / "fixture_ac.txt").write_text(
+        " frequency outp_re outp_im outn_re outn_im\n"
+        f" {frequency:.8e} {outp.real} {outp.imag} {outn.real} {outn.imag}\n"
+    )
+
+
+def test_output_loads_give_magnitude_and_phase_of_each_side(tmp_path):
+    from nahanni import timing
+
+    write_loads(tmp_path, timing.F_LO, complex(112.0, -43.0), complex(77.5, 39.5))
+    figures = post.output_loads(tmp_path)
+    assert figures["outp_ohm"] == pytest.approx(119.97, abs=0.01)
+    assert figures["outp_deg"] == pytest.approx(-21.0, abs=0.05)
+    assert figures["outn_ohm"] == pytest.approx(86.99, abs=0.01)
+    assert figures["outn_deg"] == pytest.approx(27.0, abs=0.05)
+
+
+def test_output_loads_refuse_another_frequency_or_a_garbled_file(tmp_path):
+    write_loads(tmp_path, 201.5e6, complex(100.0, 0.0), complex(100.0, 0.0))
+    with pytest.raises(WaveformError):
+        post.output_loads(tmp_path)
+    (tmp_path / "fixture_ac.txt").write_text(" time outp_re outp_im outn_re outn_im\n0 1 2 3 4\n")
+    with pytest.raises(WaveformError):
+        post.output_loads(tmp_path)
+    (tmp_path / "fixture_ac.txt").unlink()
+    with pytest.raises(WaveformError):
+        post.output_loads(tmp_path)
