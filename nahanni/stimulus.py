@@ -21,16 +21,23 @@ LOAD_CODES = [255, 0, 90, 165]
 LOAD_SLOT_WORDS = 4
 LOAD_BURST_PERIODS = 4
 
-# Every figure is read over MEASURE_CYCLES whole LO periods, SETTLE after
-# the LO starts or after a code step. The board feed settles to 1% in about
-# 7.4 ns, so SETTLE keeps twice that.
-SETTLE = 15e-9
+# Every record is read over whole LO periods, SETTLE after the LO starts or
+# after a code step: MEASURE_CYCLES for the figures themselves and
+# REFERENCE_CYCLES for the full-scale carrier they are held against. The
+# board fixture settles to 1% in 2.5 ns, and SETTLE keeps four times that.
+SETTLE = 10e-9
 MEASURE_CYCLES = 8
-HOLD_WORDS = math.ceil((SETTLE + MEASURE_CYCLES * timing.T_LO) / timing.T_CLK)
+REFERENCE_CYCLES = 4
 
-FULLSCALE_WORDS = HOLD_WORDS
-LEAKAGE_FULL_WORDS = HOLD_WORDS
-TWO_TONE_REFERENCE_WORDS = HOLD_WORDS
+
+def hold_words(cycles):
+    """Words that hold a code through SETTLE and a record of whole LO periods."""
+    return math.ceil((SETTLE + cycles * timing.T_LO) / timing.T_CLK)
+
+
+FULLSCALE_WORDS = hold_words(MEASURE_CYCLES)
+LEAKAGE_FULL_WORDS = hold_words(REFERENCE_CYCLES)
+TWO_TONE_REFERENCE_WORDS = hold_words(REFERENCE_CYCLES)
 
 # The two-tone record follows the reset code 128, its own mean, so the board
 # sees no step in the mean current and three words settle it.
