@@ -7,7 +7,7 @@ Its run folder was then copied under `build/rate/`, the `.tran` line or the
 `ngspice -b run.sp` with `SPICE_USERINIT_DIR` pointing at the start-up file
 that signoff wrote, followed by `python3 -m nahanni.post BENCH` on that folder.
 CPU time is the user time of the ngspice process. The machine was shared with
-other simulations (load average 7 to 13 on 8 cores), and the same fullscale
+other simulations (load average 7 to 16 on 8 cores), and the same fullscale
 deck took 314 s in one run and 422 s in another, so CPU times differ by up to
 a third from load alone. The number of accepted time points does not depend
 on load, and it is the figure to compare.
@@ -29,7 +29,7 @@ The fullscale bench runs 98.7 ns, which is 39.8 LO cycles.
 
 The first row's bench was also run once by signoff itself (334 s). The default
 reltol is 1e-3. With `.tran 5p T` and no step limit, ngspice limits the step to
-the 5 ps print step, so leaving the limit out is the slowest choice of all.
+the 5 ps print step, so leaving the limit out is the slowest of the step limits tried.
 
 With the 10 ps run's statistics (`rusage all`), 72% of the analysis time is
 device evaluation (238 of 330 s), factoring takes 12%, and the run makes 3.1
@@ -42,10 +42,14 @@ set the step, not the limit.
 
 The twotone bench runs 272.4 ns, which is 109.8 LO cycles.
 
-| Step limit | Command | CPU (s) | CPU-min per LO cycle | im3_dbc | im3_circuit_dbc | tone_dbfs |
-|---|---|---|---|---|---|---|
-| 10 ps | signoff sim | 797 | 0.12 | -46.791 | -52.556 | -12.049 |
-| 1 ns | copied run folder | TWOTONE_1N |
+| Step limit | Command | Time points | CPU (s) | CPU-min per LO cycle | im3_dbc | im3_circuit_dbc | tone_dbfs | supply_mw |
+|---|---|---|---|---|---|---|---|---|
+| 10 ps | signoff sim | 38370 | 797 | 0.12 | -46.791 | -52.556 | -12.049 | 13.585 |
+| 1 ns | copied run folder | 36426 | 1156 | 0.18 | -46.775 | -52.474 | -12.050 | 13.586 |
+
+The 1 ns run had the heavier load (load average 13 to 16), which is why it
+took longer in CPU time with 5% fewer time points. Its figures moved by
+0.02 dB (im3_dbc) and 0.08 dB (im3_circuit_dbc).
 
 ## Floor bench
 
@@ -84,29 +88,38 @@ limit over 10 ps.
 
 ## Settings
 
-We keep trap, the default reltol and a step limit of 10 or 20 ps. In the whole
-circuit the limit costs almost nothing, because the edges set the step (20 ps
-saves 2.5% of the time points, and 40 ps or 1 ns no more), while any limit
-over 20 ps lets the floor bench's numerical floor rise toward -79 dBc. The
-`.tran` line must keep its step limit, since leaving it out makes the step
-5 ps and costs 46% more time points. reltol=1e-4 doubles the cost and moves
-pout by only 0.003 dB, and gear costs 38% more time points and is less
-accurate on the board. reltol=2e-3 saves 16% of the time points and moves pout
-by 0.010 dB. It kept the floor bench's floor with a 10 or 20 ps limit, but it
-has not been tried on the whole circuit's two-tone figures, so we leave it. The real cost is device evaluation at the edges,
-so the bench length in LO cycles is the lever, not the simulator's options.
+We keep trap and the default reltol, and recommend a step limit of 20 ps. In
+the whole circuit the limit costs almost nothing, because the edges set the
+step. A 20 ps limit saves 2.5% of the fullscale bench's time points, and 1 ns
+saves no more there and 5% in the twotone bench, where it moved im3_dbc by
+0.02 dB. Over 20 ps, though, the floor bench's numerical floor rises to
+-79 dBc and above, so a limit that binds between edges would cost accuracy in
+any quieter stretch of a run. The `.tran` line must keep a step limit, since
+leaving it out makes the limit the 5 ps print step and costs 46% more time
+points. reltol=1e-4 costs 2.3 times the time points and CPU and moves pout by
+only 0.003 dB. Gear costs 38% more time points and 1.7 times the CPU, and it is
+less accurate on the board. reltol=2e-3 saves 16% of the time points and moves
+pout by 0.010 dB. It kept the floor bench's floor with a 10 or 20 ps limit, but
+it has not been tried on the whole circuit's two-tone figures, so we leave it.
+
+No option is a large lever. Device evaluation at the switching edges takes
+most of the time, so the cost follows the bench length in LO cycles, which is
+0.12 to 0.18 CPU-minute per LO cycle on this machine under load (0.13 in the
+quietest fullscale run).
 
 ## Bench lengths the fixture allows
 
 After a code step from 128 to full scale the fixture bench (with the retuned
-balun) settles to 1% in 2.5 ns, 0.3% in 19.9 ns and 0.1% in 34.7 ns, read from
-the same fixture run at tt in the way the fixture row reads 1%. The fullscale
+balun) settles to 1% in 2.5 ns, 0.3% in 19.9 ns and 0.1% in 34.7 ns. These were read
+from the fixture bench's run at tt in the way its row reads 1%, against the
+last LO cycle of the 80 ns after the step. The fullscale
 bench waits 30 ns after its step and then measures 16 LO cycles. To 0.3%
 (0.03 dB of carrier) 20 ns of settling would do, and the 8 LO cycles that the
 twotone reference uses would shorten the fullscale bench from 98.7 ns to about
 60 ns. The twotone bench's 12 reference words could become 9 by the same
 count. Its 7 settling words leave the board's own ringing at -81.2 dBc in the
-floor bench, and that product falls by about 3.6 dB per word, so 5 words would
+floor bench, and in the longer copy above that product falls by about 3.6 dB
+per word, so 5 words would
 leave about -74 dBc, 10 dB under the circuit's own IM3 budget, and 8 words
 about -85 dBc. These counts hold for the board alone. The die's own settling
 after a step (bias and supply kicks) has not been measured against them.
