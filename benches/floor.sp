@@ -12,7 +12,7 @@ Nahanni-TX two-tone numerical floor
 vbrd vdd_src 0 {vdd}
 xbrd dp dn vdd_src RF nahanni_board
 vlo lo 0 pulse(-1 1 {lo_delay} {t_edge} {t_edge} {t_lo/2 - t_edge} {t_lo})
-benv env 0 v = time < t_two_tone_reference ? 0.5*cos(2*3.141592653589793*(time - t_two_tone)/(32*t_clk)) : 1
+benv env 0 v = time < t_two_tone_begin ? 0 : time < t_two_tone_reference ? 0.5*cos(2*3.141592653589793*((time - t_two_tone_begin)/t_clk + two_tone_first_code)/32) : 1
 bp vdd_src dp i = {ifs/2}*(1 + v(env)*v(lo))
 bn vdd_src dn i = {ifs/2}*(1 - v(env)*v(lo))
 cdp dp 0 0.6p

@@ -39,9 +39,11 @@ FULLSCALE_WORDS = hold_words(MEASURE_CYCLES)
 LEAKAGE_FULL_WORDS = hold_words(REFERENCE_CYCLES)
 TWO_TONE_REFERENCE_WORDS = hold_words(REFERENCE_CYCLES)
 
-# The two-tone record follows the reset code 128, its own mean, so the board
-# sees no step in the mean current and three words settle it.
-TWO_TONE_SETTLE_WORDS = 3
+# The two-tone codes follow the reset code 128 from the word where their
+# envelope crosses zero, so the board sees no step in the carrier or in the
+# mean current, and a few words settle it.
+TWO_TONE_FIRST_CODE = 8
+TWO_TONE_SETTLE_WORDS = 6
 FIXTURE_STEP = 20e-9
 
 
@@ -110,8 +112,9 @@ def schedule(bench, phase=0.0):
     if bench == "leakage":
         return reset + [128] * leakage_mid_words() + [255] * LEAKAGE_FULL_WORDS
     if bench == "twotone":
-        pattern = two_tone_codes(phase) * 2
-        return reset + pattern[: TWO_TONE_SETTLE_WORDS + timing.TWO_TONE_WORDS] + [255] * TWO_TONE_REFERENCE_WORDS
+        pattern = two_tone_codes(phase) * 3
+        record = pattern[TWO_TONE_FIRST_CODE : TWO_TONE_FIRST_CODE + TWO_TONE_SETTLE_WORDS + timing.TWO_TONE_WORDS]
+        return reset + record + [255] * TWO_TONE_REFERENCE_WORDS
     if bench == "inl_load":
         return reset + [code for code in LOAD_CODES for _ in range(LOAD_SLOT_WORDS)]
     if bench in ("inl", "inl_sweep"):
@@ -190,6 +193,8 @@ def plan_params():
     inl_pulse = timing.d_change(RESET_WORDS) + 1.0e-9
     lines.append(f".param inl_lo_delay={inl_pulse:.9e}")
     lines.append(f".param inl_slot={INL_SLOT_WORDS * timing.T_CLK:.9e}")
+    lines.append(f".param t_two_tone_begin={timing.d_change(RESET_WORDS):.9e}")
+    lines.append(f".param two_tone_first_code={TWO_TONE_FIRST_CODE}")
     lines.append(f".param t_two_tone={two_tone_start():.9e}")
     lines.append(f".param t_two_tone_reference={two_tone_reference_start():.9e}")
     lines.append(f".param fixture_step={FIXTURE_STEP:.9e}")
