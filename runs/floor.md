@@ -1,7 +1,7 @@
 # Recorded run: floor
 
 Written by `python3 -m nahanni.record` from the log of make floor (signoff sim signoff/nahanni.toml floor --corner tt),
-run at 2026-12-20 11:44 UTC on commit 4436d82 (x86_64), on the twotone bench with the die replaced by exact current sources.
+run at 2026-12-20 11:45 UTC on commit b312ba7 (x86_64), on the twotone bench with the die replaced by exact current sources.
 It finished and printed its figures.
 
 ```
