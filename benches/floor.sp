@@ -18,7 +18,7 @@ bn vdd_src dn i = {ifs/2}*(1 - v(env)*v(lo))
 cdp dp 0 0.6p
 cdn dn 0 0.6p
 
-.tran 5p {tstop_twotone} 0 10p
+.tran 5p {tstop_twotone} 0 20p
 
 .control
 set num_threads=1

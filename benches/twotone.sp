@@ -12,7 +12,7 @@ vlo lo_src 0 pulse(0 {vddl} {lo_delay} {t_edge} {t_edge} {t_lo/2 - t_edge} {t_lo
 rlo lo_src LO_IN 50
 xbrd OUTP OUTN vdd_src RF nahanni_board
 
-.tran 5p {tstop_twotone} 0 10p
+.tran 5p {tstop_twotone} 0 20p
 
 .control
 set num_threads=1
