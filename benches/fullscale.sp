@@ -1,7 +1,7 @@
 Nahanni-TX full-scale carrier
 * Starts at code 128 (reset), steps to code 255, settles 30 ns and measures
-* 16 LO cycles at the 50 ohm load. Also reports the LO edges and crossing skew
-* at the cells and the dip of a unary cell's switch common node.
+* 8 LO cycles at the 50 ohm load. Also reports the LO edges and crossing skew
+* at the array's pins.
 
 .include benches/harness.spice
 .include benches/start_code128.spice
@@ -16,17 +16,16 @@ xbrd OUTP OUTN vdd_src RF nahanni_board
 
 .control
 set num_threads=1
-save v(rf) v(xdut.lo) v(xdut.lob) v(xdut.xarr.xt1.com) i(v.xbrd.xfeedp.vmeter) i(v.xbrd.xfeedn.vmeter)
+save v(rf) v(xdut.lo) v(xdut.lob) i(v.xbrd.xfeedp.vmeter) i(v.xbrd.xfeedn.vmeter)
 run
 let rf = v(rf)
 let lo = v(xdut.lo)
 let lob = v(xdut.lob)
-let common = v(xdut.xarr.xt1.com)
 let i_choke_p = i(v.xbrd.xfeedp.vmeter)
 let i_choke_n = i(v.xbrd.xfeedn.vmeter)
 set wr_singlescale
 set wr_vecnames
-wrdata fullscale.txt rf lo lob common
+wrdata fullscale.txt rf lo lob
 wrdata chokes.txt i_choke_p i_choke_n
 .endc
 .end

@@ -1,7 +1,7 @@
 Nahanni-TX word load with the LO held
 * LO_IN is held high and runs four-period bursts, each of which loads one
-* code through the logic, the capture flops and flop A. The state of every
-* flop A is read at the end of each hold and compared with its code.
+* code through the logic, the capture flops and flop A. The output current
+* at the end of each hold is compared with its code.
 
 .include benches/harness.spice
 .include benches/start_code128.spice
@@ -21,31 +21,12 @@ rload_n load_n OUTN 100
 
 .control
 set num_threads=1
-save i(vmeter_p) i(vmeter_n) v(xdut.xarr.xt1.xfa.s) v(xdut.xarr.xt2.xfa.s) v(xdut.xarr.xt3.xfa.s) v(xdut.xarr.xt4.xfa.s) v(xdut.xarr.xt5.xfa.s) v(xdut.xarr.xt6.xfa.s) v(xdut.xarr.xt7.xfa.s) v(xdut.xarr.xt8.xfa.s) v(xdut.xarr.xt9.xfa.s) v(xdut.xarr.xt10.xfa.s) v(xdut.xarr.xt11.xfa.s) v(xdut.xarr.xt12.xfa.s) v(xdut.xarr.xt13.xfa.s) v(xdut.xarr.xt14.xfa.s) v(xdut.xarr.xt15.xfa.s) v(xdut.xarr.xb0.xfa.s) v(xdut.xarr.xb1.xfa.s) v(xdut.xarr.xb2.xfa.s) v(xdut.xarr.xb3.xfa.s)
+save i(vmeter_p) i(vmeter_n)
 run
 let i_out_p = i(vmeter_p)
 let i_out_n = i(vmeter_n)
-let a_t1 = v(xdut.xarr.xt1.xfa.s)
-let a_t2 = v(xdut.xarr.xt2.xfa.s)
-let a_t3 = v(xdut.xarr.xt3.xfa.s)
-let a_t4 = v(xdut.xarr.xt4.xfa.s)
-let a_t5 = v(xdut.xarr.xt5.xfa.s)
-let a_t6 = v(xdut.xarr.xt6.xfa.s)
-let a_t7 = v(xdut.xarr.xt7.xfa.s)
-let a_t8 = v(xdut.xarr.xt8.xfa.s)
-let a_t9 = v(xdut.xarr.xt9.xfa.s)
-let a_t10 = v(xdut.xarr.xt10.xfa.s)
-let a_t11 = v(xdut.xarr.xt11.xfa.s)
-let a_t12 = v(xdut.xarr.xt12.xfa.s)
-let a_t13 = v(xdut.xarr.xt13.xfa.s)
-let a_t14 = v(xdut.xarr.xt14.xfa.s)
-let a_t15 = v(xdut.xarr.xt15.xfa.s)
-let a_b0 = v(xdut.xarr.xb0.xfa.s)
-let a_b1 = v(xdut.xarr.xb1.xfa.s)
-let a_b2 = v(xdut.xarr.xb2.xfa.s)
-let a_b3 = v(xdut.xarr.xb3.xfa.s)
 set wr_singlescale
 set wr_vecnames
-wrdata inl_load.txt i_out_p i_out_n a_t1 a_t2 a_t3 a_t4 a_t5 a_t6 a_t7 a_t8 a_t9 a_t10 a_t11 a_t12 a_t13 a_t14 a_t15 a_b0 a_b1 a_b2 a_b3
+wrdata inl_load.txt i_out_p i_out_n
 .endc
 .end

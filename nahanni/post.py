@@ -108,9 +108,7 @@ def lo_figures(time, lo, lob, start, stop):
 
 def fullscale(folder):
     figures = check_chokes(folder)
-    time, (load, lo, lob, common) = read_wrdata(
-        folder / "fullscale.txt", ["rf", "lo", "lob", "common"]
-    )
+    time, (load, lo, lob) = read_wrdata(folder / "fullscale.txt", ["rf", "lo", "lob"])
     start = timing.d_change(stimulus.RESET_WORDS) + stimulus.SETTLE
     cycles = stimulus.MEASURE_CYCLES
     stop = start + cycles * timing.T_LO
@@ -118,8 +116,6 @@ def fullscale(folder):
     figures["carrier_mv"] = amplitude * 1e3
     figures["pout_dbm"] = measure.dbm(amplitude)
     figures.update(lo_figures(time, lo, lob, start, stop))
-    keep = (time >= start) & (time <= stop)
-    figures["common_dip_mv"] = (np.mean(common[keep]) - np.min(common[keep])) * 1e3
     return figures
 
 
@@ -238,32 +234,33 @@ def inl_sweep(folder):
     }
 
 
-def loaded_bits(time, storage, check_times):
-    """Bit held by each flop A at each check time, from its slave node (which holds not D)."""
-    bits = []
-    for when in check_times:
-        if not time[0] <= when <= time[-1]:
-            raise WaveformError(f"no samples at {when:.4g} s")
-        levels = [float(np.interp(when, time, node)) for node in storage]
-        high = max(max(node) for node in storage)
-        bits.append([level < high / 2 for level in levels])
-    return bits
+def load_errors(codes, currents, threshold=0.5):
+    """Codes whose output current misses the straight line through codes 0 and 255.
+
+    The differential current of an ideal DAC is (2 * code - 255) unit
+    currents, so one LSB of it is two units, and one cell loaded wrong moves
+    a code by at least one LSB. Mismatch moves it by about a tenth.
+    """
+    measured = dict(zip(codes, currents))
+    if 0 not in measured or 255 not in measured:
+        raise WaveformError("the word-load check needs codes 0 and 255 for its line")
+    lsb = (measured[255] - measured[0]) / 255
+    if not lsb > 0:
+        raise WaveformError(f"full scale does not exceed code 0 ({measured[255]:.4g} A, {measured[0]:.4g} A)")
+    misses = [code for code in codes if abs(measured[code] - measured[0] - code * lsb) > threshold * lsb]
+    return misses, lsb
 
 
 def inl_load(folder):
-    names = ["i_out_p", "i_out_n"] + [f"a_{cell}" for cell in stimulus.CELLS]
-    time, columns = read_wrdata(folder / "inl_load.txt", names)
-    positive, negative, storage = columns[0], columns[1], columns[2:]
+    time, (positive, negative) = read_wrdata(folder / "inl_load.txt", ["i_out_p", "i_out_n"])
     checks = [stimulus.load_check_time(slot) for slot in range(len(stimulus.LOAD_CODES))]
-    held = loaded_bits(time, storage, checks)
-    figures = {}
-    errors = 0
-    for code, bits, when in zip(stimulus.LOAD_CODES, held, checks):
-        wrong = sum(bit != expected for bit, expected in zip(bits, stimulus.cell_bits(code)))
-        errors += wrong
-        current = float(np.interp(when, time, positive - negative))
-        figures[f"current_{code}_ua"] = current * 1e6
-    figures["load_errors"] = errors
+    if checks[-1] > time[-1]:
+        raise WaveformError("the run ends before the last check")
+    currents = [float(np.interp(when, time, positive - negative)) for when in checks]
+    misses, lsb = load_errors(stimulus.LOAD_CODES, currents)
+    figures = {f"current_{code}_ua": current * 1e6 for code, current in zip(stimulus.LOAD_CODES, currents)}
+    figures["lsb_ua"] = lsb * 1e6
+    figures["load_errors"] = len(misses)
     figures["load_codes"] = len(stimulus.LOAD_CODES)
     return figures
 

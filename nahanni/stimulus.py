@@ -248,14 +248,17 @@ def start_lines(code=128):
     """.ic lines that load every cell's flops with a code.
 
     The word clock flop starts at the CLK level that it samples first, which
-    is low, because CLK rises only after the first LO_IN rising edge.
+    is low, because CLK rises only after the first LO_IN rising edge. Each
+    flop node is named twice, as in the schematic and as in the flat netlist
+    of the drawn array, and ngspice ignores the name that a run lacks.
     """
     lines = [f".ic v({WORD_CLOCK_FLOP}.m)=0 v({WORD_CLOCK_FLOP}.s)={{vddl}}"]
-    for cell, bit in zip(CELLS, cell_bits(code)):
-        high, low = ("{vddl}", "0") if bit else ("0", "{vddl}")
-        for flop in FLOPS:
-            node = f"xdut.xarr.x{cell}.{flop}"
-            lines.append(f".ic v({node}.m)={high} v({node}.s)={low}")
+    for separator in (".", "_"):
+        for cell, bit in zip(CELLS, cell_bits(code)):
+            high, low = ("{vddl}", "0") if bit else ("0", "{vddl}")
+            for flop in FLOPS:
+                node = f"xdut.xarr.x{cell}{separator}{flop}{separator}"
+                lines.append(f".ic v({node}m)={high} v({node}s)={low}")
     return lines
 
 

@@ -77,46 +77,42 @@ def test_ringing_between_edges_is_not_an_edge():
     assert figures["lo_edge_ps"] < 80
 
 
-def test_loaded_bits_reads_the_slave_node_as_not_d():
-    time = np.linspace(0.0, 10e-9, 11)
-    low, high = np.zeros(11), np.full(11, 1.8)
-    assert post.loaded_bits(time, [low, high], [5e-9]) == [[True, False]]
+def test_load_errors_pass_an_ideal_dac():
+    codes = [255, 0, 90, 165]
+    currents = [(2 * code - 255) * 18e-6 for code in codes]
+    misses, lsb = post.load_errors(codes, currents)
+    assert misses == []
+    assert lsb == pytest.approx(36e-6)
 
 
-def test_loaded_bits_follow_a_change():
-    time = np.linspace(0.0, 10e-9, 11)
-    node = np.where(time < 4e-9, 1.8, 0.0)
-    assert post.loaded_bits(time, [node, np.full(11, 1.8)], [2e-9, 8e-9]) == [[False, False], [True, False]]
+@pytest.mark.parametrize("code, units", [(90, 2), (165, -2), (90, 32)])
+def test_load_errors_catch_one_wrong_cell(code, units):
+    codes = [255, 0, 90, 165]
+    currents = [(2 * value - 255 + (units if value == code else 0)) * 18e-6 for value in codes]
+    misses, _ = post.load_errors(codes, currents)
+    assert misses == [code]
 
 
-def test_loaded_bits_refuse_a_time_outside_the_run():
-    time = np.linspace(0.0, 10e-9, 11)
+def test_load_errors_refuse_a_reversed_line():
     with pytest.raises(WaveformError):
-        post.loaded_bits(time, [np.zeros(11)], [12e-9])
+        post.load_errors([255, 0], [-1e-3, 1e-3])
 
 
-def test_inl_load_counts_a_wrong_cell(tmp_path, monkeypatch):
-    time = np.linspace(0.0, 120e-9, 1201)
-    columns = {"i_out_p": np.zeros_like(time), "i_out_n": np.zeros_like(time)}
-    for index, cell in enumerate(stimulus.CELLS):
-        node = np.full_like(time, 1.8)
-        for slot, code in enumerate(stimulus.LOAD_CODES):
-            start = stimulus.load_burst_start(slot)
-            if stimulus.cell_bits(code)[index]:
-                node[time >= start] = 0.0
-            else:
-                node[time >= start] = 1.8
-        columns[f"a_{cell}"] = node
-    # cell t3 holds the wrong bit through the last slot
-    last = stimulus.load_burst_start(len(stimulus.LOAD_CODES) - 1)
-    columns["a_t3"][time >= last] = 1.8 - columns["a_t3"][time >= last]
-    names = list(columns)
-    rows = np.column_stack([time] + [columns[name] for name in names])
-    path = tmp_path / "inl_load.txt"
-    np.savetxt(path, rows, header=" ".join(["time"] + names), comments="")
+def test_load_errors_need_both_ends():
+    with pytest.raises(WaveformError):
+        post.load_errors([255, 90], [1e-3, 0.0])
+
+
+def test_inl_load_reads_each_check(tmp_path):
+    time = np.linspace(0.0, 120e-9, 2401)
+    difference = np.zeros_like(time)
+    for slot, code in enumerate(stimulus.LOAD_CODES):
+        difference[time >= stimulus.load_burst_start(slot) + 10e-9] = (2 * code - 255) * 18e-6
+    rows = np.column_stack([time, difference / 2, -difference / 2])
+    np.savetxt(tmp_path / "inl_load.txt", rows, header="time i_out_p i_out_n", comments="")
     figures = post.inl_load(tmp_path)
-    assert figures["load_codes"] == 4
-    assert figures["load_errors"] == 1
+    assert figures["load_errors"] == 0
+    assert figures["current_90_ua"] == pytest.approx((2 * 90 - 255) * 18)
 
 
 def test_inl_load_fails_without_its_file(tmp_path):
