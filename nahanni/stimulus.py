@@ -250,12 +250,15 @@ def start_lines(code=128):
     The word clock flop starts at the CLK level that it samples first, which
     is low, because CLK rises only after the first LO_IN rising edge. Each
     flop node is named twice, as in the schematic and as in the flat netlist
-    of the drawn array, and ngspice ignores the name that a run lacks.
+    of the drawn array, and ngspice ignores the name that a run lacks. Those
+    lines hold plain numbers, because ngspice stops on a parameter in an .ic
+    that also names a missing node. The 1.8 V start level is a valid one at
+    every corner, and the operating point settles it to the corner's VDDL.
     """
     lines = [f".ic v({WORD_CLOCK_FLOP}.m)=0 v({WORD_CLOCK_FLOP}.s)={{vddl}}"]
     for separator in (".", "_"):
         for cell, bit in zip(CELLS, cell_bits(code)):
-            high, low = ("{vddl}", "0") if bit else ("0", "{vddl}")
+            high, low = ("1.8", "0") if bit else ("0", "1.8")
             for flop in FLOPS:
                 node = f"xdut.xarr.x{cell}{separator}{flop}{separator}"
                 lines.append(f".ic v({node}m)={high} v({node}s)={low}")

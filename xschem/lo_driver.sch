@@ -9,11 +9,11 @@ C {wck_flop.sym} 0 1100 0 0 {name=XFW}
 C {devices/lab_pin.sym} -80 1100 0 0 {name=lw0 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -80 1120 0 0 {name=lw1 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} -80 1140 0 0 {name=lw2 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} -80 1160 0 0 {name=lw3 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} -80 1180 0 0 {name=lw4 sig_type=std_logic lab=a3}
+C {devices/lab_pin.sym} -80 1160 0 0 {name=lw3 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} -80 1180 0 0 {name=lw4 sig_type=std_logic lab=LOB}
 C {devices/lab_pin.sym} 80 1100 0 0 {name=lw5 sig_type=std_logic lab=wq}
 C {devices/lab_pin.sym} 80 1120 0 0 {name=lw6 sig_type=std_logic lab=wqn}
-T {word clock flop samples CLK on the LO rising edge, half an LO period from either CLK edge, clocked from stage 3 to save two stages of delay} -60 1040 0 0 0.2 0.2 {}
+T {word clock flop samples CLK on the LO rising edge, half an LO period from either CLK edge, so QC moves in the middle of an LO half period} -60 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 1100 0 0 {name=MPW1
 L=0.15
 W=4
