@@ -64,7 +64,7 @@ floor:
 	signoff sim signoff/nahanni.toml floor --corner tt | tee build/floor.log
 	python3 -m nahanni.record floor build/floor.log runs/floor.md
 
-inl-sweep: netlist logic
+inl-sweep: netlist
 	@mkdir -p runs
 	signoff sim signoff/nahanni.toml inl_sweep --corner tt | tee build/inl_sweep.log
 	python3 -m nahanni.record inl_sweep build/inl_sweep.log runs/inl_sweep.md

@@ -1,26 +1,66 @@
-Nahanni-TX static INL with the LO held
-* The chokes and balun give way to 100 ohm to VDD on each side. LO_IN is held
-* high and pulsed low once per slot of four words, after the slot's code has
-* reached the cells' D, which loads both retiming flops. The differential
-* output current is sampled at the end of each slot.
+Nahanni-TX static INL by operating points
+* LO_IN is held high, so each cell's switches follow flop A and the array is
+* a static DAC. Each code is one operating point, set by altering the code
+* source, so the run keeps one mismatch draw. The 21 states build every code
+* by superposition, four codes check it, and code 0 comes again at the end.
 
-.include benches/harness.spice
-.include benches/start_code128.spice
-.model codes d_source(input_file="$ROOT/tests/cases/inl_codes.txt")
-.model logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/nahanni_logic.vvp"])
+.include spice/nahanni_tx.spice
 
-.include benches/inl_drive.spice
+* supplies, each through its bond wire and trace
+vdd_src vdd_src 0 {vdd}
+lvdd vdd_src vdd_bond 1n
+rvdd vdd_bond VDD 0.1
+vss_src vss_src 0 0
+lvss vss_src vss_bond 1n
+rvss vss_bond VSS 0.1
+vddl_src vddl_src 0 {vddl}
+lvddl vddl_src vddl_bond 1n
+rvddl vddl_bond VDDL 0.1
+vssl_src vssl_src 0 0
+lvssl vssl_src vssl_bond 1n
+rvssl vssl_bond VSSL 0.1
 
-.tran 20p {tstop_inl} 0 100p
+* reference current with its source's own 1 Mohm and 1 pF
+iref vdd_src IREF 72u
+rref vdd_src IREF 1meg
+cref vdd_src IREF 1p
+
+* LO held high through its 50 ohm source
+vlo lo_src 0 {vddl}
+rlo lo_src LO_IN 50
+
+* 100 ohm to VDD on each side
+vmeter_p vdd_src load_p 0
+rload_p load_p OUTP 100
+vmeter_n vdd_src load_n 0
+rload_n load_n OUTN 100
+
+.include benches/inl_state.spice
+
+xdut VDD VSS VDDL VSSL IREF LO_IN
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3 OUTP OUTN nahanni_tx
+
+* Without a shunt some codes fail gmin and source stepping and fall back to a
+* transient operating point. 1 nS from every node to ground lets every point
+* converge and moves the INL at code 128 by 0.0003 LSB. ngspice applies the
+* shunt only once gmin stepping has run, so every point starts with gmin
+* stepping, which also makes each point independent of the one before
+* (design note on INL operating points).
+.options gshunt=1e-9 noopiter
 
 .control
 set num_threads=1
-save i(vmeter_p) i(vmeter_n)
-run
-let i_out_p = i(vmeter_p)
-let i_out_n = i(vmeter_n)
-set wr_singlescale
-set wr_vecnames
-wrdata inl.txt i_out_p i_out_n
+set numdgt=12
+foreach code 0 1 2 4 8 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240 255 64 127 128 191 0
+  alter vcode dc = $code
+  destroy all
+  op
+  let inl_code = $code
+  print inl_code v(vddl_src) i(vmeter_p) i(vmeter_n) v(xdut.lo) v(xdut.lob) >> inl_ops.txt
+  foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3
+    print v(xdut.xarr.x{$cell}.xfa.m) v(xdut.xarr.x{$cell}.xfa.s) i(vhold_{$cell}_a) >> inl_ops.txt
+    print v(xdut.xarr.x{$cell}.xfb.m) v(xdut.xarr.x{$cell}.xfb.s) i(vhold_{$cell}_b) >> inl_ops.txt
+  end
+end
 .endc
 .end

@@ -1,24 +1,64 @@
 Nahanni-TX static INL over all 256 codes
-* The inl bench's drive with one slot for every code, for the recorded sweep
-* that checks its superposition.
+* The inl bench's operating points taken at every code, for the recorded
+* sweep that checks its superposition.
 
-.include benches/harness.spice
-.include benches/start_code128.spice
-.model codes d_source(input_file="$ROOT/tests/cases/inl_sweep_codes.txt")
-.model logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/nahanni_logic.vvp"])
+.include spice/nahanni_tx.spice
 
-.include benches/inl_drive.spice
+* supplies, each through its bond wire and trace
+vdd_src vdd_src 0 {vdd}
+lvdd vdd_src vdd_bond 1n
+rvdd vdd_bond VDD 0.1
+vss_src vss_src 0 0
+lvss vss_src vss_bond 1n
+rvss vss_bond VSS 0.1
+vddl_src vddl_src 0 {vddl}
+lvddl vddl_src vddl_bond 1n
+rvddl vddl_bond VDDL 0.1
+vssl_src vssl_src 0 0
+lvssl vssl_src vssl_bond 1n
+rvssl vssl_bond VSSL 0.1
 
-.tran 20p {tstop_inl_sweep} 0 100p
+* reference current with its source's own 1 Mohm and 1 pF
+iref vdd_src IREF 72u
+rref vdd_src IREF 1meg
+cref vdd_src IREF 1p
+
+* LO held high through its 50 ohm source
+vlo lo_src 0 {vddl}
+rlo lo_src LO_IN 50
+
+* 100 ohm to VDD on each side
+vmeter_p vdd_src load_p 0
+rload_p load_p OUTP 100
+vmeter_n vdd_src load_n 0
+rload_n load_n OUTN 100
+
+.include benches/inl_state.spice
+
+xdut VDD VSS VDDL VSSL IREF LO_IN
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3 OUTP OUTN nahanni_tx
+
+* Without a shunt some codes fail gmin and source stepping and fall back to a
+* transient operating point. 1 nS from every node to ground lets every point
+* converge and moves the INL at code 128 by 0.0003 LSB. ngspice applies the
+* shunt only once gmin stepping has run, so every point starts with gmin
+* stepping, which also makes each point independent of the one before
+* (design note on INL operating points).
+.options gshunt=1e-9 noopiter
 
 .control
 set num_threads=1
-save i(vmeter_p) i(vmeter_n)
-run
-let i_out_p = i(vmeter_p)
-let i_out_n = i(vmeter_n)
-set wr_singlescale
-set wr_vecnames
-wrdata inl_sweep.txt i_out_p i_out_n
+set numdgt=12
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99 100 101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120 121 122 123 124 125 126 127 128 129 130 131 132 133 134 135 136 137 138 139 140 141 142 143 144 145 146 147 148 149 150 151 152 153 154 155 156 157 158 159 160 161 162 163 164 165 166 167 168 169 170 171 172 173 174 175 176 177 178 179 180 181 182 183 184 185 186 187 188 189 190 191 192 193 194 195 196 197 198 199 200 201 202 203 204 205 206 207 208 209 210 211 212 213 214 215 216 217 218 219 220 221 222 223 224 225 226 227 228 229 230 231 232 233 234 235 236 237 238 239 240 241 242 243 244 245 246 247 248 249 250 251 252 253 254 255 0
+  alter vcode dc = $code
+  destroy all
+  op
+  let inl_code = $code
+  print inl_code v(vddl_src) i(vmeter_p) i(vmeter_n) v(xdut.lo) v(xdut.lob) >> inl_sweep_ops.txt
+  foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3
+    print v(xdut.xarr.x{$cell}.xfa.m) v(xdut.xarr.x{$cell}.xfa.s) i(vhold_{$cell}_a) >> inl_sweep_ops.txt
+    print v(xdut.xarr.x{$cell}.xfb.m) v(xdut.xarr.x{$cell}.xfb.s) i(vhold_{$cell}_b) >> inl_sweep_ops.txt
+  end
+end
 .endc
 .end

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import measure, stimulus, timing
+from . import measure, operating, stimulus, timing
 from .waveform import WaveformError, read_wrdata
 
 CHOKE_TOLERANCE = 50e-6
@@ -180,39 +180,26 @@ def twotone(folder):
     return figures
 
 
-def inl_slots(folder, bench):
-    """Differential output current at the end of every INL slot, by code."""
-    time, (positive, negative) = read_wrdata(folder / f"{bench}.txt", ["i_out_p", "i_out_n"])
-    measured = {}
-    for slot, code in enumerate(stimulus.inl_codes(bench)):
-        edge = stimulus.RESET_WORDS + stimulus.INL_SLOT_WORDS * (slot + 1)
-        start = timing.CLK_EDGE0 + edge * timing.T_CLK
-        keep = (time >= start) & (time <= start + timing.T_CLK / 2)
-        if keep.sum() < 2:
-            raise WaveformError(f"no samples in the slot of code {code}")
-        measured.setdefault(code, []).append(float(np.mean(positive[keep] - negative[keep])))
-    return measured
-
-
 def inl(folder):
-    measured = inl_slots(folder, "inl")
-    states = {code: values[0] for code, values in measured.items()}
-    currents = measure.superposed_currents(states)
+    points = operating.bench_currents(folder, "inl")
+    count = len(stimulus.INL_STATES)
+    currents = measure.superposed_currents(dict(points[:count]))
     worst, code = measure.inl_lsb(currents)
     lsb = (currents[255] - currents[0]) / 255
     figures = {"inl_lsb": worst, "inl_worst_code": code, "lsb_ua": lsb * 1e6}
     errors = []
-    for direct in stimulus.INL_DIRECT:
-        error = (measured[direct][-1] - currents[direct]) / lsb
+    for direct, current in points[count:-1]:
+        error = (current - currents[direct]) / lsb
         figures[f"superposition_error_{direct}_lsb"] = error
         errors.append(abs(error))
     figures["superposition_error_lsb"] = max(errors)
+    figures["repeat_error_lsb"] = operating.repeat_error_lsb(points[0][1], points[-1][1], lsb)
     return figures
 
 
 def inl_sweep(folder):
-    measured = inl_slots(folder, "inl_sweep")
-    currents = np.array([measured[code][0] for code in range(256)])
+    points = operating.bench_currents(folder, "inl_sweep")
+    currents = np.array([current for _, current in points[:256]])
     worst, code = measure.inl_lsb(currents)
     states = {code: currents[code] for code in stimulus.INL_STATES}
     superposed = measure.superposed_currents(states)
@@ -223,6 +210,7 @@ def inl_sweep(folder):
         "inl_superposed_lsb": measure.inl_lsb(superposed)[0],
         "superposition_error_lsb": float(np.max(np.abs(currents - superposed)) / lsb),
         "dnl_lsb": float(np.max(np.abs(np.diff(currents) / lsb - 1))),
+        "repeat_error_lsb": operating.repeat_error_lsb(points[0][1], points[-1][1], lsb),
     }
 
 

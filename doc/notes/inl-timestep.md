@@ -1,17 +1,89 @@
-# INL bench stops on time-step failures
+# Old INL bench stopped on time-step failures
 
-The INL bench holds the LO, lets the step grow to 100 ps between events, and
-uses slots of four CLK periods. With the weight-scaled cells, six of the ten
-mismatch samples at tt stopped with 'timestep too small' (1.25e-22 s), each
-exactly at a corner of the CLK source's ramp, and the full 256-code sweep
-stopped the same way at 88.7 ns. Rerunning one failing deck by itself
-finished, so the failure depends on more than the deck, most likely on the
-timing of the logic co-simulation. The four samples that finished gave 0.061
-to 0.133 LSB.
+The first INL bench was a transient. It held LO_IN high, pulsed it low once
+per slot of four words after the logic had put the slot's code on the cells'
+D, and read the differential output current at the end of each slot. Six of
+ten mismatch samples at tt stopped with 'timestep too small' (1.25e-22 s),
+each at a corner of the CLK ramp or inside an LO_IN pulse, and the full
+256-code sweep stopped the same way at 88.7 ns. A 10 ps step limit with
+two-word slots did not help. The INL bench now takes its codes as DC operating
+points (design note on INL operating points), so it cannot meet this failure,
+but the benches that run the LO with the logic in d_cosim can.
 
-A first attempt gave the bench the 10 ps step limit of the benches that run
-the LO, which never failed in about fifty runs, with two-word slots to keep
-the run short. It did not help: the first three samples all stopped the same
-way, at CLK ramp corners and once 170 ps into an LO_IN pulse, with the step
-down to 1.25e-23 s. That attempt was taken back. The cause is still open, so
-the INL row stays on the pending list.
+## Minimal deck
+
+The failure needs the whole die, the logic in d_cosim, the LO pulses, KLU and
+the mismatch draw of sample 10. Cut to 48 ns it still stops at exactly the
+time of the full run (46.6049 ns, 44 to 51 s of CPU). To run it, take the
+`run.sp` of any signoff run of this configuration at tt, keep its lines up to
+and including `.include cells.spice`, set `.option seed=10 klu`, and append
+the lines below. Run `ngspice -b` in that folder with SPICE_USERINIT_DIR set
+to that configuration's `spice` folder, so the project root is on the source
+path. The path to the compiled logic must be made absolute.
+
+```
+.include benches/harness.spice
+.include benches/start_code128.spice
+.model codes d_source(input_file="inl_codes.txt")
+.model logic d_cosim(simulation="ivlng" sim_args=["build/logic/nahanni_logic.vvp"])
+
+* LO_IN held high and pulsed low once per slot of four words
+.param inl_lo_delay=1.784833747e-08 inl_slot=1.985111663e-08
+vlo lo_src 0 pulse({vddl} 0 {inl_lo_delay} {t_edge} {t_edge} {t_lo/2 - t_edge} {inl_slot})
+rlo lo_src LO_IN 50
+
+vmeter_p vdd_src load_p 0
+rload_p load_p OUTP 100
+vmeter_n vdd_src load_n 0
+rload_n load_n OUTN 100
+
+.tran 20p 48n 0 100p
+
+.control
+set num_threads=1
+run
+.endc
+.end
+```
+
+`inl_codes.txt` holds the first eleven words of the old code file (reset at
+code 128, then codes 0 and 1 for four words each):
+
+```
+* time rst_n code[7] .. code[0]
+0.000000e+00 0s 1s 0s 0s 0s 0s 0s 0s 0s
+4.391390e-09 0s 1s 0s 0s 0s 0s 0s 0s 0s
+9.354169e-09 1s 0s 0s 0s 0s 0s 0s 0s 0s
+1.431695e-08 1s 0s 0s 0s 0s 0s 0s 0s 0s
+1.927973e-08 1s 0s 0s 0s 0s 0s 0s 0s 0s
+2.424251e-08 1s 0s 0s 0s 0s 0s 0s 0s 0s
+2.920529e-08 1s 0s 0s 0s 0s 0s 0s 0s 1s
+3.416806e-08 1s 0s 0s 0s 0s 0s 0s 0s 1s
+3.913084e-08 1s 0s 0s 0s 0s 0s 0s 0s 1s
+4.409362e-08 1s 0s 0s 0s 0s 0s 0s 0s 1s
+4.905640e-08 1s 0s 0s 0s 0s 0s 0s 1s 0s
+```
+
+## What moves it
+
+Each line below changes one thing in the 48 ns deck and was run once.
+
+| Change | Result |
+|---|---|
+| none (as above) | stops at 46.6049 ns |
+| Sparse in place of KLU | runs to 48 ns (94 s of CPU) |
+| no mismatch (`MC_MM_SWITCH=0`) | runs to 48 ns |
+| logic and code file replaced by sources that give D the same 80 ps edges | runs to 48 ns |
+| LO_IN held at VDDL with no pulses | runs to 48 ns |
+| pulse delay and period written as `17.84833747n` and `19.85111663n` | runs to 48 ns |
+
+The last line is the telling one. Written as a literal, the pulse period is
+one floating-point step (3.3e-24 s) away from the parameter, and that alone
+makes the failure go away. So the failure is not a fault of the circuit at a
+particular instant. It comes from the exact sequence of time steps that KLU,
+the breakpoints of the sources and the logic's events produce together, which
+is why it turns up in some mismatch samples and not in others. Switching to
+Sparse or nudging a source time gets one run past it and fixes nothing, and
+Sparse costs about twice the CPU time. A bench that meets it again should be
+rerun once with Sparse to tell this failure from a real one. A lasting cure
+for the transient benches is not known yet.
