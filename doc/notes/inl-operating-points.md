@@ -34,16 +34,40 @@ gmin stepping from zero and ends with the shunt in place. This also makes each
 point independent of the point before, and the repeated code 0 reads the same
 to all printed digits. In sample 1 the shunt moved the INL at code 128 from
 0.0610 to 0.0607 LSB (the same point solved without it), and at the ends it
-takes about 0.2 uA off each output, a gain error of 4e-5.
+shrinks the differential current by 0.19 uA, a gain error of 4e-5.
+
+## Results
+
+These come from `signoff sim signoff/nahanni.toml inl --corner tt --samples 10`
+on the bench as it stands in the commit that adds this note. Every sample gave
+a figure, no point needed the transient fallback, and the repeated code 0 read
+the same at both ends of every run.
+
+| Sample | inl_lsb | Worst code | superposition_error_lsb |
+|---|---|---|---|
+| 1 | 0.106 | 113 | 8.8e-5 |
+| 2 | 0.101 | 62 | 8.2e-5 |
+| 3 | 0.149 | 194 | 1.03e-4 |
+| 4 | 0.074 | 60 | 9.6e-5 |
+| 5 | 0.148 | 177 | 1.00e-4 |
+| 6 | 0.064 | 24 | 1.05e-4 |
+| 7 | 0.097 | 94 | 9.6e-5 |
+| 8 | 0.093 | 175 | 9.0e-5 |
+| 9 | 0.120 | 88 | 8.9e-5 |
+| 10 | 0.163 | 160 | 9.8e-5 |
+
+The worst sample gives 0.163 LSB against the specification's 0.6 LSB. Without
+mismatch the sweep of all 256 codes gives 0.0005 LSB.
 
 ## Cost
 
-In these runs one operating point costs 1 to 5 s of CPU and the deck costs
-about 6 s to load. The inl bench takes 26 points (21 states, codes 64, 127,
-128 and 191, code 0 again), about 50 s of CPU a sample. Taking all 256 codes
-directly costs about 8 CPU-minutes a sample, so the bench keeps the
-superposition and the recorded sweep (`make inl-sweep`) takes every code once
-without mismatch.
+Run alone, one sample of the inl bench (26 points: 21 states, codes 64, 127,
+128 and 191, code 0 again) took 38 s of CPU, about 6 s of it to load the deck
+and about 1.2 s a point. The recorded sweep of all 256 codes and the repeated
+code 0 took 4.5 CPU-minutes (`make inl-sweep`, in the recorded run of the INL sweep). Taking all
+256 codes in each of the ten samples would cost about 45 CPU-minutes against
+6.5, while the sweep shows the superposition within 1e-4 LSB of every code, so
+the bench keeps the superposition.
 
 Codes 64 and 128 are themselves superposition states, so their printed
 superposition error is zero and only shows that the points repeat. Codes 127
