@@ -24,7 +24,7 @@ moves by more than 0.001 LSB.
 
 | Attempt | What happened |
 |---|---|
-| `.nodeset` on m and s of both flops, `alterparam` and `reset` per code | Plain Newton iteration failed at every code and gmin stepping drops the nodesets, so the flops came out in whatever state the stepping reached (code 255 read with cell t9 at 0.97 V and b0 in the wrong state). Each `reset` also re-reads the 11,800-line deck, about 15 s a point. |
+| `.nodeset` on m and s of both flops, `alterparam` and `reset` per code | Plain Newton iteration failed at most codes, and gmin stepping drops the nodesets, so the flops came out in whatever state the stepping reached (code 255 read with cell t9 at 0.97 V and b0 in the wrong state). Each `reset` also re-reads the 11,800-line deck, about 15 s a point. |
 | Holds through 10 kohm, `alter` per code, no shunt | The states came out right, but codes 192 and 224 failed dynamic gmin, true gmin and source stepping, and ngspice went on to its transient operating point (`Note: Transient op started`) without an error. |
 | A `.dc` sweep of vcode | Continuation failed at nearly every step and fell back to gmin stepping, and one step ended in the transient operating point as well. |
 | Holds as sources, `gshunt=1e-9` | Every point converged. Sample 2 then read code 0 0.0054 LSB apart at the start and the end of the run. The offset (0.19 uA) is the shunt's own effect at code 0: ngspice puts the shunt in only once gmin stepping has run, and the first point had converged without it. |
