@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 80 1120 0 0 {name=lw6 sig_type=std_logic lab=wqn}
 T {word clock flop samples CLK on the LO rising edge, half an LO period from either CLK edge, so QC moves in the middle of an LO half period} -60 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 1100 0 0 {name=MPW1
 L=0.15
-W=4
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -32,10 +32,10 @@ C {devices/lab_pin.sym} 270 1070 0 0 {name=l500 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 230 1100 0 0 {name=l501 sig_type=std_logic lab=wq}
 C {devices/lab_pin.sym} 270 1130 0 0 {name=l502 sig_type=std_logic lab=wb}
 C {devices/lab_pin.sym} 270 1100 0 0 {name=l503 sig_type=std_logic lab=VDDL}
-T {WCK buffer stage 1, 4/2 um} 310 1080 0 0 0.2 0.2 {}
+T {WCK buffer stage 1, 3/1 um} 310 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 1300 0 0 {name=MNW1
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,8 +54,8 @@ C {devices/lab_pin.sym} 270 1300 0 0 {name=l507 sig_type=std_logic lab=VSSL}
 T {WCK buffer stage 1} 310 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1100 0 0 {name=MPW2
 L=0.15
-W=24
-nf=4
+W=12
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,11 +70,11 @@ C {devices/lab_pin.sym} 520 1070 0 0 {name=l508 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 480 1100 0 0 {name=l509 sig_type=std_logic lab=wb}
 C {devices/lab_pin.sym} 520 1130 0 0 {name=l510 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 520 1100 0 0 {name=l511 sig_type=std_logic lab=VDDL}
-T {stage 2, 24/12 um: 19 cells and the line, fast fall because C takes the word on it} 560 1080 0 0 0.2 0.2 {}
+T {stage 2, 12/4 um: edges near 200 ps, because a faster WCK edge moved the unary switches 7 ps against the binary ones at ss_cold} 560 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MNW2
 L=0.15
-W=12
-nf=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
