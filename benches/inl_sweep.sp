@@ -41,12 +41,10 @@ xdut VDD VSS VDDL VSSL IREF LO_IN CLK
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3 OUTP OUTN nahanni_tx
 
 * Without a shunt some codes fail gmin and source stepping and fall back to a
-* transient operating point. 1 nS from every node to ground lets every point
-* converge and moves the INL at code 128 by 0.0003 LSB. ngspice applies the
-* shunt only once gmin stepping has run, so every point starts with gmin
-* stepping, which also makes each point independent of the one before
-* (design note on INL operating points).
-.options gshunt=1e-9 noopiter
+* transient operating point. rshunt puts 1 nS from every node to ground at
+* every point, with or without gmin stepping, so each point is independent
+* of the one before (design note on INL operating points).
+.options rshunt=1e9
 
 .control
 set num_threads=1

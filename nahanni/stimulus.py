@@ -286,7 +286,8 @@ def inl_state_lines():
     lines = ["vcode code 0 0", "", "* data inputs"]
     for cell in CELLS:
         lines.append(f"bdata_{cell} {cell.upper()} 0 V = {{vddl}} * {bit_expression(cell)}")
-    lines += ["", "* storage holds"]
+    lines += ["", "* storage holds, the word clock flop's first, at the CLK level it samples"]
+    lines.append(f"vhold_word_clock {WORD_CLOCK_FLOP}.m 0 0")
     for cell in CELLS:
         node = f"xdut.xarr.x{cell}"
         lines.append(f"bhold_{cell}_a hold_{cell}_a 0 V = {{vddl}} - V({cell.upper()})")

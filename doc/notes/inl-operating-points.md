@@ -29,17 +29,23 @@ moves by more than 0.001 LSB.
 | A `.dc` sweep of vcode | Continuation failed at nearly every step and fell back to gmin stepping, and one step ended in the transient operating point as well. |
 | Holds as sources, `gshunt=1e-9` | Every point converged. Sample 2 then read code 0 0.0054 LSB apart at the start and the end of the run. The offset (0.19 uA) is the shunt's own effect at code 0: ngspice puts the shunt in only once gmin stepping has run, and the first point had converged without it. |
 
-The bench now uses `.options gshunt=1e-9 noopiter`, so every point begins with
-gmin stepping from zero and ends with the shunt in place. This also makes each
-point independent of the point before, and the repeated code 0 reads the same
-to all printed digits. In sample 1 the shunt moved the INL at code 128 from
-0.0610 to 0.0607 LSB (the same point solved without it), and at the ends it
-shrinks the differential current by 0.19 uA, a gain error of 4e-5.
+| `gshunt=1e-9 noopiter` | Every point began with gmin stepping and ended with the shunt in place, and the repeated code 0 read the same. With the capture flop and the word clock flop in the die this took about 30 s a point, 13 CPU-minutes a sample. |
+
+The bench now uses `.options rshunt=1e9`, which puts the same 1 nS from every
+node to ground at every point whether gmin stepping runs or not, so each
+point is independent of the one before without forcing the stepping. The
+capture flop's two nodes and the word clock flop's master are held as well,
+so no bistable node is left free. The nominal run at tt then takes 26 points
+in about 1.5 minutes and reads the repeated code 0 the same at both ends. In
+sample 1 the shunt moved the INL at code 128 from 0.0610 to 0.0607 LSB (the
+same point solved without it), and at the ends it shrinks the differential
+current by 0.19 uA, a gain error of 4e-5.
 
 ## Results
 
 These come from `signoff sim signoff/nahanni.toml inl --corner tt --samples 10`
-on the bench as it stands in the commit that adds this note. Every sample gave
+on the bench as it stood in the commit that added this note, before the
+capture flop (`gshunt` with `noopiter`). Every sample gave
 a figure, no point needed the transient fallback, and the repeated code 0 read
 the same at both ends of every run.
 
