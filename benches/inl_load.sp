@@ -15,6 +15,9 @@ rload_p load_p OUTP 100
 vmeter_n vdd_src load_n 0
 rload_n load_n OUTN 100
 
+* KLU stops this deck with a time step of 1e-23 s at the first burst edge
+* (design note on INL time steps), and Sparse runs it
+.options sparse
 .tran 5p {tstop_inl_load} 0 20p
 
 .control
