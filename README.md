@@ -13,12 +13,12 @@ four bits and four binary cells (8, 4, 2, 1) the lower four, 18 uA per unit
 and 4.59 mA at full scale.
 
 ```
- code[7:0] ─► nahanni_logic ── T1..T15, B0..B3 ──► dac_array ── OUTP, OUTN ─► chokes, DC blocks,
- CLK 201.5 MHz ─┘  (SystemVerilog,                    ▲   ▲                    lattice balun ─► 50 Ω
-                    d_cosim in ngspice)                │   │
- LO_IN 403 MHz ─► lo_driver ──── LO, LOB ─────────────┘   │      VDDL, VSSL: lo_driver, cell logic
- IREF 72 µA ───► bias_mirror ─ VB ─┬──────────────────────┤      VDD, VSS: bias, current cells
-                 cascode_bias ─ VCAS ─────────────────────┘
+ code[7:0] ─► nahanni_logic ── T1..T15, B0..B3 ──────► dac_array ── OUTP, OUTN ─► chokes, DC blocks,
+ CLK 201.5 MHz ─┬─┘  (SystemVerilog, d_cosim)           ▲  ▲  ▲                   lattice balun ─► 50 Ω
+                └───────────────┐                       │  │  │
+ LO_IN 403 MHz ──────────► lo_driver ── LO, LOB, WCK ───┘  │  │      VDDL, VSSL: lo_driver, cell logic
+ IREF 72 µA ───► bias_mirror ─ VB ──────────────────────────┘  │      VDD, VSS: bias, current cells
+                 cascode_bias ─ VCAS ──────────────────────────┘
 ```
 
 ## Blocks
@@ -27,9 +27,9 @@ and 4.59 mA at full scale.
 |---|---|---|---|
 | bias_mirror | `xschem/bias_mirror.sch` | VDD VSS IREF VCAS VB IBC | IREF into an NMOS diode, copied by a PMOS mirror into a cascoded four-unit master that sets VB; IBC sources a copy of IREF to cascode_bias |
 | cascode_bias | `xschem/cascode_bias.sch` | VDD VSS IBC VCAS | wide-swing stack that puts every M1 drain at Vdsat + 0.1 V at ss_cold |
-| lo_driver | `xschem/lo_driver.sch` | VDDL VSSL LO_IN LO LOB | five tapered inverter stages split into LO and LOB rails with cross-coupled pairs |
-| dac_array | `xschem/dac_array.sch` | VDD VSS VDDL VSSL T1..T15 B0..B3 LO LOB VB VCAS OUTP OUTN | nineteen cells, each with two retiming flops, a steering multiplexer, switch drivers and a four-transistor current stack |
-| nahanni_tx | `spice/nahanni_tx.spice` | VDD VSS VDDL VSSL IREF LO_IN T1..T15 B0..B3 OUTP OUTN | the four blocks, supply decoupling on both domains and the estimated wire loads (`spice/wire_loads.spice`) |
+| lo_driver | `xschem/lo_driver.sch` | VDDL VSSL LO_IN CLK LO LOB WCK | five tapered inverter stages split into LO and LOB rails with cross-coupled pairs; the word clock flop (`xschem/wck_flop.sch`) samples CLK on the LO rising edge and drives WCK through a two-stage buffer |
+| dac_array | `xschem/dac_array.sch`, drawn by `layout/dac_array.py` | VDD VSS VDDL VSSL T1..T15 B0..B3 LO LOB WCK VB VCAS OUTP OUTN | nineteen cells, each with a capture flop on the WCK falling edge, two retiming flops on the LO edges, two steering multiplexers, two sliced switch drivers and a four-transistor current stack |
+| nahanni_tx | `spice/nahanni_tx.spice` | VDD VSS VDDL VSSL IREF LO_IN CLK T1..T15 B0..B3 OUTP OUTN | the four blocks, supply decoupling on both domains and the estimated wire loads (`spice/wire_loads.spice`) |
 | nahanni_logic | `rtl/nahanni_logic.sv` | clk rst_n code[7:0] therm[14:0] bin[3:0] | input register, thermometer decoder, output register; reset gives code 128 |
 
 The board fixture (`spice/board.spice`) holds the pads, bond wires, damped DC
@@ -37,6 +37,23 @@ feed, DC blocks, the lattice balun and the 50 ohm load. The balun's four
 elements (Q 30) are solved so that each output, with its own 0.6 pF, sees
 100 ohm at 0 degrees through its pad and bond wire, and the fixture bench
 prints both loads at 403 MHz.
+
+## Word timing
+
+CLK rises on an LO_IN falling edge at every corner. The word clock flop in the
+LO driver samples CLK on each LO rising edge, half an LO period away from
+either CLK edge, so WCK falls on the LO rising edge 3.7 ns after the CLK edge
+that launched a word. Each cell's capture flop C takes its data bit on that
+WCK edge (4.1 to 4.4 ns after CLK across the corners), flop A takes it from
+C on the next LO falling edge and flop B on the LO rising edge after that.
+The switches follow flop A while LO is high and flop B while it is low, so a
+word reaches them 6.2 ns plus the LO driver's delay after its CLK edge. The
+logic's outputs must be stable from 3.8 to 4.5 ns after CLK, and the stock
+flow is constrained with exactly that window (`flow/constraint.sdc`).
+
+Every switch driver has 17 slices, one per unit of weight on the switch gate
+and the rest on a dummy node with the same load, so every weight crosses at
+the same time and level.
 
 ## Results
 
@@ -87,7 +104,9 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `make` | netlists the schematics, compiles the logic, runs the twotone bench at tt and writes `doc/plots/twotone_spectrum.png` |
 | `make check` | the test command of CI: netlists, logic, the measurement tests, then `signoff run` |
 | `make floor` | the twotone bench's floor with exact current sources for the die, recorded in `runs/floor.md` |
-| `make inl-sweep` | the full 256-code INL at tt, recorded in `runs/inl_sweep.md` |
+| `make inl-sweep` | the full 256-code INL at tt by operating points, recorded in `runs/inl_sweep.md` |
+| `make stress` | the worst VGS, VGD and VDS of every device at ff_hot and full scale, recorded in `runs/stress.md` |
+| `make crossed` | the block benches at the crossed corners, recorded in `runs/crossed.md` |
 | `make cases` | regenerates the code files in `tests/cases` and the clock plan |
 
 `.ci/run` installs what the build uses and calls `make check`.
