@@ -26,6 +26,11 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
+# drawn cell array: Magic layout and GDS in build/layout, from the cell netlist
+.PHONY: layout
+layout: build/netlist/dac_array.spice
+	python3 layout/dac_array.py
+
 # logic: the compiled model that d_cosim loads, and its testbench
 .PHONY: logic logic-bench
 logic: build/logic/nahanni_logic.vvp
