@@ -330,10 +330,17 @@ def draw_stack(cell, weight):
 def draw_logic(cell, devices, fixed):
     """Devices in rows of one type each, every net on its own metal2 track in the row's channel
     and its own metal3 column across the rows."""
+    # the switch drivers go next to the stack so that SP and SN stay short, P and N slices of
+    # both drivers interleaved so that the two nets see the same wiring
+    drivers = [d for d in devices if d["name"].startswith(("XDP/", "XDN/"))]
+    drivers.sort(key=lambda d: (d["l"] > 1, d["name"].split("/", 1)[1], d["name"]))
+    others = [d for d in devices if d not in drivers]
+    groups = [("p", drivers), ("n", drivers), ("n", others), ("p", others)]
+
     rows = []
-    for kind in ("n", "p"):
+    for kind, group in groups:
         current = None
-        for device in [d for d in devices if d["type"] == kind]:
+        for device in [d for d in group if d["type"] == kind]:
             lead = max(0.14, 0.6 - device["l"] / 2)
             span = 2 * lead + device["l"] + 0.6
             if current is None or current["width"] + span > LOGIC_WIDTH:
@@ -350,7 +357,7 @@ def draw_logic(cell, devices, fixed):
     y = LOGIC_Y
     row_tracks = []
     well = None
-    for row in rows:
+    for number, row in enumerate(rows):
         wmax = max(d["w"] for d in row["items"] if d is not None)
         top_pad = y + wmax + 0.565
         supply = "VSSL" if row["kind"] == "n" else "VDDL"
@@ -376,8 +383,10 @@ def draw_logic(cell, devices, fixed):
         if row["kind"] == "p" and well is None:
             well = y - 1.0
         y = first + len(nets) * TRACK + 0.5
+        if well is not None and (number + 1 == len(rows) or rows[number + 1]["kind"] == "n"):
+            cell.rect("nwell", 0, well, COLUMN, y - 0.6)
+            well = None
     logic_top = y
-    cell.rect("nwell", 0, well, COLUMN, logic_top - 0.3)
     cell.rect("isosub", 0, LOGIC_Y - 1.0, COLUMN, logic_top + 0.2)
 
     # metal3 columns
