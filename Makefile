@@ -31,6 +31,13 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
 layout: build/netlist/dac_array.spice
 	python3 layout/dac_array.py
 
+# picture of the drawn array for the docs
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+.PHONY: layout-plot
+layout-plot: layout
+	@mkdir -p doc/plots
+	klayout -zz -r layout/plot.py -rd gds=build/layout/dac_array.gds -rd lyp=$(LYP) -rd png=doc/plots/dac_array_layout.png
+
 # logic: the compiled model that d_cosim loads, and its testbench
 .PHONY: logic logic-bench
 logic: build/logic/nahanni_logic.vvp

@@ -263,9 +263,11 @@ def tap(cell, x0, yb, kind):
 # cell column: the stack at the bottom, its buses, the logic above
 
 ARRAY_X = 3.6
-BANDS = {"VSS": (0.0, 1.2), "OUTP": (14.2, 18.2), "OUTN": (18.8, 22.8), "VDD": (23.4, 24.4), "VCAS": (25.0, 26.0)}
-LOGIC_Y = 27.5
-TOP_BUSES = [("VSSL", 2.0), ("VDDL", 2.0), ("WCK", 1.0), ("LO", 1.0), ("LOB", 1.0)]
+# OUTP and OUTN sit between two quiet buses at equal spacing, so that both outputs see the same wiring
+BANDS = {"VSS": (0.0, 1.2), "VDD": (13.8, 14.8), "OUTP": (15.8, 19.8), "OUTN": (20.8, 24.8), "VCAS": (25.8, 26.8)}
+LOGIC_Y = 28.3
+BUS_GAP = 1.5
+TOP_BUSES = [("WCK", 1.0), ("VSSL", 2.0), ("LO", 1.0), ("LOB", 1.0), ("VDDL", 2.0)]
 
 
 def draw_stack(cell, weight):
@@ -334,7 +336,9 @@ def draw_logic(cell, devices, fixed):
     # both drivers interleaved so that the two nets see the same wiring
     drivers = [d for d in devices if d["name"].startswith(("XDP/", "XDN/"))]
     drivers.sort(key=lambda d: (d["l"] > 1, d["name"].split("/", 1)[1], d["name"]))
+    # flops A and B, and the two multiplexers, interleaved device by device to match LO and LOB
     others = [d for d in devices if d not in drivers]
+    others.sort(key=lambda d: (d["name"].split("/")[-1], d["name"]))
     groups = [("p", drivers), ("n", drivers), ("n", others), ("p", others)]
 
     rows = []
@@ -398,6 +402,12 @@ def draw_logic(cell, devices, fixed):
     columns = dict((net, x) for net, (x, _) in fixed.items())
     free = [0.8 + k * SLOT for k in range(int((COLUMN - 1.2) / SLOT))]
     free = [s for s in free if all(abs(s - x) >= SLOT for x in columns.values())]
+
+    # LO and LOB take neighbouring columns in the middle, inside every row's span, so that
+    # their tracks have the same length
+    middle = min(range(len(free) - 1), key=lambda k: abs(free[k] - COLUMN / 2))
+    columns["LO"], columns["LOB"] = free[middle], free[middle + 1]
+    del free[middle:middle + 2]
     for net in appearances:
         if net in columns or (appearances[net] < 2 and net not in external):
             continue
@@ -428,7 +438,7 @@ def draw_buses(cell, logic, bus_y):
     for name, width in TOP_BUSES:
         buses[name] = (bus_y, bus_y + width)
         cell.rect("m4", 0, bus_y, COLUMN, bus_y + width)
-        bus_y += width + 0.6
+        bus_y += width + BUS_GAP
     top = bus_y + 0.4
     ends = {}
     for net, (low, high) in spans.items():
@@ -580,10 +590,10 @@ def draw_top(subcircuits):
     height = columns[16].height
     for net, (low, high) in BANDS.items():
         top.label(net, "m4", middle - 1.0, row_y + low, middle + 1.0, row_y + high)
-    bus_y = row_y + height - 0.4 - sum(w + 0.6 for _, w in TOP_BUSES)
+    bus_y = row_y + height - 0.4 - sum(w + BUS_GAP for _, w in TOP_BUSES)
     for net, width in TOP_BUSES:
         top.label(net, "m4", middle - 1.0, bus_y, middle + 1.0, bus_y + width)
-        bus_y += width + 0.6
+        bus_y += width + BUS_GAP
     top.label("VB", "m3", grid_x + 3.2, -2.6, grid_x + 5.2, -1.6)
     return top, [grid_cell] + list(columns.values()), order
 
