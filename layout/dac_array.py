@@ -290,12 +290,15 @@ def draw_stack(cell, weight):
     # M2 over its NS strap, COM above
     end_a = finger_array(cell, x, ya, weight, size["XM2"]["w"], size["XM2"]["l"])
     strap_below(cell, x, end_a, ya)
-    gate_bar(cell, x, end_a, ya, x - 2.6)
 
     # switch pair on the COM strap
     end_p = finger_array(cell, x, yb, weight, size["XM3P"]["w"], size["XM3P"]["l"])
     start_n = end_p + 1.0
     end_n = finger_array(cell, start_n, yb, weight, size["XM3N"]["w"], size["XM3N"]["l"])
+
+    # VCAS is taken at both ends, so that the columns beside SP and SN are mirror images
+    gate_bar(cell, x, end_a, ya, x - 2.6)
+    gate_bar(cell, x, end_a, ya, end_n + 2.6)
     cell.rect("m1", x, ya + 3.0 + 0.25, max(end_a, end_n), ya + 3.0 + 1.25)
     gate_bar(cell, x, end_p, yb, x - 0.6)
     gate_bar(cell, start_n, end_n, yb, end_n + 0.6)
@@ -313,7 +316,8 @@ def draw_stack(cell, weight):
     # risers to the band buses
     strap = yc + size["XM4P"]["w"] + 0.75
     rises = [("OUTP", (x + end_p) / 2, strap, 1), ("OUTN", (start_n + end_n) / 2, strap, 1),
-             ("VDD", x - 1.6, yc - 0.33, 3), ("VDD", end_n + 1.6, yc - 0.33, 3), ("VCAS", x - 2.6, ya - 0.33, 3)]
+             ("VDD", x - 1.6, yc - 0.33, 3), ("VDD", end_n + 1.6, yc - 0.33, 3),
+             ("VCAS", x - 2.6, ya - 0.33, 3), ("VCAS", end_n + 2.6, ya - 0.33, 3)]
     for net, rx, ry, level in rises:
         if level == 1:
             cell.via(rx, ry, 1, 3)
@@ -326,7 +330,27 @@ def draw_stack(cell, weight):
     # NS from below the column
     cell.wire("m3", riser, 0.0, riser, ya - 1.05, 0.4)
     cell.via(riser, ya - 1.05, 1, 3)
-    return {"SP": (x - 0.6, yb - 0.33), "SN": (end_n + 0.6, yb - 0.33), "NS": riser}
+
+    # SP and SN turn to neighbouring columns at the middle of the pair, mirror images of each other
+    jog = LOGIC_Y - 1.0
+    centre = (x + end_n) / 2
+    ends = {}
+    for net, gate_x, column_x in (("SP", x - 0.6, centre - SLOT / 2), ("SN", end_n + 0.6, centre + SLOT / 2)):
+        cell.wire("m3", gate_x, yb - 0.33, gate_x, jog, 0.4)
+        cell.via(gate_x, jog, 2, 3)
+        cell.wire("m2", gate_x, jog, column_x, jog, 0.38)
+        cell.via(column_x, jog, 2, 3)
+        ends[net] = (column_x, jog)
+    return {**ends, "NS": riser}
+
+
+def track_order(net):
+    """Tracks of the two drivers mirror each other about SN and SP, so both see the same neighbours."""
+    side = {"SN": -1, "SP": 1}.get(net, -1 if net.startswith("XDN/") else 1 if net.startswith("XDP/") else 0)
+    if side == 0:
+        return (0, 0)
+    rank = {"SN": 0, "SP": 0, "x": 1, "dummy": 2, "f": 3, "f2": 4}[net.split("/")[-1]]
+    return (1, side * (rank + 0.5))
 
 
 def draw_logic(cell, devices, fixed):
@@ -335,7 +359,7 @@ def draw_logic(cell, devices, fixed):
     # the switch drivers go next to the stack so that SP and SN stay short, P and N slices of
     # both drivers interleaved so that the two nets see the same wiring
     drivers = [d for d in devices if d["name"].startswith(("XDP/", "XDN/"))]
-    drivers.sort(key=lambda d: (d["l"] > 1, d["name"].split("/", 1)[1], d["name"]))
+    drivers.sort(key=lambda d: (d["l"] > 1, d["name"].split("/", 1)[1], not d["name"].startswith("XDP/")))
     # flops A and B, and the two multiplexers, interleaved device by device to match LO and LOB
     others = [d for d in devices if d not in drivers]
     others.sort(key=lambda d: (d["name"].split("/")[-1], d["name"]))
@@ -375,7 +399,7 @@ def draw_logic(cell, devices, fixed):
                 x_end, terminals = single(cell, x, y, device, top_pad)
                 drops += terminals
             x = x_end + 0.31
-        nets = list(dict.fromkeys(net for net, _, _ in drops))
+        nets = sorted(dict.fromkeys(net for net, _, _ in drops), key=track_order)
         first = top_pad + 0.6
         tracks = {net: first + k * TRACK for k, net in enumerate(nets)}
         for net, dx, dy in drops:
