@@ -34,6 +34,7 @@ LOGIC_WIDTH = 39.0
 # routing pitches (um)
 TRACK = 0.52
 TAP_REACH = 10.0
+CLOCKS = ("WCK", "LO", "LOB", "WCKB")
 SLOT = 0.8
 FAN = 0.6
 
@@ -267,7 +268,8 @@ ARRAY_X = 3.6
 BANDS = {"VSS": (0.0, 1.2), "VDD": (13.8, 14.8), "OUTP": (15.8, 19.8), "OUTN": (20.8, 24.8), "VCAS": (25.8, 26.8)}
 LOGIC_Y = 28.3
 BUS_GAP = 1.5
-TOP_BUSES = [("WCK", 1.0), ("VSSL", 2.0), ("LO", 1.0), ("LOB", 1.0), ("VDDL", 2.0)]
+# every clock bus lies between two supply buses, LO and LOB as mirror images
+TOP_BUSES = [("VSSL", 2.0), ("WCK", 1.0), ("VDDL", 2.0), ("LO", 1.0), ("VSSL", 2.0), ("LOB", 1.0), ("VDDL", 2.0)]
 
 
 def draw_stack(cell, weight):
@@ -400,14 +402,26 @@ def draw_logic(cell, devices, fixed):
                 drops += terminals
             x = x_end + 0.31
         nets = sorted(dict.fromkeys(net for net, _, _ in drops), key=track_order)
+
+        # every clock track lies between two tracks of the row's supply, so that LO, LOB and
+        # WCK kick no flop node through the channel
+        clocks = [net for net in nets if net in CLOCKS]
+        order = [supply]
+        for clock in clocks:
+            order += [clock, supply]
+        order += [net for net in nets if net not in order]
         first = top_pad + 0.6
-        tracks = {net: first + k * TRACK for k, net in enumerate(nets)}
+        tracks = [(net, first + k * TRACK) for k, net in enumerate(order)]
+        landing = {}
+        for net, track_y in tracks:
+            landing.setdefault(net, track_y)
         for net, dx, dy in drops:
-            cell.wire("m1", dx, dy, dx, tracks[net] + 0.16, 0.23)
-            cell.box("v1", dx, tracks[net], 0.26)
-            cell.box("m1", dx, tracks[net], 0.32)
-            cell.box("m2", dx, tracks[net], 0.38)
+            cell.wire("m1", dx, dy, dx, landing[net] + 0.16, 0.23)
+            cell.box("v1", dx, landing[net], 0.26)
+            cell.box("m1", dx, landing[net], 0.32)
+            cell.box("m2", dx, landing[net], 0.38)
         row_tracks.append((tracks, drops))
+        nets = order
         if row["kind"] == "p" and well is None:
             well = y - 1.0
         y = first + len(nets) * TRACK + 0.5
@@ -420,18 +434,19 @@ def draw_logic(cell, devices, fixed):
     # metal3 columns
     appearances = {}
     for tracks, _ in row_tracks:
-        for net in tracks:
+        for net in dict.fromkeys(net for net, _ in tracks):
             appearances[net] = appearances.get(net, 0) + 1
     external = {name for name, _ in TOP_BUSES} | {"D"} | set(fixed)
     columns = dict((net, x) for net, (x, _) in fixed.items())
     free = [0.8 + k * SLOT for k in range(int((COLUMN - 1.2) / SLOT))]
     free = [s for s in free if all(abs(s - x) >= SLOT for x in columns.values())]
 
-    # LO and LOB take neighbouring columns in the middle, inside every row's span, so that
-    # their tracks have the same length
-    middle = min(range(len(free) - 1), key=lambda k: abs(free[k] - COLUMN / 2))
-    columns["LO"], columns["LOB"] = free[middle], free[middle + 1]
-    del free[middle:middle + 2]
+    # LO and LOB take columns in the middle, inside every row's span, so that their tracks have
+    # the same length; every clock column keeps an empty slot on each side
+    middle = min(range(len(free) - 1), key=lambda k: abs(free[k] - COLUMN / 2)) - 3
+    for k, net in enumerate(CLOCKS):
+        columns[net] = free[middle + 2 * k]
+    del free[middle - 1:middle + 2 * len(CLOCKS)]
     for net in appearances:
         if net in columns or (appearances[net] < 2 and net not in external):
             continue
@@ -441,8 +456,13 @@ def draw_logic(cell, devices, fixed):
 
     spans = {}
     for tracks, drops in row_tracks:
-        for net, track_y in tracks.items():
-            xs = [dx for n, dx, _ in drops if n == net]
+        shield = [dx for n, dx, _ in drops if n in CLOCKS] + [columns[n] for n, _ in tracks if n in CLOCKS]
+        landed = set()
+        for net, track_y in tracks:
+            xs = [dx for n, dx, _ in drops if n == net] if net not in landed else []
+            landed.add(net)
+            if not xs or net == tracks[0][0]:
+                xs = xs + shield
             if net in columns:
                 xs.append(columns[net])
                 cell.box("v2", columns[net], track_y, 0.28)
@@ -460,7 +480,7 @@ def draw_buses(cell, logic, bus_y):
     _, spans, columns = logic
     buses = {}
     for name, width in TOP_BUSES:
-        buses[name] = (bus_y, bus_y + width)
+        buses.setdefault(name, []).append((bus_y + bus_y + width) / 2)
         cell.rect("m4", 0, bus_y, COLUMN, bus_y + width)
         bus_y += width + BUS_GAP
     top = bus_y + 0.4
@@ -468,8 +488,7 @@ def draw_buses(cell, logic, bus_y):
     for net, (low, high) in spans.items():
         if net in cell.fixed:
             low = cell.fixed[net][1]
-        if net in buses:
-            middle = sum(buses[net]) / 2
+        for middle in buses.get(net, []):
             high = max(high, middle)
             cell.via(columns[net], middle, 3, 4)
         if net == "D":
@@ -616,7 +635,8 @@ def draw_top(subcircuits):
         top.label(net, "m4", middle - 1.0, row_y + low, middle + 1.0, row_y + high)
     bus_y = row_y + height - 0.4 - sum(w + BUS_GAP for _, w in TOP_BUSES)
     for net, width in TOP_BUSES:
-        top.label(net, "m4", middle - 1.0, bus_y, middle + 1.0, bus_y + width)
+        if net not in {text for text, *_ in top.labels}:
+            top.label(net, "m4", middle - 1.0, bus_y, middle + 1.0, bus_y + width)
         bus_y += width + BUS_GAP
     top.label("VB", "m3", grid_x + 3.2, -2.6, grid_x + 5.2, -1.6)
     return top, [grid_cell] + list(columns.values()), order
