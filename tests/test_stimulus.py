@@ -73,3 +73,13 @@ def test_start_nodes_exist_in_the_array_netlist():
     flop = flop[: flop.index(".ends")]
     for node in (" m ", " s "):
         assert node in flop
+
+
+def test_drawn_start_names_the_flat_nets():
+    schematic = stimulus.start_lines(128)
+    drawn = stimulus.start_lines(128, drawn=True)
+    assert len(drawn) == len(schematic) == 1 + 3 * len(stimulus.CELLS)
+    assert drawn[0] == schematic[0]
+    assert drawn[1] == ".ic v(xdut.xarr.xt1_xfc_m)={vddl} v(xdut.xarr.xt1_xfc_s)=0"
+    assert drawn[-1] == ".ic v(xdut.xarr.xb3_xfb_m)=0 v(xdut.xarr.xb3_xfb_s)={vddl}"
+    assert [line.replace("_", ".") for line in drawn] == schematic

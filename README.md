@@ -83,6 +83,8 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `make floor` | the twotone bench's numerical floor, recorded in `runs/floor.md` |
 | `make inl-sweep` | the full 256-code INL at tt, recorded in `runs/inl_sweep.md` |
 | `make cases` | regenerates the code files in `tests/cases` and the clock plan |
+| `make layout` | draws the cell array in Magic from the cell netlist, into `build/layout/dac_array.gds` |
+| `make layout-plot` | the layout picture `doc/plots/dac_array_layout.png` |
 
 `.ci/run` installs what the build uses and calls `make check`.
 
@@ -94,6 +96,7 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `spice/` | top level, wire loads, board fixture |
 | `rtl/`, `tb/` | logic and its self-checking testbench |
 | `flow/` | the logic through the stock OpenROAD flow on sky130hd |
+| `layout/` | the layout script of the cell array and its picture script |
 | `benches/` | whole-circuit benches, block benches, clock plan |
 | `nahanni/` | stimulus, measurement and post-processing code |
 | `tests/` | tests of the measurement code; `tests/cases` holds generated code files |
