@@ -87,6 +87,27 @@ For example, 4.4 ps at the ends of the centre-fed line, which is about the
 Elmore delay of half the LO bus (19 Ω of metal4 and 0.46 pF), gives 0.003 LSB
 at code 128 and at most 0.14 LSB at a two-tone code.
 
+## Wiring
+
+The C-only extraction carries 25.5 pF of wiring in all (`signoff run
+signoff/dac_array.toml --only drc,lvs,pex`, per net from `python3 -m
+nahanni.wiring build/signoff/dac_array/netlists/dac_array.spice`).
+
+| Net | Wiring (fF) | Estimate in the wire loads |
+|---|---|---|
+| OUTP, OUTN | 229, 242 | 150 |
+| LO, LOB | 697, 715 | 100 |
+| WCK | 462 | 100 |
+| VB, VCAS | 439, 361 | 200 |
+| T1 (data line inside the array) | 18 | 20 |
+| COM of a unary cell | 11 | |
+| NS of the unary cells | 111 to 158 | |
+
+LO and LOB carry seven times the estimate, mostly to the supply tracks and
+buses that shield them from the flop nodes, so the LO driver's last stage
+sees about 0.7 pF more than it was sized for. Note that the whole-circuit
+decks still add the estimated loads on top of the extracted array.
+
 ## Checks
 
 DRC (Magic's full rules and the kit's KLayout deck) and LVS pass in

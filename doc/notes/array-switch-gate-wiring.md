@@ -19,9 +19,13 @@ about SN and SP, so both lines have the same neighbours.
 
 | Wiring (fF) | B0 | B1 | B2 | B3 | unary |
 |---|---|---|---|---|---|
-| SP | 11.7 | 15.9 | 24.0 | 37.7 | 68.6 |
-| SN | 12.2 | 16.0 | 23.5 | 36.1 | 66.4 |
-| per slice | 12 | 8.0 | 6.0 | 4.7 | 4.2 |
+| SP | 11.9 | 16.2 | 24.4 | 39.5 | 71.3 |
+| SN | 12.3 | 16.1 | 23.8 | 37.8 | 69.2 |
+| per slice | 12 | 8.1 | 6.0 | 4.8 | 4.4 |
+
+These come from `python3 -m nahanni.wiring` on the netlist that `signoff run
+signoff/dac_array.toml --only drc,lvs,pex` extracted from the merged revised
+cell.
 
 SP and SN now differ by 3% in the unary cells. The wiring per slice of the
 small binary cells is still two to three times the unary cell's, which is a
