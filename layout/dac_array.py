@@ -563,7 +563,7 @@ def draw_grid(places):
             cell.box("m2", bus_x[name], track, 0.38)
             bus_low[name] = min(bus_low.get(name, track), track)
 
-        # bar ends and the ring's dummies
+        # VB bar ends and VSS via stacks
         if 0 < row < count - 1:
             for x in (3.4, (count - 2) * UNIT_X + 3.4):
                 cell.rect("poly", x - 0.165, oy + yd - 0.48, x + 0.2, oy + yd - 0.18)
