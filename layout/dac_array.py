@@ -46,7 +46,8 @@ MAGIC = {"psd": "psubdiff", "nsd": "nsubdiff", "ndc": "ndiffc", "pdc": "pdiffc",
          "m3": "metal3", "v3": "via3", "m4": "metal4", "isosub": "isosubstrate"}
 
 
-def grid(value):
+def internal(value):
+    """Magic's internal unit of 5 nm."""
     return int(round(value * 200))
 
 
@@ -82,7 +83,7 @@ class Cell:
         for level in range(bottom, top):
             layer, size = cuts[level]
             self.box(layer, x, y, size)
-            self.box(f"m{level}", x, y, pads[level] if level > bottom else max(pads[level], 0.32))
+            self.box(f"m{level}", x, y, pads[level])
             self.box(f"m{level + 1}", x, y, pads[level + 1])
 
     def place(self, child, x, y):
@@ -97,14 +98,14 @@ class Cell:
         for layer in ORDER:
             for shape in self.shapes:
                 if shape[0] == layer:
-                    x1, y1, x2, y2 = (grid(v) for v in shape[1:])
+                    x1, y1, x2, y2 = (internal(v) for v in shape[1:])
                     lines.append(f"box values {x1} {y1} {x2} {y2}")
                     lines.append(f"paint {MAGIC.get(layer, layer)}")
         for child, x, y in self.uses:
-            lines.append(f"box values {grid(x)} {grid(y)} {grid(x)} {grid(y)}")
+            lines.append(f"box values {internal(x)} {internal(y)} {internal(x)} {internal(y)}")
             lines.append(f"getcell {child.name} child 0 0")
         for text, layer, x1, y1, x2, y2 in self.labels:
-            lines.append(f"box values {grid(x1)} {grid(y1)} {grid(x2)} {grid(y2)}")
+            lines.append(f"box values {internal(x1)} {internal(y1)} {internal(x2)} {internal(y2)}")
             lines.append(f"label {text} c {MAGIC.get(layer, layer)}")
             lines.append(f"port make {port_numbers[text]}")
         lines.append(f"save {self.name}")
@@ -273,8 +274,12 @@ TOP_BUSES = [("VSSL", 2.0), ("WCK", 1.0), ("VDDL", 2.0), ("LO", 1.0), ("VSSL", 2
 
 
 def draw_stack(cell, weight):
-    size = {name: STACK[name] for name in STACK}
-    ya, yb, yc = 2.75, 7.55, 11.15
+    size = STACK
+    ya = 2.75
+    yb = ya + size["XM2"]["w"] + 1.8
+    yc = yb + size["XM3P"]["w"] + 1.8
+    if yc + size["XM4P"]["w"] + 1.25 + 0.4 > BANDS["VDD"][0]:
+        sys.exit("the stack no longer fits under the bus band")
     x = ARRAY_X
 
     # substrate tap and VSS bus
@@ -301,7 +306,7 @@ def draw_stack(cell, weight):
     # VCAS is taken at both ends, so that the columns beside SP and SN are mirror images
     gate_bar(cell, x, end_a, ya, x - 2.6)
     gate_bar(cell, x, end_a, ya, end_n + 2.6)
-    cell.rect("m1", x, ya + 3.0 + 0.25, max(end_a, end_n), ya + 3.0 + 1.25)
+    cell.rect("m1", x, ya + size["XM2"]["w"] + 0.25, max(end_a, end_n), ya + size["XM2"]["w"] + 1.25)
     gate_bar(cell, x, end_p, yb, x - 0.6)
     gate_bar(cell, start_n, end_n, yb, end_n + 0.6)
     strap_above(cell, x, end_p, yb, size["XM3P"]["w"])
@@ -502,7 +507,7 @@ def draw_columns(subcircuits):
     cells, logics = {}, {}
     for weight in sorted(set(floorplan.WEIGHTS.values())):
         cell = Cell(f"dac_column_{weight}")
-        stack, logic = cell_devices(subcircuits, weight)
+        _, logic = cell_devices(subcircuits, weight)
         entries = draw_stack(cell, weight)
         cell.fixed = {"SP": entries["SP"], "SN": entries["SN"]}
         logics[weight] = draw_logic(cell, logic, cell.fixed)
@@ -522,7 +527,13 @@ def draw_grid(places):
     count = floorplan.GRID + 2
     width = count * UNIT_X
     yd = 1.5
-    slots = [c * UNIT_X + offset for c in range(1, count - 1) for offset in (0.9, 1.9)]
+    w, length = STACK["XM1"]["w"], STACK["XM1"]["l"]
+    drain = 0.81 + length
+    margin = UNIT_X - 0.2
+    offsets = (0.9, 1.9)
+    if drain + 0.17 > UNIT_X - 0.6 or drain - max(offsets) < 0.6 or yd + w + 0.5 > UNIT_Y:
+        sys.exit(f"the grid unit of {UNIT_X} by {UNIT_Y} um does not hold M1 at W={w} L={length}")
+    slots = [c * UNIT_X + offset for c in range(1, count - 1) for offset in offsets]
     names = floorplan.UNARY + list(floorplan.BINARY)
     step = len(slots) / len(names)
     bus_x = {name: slots[int(k * step + step / 2)] for k, name in enumerate(names)}
@@ -539,48 +550,50 @@ def draw_grid(places):
             ox = column * UNIT_X
             inner = 0 < row < count - 1 and 0 < column < count - 1
             name = places[(column - 1, row - 1)] if inner else None
-            cell.rect("ndiff", ox + 0.3, oy + yd, ox + 2.98, oy + yd + 3.0)
-            cell.rect("poly", ox + 0.64, oy + yd - 0.48, ox + 2.64, oy + yd + 3.15)
-            for x in (ox + 0.47, ox + 2.81):
-                cell.rect("ndc", x - 0.085, oy + yd + 0.06, x + 0.085, oy + yd + 2.94)
-            cell.rect("li", ox + 0.385, oy + 0.1, ox + 0.555, oy + yd + 3.02)
+            xd = ox + drain
+            cell.rect("ndiff", ox + 0.3, oy + yd, xd + 0.17, oy + yd + w)
+            cell.rect("poly", ox + 0.64, oy + yd - 0.48, ox + 0.64 + length, oy + yd + w + 0.15)
+            for x in (ox + 0.47, xd):
+                cell.rect("ndc", x - 0.085, oy + yd + 0.06, x + 0.085, oy + yd + w - 0.06)
+            cell.rect("li", ox + 0.385, oy + 0.1, ox + 0.555, oy + yd + w + 0.02)
             if name is None:
-                cell.rect("li", ox + 2.725, oy + 0.1, ox + 2.895, oy + yd + 3.02)
-                cell.box("pc", ox + 1.64, oy + yd - 0.33, 0.17)
-                cell.rect("li", ox + 1.475, oy + 0.1, ox + 1.805, oy + yd - 0.165)
+                gate = ox + 0.64 + length / 2
+                cell.rect("li", xd - 0.085, oy + 0.1, xd + 0.085, oy + yd + w + 0.02)
+                cell.box("pc", gate, oy + yd - 0.33, 0.17)
+                cell.rect("li", gate - 0.165, oy + 0.1, gate + 0.165, oy + yd - 0.165)
                 continue
 
             # the VB bar runs through every active unit of the row
             cell.rect("poly", ox, oy + yd - 0.48, ox + UNIT_X, oy + yd - 0.18)
             track = oy + 1.7 + (column - 1) * TRACK
-            cell.rect("li", ox + 2.725, oy + yd - 0.02, ox + 2.895, oy + yd + 3.02)
-            cell.rect("mcon", ox + 2.725, oy + yd + 0.06, ox + 2.895, oy + yd + 2.94)
-            cell.rect("m1", ox + 2.695, oy + yd, ox + 2.925, max(oy + yd + 3.0, track + 0.16))
-            cell.via(ox + 2.81, track, 1, 2)
-            cell.box("m2", ox + 2.81, track, 0.38)
-            cell.wire("m2", ox + 2.81, track, bus_x[name], track, 0.38)
+            cell.rect("li", xd - 0.085, oy + yd - 0.02, xd + 0.085, oy + yd + w + 0.02)
+            cell.rect("mcon", xd - 0.085, oy + yd + 0.06, xd + 0.085, oy + yd + w - 0.06)
+            cell.rect("m1", xd - 0.115, oy + yd, xd + 0.115, max(oy + yd + w, track + 0.16))
+            cell.via(xd, track, 1, 2)
+            cell.box("m2", xd, track, 0.38)
+            cell.wire("m2", xd, track, bus_x[name], track, 0.38)
             cell.box("v2", bus_x[name], track, 0.28)
             cell.box("m2", bus_x[name], track, 0.38)
             bus_low[name] = min(bus_low.get(name, track), track)
 
         # VB bar ends and VSS via stacks
         if 0 < row < count - 1:
-            for x in (3.4, (count - 2) * UNIT_X + 3.4):
+            for x in (margin, (count - 2) * UNIT_X + margin):
                 cell.rect("poly", x - 0.165, oy + yd - 0.48, x + 0.2, oy + yd - 0.18)
                 cell.box("poly", x, oy + yd - 0.33, 0.33)
                 cell.box("pc", x, oy + yd - 0.33, 0.17)
                 cell.via(x, oy + yd - 0.33, 0, 3)
         for column in range(1, count - 2):
-            cell.via(column * UNIT_X + 3.4, oy + 0.3, 1, 4)
+            cell.via(column * UNIT_X + margin, oy + 0.3, 1, 4)
 
     height = count * UNIT_Y
-    for x in (3.4, (count - 2) * UNIT_X + 3.4):
+    for x in (margin, (count - 2) * UNIT_X + margin):
         cell.wire("m3", x, -2.0, x, height - UNIT_Y + yd, 0.4)
     for name, x in bus_x.items():
         cell.wire("m3", x, bus_low[name] - 0.2, x, height, 0.4)
-    cell.rect("m3", 3.2, -2.6, (count - 2) * UNIT_X + 3.6, -1.6)
+    cell.rect("m3", margin - 0.2, -2.6, (count - 2) * UNIT_X + margin + 0.2, -1.6)
     cell.rect("m4", 0, -5.0, width, -3.0)
-    straps = [column * UNIT_X + 3.4 for column in range(1, count - 2)]
+    straps = [column * UNIT_X + margin for column in range(1, count - 2)]
     for x in straps:
         cell.wire("m4", x, -5.0, x, height, 1.0)
     cell.width, cell.height = width, height
@@ -638,7 +651,7 @@ def draw_top(subcircuits):
         if net not in {text for text, *_ in top.labels}:
             top.label(net, "m4", middle - 1.0, bus_y, middle + 1.0, bus_y + width)
         bus_y += width + BUS_GAP
-    top.label("VB", "m3", grid_x + 3.2, -2.6, grid_x + 5.2, -1.6)
+    top.label("VB", "m3", grid_x + UNIT_X - 0.4, -2.6, grid_x + UNIT_X + 1.6, -1.6)
     return top, [grid_cell] + list(columns.values()), order
 
 
