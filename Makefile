@@ -64,10 +64,11 @@ JOBS ?= $(shell nproc)
 test:
 	python3 -m pytest -q tests
 
-check: netlist logic test
+check: netlist logic layout test
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	signoff run signoff/nahanni.toml -j $(JOBS)
+	signoff run signoff/dac_array.toml -j $(JOBS)
 
 # recorded runs: the twotone bench's numerical floor and the full INL sweep
 .PHONY: floor inl-sweep

@@ -79,7 +79,7 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, compiles the logic, runs the twotone bench at tt and writes `doc/plots/twotone_spectrum.png` |
-| `make check` | the test command of CI: netlists, logic, the measurement tests, then `signoff run` |
+| `make check` | the test command of CI: netlists, logic, the array layout, the measurement tests, then `signoff run` on both configurations |
 | `make floor` | the twotone bench's numerical floor, recorded in `runs/floor.md` |
 | `make inl-sweep` | the full 256-code INL at tt, recorded in `runs/inl_sweep.md` |
 | `make cases` | regenerates the code files in `tests/cases` and the clock plan |
