@@ -22,6 +22,13 @@ the output cascodes M4P and M4N above them, a band of buses, and the cell's
 logic over an isolated substrate (81/53) on VSSL. The four stack levels share
 their metal1 straps, so COM, DP and DN are only a few microns long.
 
+The logic is placed from the cell netlist in rows of one device type, each
+device on its own diffusion with a substrate tap every 10 µm. Every net of a
+row gets its own metal2 track in the channel above the row, and every net
+that spans rows gets its own metal3 column, so the wiring is correct by
+construction. The switch drivers fill the rows next to the stack, and every
+LO, LOB and WCK track and column lies between supply tracks or empty slots.
+
 M2 is drawn in the column, not above its M1 in the grid. The schematic joins
 the NS nodes of a cell's units, so a unit stack of M1 and M2 would still need
 NS and COM both carried back from every unit. With M2 by the switches only NS
@@ -33,7 +40,7 @@ travels, and the switch common node stays small.
 | VDD | 1.0 | band, M4 gates |
 | OUTP, OUTN | 4.0 each | band, between VDD and VCAS at 1 µm spacing |
 | VCAS | 1.0 | band, M2 gates from both ends of each bar |
-| WCK, VSSL, LO, LOB, VDDL | 1, 2, 1, 1, 2 | above the logic |
+| VSSL, WCK, VDDL, LO, VSSL, LOB, VDDL | 2, 1, 2, 1, 2, 1, 2 | above the logic, every clock between two supplies |
 
 Every port is labelled on its bus at the middle of the row, which is where
 LO, LOB and WCK are fed. VB is labelled on the metal3 bar under the grid, and
