@@ -265,6 +265,14 @@ def tap(cell, x0, yb, kind):
 # cell column: the stack at the bottom, its buses, the logic above
 
 ARRAY_X = 3.6
+
+
+def pair_width(weight):
+    return 2 * (weight * (STACK["XM3P"]["l"] + 0.34) + 0.34) + 1.0
+
+
+# every weight's switch pair is centred here
+SWITCH_CENTRE = ARRAY_X + pair_width(16) / 2
 # OUTP and OUTN sit between two quiet buses at equal spacing, so that both outputs see the same wiring
 BANDS = {"VSS": (0.0, 1.2), "VDD": (13.8, 14.8), "OUTP": (15.8, 19.8), "OUTN": (20.8, 24.8), "VCAS": (25.8, 26.8)}
 LOGIC_Y = 28.3
@@ -275,12 +283,12 @@ TOP_BUSES = [("VSSL", 2.0), ("WCK", 1.0), ("VDDL", 2.0), ("LO", 1.0), ("VSSL", 2
 
 def draw_stack(cell, weight):
     size = STACK
+    x = round((SWITCH_CENTRE - pair_width(weight) / 2) / 0.005) * 0.005
     ya = 2.75
     yb = ya + size["XM2"]["w"] + 1.8
     yc = yb + size["XM3P"]["w"] + 1.8
     if yc + size["XM4P"]["w"] + 1.25 + 0.4 > BANDS["VDD"][0]:
         sys.exit("the stack no longer fits under the bus band")
-    x = ARRAY_X
 
     # substrate tap and VSS bus
     cell.rect("psd", 0.5, 0.2, COLUMN - 0.5, 0.62)
@@ -340,7 +348,7 @@ def draw_stack(cell, weight):
 
     # SP and SN turn to neighbouring columns at the middle of the pair, mirror images of each other
     jog = LOGIC_Y - 1.0
-    centre = (x + end_n) / 2
+    centre = SWITCH_CENTRE
     ends = {}
     for net, gate_x, column_x in (("SP", x - 0.6, centre - SLOT / 2), ("SN", end_n + 0.6, centre + SLOT / 2)):
         cell.wire("m3", gate_x, yb - 0.33, gate_x, jog, 0.4)
@@ -351,13 +359,23 @@ def draw_stack(cell, weight):
     return {**ends, "NS": riser}
 
 
+# nets of the SP side and their mirror images on the SN side, nearest the middle first
+MIRROR = [("SP", "SN"), ("XDP/x", "XDN/x"), ("YP", "YN"), ("XDP/dummy", "XDN/dummy"),
+          ("XDP/f", "XDN/f"), ("XDP/f2", "XDN/f2"), ("QA", "QAN"), ("QBN", "QB")]
+
+
+def mirror_place(net):
+    """Side (-1 for SP's, 1 for SN's, 0 for neither) and rank from the middle."""
+    for rank, pair in enumerate(MIRROR):
+        if net in pair:
+            return (-1 if net == pair[0] else 1), rank
+    return 0, 0
+
+
 def track_order(net):
-    """Tracks of the two drivers mirror each other about SN and SP, so both see the same neighbours."""
-    side = {"SN": -1, "SP": 1}.get(net, -1 if net.startswith("XDN/") else 1 if net.startswith("XDP/") else 0)
-    if side == 0:
-        return (0, 0)
-    rank = {"SN": 0, "SP": 0, "x": 1, "dummy": 2, "f": 3, "f2": 4}[net.split("/")[-1]]
-    return (1, side * (rank + 0.5))
+    """Tracks of the SP and SN paths mirror each other, so both see the same neighbours."""
+    side, rank = mirror_place(net)
+    return (0, 0) if side == 0 else (1, side * (rank + 0.5))
 
 
 def draw_logic(cell, devices, fixed):
@@ -443,12 +461,19 @@ def draw_logic(cell, devices, fixed):
             appearances[net] = appearances.get(net, 0) + 1
     external = {name for name, _ in TOP_BUSES} | {"D"} | set(fixed)
     columns = dict((net, x) for net, (x, _) in fixed.items())
+
+    # the SP and SN paths take columns mirrored about the middle of the switch pair, since any
+    # difference between them moves the switch edges with D
+    for rank, pair in enumerate(MIRROR):
+        if rank and any(appearances.get(net, 0) > 1 for net in pair):
+            columns[pair[0]] = SWITCH_CENTRE - (rank + 0.5) * SLOT
+            columns[pair[1]] = SWITCH_CENTRE + (rank + 0.5) * SLOT
     free = [0.8 + k * SLOT for k in range(int((COLUMN - 1.2) / SLOT))]
     free = [s for s in free if all(abs(s - x) >= SLOT for x in columns.values())]
 
-    # LO and LOB take columns in the middle, inside every row's span, so that their tracks have
-    # the same length; every clock column keeps an empty slot on each side
-    middle = min(range(len(free) - 1), key=lambda k: abs(free[k] - COLUMN / 2)) - 3
+    # LO and LOB take neighbouring columns right of the mirrored ones, inside every row's span, so
+    # that their tracks have the same length; every clock column keeps an empty slot on each side
+    middle = min(k for k in range(len(free)) if free[k] > SWITCH_CENTRE + (len(MIRROR) + 1) * SLOT)
     for k, net in enumerate(CLOCKS):
         columns[net] = free[middle + 2 * k]
     del free[middle - 1:middle + 2 * len(CLOCKS)]
@@ -522,7 +547,7 @@ def draw_columns(subcircuits):
 
 # current-source grid
 
-def draw_grid(places):
+def draw_grid(places, avoid):
     cell = Cell("dac_grid")
     count = floorplan.GRID + 2
     width = count * UNIT_X
@@ -534,6 +559,9 @@ def draw_grid(places):
     if drain + 0.17 > UNIT_X - 0.6 or drain - max(offsets) < 0.6 or yd + w + 0.5 > UNIT_Y:
         sys.exit(f"the grid unit of {UNIT_X} by {UNIT_Y} um does not hold M1 at W={w} L={length}")
     slots = [c * UNIT_X + offset for c in range(1, count - 1) for offset in offsets]
+
+    # the grid buses keep clear of the NS risers that come down to the fan
+    slots = [x for x in slots if all(abs(x - riser) > SLOT + 0.2 for riser in avoid)]
     names = floorplan.UNARY + list(floorplan.BINARY)
     step = len(slots) / len(names)
     bus_x = {name: slots[int(k * step + step / 2)] for k, name in enumerate(names)}
@@ -607,11 +635,12 @@ def draw_top(subcircuits):
     places = floorplan.grid_assignment()
     order = floorplan.row_order()
     columns = draw_columns(subcircuits)
-    grid_cell = draw_grid(places)
+    row_width = len(order) * COLUMN
+    grid_x = round((row_width - (floorplan.GRID + 2) * UNIT_X) / 2 / 0.005) * 0.005
+    avoid = [k * COLUMN + columns[floorplan.WEIGHTS[name]].entries["NS"] - grid_x for k, name in enumerate(order)]
+    grid_cell = draw_grid(places, avoid)
 
     top = Cell("dac_array")
-    row_width = len(order) * COLUMN
-    grid_x = round((row_width - grid_cell.width) / 2 / 0.005) * 0.005
     fan_y = grid_cell.height + 1.0
     row_y = fan_y + len(order) * FAN + 1.0
     top.place(grid_cell, grid_x, 0.0)
