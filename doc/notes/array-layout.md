@@ -17,7 +17,8 @@ order below. The grid is centred under the row, and each cell's NS node is
 carried from its units to its column over a fan of metal2 tracks.
 
 Each column holds, from the bottom up: a substrate tap on VSS, the cascode M2
-(wt fingers of 3 µm at L = 0.5), the switch pair M3P and M3N side by side,
+(wt fingers of 3 µm at L = 0.5), the switch pair M3P and M3N side by side
+and centred on the same line in every column,
 the output cascodes M4P and M4N above them, a band of buses, and the cell's
 logic over an isolated substrate (81/53) on VSSL. The four stack levels share
 their metal1 straps, so COM, DP and DN are only a few microns long.
@@ -96,19 +97,19 @@ at code 128 and at most 0.14 LSB at a two-tone code.
 
 ## Wiring
 
-The C-only extraction carries 25.5 pF of wiring in all (`signoff run
+The C-only extraction carries 25.4 pF of wiring in all (`signoff run
 signoff/dac_array.toml --only drc,lvs,pex`, per net from `python3 -m
 nahanni.wiring build/signoff/dac_array/netlists/dac_array.spice`).
 
 | Net | Wiring (fF) | Estimate in the wire loads |
 |---|---|---|
 | OUTP, OUTN | 229, 242 | 150 |
-| LO, LOB | 697, 715 | 100 |
-| WCK | 462 | 100 |
-| VB, VCAS | 439, 361 | 200 |
-| T1 (data line inside the array) | 18 | 20 |
+| LO, LOB | 708, 738 | 100 |
+| WCK | 443 | 100 |
+| VB, VCAS | 438, 361 | 200 |
+| T1 (data line inside the array) | 17 | 20 |
 | COM of a unary cell | 11 | |
-| NS of the unary cells | 111 to 158 | |
+| NS of the unary cells | 111 to 160 | |
 
 LO and LOB carry seven times the estimate, mostly to the supply tracks and
 buses that shield them from the flop nodes, so the LO driver's last stage
