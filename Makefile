@@ -26,6 +26,18 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
+# drawn cell array: Magic layout and GDS in build/layout, from the cell netlist
+.PHONY: layout
+layout: build/netlist/dac_array.spice
+	python3 layout/dac_array.py
+
+# picture of the drawn array for the docs
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+.PHONY: layout-plot
+layout-plot: layout
+	@mkdir -p doc/plots
+	klayout -zz -r layout/plot.py -rd gds=build/layout/dac_array.gds -rd lyp=$(LYP) -rd png=doc/plots/dac_array_layout.png
+
 # logic: the compiled model that d_cosim loads, and its testbench
 .PHONY: logic logic-bench
 logic: build/logic/nahanni_logic.vvp
@@ -52,10 +64,11 @@ JOBS ?= $(shell nproc)
 test:
 	python3 -m pytest -q tests
 
-check: netlist logic test
+check: netlist logic layout test
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	signoff run signoff/nahanni.toml -j $(JOBS)
+	signoff run signoff/dac_array.toml -j $(JOBS)
 
 # recorded runs: the twotone bench's numerical floor, the full INL sweep and
 # the block benches at the crossed corners

@@ -73,3 +73,12 @@ def test_start_nodes_exist_in_the_array_netlist():
     flop = flop[: flop.index(".ends")]
     for node in (" m ", " s "):
         assert node in flop
+
+
+def test_start_names_every_flop_as_in_the_schematic_and_flat():
+    lines = stimulus.start_lines(128)
+    assert len(lines) == 1 + 2 * 3 * len(stimulus.CELLS)
+    assert ".ic v(xdut.xarr.xt1.xfc.m)=1.8 v(xdut.xarr.xt1.xfc.s)=0" in lines
+    assert ".ic v(xdut.xarr.xt1_xfc_m)=1.8 v(xdut.xarr.xt1_xfc_s)=0" in lines
+    assert ".ic v(xdut.xarr.xb3_xfb_m)=0 v(xdut.xarr.xb3_xfb_s)=1.8" in lines
+    assert not any("{" in line for line in lines[1:])

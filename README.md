@@ -102,12 +102,14 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, compiles the logic, runs the twotone bench at tt and writes `doc/plots/twotone_spectrum.png` |
-| `make check` | the test command of CI: netlists, logic, the measurement tests, then `signoff run` |
+| `make check` | the test command of CI: netlists, logic, the array layout, the measurement tests, then `signoff run` on both configurations |
 | `make floor` | the twotone bench's floor with exact current sources for the die, recorded in `runs/floor.md` |
 | `make inl-sweep` | the full 256-code INL at tt by operating points, recorded in `runs/inl_sweep.md` |
 | `make stress` | the worst VGS, VGD and VDS of every device at ff_hot and full scale, recorded in `runs/stress.md` |
 | `make crossed` | the block benches at the crossed corners, recorded in `runs/crossed.md` |
 | `make cases` | regenerates the code files in `tests/cases` and the clock plan |
+| `make layout` | draws the cell array in Magic from the cell netlist, into `build/layout/dac_array.gds` |
+| `make layout-plot` | the layout picture `doc/plots/dac_array_layout.png` |
 
 `.ci/run` installs what the build uses and calls `make check`.
 
@@ -119,6 +121,7 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `spice/` | top level, wire loads, board fixture |
 | `rtl/`, `tb/` | logic and its self-checking testbench |
 | `flow/` | the logic through the stock OpenROAD flow on sky130hd |
+| `layout/` | the layout script of the cell array and its picture script |
 | `benches/` | whole-circuit benches, block benches, clock plan |
 | `nahanni/` | stimulus, measurement and post-processing code |
 | `tests/` | tests of the measurement code; `tests/cases` holds generated code files |
