@@ -83,9 +83,9 @@ inl-sweep: netlist
 	signoff sim signoff/nahanni.toml inl_sweep --corner tt | tee build/inl_sweep.log
 	python3 -m nahanni.record inl_sweep build/inl_sweep.log runs/inl_sweep.md
 
-stress: netlist logic
+stress: netlist logic layout
 	@mkdir -p runs
-	signoff sim signoff/nahanni.toml stress --corner ff_hot --schematic --out build/stress | tee build/stress.log
+	signoff sim signoff/nahanni.toml stress --corner ff_hot --out build/stress | tee build/stress.log
 	python3 -m nahanni.record stress build/stress.log runs/stress.md
 
 CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_cold_rc_low ff_hot_rc_high

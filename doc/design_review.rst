@@ -62,15 +62,17 @@ that shows the finding is handled, or that it is still open.
      - medium
      - The switch drivers cross high, above the switch source by VT and the
        half-current overdrive.
-     - ``fullscale`` prints ``common_dip_mv`` at each corner; the ``cell``
-       block bench prints ``sp_cross_v``
+     - the ``cell`` block bench prints ``cross_w*_frac`` and ``dip_w*_mv``
+       for every weight at each corner
    * - R6
      - INL slots that are not whole CLK periods, and that ignore the logic's
        two-register latency, load the old code in some slots.
      - medium
-     - Each INL slot is four CLK periods, and the LO pulse comes 1 ns after
-       the slot's code reaches the cells' D. Windows are timed from D.
-     - ``inl``; the logic testbench checks the two-cycle latency
+     - INL states are now operating points, which have no slots (R14).
+       The benches time their windows from the LO edge at which the
+       switches take a word, one word later than the logic's output.
+     - ``inl``; ``inl_load``; the logic testbench checks the two-cycle
+       latency
    * - R7
      - A fan-out of 3.5 per stage gives LO edges of 75 to 85 ps at ss_cold,
        so the crossing and skew budgets were optimistic.

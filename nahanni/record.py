@@ -10,13 +10,13 @@ import subprocess
 COMMANDS = {
     "floor": "make floor (signoff sim signoff/nahanni.toml floor --corner tt)",
     "inl_sweep": "make inl-sweep (signoff sim signoff/nahanni.toml inl_sweep --corner tt)",
-    "stress": "make stress (signoff sim signoff/nahanni.toml stress --corner ff_hot --schematic)",
+    "stress": "make stress (signoff sim signoff/nahanni.toml stress --corner ff_hot)",
 }
 MAIN_FIGURE = {"floor": "floor_dbc=", "inl_sweep": "inl_lsb=", "stress": "max_vds_v="}
 SOURCES = {
     "floor": "the twotone bench with the die replaced by exact current sources",
     "inl_sweep": "the transistor-level schematic with estimated wire loads, without mismatch",
-    "stress": "the transistor-level schematic at full scale, where the outputs swing furthest",
+    "stress": "the whole circuit with the drawn array extracted, at full scale, where the outputs swing furthest",
 }
 
 

@@ -243,24 +243,24 @@ def cell_bits(code):
     return [index <= upper for index in range(1, 16)] + [bool(lower & (1 << bit)) for bit in range(4)]
 
 
+def flop_node(cell, flop, node):
+    """A cell flop's storage node in the flat netlist of the drawn array."""
+    return f"xdut.xarr.x{cell}_{flop}_{node}"
+
+
 def start_lines(code=128):
     """.ic lines that load every cell's flops with a code.
 
     The word clock flop starts at the CLK level that it samples first, which
-    is low, because CLK rises only after the first LO_IN rising edge. Each
-    flop node is named twice, as in the schematic and as in the flat netlist
-    of the drawn array, and ngspice ignores the name that a run lacks. Those
-    lines hold plain numbers, because ngspice stops on a parameter in an .ic
-    that also names a missing node. The 1.8 V start level is a valid one at
-    every corner, and the operating point settles it to the corner's VDDL.
+    is low, because CLK rises only after the first LO_IN rising edge. The
+    array's nodes carry their names in the extracted netlist, which is flat
+    inside the array (xt1/xfa/m becomes xt1_xfa_m).
     """
     lines = [f".ic v({WORD_CLOCK_FLOP}.m)=0 v({WORD_CLOCK_FLOP}.s)={{vddl}}"]
-    for separator in (".", "_"):
-        for cell, bit in zip(CELLS, cell_bits(code)):
-            high, low = ("1.8", "0") if bit else ("0", "1.8")
-            for flop in FLOPS:
-                node = f"xdut.xarr.x{cell}{separator}{flop}{separator}"
-                lines.append(f".ic v({node}m)={high} v({node}s)={low}")
+    for cell, bit in zip(CELLS, cell_bits(code)):
+        high, low = ("{vddl}", "0") if bit else ("0", "{vddl}")
+        for flop in FLOPS:
+            lines.append(f".ic v({flop_node(cell, flop, 'm')})={high} v({flop_node(cell, flop, 's')})={low}")
     return lines
 
 
@@ -289,13 +289,12 @@ def inl_state_lines():
     lines += ["", "* storage holds, the word clock flop's first, at the CLK level it samples"]
     lines.append(f"vhold_word_clock {WORD_CLOCK_FLOP}.m 0 0")
     for cell in CELLS:
-        node = f"xdut.xarr.x{cell}"
         lines.append(f"bhold_{cell}_a hold_{cell}_a 0 V = {{vddl}} - V({cell.upper()})")
-        lines.append(f"vhold_{cell}_a {node}.xfa.s hold_{cell}_a 0")
+        lines.append(f"vhold_{cell}_a {flop_node(cell, 'xfa', 's')} hold_{cell}_a 0")
         lines.append(f"bhold_{cell}_b hold_{cell}_b 0 V = V({cell.upper()})")
-        lines.append(f"vhold_{cell}_b {node}.xfb.m hold_{cell}_b 0")
-        lines.append(f"vhold_{cell}_cm {node}.xfc.m {cell.upper()} 0")
-        lines.append(f"vhold_{cell}_cs {node}.xfc.s hold_{cell}_a 0")
+        lines.append(f"vhold_{cell}_b {flop_node(cell, 'xfb', 'm')} hold_{cell}_b 0")
+        lines.append(f"vhold_{cell}_cm {flop_node(cell, 'xfc', 'm')} {cell.upper()} 0")
+        lines.append(f"vhold_{cell}_cs {flop_node(cell, 'xfc', 's')} hold_{cell}_a 0")
     return lines
 
 

@@ -10,14 +10,7 @@ import numpy as np
 from .waveform import WaveformError
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_01v8")
-NETLISTS = [
-    "build/netlist/bias_mirror.spice",
-    "build/netlist/cascode_bias.spice",
-    "build/netlist/lo_driver.spice",
-    "build/netlist/dac_array.spice",
-    "spice/nahanni_tx.spice",
-    "spice/wire_loads.spice",
-]
+TOP_NETLISTS = ["spice/nahanni_tx.spice", "spice/wire_loads.spice"]
 SUPPLY_TOP = 1.98
 CASCODE_LIMIT = 1.8
 
@@ -135,7 +128,12 @@ def stress(devices, names, data):
     return worst
 
 
-def figures(worst):
+def output_cascodes(devices):
+    """Devices whose drain is an output and whose gate is VDD, in either view."""
+    return {device for device, model, drain, gate, source in devices if drain in ("outp", "outn") and gate == "vdd"}
+
+
+def figures(worst, cascode_names):
     """Worst of each voltage over all devices and over the output cascodes."""
     if not worst:
         raise WaveformError("no MOS devices")
@@ -144,9 +142,9 @@ def figures(worst):
         top = max(worst, key=lambda row: row[index])
         result[f"max_{label}_v"] = top[index]
         result[f"max_{label}_device"] = top[0]
-    cascodes = [row for row in worst if row[0].rsplit(".", 1)[-1] in ("xm4p", "xm4n")]
+    cascodes = [row for row in worst if row[0] in cascode_names]
     if not cascodes:
-        raise WaveformError("no output cascodes (xm4p, xm4n) among the devices")
+        raise WaveformError("no output cascodes among the devices")
     result["cascode_max_vds_v"] = max(row[3] for row in cascodes)
     result["cascode_max_vgd_v"] = max(row[2] for row in cascodes)
     result["devices"] = len(worst)
@@ -160,12 +158,13 @@ def main(argv=None):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     raw = pathlib.Path(argv[0]) if argv else folder / "stress.raw"
     try:
-        texts = [pathlib.Path(name).read_text() for name in NETLISTS]
+        # the cells exactly as the run simulated them, drawn or not
+        texts = [(folder / "cells.spice").read_text()] + [pathlib.Path(name).read_text() for name in TOP_NETLISTS]
         subckts = parse_subckts(texts)
         ports = subckts["nahanni_tx"][0]
         devices = flatten(subckts, "nahanni_tx", "xdut", {port: port for port in ports})
         names, data = read_raw(raw)
-        result = figures(stress(devices, names, data))
+        result = figures(stress(devices, names, data), output_cascodes(devices))
     except (WaveformError, OSError) as error:
         print(f"error: stress: {error}", file=sys.stderr)
         return 1

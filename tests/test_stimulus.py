@@ -75,10 +75,9 @@ def test_start_nodes_exist_in_the_array_netlist():
         assert node in flop
 
 
-def test_start_names_every_flop_as_in_the_schematic_and_flat():
+def test_start_names_the_flat_nets_of_the_drawn_array():
     lines = stimulus.start_lines(128)
-    assert len(lines) == 1 + 2 * 3 * len(stimulus.CELLS)
-    assert ".ic v(xdut.xarr.xt1.xfc.m)=1.8 v(xdut.xarr.xt1.xfc.s)=0" in lines
-    assert ".ic v(xdut.xarr.xt1_xfc_m)=1.8 v(xdut.xarr.xt1_xfc_s)=0" in lines
-    assert ".ic v(xdut.xarr.xb3_xfb_m)=0 v(xdut.xarr.xb3_xfb_s)=1.8" in lines
-    assert not any("{" in line for line in lines[1:])
+    assert len(lines) == 1 + 3 * len(stimulus.CELLS)
+    assert lines[0] == ".ic v(xdut.xlo.xfw.m)=0 v(xdut.xlo.xfw.s)={vddl}"
+    assert lines[1] == ".ic v(xdut.xarr.xt1_xfc_m)={vddl} v(xdut.xarr.xt1_xfc_s)=0"
+    assert lines[-1] == ".ic v(xdut.xarr.xb3_xfb_m)=0 v(xdut.xarr.xb3_xfb_s)={vddl}"

@@ -41,6 +41,11 @@ def test_flatten_follows_ports_and_skips_quoted_parameters():
     assert found[1][3] == "xdut.vdd"
 
 
+def test_cascodes_are_found_by_their_nets():
+    devices = [("x1", "m", "outp", "vdd", "a"), ("x2", "m", "outn", "vdd", "b"), ("x3", "m", "outp", "b", "a")]
+    assert stress.output_cascodes(devices) == {"x1", "x2"}
+
+
 def test_stress_has_a_known_answer(tmp_path):
     names = ["time", "v(in)", "v(out)", "v(xdut.xp1.mid)", "v(xdut.vdd)"]
     rows = [[0, 0.0, 1.0, 0.5, 1.8], [1e-9, 1.8, 2.3, 0.5, 1.8]]
@@ -53,7 +58,7 @@ def test_stress_has_a_known_answer(tmp_path):
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_pick_the_worst_device_in_either_order(order):
     rows = [("xdut.a.xmn", 1.0, 0.5, 2.1), ("xdut.b.xm4p", 1.2, 0.7, 1.5)][::order]
-    result = stress.figures(rows)
+    result = stress.figures(rows, {"xdut.b.xm4p"})
     assert result["max_vds_v"] == pytest.approx(2.1)
     assert result["max_vds_device"] == "xdut.a.xmn"
     assert result["max_vgs_device"] == "xdut.b.xm4p"
