@@ -1,6 +1,6 @@
 Nahanni-TX carrier leakage at code 128
-* Code 128 from a correct operating point, 30 ns of running LO, 8 LO cycles
-* measured. Then code 255, 25 ns, 8 cycles for the full-scale reference.
+* Code 128 from a correct operating point, 10 ns of running LO, 8 LO cycles
+* measured. Then code 255, 10 ns, 4 cycles for the full-scale reference.
 
 .include benches/harness.spice
 .include benches/start_code128.spice

@@ -1,7 +1,8 @@
 Nahanni-TX two-tone
-* Code 128 (reset), then 12 words of code 255 for the full-scale reference,
-* then the two-tone codes: 7 words to settle and one coherent period of 32
-* words (158.8 ns) measured. Supply power is taken over the same period.
+* Code 128 (reset), then the two-tone codes from their envelope's zero: 6
+* words to settle and one coherent period of 32 words (158.8 ns) measured,
+* then code 255 for the full-scale reference. Supply power is taken over the
+* measured period.
 
 .include benches/harness.spice
 .include benches/start_code128.spice

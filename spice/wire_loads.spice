@@ -1,7 +1,16 @@
-* Nahanni-TX estimated wire loads outside the drawn array
+* Nahanni-TX estimated wire loads, plain capacitors until the array is drawn
 
 .subckt nahanni_wires VSS LO LOB WCK VB VCAS OUTP OUTN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3
+* LO and LOB from the driver across the switch row, about 500 um each
+clo LO VSS 0.1p
+clob LOB VSS 0.1p
+cwck WCK VSS 0.1p
+
+* bias lines along the source grid
+cvb VB VSS 0.2p
+cvcas VCAS VSS 0.2p
+
 * outputs to their pads
 coutp OUTP VSS 0.15p
 coutn OUTN VSS 0.15p

@@ -30,8 +30,8 @@ def point_lines(code, current=None, flip=None, hold=1e-12):
         for flop, name in (("xfa", "a"), ("xfb", "b")):
             state = bit != (cell == flip and flop == "xfa")
             master, slave = (VDDL, 0.0) if state else (0.0, VDDL)
-            node = f"xdut.xarr.x{cell}_{flop}_"
-            lines += [f"v({node}m) = {master:.12e}", f"v({node}s) = {slave:.12e}", f"i(vhold_{cell}_{name}) = {hold:.12e}"]
+            node = f"xdut.xarr.x{cell}.{flop}"
+            lines += [f"v({node}.m) = {master:.12e}", f"v({node}.s) = {slave:.12e}", f"i(vhold_{cell}_{name}) = {hold:.12e}"]
     return lines
 
 
@@ -110,7 +110,7 @@ def test_a_flop_in_the_wrong_state_fails(tmp_path):
     block = point_lines(128, flip="t8")
     lines[start : start + len(block)] = block
     (tmp_path / "inl_ops.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(WaveformError, match="xt8_xfa"):
+    with pytest.raises(WaveformError, match="xt8.xfa"):
         post.inl(tmp_path)
 
 

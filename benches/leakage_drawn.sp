@@ -1,0 +1,29 @@
+Nahanni-TX carrier leakage at code 128, drawn array
+* The leakage deck with the start file of the drawn array's flat nets.
+* Code 128 from a correct operating point, 10 ns of running LO, 8 LO cycles
+* measured. Then code 255, 10 ns, 4 cycles for the full-scale reference.
+
+.include benches/harness.spice
+.include benches/start_code128_drawn.spice
+.model codes d_source(input_file="$ROOT/tests/cases/leakage_codes.txt")
+.model logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/nahanni_logic.vvp"])
+
+vlo lo_src 0 pulse(0 {vddl} {lo_delay} {t_edge} {t_edge} {t_lo/2 - t_edge} {t_lo})
+rlo lo_src LO_IN 50
+xbrd OUTP OUTN vdd_src RF nahanni_board
+
+.tran 5p {tstop_leakage} 0 20p
+
+.control
+set num_threads=1
+save v(rf) i(v.xbrd.xfeedp.vmeter) i(v.xbrd.xfeedn.vmeter)
+run
+let rf = v(rf)
+let i_choke_p = i(v.xbrd.xfeedp.vmeter)
+let i_choke_n = i(v.xbrd.xfeedn.vmeter)
+set wr_singlescale
+set wr_vecnames
+wrdata leakage.txt rf
+wrdata chokes.txt i_choke_p i_choke_n
+.endc
+.end

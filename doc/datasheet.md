@@ -14,30 +14,37 @@ drawn yet, so no figure is from an extracted netlist.
 | VDDL, VSSL | supply | LO | LO driver and the cells' retiming logic, same voltage as VDD |
 | IREF | input | core | 72 uA reference current into the die |
 | LO_IN | input | LO | 403 MHz square wave, 0 to VDDL |
+| CLK | input | LO | 201.5 MHz word clock, 0 to VDDL, rising on an LO_IN falling edge; shared with the logic |
 | T1..T15 | input | LO | thermometer bits from the logic, one per unary cell |
 | B0..B3 | input | LO | binary bits from the logic |
 | OUTP, OUTN | output | core | open-drain current outputs, choke-fed from the board at VDD |
 
-The logic (`nahanni_logic`) takes code[7:0] on CLK and drives T1..T15 and
-B0..B3 two CLK edges later. Reset loads code 128.
+The logic (`nahanni_logic`) takes code[7:0] on a CLK edge and drives T1..T15
+and B0..B3 after the next one. Its outputs must be stable from 3.8 to 4.5 ns
+after the edge that launches them. Reset loads code 128.
 
 ## Operation
 
-Each cell of weight w carries w units of 18 uA. Its data bit is retimed by two
-static flip-flops, one on each LO edge, and a transmission-gate multiplexer
+Each cell of weight w carries w units of 18 uA. Its data bit is taken by a
+capture flip-flop on the falling edge of WCK, the word clock that the LO
+driver makes by sampling CLK on the LO rising edge, and is then retimed by
+two static flip-flops, one on each LO edge. A transmission-gate multiplexer
 gives SP = LO ? QA : not QB. With D = 1 the cell's current flows to OUTP while
 LO is high and to OUTN while LO is low, and with D = 0 the other way round,
 so the carrier at the load goes as 2 code - 255. Code 128 leaves one LSB of
 carrier, and code 255 gives full scale.
 
-The LO must rise at the cells before D changes, and D must settle before the
-LO falls. In the benches CLK rises 0.88 ns after LO_IN at every corner, which
-puts the change of D in the middle of an LO-high half period at tt.
+CLK must rise on an LO_IN falling edge. WCK then falls on the LO rising edge
+3.7 ns after the CLK edge, and the capture flop takes the word 4.1 to 4.4 ns
+after CLK across the corners (cell block bench). A word reaches the switches
+6.2 ns plus the LO driver's delay after its CLK edge.
 
 ## Performance
 
-Figures from `signoff run` in CI on a clean clone of commit 98ede28, on the
-schematic with estimated wire loads. The corners are tt (1.8 V, 27 C),
+The table below is from `signoff run` in CI on a clean clone of commit
+98ede28, before the capture flop, the sliced switch drivers and the drawn
+array. The README's results table gives the figures of the present design.
+The table is from the schematic with estimated wire loads. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit |
