@@ -64,11 +64,19 @@ JOBS ?= $(shell nproc)
 test:
 	python3 -m pytest -q tests
 
+# The two configurations run side by side. The drawn array's three extracted
+# leakage runs take about 4 GB each, so they get three cores and the whole
+# circuit's runs the rest.
+ARRAY_JOBS ?= 3
 check: netlist logic layout test
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	signoff run signoff/nahanni.toml -j $(JOBS)
-	signoff run signoff/dac_array.toml -j $(JOBS)
+	@mkdir -p build
+	signoff run signoff/dac_array.toml -j $(ARRAY_JOBS) > build/signoff_dac_array.log 2>&1 & array=$$!; \
+	signoff run signoff/nahanni.toml -j $$(( $(JOBS) > $(ARRAY_JOBS) + 1 ? $(JOBS) - $(ARRAY_JOBS) : 1 )); whole=$$?; \
+	wait $$array; drawn=$$?; \
+	cat build/signoff_dac_array.log; \
+	test $$whole -eq 0 && test $$drawn -eq 0
 
 # recorded runs: the twotone bench's numerical floor, the full INL sweep and
 # the block benches at the crossed corners
