@@ -94,6 +94,7 @@ inl-sweep: netlist
 stress: netlist logic layout
 	@mkdir -p runs
 	signoff sim signoff/nahanni.toml stress --corner ff_hot --out build/stress | tee build/stress.log
+	cat build/stress/spec/stress/ff_hot/post.log >> build/stress.log
 	python3 -m nahanni.record stress build/stress.log runs/stress.md
 
 CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_cold_rc_low ff_hot_rc_high

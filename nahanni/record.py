@@ -16,7 +16,7 @@ MAIN_FIGURE = {"floor": "floor_dbc=", "inl_sweep": "inl_lsb=", "stress": "max_vd
 SOURCES = {
     "floor": "the twotone bench with the die replaced by exact current sources",
     "inl_sweep": "the transistor-level schematic with estimated wire loads, without mismatch",
-    "stress": "the whole circuit with the drawn array extracted, at full scale, where the outputs swing furthest",
+    "stress": "the whole circuit of signoff/nahanni.toml at full scale, where the outputs swing furthest",
 }
 
 
