@@ -57,33 +57,46 @@ the same time and level.
 
 ## Results
 
-All figures come from `signoff run signoff/nahanni.toml` under `.ci/run` on a
-clean clone of commit 98ede28, on the transistor-level schematic with
-estimated wire loads. No layout is drawn yet, so none is extracted.
+The figures below come from single-corner `signoff sim` runs of this design
+on the transistor-level schematic with estimated wire loads, on commit
+1e72dc8 unless the row says otherwise. The CI run of each landing gives every
+row at every corner, and its figures are in that landing's closing note. The
+drawn array is extracted only in its own configuration, so the extracted
+column holds its one row.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Full-scale power into 50 ohm (dBm) | at least -3 | -1.55 | -1.75 | -1.41 | met on the schematic |
-| Two-tone IM3 (dBc) | at most -40 | -46.9 | -44.0 | -48.3 | met on the schematic |
-| Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.05 | -12.04 | -12.06 | met on the schematic |
-| Supply power, two-tone (mW) | at most 20 | 13.6 | | | met on the schematic |
-| Carrier at code 128, 8 mismatch samples (dBc) | at most -40 | -43.6 worst | -39.0 worst | -44.8 worst | missed at ss_cold sample 3 |
-| Static INL, 10 mismatch samples (LSB) | at most 0.6 | 0.061 to 0.133 (4 samples) | | | not measured: six samples stopped on time-step failures |
-| Logic testbench failures, unknowns after reset | 0 | 0, 0 | | | met |
-| Logic routing violations | 0 | 0 | | | met |
-| Logic setup and hold slack, slow and fast corners (ns) | at least 0 | -0.44, -0.53 | | | missed (review case R9) |
-| Board fixture settling to 1% (ns) | at most 30 | 7.4 | | | met |
-| Two-tone IM3 stretch (dBc) | at most -46 | -46.9 | | | met on the schematic |
-| Model ACPR and IM3 | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Extracted | Status |
+|---|---|---|---|---|---|---|
+| Full-scale power into 50 ohm (dBm) | at least -3 | -1.27 | | | | met on the schematic |
+| Two-tone IM3 (dBc) | at most -40 | -49.0 | | | | met on the schematic (stretch -46 met) |
+| Circuit's own IM3, stimulus taken off (dBc, project row) | at most -64 | -68.8 | | | | met |
+| Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.06 | | | | met |
+| Supply power, two-tone (mW) | at most 20 | 15.0 | | | | met |
+| Carrier at code 128, 8 mismatch samples (dBc) | at most -40 | | -44.7 worst (commit 309a690) | | | met at ss_cold; the other corners in CI |
+| Carrier at code 128 of the drawn array (dBc) | at most -40 | | | | +22.3 at ss_cold | missed, listed |
+| Static INL (LSB) | at most 0.6 | 0.0005 without mismatch | | | | ten samples in CI |
+| Word-load check, wrong codes (project row) | 0 | 0 | | | | met |
+| Logic setup and hold slack, slow and fast corners (ns) | at least 0 | 0.956, 0.127 (commit 309a690) | | | | met |
+| Board fixture settling to 1% (ns) | at most 30 | 2.5 | | | | met |
+| Each output's load at 403 MHz (ohm, degrees) | 100 within 5%, 0 within 10 | 99.4 at -0.5, 100.8 at +0.4 | | | | met |
+
+The cell block bench (commit 1e72dc8 for tt and ss_cold, the same cell with
+the WCK buffer of the crossed-corner run for ff_hot) gives the timing of the
+array:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst binary-to-unary switch skew (ps) | -1.14 | -1.72 | 2.8 or less |
+| SP/SN crossing, weight 16 and weight 1 (fraction of VDDL) | 0.900, 0.902 | 0.923, 0.925 | 0.896, 0.900 |
+| carrier that ignores D, worst weight (unit per unit of weight) | 0.00059 | 0.00100 | 0.00037 |
+| capture of the word after CLK (ns) | 4.24 | 4.43 | 4.14 |
+| array VDDL power (mW) | 4.89 | 3.85 | 6.31 |
 
 The quantized two-tone stimulus has its own third-order product at -48.8 dBc
-(code phase 0). The twotone bench also prints the circuit's own IM3, what is
-left once the ideal quantized sequence is taken off, which read -52.6 dBc
-against the -64 dBc row in a twotone run at tt on commit f9900ab (design note
-on the circuit's own IM3). The bench's floor is -81.2 dBc, set by the balun's
-settling after the reference step and not by the simulator
-(`runs/floor.md`). Every row that is not met stands in `signoff/pending`
-with its reason.
+(code phase 0), and the twotone bench's floor with exact current sources for
+the die is -86.8 dBc (`runs/floor.md`). The drawn array passes DRC and LVS
+(`signoff run signoff/dac_array.toml --only drc,lvs,pex`, 40 s, area
+0.338 mm2). Every row that is not met stands in `signoff/pending` with its
+reason.
 
 ## Tools
 
