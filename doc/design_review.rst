@@ -175,8 +175,10 @@ that shows the finding is handled, or that it is still open.
      - A centre-fed LO row leaves a symmetric arrival profile that an order
        against a linear gradient does not cancel.
      - low
-     - The unary order is chosen against the symmetric profile too.
-     - ``array_leakage`` row on the extracted array
+     - The unary order is chosen against the symmetric profile too
+       (design note on the drawn array).
+     - ``array_leakage`` row on the extracted array, which still misses
+       (listed in ``signoff/pending``)
    * - R19
      - The lattice balun presents 120 ohm at -21 degrees to OUTP and 87 ohm
        at +27 degrees to OUTN at the carrier.
