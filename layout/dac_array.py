@@ -271,8 +271,8 @@ def pair_width(weight):
     return 2 * (weight * (STACK["XM3P"]["l"] + 0.34) + 0.34) + 1.0
 
 
-# every weight's switch pair is centred here
-SWITCH_CENTRE = ARRAY_X + pair_width(16) / 2
+# every weight's switch pair, and the mirror line of the SP and SN paths, lie on the column's middle
+SWITCH_CENTRE = COLUMN / 2
 # OUTP and OUTN sit between two quiet buses at equal spacing, so that both outputs see the same wiring
 BANDS = {"VSS": (0.0, 1.2), "VDD": (13.8, 14.8), "OUTP": (15.8, 19.8), "OUTN": (20.8, 24.8), "VCAS": (25.8, 26.8)}
 LOGIC_Y = 28.3
@@ -372,6 +372,22 @@ def mirror_place(net):
     return 0, 0
 
 
+def mirrored(cell, x0, x1, y, device, kind, top_pad, supply):
+    """The SP side's partner of a device drawn at x0 to x1, mirrored about the centre line."""
+    start = len(cell.shapes)
+    left, right = 2 * SWITCH_CENTRE - x1, 2 * SWITCH_CENTRE - x0
+    if device is None:
+        _, drop = tap(cell, left, y, kind)
+        drops = [(supply, *drop)]
+    else:
+        _, drops = single(cell, left, y, device, top_pad)
+    flip = left + right
+    for k in range(start, len(cell.shapes)):
+        layer, a, b, c, d = cell.shapes[k]
+        cell.shapes[k] = (layer, flip - c, b, flip - a, d)
+    return [(net, flip - x, dy) for net, x, dy in drops]
+
+
 def track_order(net):
     """Tracks of the SP and SN paths mirror each other, so both see the same neighbours."""
     side, rank = mirror_place(net)
@@ -381,19 +397,45 @@ def track_order(net):
 def draw_logic(cell, devices, fixed):
     """Devices in rows of one type each, every net on its own metal2 track in the row's channel
     and its own metal3 column across the rows."""
-    # the switch drivers go next to the stack so that SP and SN stay short, P and N slices of
-    # both drivers interleaved so that the two nets see the same wiring
-    drivers = [d for d in devices if d["name"].startswith(("XDP/", "XDN/"))]
-    drivers.sort(key=lambda d: (d["l"] > 1, d["name"].split("/", 1)[1], not d["name"].startswith("XDP/")))
-    # flops A and B, and the two multiplexers, interleaved device by device to match LO and LOB
-    others = [d for d in devices if d not in drivers]
+    # the multiplexers and switch drivers go next to the stack, the SP side's devices as the
+    # mirror image of the SN side's about the centre line, so that both paths carry the same
+    # wiring and the switch edges do not move with D
+    def side(device):
+        return device["name"].split("/")[0] in ("XMP", "XDP")
+
+    def local(device):
+        return (device["l"] > 1, device["name"].split("/", 1)[1])
+
+    paths = [d for d in devices if d["name"].split("/")[0] in ("XMP", "XMN", "XDP", "XDN")]
+    others = [d for d in devices if d not in paths]
     others.sort(key=lambda d: (d["name"].split("/")[-1], d["name"]))
-    groups = [("p", drivers), ("n", drivers), ("n", others), ("p", others)]
 
     rows = []
-    for kind, group in groups:
+    half = COLUMN - 1.0 - (SWITCH_CENTRE + 0.3)
+    for kind in ("p", "n"):
+        sp_side = sorted((d for d in paths if d["type"] == kind and side(d)), key=local)
+        sn_side = sorted((d for d in paths if d["type"] == kind and not side(d)), key=local)
+        if [local(d) for d in sp_side] != [local(d) for d in sn_side]:
+            sys.exit("the SP and SN paths of dac_cell are not the same circuit")
         current = None
-        for device in [d for d in group if d["type"] == kind]:
+        for left, right in zip(sp_side, sn_side):
+            span = 2 * max(0.14, 0.6 - right["l"] / 2) + right["l"] + 0.6
+            if current is None or current["width"] + span > half:
+                current = {"kind": kind, "items": [None], "partners": [None], "width": 0.72, "since_tap": 0.0}
+                rows.append(current)
+            if current["since_tap"] + span > TAP_REACH:
+                current["items"].append(None)
+                current["partners"].append(None)
+                current["width"] += 0.72
+                current["since_tap"] = 0.0
+            current["items"].append(right)
+            current["partners"].append(left)
+            current["width"] += span
+            current["since_tap"] += span
+
+    for kind in ("n", "p"):
+        current = None
+        for device in [d for d in others if d["type"] == kind]:
             lead = max(0.14, 0.6 - device["l"] / 2)
             span = 2 * lead + device["l"] + 0.6
             if current is None or current["width"] + span > LOGIC_WIDTH:
@@ -415,14 +457,16 @@ def draw_logic(cell, devices, fixed):
         top_pad = y + wmax + 0.565
         supply = "VSSL" if row["kind"] == "n" else "VDDL"
         drops = []
-        x = 1.0
-        for device in row["items"]:
+        x = SWITCH_CENTRE + 0.3 if "partners" in row else 1.0
+        for k, device in enumerate(row["items"]):
             if device is None:
                 x_end, drop = tap(cell, x, y, row["kind"])
                 drops.append((supply, *drop))
             else:
                 x_end, terminals = single(cell, x, y, device, top_pad)
                 drops += terminals
+            if "partners" in row:
+                drops += mirrored(cell, x, x_end, y, row["partners"][k], row["kind"], top_pad, supply)
             x = x_end + 0.31
         nets = sorted(dict.fromkeys(net for net, _, _ in drops), key=track_order)
 
@@ -468,15 +512,13 @@ def draw_logic(cell, devices, fixed):
         if rank and any(appearances.get(net, 0) > 1 for net in pair):
             columns[pair[0]] = SWITCH_CENTRE - (rank + 0.5) * SLOT
             columns[pair[1]] = SWITCH_CENTRE + (rank + 0.5) * SLOT
+    # LO and LOB are a mirrored pair too; every clock column keeps an empty slot on each side
+    outer = (len(MIRROR) + 1.5) * SLOT
+    columns["LO"], columns["LOB"] = SWITCH_CENTRE - outer, SWITCH_CENTRE + outer
+    columns["WCK"], columns["WCKB"] = SWITCH_CENTRE + outer + 2 * SLOT, SWITCH_CENTRE + outer + 4 * SLOT
     free = [0.8 + k * SLOT for k in range(int((COLUMN - 1.2) / SLOT))]
-    free = [s for s in free if all(abs(s - x) >= SLOT for x in columns.values())]
-
-    # LO and LOB take neighbouring columns right of the mirrored ones, inside every row's span, so
-    # that their tracks have the same length; every clock column keeps an empty slot on each side
-    middle = min(k for k in range(len(free)) if free[k] > SWITCH_CENTRE + (len(MIRROR) + 1) * SLOT)
-    for k, net in enumerate(CLOCKS):
-        columns[net] = free[middle + 2 * k]
-    del free[middle - 1:middle + 2 * len(CLOCKS)]
+    free = [s for s in free if all(abs(s - x) >= (2 if n in CLOCKS else 1) * SLOT - 1e-6
+                                   for n, x in columns.items())]
     for net in appearances:
         if net in columns or (appearances[net] < 2 and net not in external):
             continue
