@@ -70,14 +70,28 @@ check: netlist logic layout test
 	signoff run signoff/nahanni.toml -j $(JOBS)
 	signoff run signoff/dac_array.toml -j $(JOBS)
 
-# recorded runs: the twotone bench's numerical floor and the full INL sweep
-.PHONY: floor inl-sweep
+# recorded runs: the twotone bench's numerical floor, the full INL sweep and
+# the block benches at the crossed corners
+.PHONY: floor inl-sweep crossed stress
 floor:
 	@mkdir -p runs
 	signoff sim signoff/nahanni.toml floor --corner tt | tee build/floor.log
 	python3 -m nahanni.record floor build/floor.log runs/floor.md
 
-inl-sweep: netlist logic
+inl-sweep: netlist
 	@mkdir -p runs
 	signoff sim signoff/nahanni.toml inl_sweep --corner tt | tee build/inl_sweep.log
 	python3 -m nahanni.record inl_sweep build/inl_sweep.log runs/inl_sweep.md
+
+stress: netlist logic layout
+	@mkdir -p runs
+	signoff sim signoff/nahanni.toml stress --corner ff_hot --out build/stress | tee build/stress.log
+	python3 -m nahanni.record stress build/stress.log runs/stress.md
+
+CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_cold_rc_low ff_hot_rc_high
+crossed: netlist
+	@mkdir -p runs build/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in bias lodrv cell; do \
+	  echo "$$bench $$corner"; done; done | xargs -P 4 -n 2 sh -c \
+	  'signoff sim benches/crossed/crossed.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 > build/crossed/$$0_$$1.log 2>&1 || true'
+	python3 -m nahanni.record crossed build/crossed runs/crossed.md

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import measure, stimulus, timing
+from . import measure, operating, stimulus, timing
 from .waveform import WaveformError, read_wrdata
 
 CHOKE_TOLERANCE = 50e-6
@@ -108,9 +108,7 @@ def lo_figures(time, lo, lob, start, stop):
 
 def fullscale(folder):
     figures = check_chokes(folder)
-    time, (load, lo, lob, common) = read_wrdata(
-        folder / "fullscale.txt", ["rf", "lo", "lob", "common"]
-    )
+    time, (load, lo, lob) = read_wrdata(folder / "fullscale.txt", ["rf", "lo", "lob"])
     start = timing.d_change(stimulus.RESET_WORDS) + stimulus.SETTLE
     cycles = stimulus.MEASURE_CYCLES
     stop = start + cycles * timing.T_LO
@@ -118,8 +116,6 @@ def fullscale(folder):
     figures["carrier_mv"] = amplitude * 1e3
     figures["pout_dbm"] = measure.dbm(amplitude)
     figures.update(lo_figures(time, lo, lob, start, stop))
-    keep = (time >= start) & (time <= stop)
-    figures["common_dip_mv"] = (np.mean(common[keep]) - np.min(common[keep])) * 1e3
     return figures
 
 
@@ -129,7 +125,7 @@ def leakage(folder):
     cycles = stimulus.MEASURE_CYCLES
     residual = measure.carrier(time, load, timing.LO_DELAY + stimulus.SETTLE, cycles)
     step = timing.d_change(stimulus.RESET_WORDS + stimulus.leakage_mid_words())
-    full = measure.carrier(time, load, step + stimulus.SETTLE, cycles)
+    full = measure.carrier(time, load, step + stimulus.SETTLE, stimulus.REFERENCE_CYCLES)
     figures["residual_uv"] = residual * 1e6
     figures["fullscale_mv"] = full * 1e3
     figures["carrier_dbc"] = measure.carrier_dbc(residual, full)
@@ -139,7 +135,7 @@ def leakage(folder):
 def two_tone_window(time, load):
     """Full-scale reference carrier and start of the coherent two-tone record."""
     start = stimulus.two_tone_reference_start() + stimulus.SETTLE
-    reference = measure.carrier(time, load, start, stimulus.MEASURE_CYCLES)
+    reference = measure.carrier(time, load, start, stimulus.REFERENCE_CYCLES)
     return reference, stimulus.two_tone_start()
 
 
@@ -153,6 +149,18 @@ def two_tone_figures(time, load):
         "tone_dbfs": measure.tone_dbfs(result["tones"], reference),
     }
     return figures, start
+
+
+def circuit_im3(time, load, start):
+    """IM3 of the circuit alone: the record less the ideal quantized sequence."""
+    first = stimulus.two_tone_first_word()
+    codes = stimulus.schedule("twotone")[first : first + timing.TWO_TONE_WORDS]
+    if len(codes) != timing.TWO_TONE_WORDS:
+        raise WaveformError("the twotone schedule ends inside the record")
+    result = measure.two_tone(time, load, start)
+    ideal = stimulus.ideal_sidebands(codes, [-3, -1, 1, 3])
+    products = measure.circuit_products(result["bins"], ideal)
+    return measure.im3_dbc(result["tones"], products)
 
 
 def floor(folder):
@@ -170,6 +178,7 @@ def twotone(folder):
     tones, start = two_tone_figures(time, load)
     figures.update(tones)
     figures["stimulus_im3_dbc"] = stimulus.ideal_im3_dbc(stimulus.two_tone_codes())
+    figures["im3_circuit_dbc"] = circuit_im3(time, load, start)
 
     keep = (time >= start) & (time <= start + timing.TWO_TONE_PERIOD)
     power = measure.mean_power(time[keep], vdd[keep], idd[keep]) + measure.mean_power(
@@ -179,39 +188,26 @@ def twotone(folder):
     return figures
 
 
-def inl_slots(folder, bench):
-    """Differential output current at the end of every INL slot, by code."""
-    time, (positive, negative) = read_wrdata(folder / f"{bench}.txt", ["i_out_p", "i_out_n"])
-    measured = {}
-    for slot, code in enumerate(stimulus.inl_codes(bench)):
-        edge = stimulus.RESET_WORDS + stimulus.INL_SLOT_WORDS * (slot + 1)
-        start = timing.CLK_EDGE0 + edge * timing.T_CLK
-        keep = (time >= start) & (time <= start + timing.T_CLK / 2)
-        if keep.sum() < 2:
-            raise WaveformError(f"no samples in the slot of code {code}")
-        measured.setdefault(code, []).append(float(np.mean(positive[keep] - negative[keep])))
-    return measured
-
-
 def inl(folder):
-    measured = inl_slots(folder, "inl")
-    states = {code: values[0] for code, values in measured.items()}
-    currents = measure.superposed_currents(states)
+    points = operating.bench_currents(folder, "inl")
+    count = len(stimulus.INL_STATES)
+    currents = measure.superposed_currents(dict(points[:count]))
     worst, code = measure.inl_lsb(currents)
     lsb = (currents[255] - currents[0]) / 255
     figures = {"inl_lsb": worst, "inl_worst_code": code, "lsb_ua": lsb * 1e6}
     errors = []
-    for direct in stimulus.INL_DIRECT:
-        error = (measured[direct][-1] - currents[direct]) / lsb
+    for direct, current in points[count:-1]:
+        error = (current - currents[direct]) / lsb
         figures[f"superposition_error_{direct}_lsb"] = error
         errors.append(abs(error))
     figures["superposition_error_lsb"] = max(errors)
+    figures["repeat_error_lsb"] = operating.repeat_error_lsb(points[0][1], points[-1][1], lsb)
     return figures
 
 
 def inl_sweep(folder):
-    measured = inl_slots(folder, "inl_sweep")
-    currents = np.array([measured[code][0] for code in range(256)])
+    points = operating.bench_currents(folder, "inl_sweep")
+    currents = np.array([current for _, current in points[:256]])
     worst, code = measure.inl_lsb(currents)
     states = {code: currents[code] for code in stimulus.INL_STATES}
     superposed = measure.superposed_currents(states)
@@ -222,40 +218,57 @@ def inl_sweep(folder):
         "inl_superposed_lsb": measure.inl_lsb(superposed)[0],
         "superposition_error_lsb": float(np.max(np.abs(currents - superposed)) / lsb),
         "dnl_lsb": float(np.max(np.abs(np.diff(currents) / lsb - 1))),
+        "repeat_error_lsb": operating.repeat_error_lsb(points[0][1], points[-1][1], lsb),
     }
 
 
-def loaded_bits(time, storage, check_times):
-    """Bit held by each flop A at each check time, from its slave node (which holds not D)."""
-    bits = []
-    for when in check_times:
-        if not time[0] <= when <= time[-1]:
-            raise WaveformError(f"no samples at {when:.4g} s")
-        levels = [float(np.interp(when, time, node)) for node in storage]
-        high = max(max(node) for node in storage)
-        bits.append([level < high / 2 for level in levels])
-    return bits
+def load_errors(codes, currents, threshold=0.5):
+    """Codes whose output current misses the straight line through codes 0 and 255.
+
+    The differential current of an ideal DAC is (2 * code - 255) unit
+    currents, so one LSB of it is two units, and one cell loaded wrong moves
+    a code by at least one LSB. Mismatch moves it by about a tenth.
+    """
+    measured = dict(zip(codes, currents))
+    if 0 not in measured or 255 not in measured:
+        raise WaveformError("the word-load check needs codes 0 and 255 for its line")
+    lsb = (measured[255] - measured[0]) / 255
+    if not lsb > 0:
+        raise WaveformError(f"full scale does not exceed code 0 ({measured[255]:.4g} A, {measured[0]:.4g} A)")
+    misses = [code for code in codes if abs(measured[code] - measured[0] - code * lsb) > threshold * lsb]
+    return misses, lsb
 
 
 def inl_load(folder):
-    names = ["i_out_p", "i_out_n"] + [f"a_{cell}" for cell in stimulus.CELLS]
-    time, columns = read_wrdata(folder / "inl_load.txt", names)
-    positive, negative, storage = columns[0], columns[1], columns[2:]
+    time, (positive, negative) = read_wrdata(folder / "inl_load.txt", ["i_out_p", "i_out_n"])
     checks = [stimulus.load_check_time(slot) for slot in range(len(stimulus.LOAD_CODES))]
-    held = loaded_bits(time, storage, checks)
-    figures = {}
-    errors = 0
-    for code, bits, when in zip(stimulus.LOAD_CODES, held, checks):
-        wrong = sum(bit != expected for bit, expected in zip(bits, stimulus.cell_bits(code)))
-        errors += wrong
-        current = float(np.interp(when, time, positive - negative))
-        figures[f"current_{code}_ua"] = current * 1e6
-    figures["load_errors"] = errors
+    if checks[-1] > time[-1]:
+        raise WaveformError("the run ends before the last check")
+    currents = [float(np.interp(when, time, positive - negative)) for when in checks]
+    misses, lsb = load_errors(stimulus.LOAD_CODES, currents)
+    figures = {f"current_{code}_ua": current * 1e6 for code, current in zip(stimulus.LOAD_CODES, currents)}
+    figures["lsb_ua"] = lsb * 1e6
+    figures["load_errors"] = len(misses)
     figures["load_codes"] = len(stimulus.LOAD_CODES)
     return figures
 
 
+def output_loads(folder):
+    """Magnitude (ohm) and phase (degrees) of the load that each output sees at the carrier."""
+    names = ["outp_re", "outp_im", "outn_re", "outn_im"]
+    frequency, columns = read_wrdata(folder / "fixture_ac.txt", names, scale="frequency", least=1)
+    if len(frequency) != 1 or abs(frequency[0] - timing.F_LO) > 1.0:
+        raise WaveformError(f"the AC run is not at the carrier alone ({frequency})")
+    figures = {}
+    for side, (real, imaginary) in (("outp", columns[0:2]), ("outn", columns[2:4])):
+        load = complex(real[0], imaginary[0])
+        figures[f"{side}_ohm"] = abs(load)
+        figures[f"{side}_deg"] = float(np.degrees(np.angle(load)))
+    return figures
+
+
 def fixture(folder):
+    figures = output_loads(folder)
     time, (load,) = read_wrdata(folder / "fixture.txt", ["rf"])
     step = stimulus.FIXTURE_STEP
     cycles = int((time[-1] - step) / timing.T_LO) - 1
@@ -275,7 +288,9 @@ def fixture(folder):
     last = unsettled[-1] + 1 if unsettled else 0
     if last >= cycles - 4:
         raise WaveformError("the fixture has not settled by the end of the run")
-    return {"settle_ns": last * timing.T_LO * 1e9, "fullscale_mv": final_amplitude * 1e3}
+    figures["settle_ns"] = last * timing.T_LO * 1e9
+    figures["fullscale_mv"] = final_amplitude * 1e3
+    return figures
 
 
 BENCHES = {

@@ -10,10 +10,12 @@ from . import timing
 
 RESET_WORDS = 1
 
-# INL: 21 states for superposition, then four codes measured directly
+# INL operating points: 21 states for superposition, four codes measured
+# directly, then code 0 again to show that the solution does not depend on
+# the order of the points
 INL_STATES = [0, 1, 2, 4, 8] + [16 * k for k in range(1, 16)] + [255]
 INL_DIRECT = [64, 127, 128, 191]
-INL_SLOT_WORDS = 4
+INL_REPEAT = 0
 
 # Word-load check: a few codes loaded through the logic, the capture flops
 # and flop A by LO bursts of four periods, with LO_IN held high in between.
@@ -21,20 +23,29 @@ LOAD_CODES = [255, 0, 90, 165]
 LOAD_SLOT_WORDS = 4
 LOAD_BURST_PERIODS = 4
 
-# Every figure is read over MEASURE_CYCLES whole LO periods, SETTLE after
-# the LO starts or after a code step. The board feed settles to 1% in about
-# 7.4 ns, so SETTLE keeps twice that.
-SETTLE = 15e-9
+# Every record is read over whole LO periods, SETTLE after the LO starts or
+# after a code step: MEASURE_CYCLES for the figures themselves and
+# REFERENCE_CYCLES for the full-scale carrier they are held against. The
+# board fixture settles to 1% in 2.5 ns, and SETTLE keeps four times that.
+SETTLE = 10e-9
 MEASURE_CYCLES = 8
-HOLD_WORDS = math.ceil((SETTLE + MEASURE_CYCLES * timing.T_LO) / timing.T_CLK)
+REFERENCE_CYCLES = 4
 
-FULLSCALE_WORDS = HOLD_WORDS
-LEAKAGE_FULL_WORDS = HOLD_WORDS
-TWO_TONE_REFERENCE_WORDS = HOLD_WORDS
 
-# The two-tone record follows the reset code 128, its own mean, so the board
-# sees no step in the mean current and three words settle it.
-TWO_TONE_SETTLE_WORDS = 3
+def hold_words(cycles):
+    """Words that hold a code through SETTLE and a record of whole LO periods."""
+    return math.ceil((SETTLE + cycles * timing.T_LO) / timing.T_CLK)
+
+
+FULLSCALE_WORDS = hold_words(MEASURE_CYCLES)
+LEAKAGE_FULL_WORDS = hold_words(REFERENCE_CYCLES)
+TWO_TONE_REFERENCE_WORDS = hold_words(REFERENCE_CYCLES)
+
+# The two-tone codes follow the reset code 128 from the word where their
+# envelope crosses zero, so the board sees no step in the carrier or in the
+# mean current, and a few words settle it.
+TWO_TONE_FIRST_CODE = 8
+TWO_TONE_SETTLE_WORDS = 6
 FIXTURE_STEP = 20e-9
 
 
@@ -46,21 +57,29 @@ def two_tone_codes(phase=0.0, words=timing.TWO_TONE_WORDS):
     ]
 
 
-def ideal_im3_dbc(codes):
-    """IM3 of the quantized sequence itself on an ideal mixing DAC.
+def ideal_sidebands(codes, offsets):
+    """Complex sidebands of the quantized sequence itself on an ideal mixing DAC.
 
     The carrier amplitude of a word is 2*code - 255, held for one word, so the
-    sidebands are the DFT of that envelope weighted by the hold's sinc.
+    sideband k bins from the carrier is the DFT of that envelope times the
+    hold's sinc and its half-word delay. Word 0 starts the record.
     """
     envelope = 2.0 * np.asarray(codes, dtype=float) - 255.0
     count = len(envelope)
-    spectrum = np.abs(np.fft.fft(envelope)) / count
+    if count < 2 or not np.all(np.isfinite(envelope)):
+        raise ValueError("the sidebands need a sequence of at least two finite codes")
+    spectrum = np.fft.fft(envelope) / count
+    return {
+        k: spectrum[k % count] * np.sinc(k / count) * np.exp(-1j * math.pi * k / count)
+        for k in offsets
+    }
 
-    def held(k):
-        return spectrum[k % count] * abs(np.sinc(k / count))
 
-    tones = min(held(1), held(-1))
-    products = max(held(3), held(-3))
+def ideal_im3_dbc(codes):
+    """IM3 of the quantized sequence itself on an ideal mixing DAC."""
+    sidebands = {k: abs(value) for k, value in ideal_sidebands(codes, [-3, -1, 1, 3]).items()}
+    tones = min(sidebands[1], sidebands[-1])
+    products = max(sidebands[3], sidebands[-3])
     return 20.0 * math.log10(products / tones)
 
 
@@ -83,8 +102,9 @@ def dsource_lines(words, clk_edge0, reset_words=RESET_WORDS):
 
 
 def inl_codes(bench):
-    """Codes of the INL slots, in order: the superposition states or all 256."""
-    return INL_STATES + INL_DIRECT if bench == "inl" else list(range(256))
+    """Codes of the INL operating points in the order the bench takes them."""
+    codes = INL_STATES + INL_DIRECT if bench == "inl" else list(range(256))
+    return codes + [INL_REPEAT]
 
 
 def schedule(bench, phase=0.0):
@@ -95,15 +115,11 @@ def schedule(bench, phase=0.0):
     if bench == "leakage":
         return reset + [128] * leakage_mid_words() + [255] * LEAKAGE_FULL_WORDS
     if bench == "twotone":
-        pattern = two_tone_codes(phase) * 2
-        return reset + pattern[: TWO_TONE_SETTLE_WORDS + timing.TWO_TONE_WORDS] + [255] * TWO_TONE_REFERENCE_WORDS
+        pattern = two_tone_codes(phase) * 3
+        record = pattern[TWO_TONE_FIRST_CODE : TWO_TONE_FIRST_CODE + TWO_TONE_SETTLE_WORDS + timing.TWO_TONE_WORDS]
+        return reset + record + [255] * TWO_TONE_REFERENCE_WORDS
     if bench == "inl_load":
         return reset + [code for code in LOAD_CODES for _ in range(LOAD_SLOT_WORDS)]
-    if bench in ("inl", "inl_sweep"):
-        slots = []
-        for code in inl_codes(bench):
-            slots += [code] * INL_SLOT_WORDS
-        return reset + slots
     raise ValueError(f"no schedule for bench {bench}")
 
 
@@ -116,9 +132,14 @@ def leakage_mid_words():
     return words
 
 
+def two_tone_first_word():
+    """Index in the twotone schedule of the first word of the coherent record."""
+    return RESET_WORDS + TWO_TONE_SETTLE_WORDS
+
+
 def two_tone_start():
     """Switch time of the first word of the coherent two-tone record."""
-    return timing.d_change(RESET_WORDS + TWO_TONE_SETTLE_WORDS)
+    return timing.d_change(two_tone_first_word())
 
 
 def two_tone_reference_start():
@@ -167,12 +188,13 @@ def plan_params():
     lines = timing.spice_params()
     for bench in BENCHES:
         lines.append(f".param tstop_{bench}={stop_time(bench):.9e}")
-    inl_pulse = timing.d_change(RESET_WORDS) + 1.0e-9
-    lines.append(f".param inl_lo_delay={inl_pulse:.9e}")
-    lines.append(f".param inl_slot={INL_SLOT_WORDS * timing.T_CLK:.9e}")
+    lines.append(f".param t_two_tone_begin={timing.d_change(RESET_WORDS):.9e}")
+    lines.append(f".param two_tone_first_code={TWO_TONE_FIRST_CODE}")
     lines.append(f".param t_two_tone={two_tone_start():.9e}")
     lines.append(f".param t_two_tone_reference={two_tone_reference_start():.9e}")
     lines.append(f".param fixture_step={FIXTURE_STEP:.9e}")
+    stress = timing.d_change(RESET_WORDS) + SETTLE
+    lines.append(f".param t_stress_start={stress:.9e}")
     return lines
 
 
@@ -199,13 +221,14 @@ def write_cases(folder, plan):
     header = "* cell flops loaded with code 128, generated by python3 -m nahanni.stimulus; do not edit"
     start.write_text("\n".join([header] + start_lines(128)) + "\n")
     written.append(start)
-    drawn = plan.parent / "start_code128_drawn.spice"
-    drawn.write_text("\n".join([header] + start_lines(128, drawn=True)) + "\n")
-    written.append(drawn)
+    state = plan.parent / "inl_state.spice"
+    header = "* INL operating-point state of every cell, generated by python3 -m nahanni.stimulus; do not edit"
+    state.write_text("\n".join([header] + inl_state_lines()) + "\n")
+    written.append(state)
     return written
 
 
-BENCHES = ["fullscale", "leakage", "twotone", "inl", "inl_sweep", "inl_load"]
+BENCHES = ["fullscale", "leakage", "twotone", "inl_load"]
 
 # capture and retiming flops of every cell in the die: a master node that
 # holds D and a slave node that holds its complement
@@ -220,20 +243,58 @@ def cell_bits(code):
     return [index <= upper for index in range(1, 16)] + [bool(lower & (1 << bit)) for bit in range(4)]
 
 
-def start_lines(code=128, drawn=False):
+def flop_node(cell, flop, node):
+    """A cell flop's storage node in the flat netlist of the drawn array."""
+    return f"xdut.xarr.x{cell}_{flop}_{node}"
+
+
+def start_lines(code=128):
     """.ic lines that load every cell's flops with a code.
 
     The word clock flop starts at the CLK level that it samples first, which
-    is low, because CLK rises only after the first LO_IN rising edge. The drawn
-    array is one flat subcircuit whose inner nets are named x1_n for x1/n.
+    is low, because CLK rises only after the first LO_IN rising edge. The
+    array's nodes carry their names in the extracted netlist, which is flat
+    inside the array (xt1/xfa/m becomes xt1_xfa_m).
     """
     lines = [f".ic v({WORD_CLOCK_FLOP}.m)=0 v({WORD_CLOCK_FLOP}.s)={{vddl}}"]
-    step = "_" if drawn else "."
     for cell, bit in zip(CELLS, cell_bits(code)):
         high, low = ("{vddl}", "0") if bit else ("0", "{vddl}")
         for flop in FLOPS:
-            node = f"xdut.xarr.x{cell}{step}{flop}"
-            lines.append(f".ic v({node}{step}m)={high} v({node}{step}s)={low}")
+            lines.append(f".ic v({flop_node(cell, flop, 'm')})={high} v({flop_node(cell, flop, 's')})={low}")
+    return lines
+
+
+def bit_expression(cell):
+    """Behavioural expression of a cell's data bit from the code voltage V(code)."""
+    index = int(cell[1:])
+    if cell[0] == "t":
+        return f"(V(code) > {16 * index - 0.5} ? 1 : 0)"
+    low, high = 2**index, 2 ** (index + 1)
+    return f"(floor((V(code) + 0.5)/{low}) - 2*floor((V(code) + 0.5)/{high}))"
+
+
+def inl_state_lines():
+    """Data inputs and storage holds of every cell, set by one code source.
+
+    With the LO held high, flop A's slave node s and flop B's master node m
+    are the two bistable nodes of a cell. Each is held at its commanded level
+    by a source through an ammeter, so the operating point has one solution,
+    and the ammeter shows whether the flop holds that level by itself. The
+    capture flop's two nodes are held at the levels that D gives them, since
+    the word clock rests in either state and flop A's master follows QC.
+    """
+    lines = ["vcode code 0 0", "", "* data inputs"]
+    for cell in CELLS:
+        lines.append(f"bdata_{cell} {cell.upper()} 0 V = {{vddl}} * {bit_expression(cell)}")
+    lines += ["", "* storage holds, the word clock flop's first, at the CLK level it samples"]
+    lines.append(f"vhold_word_clock {WORD_CLOCK_FLOP}.m 0 0")
+    for cell in CELLS:
+        lines.append(f"bhold_{cell}_a hold_{cell}_a 0 V = {{vddl}} - V({cell.upper()})")
+        lines.append(f"vhold_{cell}_a {flop_node(cell, 'xfa', 's')} hold_{cell}_a 0")
+        lines.append(f"bhold_{cell}_b hold_{cell}_b 0 V = V({cell.upper()})")
+        lines.append(f"vhold_{cell}_b {flop_node(cell, 'xfb', 'm')} hold_{cell}_b 0")
+        lines.append(f"vhold_{cell}_cm {flop_node(cell, 'xfc', 'm')} {cell.upper()} 0")
+        lines.append(f"vhold_{cell}_cs {flop_node(cell, 'xfc', 's')} hold_{cell}_a 0")
     return lines
 
 

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-C {retime_flop.sym} 0 1100 0 0 {name=XFW}
+C {wck_flop.sym} 0 1100 0 0 {name=XFW}
 C {devices/lab_pin.sym} -80 1100 0 0 {name=lw0 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -80 1120 0 0 {name=lw1 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} -80 1140 0 0 {name=lw2 sig_type=std_logic lab=CLK}
@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} -80 1160 0 0 {name=lw3 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} -80 1180 0 0 {name=lw4 sig_type=std_logic lab=LOB}
 C {devices/lab_pin.sym} 80 1100 0 0 {name=lw5 sig_type=std_logic lab=wq}
 C {devices/lab_pin.sym} 80 1120 0 0 {name=lw6 sig_type=std_logic lab=wqn}
-T {word clock flop samples CLK on the LO rising edge, half an LO period from either CLK edge} -60 1040 0 0 0.2 0.2 {}
+T {word clock flop samples CLK on the LO rising edge, half an LO period from either CLK edge, so QC moves in the middle of an LO half period} -60 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 1100 0 0 {name=MPW1
 L=0.15
 W=3
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 520 1070 0 0 {name=l508 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 480 1100 0 0 {name=l509 sig_type=std_logic lab=wb}
 C {devices/lab_pin.sym} 520 1130 0 0 {name=l510 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 520 1100 0 0 {name=l511 sig_type=std_logic lab=VDDL}
-T {stage 2, 12/4 um: 19 cells and the line, edges near 60 ps} 560 1080 0 0 0.2 0.2 {}
+T {stage 2, 12/4 um: edges near 200 ps, because a faster WCK edge moved the unary switches 7 ps against the binary ones at ss_cold} 560 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MNW2
 L=0.15
 W=4

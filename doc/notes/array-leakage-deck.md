@@ -11,9 +11,11 @@ showed .ic v(xdut.xt1.xfc.m) rewritten to v(xdut.xt1_xfc_m), while the
 leakage deck reaches the array through nahanni_tx as xdut.xarr and keeps its
 names. ngspice 45 stops on an .ic of a node that does not exist.
 
-The drawn array's configuration therefore runs benches/leakage_drawn.sp. It
-is the same deck with benches/start_code128_drawn.spice, which
-`python3 -m nahanni.stimulus` writes beside the schematic start file with the
-flat names (v(xdut.xarr.xt1_xfc_m)). Every whole-circuit bench of
-signoff/nahanni.toml will need the same start file once the extracted array
-replaces the schematic there.
+A plain ngspice run showed what it stops on: an .ic that names a missing node
+and also holds a parameter ({vddl}) is a syntax error, while one with plain
+numbers draws only a warning and the node is skipped. The start file that
+`python3 -m nahanni.stimulus` writes therefore names every flop node twice,
+as in the schematic (v(xdut.xarr.xt1.xfc.m)) and as in the flat netlist
+(v(xdut.xarr.xt1_xfc_m)), with 1.8 V and 0 V as levels. The same deck then
+runs on the schematic and on the drawn array, and the choke check at t = 0
+still fails a run whose flops did not start at code 128.
