@@ -265,14 +265,6 @@ def tap(cell, x0, yb, kind):
 # cell column: the stack at the bottom, its buses, the logic above
 
 ARRAY_X = 3.6
-
-
-def pair_width(weight):
-    return 2 * (weight * (STACK["XM3P"]["l"] + 0.34) + 0.34) + 1.0
-
-
-# every weight's switch pair, and the mirror line of the SP and SN paths, lie on the column's middle
-SWITCH_CENTRE = COLUMN / 2
 # OUTP and OUTN sit between two quiet buses at equal spacing, so that both outputs see the same wiring
 BANDS = {"VSS": (0.0, 1.2), "VDD": (13.8, 14.8), "OUTP": (15.8, 19.8), "OUTN": (20.8, 24.8), "VCAS": (25.8, 26.8)}
 LOGIC_Y = 28.3
@@ -283,12 +275,12 @@ TOP_BUSES = [("VSSL", 2.0), ("WCK", 1.0), ("VDDL", 2.0), ("LO", 1.0), ("VSSL", 2
 
 def draw_stack(cell, weight):
     size = STACK
-    x = round((SWITCH_CENTRE - pair_width(weight) / 2) / 0.005) * 0.005
     ya = 2.75
     yb = ya + size["XM2"]["w"] + 1.8
     yc = yb + size["XM3P"]["w"] + 1.8
     if yc + size["XM4P"]["w"] + 1.25 + 0.4 > BANDS["VDD"][0]:
         sys.exit("the stack no longer fits under the bus band")
+    x = ARRAY_X
 
     # substrate tap and VSS bus
     cell.rect("psd", 0.5, 0.2, COLUMN - 0.5, 0.62)
@@ -348,7 +340,7 @@ def draw_stack(cell, weight):
 
     # SP and SN turn to neighbouring columns at the middle of the pair, mirror images of each other
     jog = LOGIC_Y - 1.0
-    centre = SWITCH_CENTRE
+    centre = (x + end_n) / 2
     ends = {}
     for net, gate_x, column_x in (("SP", x - 0.6, centre - SLOT / 2), ("SN", end_n + 0.6, centre + SLOT / 2)):
         cell.wire("m3", gate_x, yb - 0.33, gate_x, jog, 0.4)
@@ -359,83 +351,31 @@ def draw_stack(cell, weight):
     return {**ends, "NS": riser}
 
 
-# nets of the SP side and their mirror images on the SN side, nearest the middle first
-MIRROR = [("SP", "SN"), ("XDP/x", "XDN/x"), ("YP", "YN"), ("XDP/dummy", "XDN/dummy"),
-          ("XDP/f", "XDN/f"), ("XDP/f2", "XDN/f2"), ("QA", "QAN"), ("QBN", "QB")]
-
-
-def mirror_place(net):
-    """Side (-1 for SP's, 1 for SN's, 0 for neither) and rank from the middle."""
-    for rank, pair in enumerate(MIRROR):
-        if net in pair:
-            return (-1 if net == pair[0] else 1), rank
-    return 0, 0
-
-
-def mirrored(cell, x0, x1, y, device, kind, top_pad, supply):
-    """The SP side's partner of a device drawn at x0 to x1, mirrored about the centre line."""
-    start = len(cell.shapes)
-    left, right = 2 * SWITCH_CENTRE - x1, 2 * SWITCH_CENTRE - x0
-    if device is None:
-        _, drop = tap(cell, left, y, kind)
-        drops = [(supply, *drop)]
-    else:
-        _, drops = single(cell, left, y, device, top_pad)
-    flip = left + right
-    for k in range(start, len(cell.shapes)):
-        layer, a, b, c, d = cell.shapes[k]
-        cell.shapes[k] = (layer, flip - c, b, flip - a, d)
-    return [(net, flip - x, dy) for net, x, dy in drops]
-
-
 def track_order(net):
-    """Tracks of the SP and SN paths mirror each other, so both see the same neighbours."""
-    side, rank = mirror_place(net)
-    return (0, 0) if side == 0 else (1, side * (rank + 0.5))
+    """Tracks of the two drivers mirror each other about SN and SP, so both see the same neighbours."""
+    side = {"SN": -1, "SP": 1}.get(net, -1 if net.startswith("XDN/") else 1 if net.startswith("XDP/") else 0)
+    if side == 0:
+        return (0, 0)
+    rank = {"SN": 0, "SP": 0, "x": 1, "dummy": 2, "f": 3, "f2": 4}[net.split("/")[-1]]
+    return (1, side * (rank + 0.5))
 
 
 def draw_logic(cell, devices, fixed):
     """Devices in rows of one type each, every net on its own metal2 track in the row's channel
     and its own metal3 column across the rows."""
-    # the multiplexers and switch drivers go next to the stack, the SP side's devices as the
-    # mirror image of the SN side's about the centre line, so that both paths carry the same
-    # wiring and the switch edges do not move with D
-    def side(device):
-        return device["name"].split("/")[0] in ("XMP", "XDP")
-
-    def local(device):
-        return (device["l"] > 1, device["name"].split("/", 1)[1])
-
-    paths = [d for d in devices if d["name"].split("/")[0] in ("XMP", "XMN", "XDP", "XDN")]
-    others = [d for d in devices if d not in paths]
+    # the switch drivers go next to the stack so that SP and SN stay short, P and N slices of
+    # both drivers interleaved so that the two nets see the same wiring
+    drivers = [d for d in devices if d["name"].startswith(("XDP/", "XDN/"))]
+    drivers.sort(key=lambda d: (d["l"] > 1, d["name"].split("/", 1)[1], not d["name"].startswith("XDP/")))
+    # flops A and B, and the two multiplexers, interleaved device by device to match LO and LOB
+    others = [d for d in devices if d not in drivers]
     others.sort(key=lambda d: (d["name"].split("/")[-1], d["name"]))
+    groups = [("p", drivers), ("n", drivers), ("n", others), ("p", others)]
 
     rows = []
-    half = COLUMN - 1.0 - (SWITCH_CENTRE + 0.3)
-    for kind in ("p", "n"):
-        sp_side = sorted((d for d in paths if d["type"] == kind and side(d)), key=local)
-        sn_side = sorted((d for d in paths if d["type"] == kind and not side(d)), key=local)
-        if [local(d) for d in sp_side] != [local(d) for d in sn_side]:
-            sys.exit("the SP and SN paths of dac_cell are not the same circuit")
+    for kind, group in groups:
         current = None
-        for left, right in zip(sp_side, sn_side):
-            span = 2 * max(0.14, 0.6 - right["l"] / 2) + right["l"] + 0.6
-            if current is None or current["width"] + span > half:
-                current = {"kind": kind, "items": [None], "partners": [None], "width": 0.72, "since_tap": 0.0}
-                rows.append(current)
-            if current["since_tap"] + span > TAP_REACH:
-                current["items"].append(None)
-                current["partners"].append(None)
-                current["width"] += 0.72
-                current["since_tap"] = 0.0
-            current["items"].append(right)
-            current["partners"].append(left)
-            current["width"] += span
-            current["since_tap"] += span
-
-    for kind in ("n", "p"):
-        current = None
-        for device in [d for d in others if d["type"] == kind]:
+        for device in [d for d in group if d["type"] == kind]:
             lead = max(0.14, 0.6 - device["l"] / 2)
             span = 2 * lead + device["l"] + 0.6
             if current is None or current["width"] + span > LOGIC_WIDTH:
@@ -457,16 +397,14 @@ def draw_logic(cell, devices, fixed):
         top_pad = y + wmax + 0.565
         supply = "VSSL" if row["kind"] == "n" else "VDDL"
         drops = []
-        x = SWITCH_CENTRE + 0.3 if "partners" in row else 1.0
-        for k, device in enumerate(row["items"]):
+        x = 1.0
+        for device in row["items"]:
             if device is None:
                 x_end, drop = tap(cell, x, y, row["kind"])
                 drops.append((supply, *drop))
             else:
                 x_end, terminals = single(cell, x, y, device, top_pad)
                 drops += terminals
-            if "partners" in row:
-                drops += mirrored(cell, x, x_end, y, row["partners"][k], row["kind"], top_pad, supply)
             x = x_end + 0.31
         nets = sorted(dict.fromkeys(net for net, _, _ in drops), key=track_order)
 
@@ -505,20 +443,15 @@ def draw_logic(cell, devices, fixed):
             appearances[net] = appearances.get(net, 0) + 1
     external = {name for name, _ in TOP_BUSES} | {"D"} | set(fixed)
     columns = dict((net, x) for net, (x, _) in fixed.items())
-
-    # the SP and SN paths take columns mirrored about the middle of the switch pair, since any
-    # difference between them moves the switch edges with D
-    for rank, pair in enumerate(MIRROR):
-        if rank and any(appearances.get(net, 0) > 1 for net in pair):
-            columns[pair[0]] = SWITCH_CENTRE - (rank + 0.5) * SLOT
-            columns[pair[1]] = SWITCH_CENTRE + (rank + 0.5) * SLOT
-    # LO and LOB are a mirrored pair too; every clock column keeps an empty slot on each side
-    outer = (len(MIRROR) + 1.5) * SLOT
-    columns["LO"], columns["LOB"] = SWITCH_CENTRE - outer, SWITCH_CENTRE + outer
-    columns["WCK"], columns["WCKB"] = SWITCH_CENTRE + outer + 2 * SLOT, SWITCH_CENTRE + outer + 4 * SLOT
     free = [0.8 + k * SLOT for k in range(int((COLUMN - 1.2) / SLOT))]
-    free = [s for s in free if all(abs(s - x) >= (2 if n in CLOCKS else 1) * SLOT - 1e-6
-                                   for n, x in columns.items())]
+    free = [s for s in free if all(abs(s - x) >= SLOT for x in columns.values())]
+
+    # LO and LOB take columns in the middle, inside every row's span, so that their tracks have
+    # the same length; every clock column keeps an empty slot on each side
+    middle = min(range(len(free) - 1), key=lambda k: abs(free[k] - COLUMN / 2)) - 3
+    for k, net in enumerate(CLOCKS):
+        columns[net] = free[middle + 2 * k]
+    del free[middle - 1:middle + 2 * len(CLOCKS)]
     for net in appearances:
         if net in columns or (appearances[net] < 2 and net not in external):
             continue
@@ -589,7 +522,7 @@ def draw_columns(subcircuits):
 
 # current-source grid
 
-def draw_grid(places, avoid):
+def draw_grid(places):
     cell = Cell("dac_grid")
     count = floorplan.GRID + 2
     width = count * UNIT_X
@@ -601,9 +534,6 @@ def draw_grid(places, avoid):
     if drain + 0.17 > UNIT_X - 0.6 or drain - max(offsets) < 0.6 or yd + w + 0.5 > UNIT_Y:
         sys.exit(f"the grid unit of {UNIT_X} by {UNIT_Y} um does not hold M1 at W={w} L={length}")
     slots = [c * UNIT_X + offset for c in range(1, count - 1) for offset in offsets]
-
-    # the grid buses keep clear of the NS risers that come down to the fan
-    slots = [x for x in slots if all(abs(x - riser) > SLOT + 0.2 for riser in avoid)]
     names = floorplan.UNARY + list(floorplan.BINARY)
     step = len(slots) / len(names)
     bus_x = {name: slots[int(k * step + step / 2)] for k, name in enumerate(names)}
@@ -677,12 +607,11 @@ def draw_top(subcircuits):
     places = floorplan.grid_assignment()
     order = floorplan.row_order()
     columns = draw_columns(subcircuits)
-    row_width = len(order) * COLUMN
-    grid_x = round((row_width - (floorplan.GRID + 2) * UNIT_X) / 2 / 0.005) * 0.005
-    avoid = [k * COLUMN + columns[floorplan.WEIGHTS[name]].entries["NS"] - grid_x for k, name in enumerate(order)]
-    grid_cell = draw_grid(places, avoid)
+    grid_cell = draw_grid(places)
 
     top = Cell("dac_array")
+    row_width = len(order) * COLUMN
+    grid_x = round((row_width - grid_cell.width) / 2 / 0.005) * 0.005
     fan_y = grid_cell.height + 1.0
     row_y = fan_y + len(order) * FAN + 1.0
     top.place(grid_cell, grid_x, 0.0)

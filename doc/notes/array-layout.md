@@ -17,8 +17,7 @@ order below. The grid is centred under the row, and each cell's NS node is
 carried from its units to its column over a fan of metal2 tracks.
 
 Each column holds, from the bottom up: a substrate tap on VSS, the cascode M2
-(wt fingers of 3 µm at L = 0.5), the switch pair M3P and M3N side by side
-and centred on the column's middle,
+(wt fingers of 3 µm at L = 0.5), the switch pair M3P and M3N side by side,
 the output cascodes M4P and M4N above them, a band of buses, and the cell's
 logic over an isolated substrate (81/53) on VSSL. The four stack levels share
 their metal1 straps, so COM, DP and DN are only a few microns long.
@@ -27,10 +26,8 @@ The logic is placed from the cell netlist in rows of one device type, each
 device on its own diffusion with a substrate tap every 10 µm. Every net of a
 row gets its own metal2 track in the channel above the row, and every net
 that spans rows gets its own metal3 column, so the wiring is correct by
-construction. The multiplexers and switch drivers fill the rows next to the
-stack, the SP path drawn as the mirror image of the SN path about the column's
-middle, and every LO, LOB and WCK track and column lies between supply tracks
-or empty slots.
+construction. The switch drivers fill the rows next to the stack, and every
+LO, LOB and WCK track and column lies between supply tracks or empty slots.
 
 M2 is drawn in the column, not above its M1 in the grid. The schematic joins
 the NS nodes of a cell's units, so a unit stack of M1 and M2 would still need
@@ -99,24 +96,23 @@ at code 128 and at most 0.14 LSB at a two-tone code.
 
 ## Wiring
 
-The C-only extraction carries 25.4 pF of wiring in all (`signoff run
+The C-only extraction carries 25.5 pF of wiring in all (`signoff run
 signoff/dac_array.toml --only drc,lvs,pex`, per net from `python3 -m
 nahanni.wiring build/signoff/dac_array/netlists/dac_array.spice`).
 
 | Net | Wiring (fF) | Estimate in the wire loads |
 |---|---|---|
 | OUTP, OUTN | 229, 242 | 150 |
-| LO, LOB | 1163, 1152 | 100 |
+| LO, LOB | 697, 715 | 100 |
 | WCK | 462 | 100 |
 | VB, VCAS | 439, 361 | 200 |
-| T1 (data line inside the array) | 16 | 20 |
+| T1 (data line inside the array) | 18 | 20 |
 | COM of a unary cell | 11 | |
-| NS of the unary cells | 109 to 158 | |
+| NS of the unary cells | 111 to 158 | |
 
-LO and LOB carry eleven times the estimate, mostly to the supply tracks and
+LO and LOB carry seven times the estimate, mostly to the supply tracks and
 buses that shield them from the flop nodes, so the LO driver's last stage
-sees about 1 pF more than it was sized for. The interleaved placement that
-came before the mirrored one gave 0.70 and 0.72 pF. Note that the whole-circuit
+sees about 0.7 pF more than it was sized for. Note that the whole-circuit
 decks still add the estimated loads on top of the extracted array.
 
 ## Checks

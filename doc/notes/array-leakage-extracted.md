@@ -22,3 +22,16 @@ code 128. The extra LO load (0.7 pF per line against 0.1 pF estimated) and
 the binary cells' switch gate wiring, which does not scale with weight, may
 add to it. None of these has been separated by a run yet. The cell testbench
 with the extracted capacitances of one cell on its nets would tell which.
+
+Two more placements were tried to remove the difference between the SP and
+SN paths. Centring every switch pair on one line with the path nets in
+mirrored columns ran out of memory on the shared machine before it finished.
+Drawing the SP path's multiplexer and driver as the mirror image of the SN
+path's brought YP and YN to 22.1 and 22.8 fF, but it put the multiplexers'
+LO and LOB gates into long mirrored rows and raised LO to 1.16 pF. That run
+(layout of commit 42cfce8) gave −23.0 dBc with 224 mV of full scale, far
+worse, so the script went back to the interleaved placement of the first run.
+
+| Run at tt, no mismatch | Carrier at code 128 (µV) | Full scale (mV) | carrier_dbc |
+|---|---|---|---|
+| extracted array, mirrored paths, LO at 1.16 pF | 15901 | 224.1 | −23.0 |

@@ -10,40 +10,25 @@ slice, and wiring that does not scale with the weight breaks that, so the
 binary edges would lag the unary ones. The SP and SN mismatch alone would
 shift the crossing of every cell.
 
-Five changes bring it down. The multiplexers and the drivers' slices now fill
-the logic rows nearest the stack. Every weight's switch pair is centred on the
-column's middle, and the SP path's devices (multiplexer MP, driver XDP) are
-drawn as the mirror image of the SN path's (MN, XDN) about that line. SP and
-SN turn on metal2 just under the logic into two neighbouring metal3 columns on
-the line. VCAS is taken at both ends of the M2 bar. The tracks of the two
-paths (SP, x, YP, dummy, f, f2, QA, QBN and their SN side counterparts) are
-ordered as a mirror about SN and SP, and the nets that span rows take columns
-mirrored about the line, LO and LOB too.
+Three changes bring it down. The drivers' slices now fill the logic rows
+nearest the stack, P and N slices of both drivers interleaved. SP and SN turn
+on metal2 just under the logic into two neighbouring metal3 columns at the
+middle of the switch pair, so their paths are mirror images. VCAS is taken
+at both ends of the M2 bar and the channel tracks are ordered as a mirror
+about SN and SP, so both lines have the same neighbours.
 
 | Wiring (fF) | B0 | B1 | B2 | B3 | unary |
 |---|---|---|---|---|---|
-| SP | 12.6 | 15.3 | 20.5 | 30.9 | 59.4 |
-| SN | 12.8 | 15.7 | 21.3 | 32.5 | 61.6 |
-| per slice | 13 | 7.7 | 5.2 | 3.9 | 3.8 |
+| SP | 11.9 | 16.2 | 24.4 | 39.5 | 71.3 |
+| SN | 12.3 | 16.1 | 23.8 | 37.8 | 69.2 |
+| per slice | 12 | 8.1 | 6.0 | 4.8 | 4.4 |
 
 These come from `python3 -m nahanni.wiring` on the netlist that `signoff run
-signoff/dac_array.toml --only drc,lvs,pex` extracted at the mirrored
-placement.
+signoff/dac_array.toml --only drc,lvs,pex` extracted from the merged revised
+cell.
 
-The wiring per slice of the small binary cells is still two to three times
-the unary cell's, which is a part of every driver that does not scale with the
-weight. Whether that moves the crossing by more than the 3 ps the cells are
-held to has not been simulated. The cell testbench with these capacitors on
-SP and SN would show it.
-
-What is left between the two paths of a unary cell:
-
-| Net pair | SP side (fF) | SN side (fF) | Interleaved placement (fF) |
-|---|---|---|---|
-| SP, SN | 59.4 | 61.6 | 71.3, 69.2 |
-| YP, YN | 22.1 | 22.8 | 38.1, 31.6 |
-| driver buffer output x | 58.5 | 64.2 | 73.4, 67.3 |
-
-The buffer outputs still differ by 10%, almost all of it in their coupling to
-the footer node f of their own driver (5 fF on the SP side, 9 fF on the SN
-side), which we have not traced yet.
+SP and SN now differ by 3% in the unary cells. The wiring per slice of the
+small binary cells is still two to three times the unary cell's, which is a
+part of every driver that does not scale with the weight. Whether that moves
+the crossing by more than the 3 ps the cells are held to has not been
+simulated. The cell testbench with these capacitors on SP and SN would show it.
