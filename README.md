@@ -72,24 +72,23 @@ column holds its one row.
 | Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.06 | | | | met |
 | Supply power, two-tone (mW) | at most 20 | 15.0 | | | | met |
 | Carrier at code 128, 8 mismatch samples (dBc) | at most -40 | | -44.7 worst (commit 309a690) | | | met at ss_cold; the other corners in CI |
-| Carrier at code 128 of the drawn array (dBc) | at most -40 | | | | +22.3 at ss_cold | missed, listed |
+| Carrier at code 128 of the drawn array (dBc) | at most -40 | | | | -34.5 at tt, no mismatch | missed, listed |
 | Static INL (LSB) | at most 0.6 | 0.0005 without mismatch | | | | ten samples in CI |
 | Word-load check, wrong codes (project row) | 0 | 0 | | | | met |
 | Logic setup and hold slack, slow and fast corners (ns) | at least 0 | 0.956, 0.127 (commit 309a690) | | | | met |
 | Board fixture settling to 1% (ns) | at most 30 | 2.5 | | | | met |
 | Each output's load at 403 MHz (ohm, degrees) | 100 within 5%, 0 within 10 | 99.4 at -0.5, 100.8 at +0.4 | | | | met |
 
-The cell block bench (commit 1e72dc8 for tt and ss_cold, the same cell with
-the WCK buffer of the crossed-corner run for ff_hot) gives the timing of the
-array:
+The cell block bench (commit 1e72dc8) gives the timing of the array:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst binary-to-unary switch skew (ps) | -1.14 | -1.72 | 2.8 or less |
+| worst binary-to-unary switch skew (ps) | -1.14 | -1.72 | 2.79 |
 | SP/SN crossing, weight 16 and weight 1 (fraction of VDDL) | 0.900, 0.902 | 0.923, 0.925 | 0.896, 0.900 |
 | carrier that ignores D, worst weight (unit per unit of weight) | 0.00059 | 0.00100 | 0.00037 |
 | capture of the word after CLK (ns) | 4.24 | 4.43 | 4.14 |
-| array VDDL power (mW) | 4.89 | 3.85 | 6.31 |
+| B's hold margin after the LO rising edge (ps) | 450 | 666 | 350 |
+| array VDDL power (mW) | 4.89 | 3.85 | 6.32 |
 
 The quantized two-tone stimulus has its own third-order product at -48.8 dBc
 (code phase 0), and the twotone bench's floor with exact current sources for
