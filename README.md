@@ -57,27 +57,34 @@ the same time and level.
 
 ## Results
 
-The figures below come from single-corner `signoff sim` runs of this design
-on the transistor-level schematic with estimated wire loads, on commit
-1e72dc8 unless the row says otherwise. The CI run of each landing gives every
-row at every corner, and its figures are in that landing's closing note. The
-drawn array is extracted only in its own configuration, so the extracted
-column holds its one row.
+All figures in this table come from `signoff run` under `.ci/run` on a clean
+clone of commit c4736a6 (empty HOME, CI=true). The rows of
+`signoff/nahanni.toml` are judged on the transistor-level schematic with
+estimated wire loads, because the extracted array is too slow for every bench
+(design note on its cost). The drawn array is extracted in its own
+configuration, `signoff/dac_array.toml`, whose one row is in the last column.
 
-| Row | Limit | tt | ss_cold | ff_hot | Extracted | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Extracted array | Status |
 |---|---|---|---|---|---|---|
-| Full-scale power into 50 ohm (dBm) | at least -3 | -1.27 | | | | met on the schematic |
-| Two-tone IM3 (dBc) | at most -40 | -49.0 | | | | met on the schematic (stretch -46 met) |
-| Circuit's own IM3, stimulus taken off (dBc, project row) | at most -64 | -68.8 | | | | met |
-| Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.06 | | | | met |
-| Supply power, two-tone (mW) | at most 20 | 15.0 | | | | met |
-| Carrier at code 128, 8 mismatch samples (dBc) | at most -40 | | -44.7 worst (commit 309a690) | | | met at ss_cold; the other corners in CI |
-| Carrier at code 128 of the drawn array (dBc) | at most -40 | | | | -34.5 at tt, no mismatch | missed, listed |
-| Static INL (LSB) | at most 0.6 | 0.0005 without mismatch | | | | ten samples in CI |
-| Word-load check, wrong codes (project row) | 0 | 0 | | | | met |
-| Logic setup and hold slack, slow and fast corners (ns) | at least 0 | 0.956, 0.127 (commit 309a690) | | | | met |
+| Full-scale power into 50 ohm (dBm) | at least -3 | -1.27 | -1.55 | -1.14 | | met on the schematic |
+| Two-tone IM3 (dBc) | at most -40 | -49.0 | -48.6 | -49.1 | | met on the schematic (stretch -46 met at tt) |
+| Circuit's own IM3, stimulus taken off (dBc, project row) | at most -64 | -68.8 | -69.1 | -68.5 | | met at tt, where it is held |
+| Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.06 | -12.07 | -12.06 | | met |
+| Supply power, two-tone (mW) | at most 20 | 15.0 | 12.5 | 18.1 | | met at tt, where it is held |
+| Carrier at code 128, 8 mismatch samples, worst (dBc) | at most -40 | -45.7 | -43.9 | -46.2 | | met on the schematic |
+| Carrier at code 128, drawn array, no mismatch (dBc) | at most -40 | | | | -29.9, +21.3, -36.8 | missed, listed |
+| Static INL, 10 mismatch samples (LSB) | at most 0.6 | 0.060 to 0.155 | | | | met on the schematic |
+| Word-load check, codes off the line (project row) | 0 | 0 | | | | met |
+| Logic testbench failures, unknowns after reset, routing violations | 0 | 0, 0, 0 | | | | met |
+| Logic setup and hold slack, slow and fast corners (ns) | at least 0 | 0.956, 0.127 | | | | met |
+| Unit current of the bias replica (uA, project row) | 16.2 to 19.8 | 17.60 | 17.25 | 17.85 | | met |
 | Board fixture settling to 1% (ns) | at most 30 | 2.5 | | | | met |
 | Each output's load at 403 MHz (ohm, degrees) | 100 within 5%, 0 within 10 | 99.4 at -0.5, 100.8 at +0.4 | | | | met |
+| Drawn array DRC, LVS | 0 errors, match | 0, match | | | | met |
+
+That run took 56 minutes of wall time and 297 CPU-minutes on 8 cores. Both
+configurations ended SIGNOFF OPEN, with every failing item listed in
+`signoff/pending`.
 
 The cell block bench (commit 1e72dc8) gives the timing of the array:
 
@@ -92,10 +99,8 @@ The cell block bench (commit 1e72dc8) gives the timing of the array:
 
 The quantized two-tone stimulus has its own third-order product at -48.8 dBc
 (code phase 0), and the twotone bench's floor with exact current sources for
-the die is -86.8 dBc (`runs/floor.md`). The drawn array passes DRC and LVS
-(`signoff run signoff/dac_array.toml --only drc,lvs,pex`, 40 s, area
-0.338 mm2). Every row that is not met stands in `signoff/pending` with its
-reason.
+the die is -86.8 dBc (`runs/floor.md`). The drawn array covers 0.338 mm2.
+Every row that is not met stands in `signoff/pending` with its reason.
 
 ## Tools
 
