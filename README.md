@@ -139,8 +139,9 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `rtl/`, `tb/` | logic and its self-checking testbench |
 | `flow/` | the logic through the stock OpenROAD flow on sky130hd |
 | `layout/` | the layout script of the cell array and its picture script |
-| `benches/` | whole-circuit benches, block benches, clock plan |
+| `benches/` | whole-circuit benches, block benches, clock plan, the crossed-corner configuration |
 | `nahanni/` | stimulus, measurement and post-processing code |
 | `tests/` | tests of the measurement code; `tests/cases` holds generated code files |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table, design notes, datasheet and plots |
+| `runs/` | recorded results of the long make targets (floor, INL sweep, stress, crossed corners, simulator rate) |
