@@ -91,16 +91,15 @@ inl-sweep: netlist
 	signoff sim signoff/nahanni.toml inl_sweep --corner tt | tee build/inl_sweep.log
 	python3 -m nahanni.record inl_sweep build/inl_sweep.log runs/inl_sweep.md
 
-stress: netlist logic layout
+stress: netlist logic
 	@mkdir -p runs
 	signoff sim signoff/nahanni.toml stress --corner ff_hot --out build/stress | tee build/stress.log
 	cat build/stress/spec/stress/ff_hot/post.log >> build/stress.log
 	python3 -m nahanni.record stress build/stress.log runs/stress.md
 
-CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_cold_rc_low ff_hot_rc_high
 crossed: netlist
 	@mkdir -p runs build/crossed
-	for corner in $(CROSSED_CORNERS); do for bench in bias lodrv cell; do \
-	  echo "$$bench $$corner"; done; done | xargs -P 4 -n 2 sh -c \
+	python3 -c 'from nahanni.record import crossed_plan; corners, benches = crossed_plan(); \
+	  print("\n".join(f"{bench} {corner}" for corner in corners for bench in benches))' | xargs -P 4 -n 2 sh -c \
 	  'signoff sim benches/crossed/crossed.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 > build/crossed/$$0_$$1.log 2>&1 || true'
 	python3 -m nahanni.record crossed build/crossed runs/crossed.md

@@ -109,7 +109,7 @@ def lo_figures(time, lo, lob, start, stop):
 def fullscale(folder):
     figures = check_chokes(folder)
     time, (load, lo, lob) = read_wrdata(folder / "fullscale.txt", ["rf", "lo", "lob"])
-    start = timing.d_change(stimulus.RESET_WORDS) + stimulus.SETTLE
+    start = stimulus.fullscale_start()
     cycles = stimulus.MEASURE_CYCLES
     stop = start + cycles * timing.T_LO
     amplitude = measure.carrier(time, load, start, cycles)

@@ -6,6 +6,7 @@ import pathlib
 import platform
 import re
 import subprocess
+import tomllib
 
 COMMANDS = {
     "floor": "make floor (signoff sim signoff/nahanni.toml floor --corner tt)",
@@ -20,8 +21,13 @@ SOURCES = {
 }
 
 
-CROSSED_CORNERS = ["ss_cold_hv", "ff_hot_lv", "ss_cold_rc_low", "ff_hot_rc_high"]
-CROSSED_BENCHES = ["bias", "lodrv", "cell"]
+CROSSED_CONFIG = pathlib.Path(__file__).resolve().parents[1] / "benches" / "crossed" / "crossed.toml"
+
+
+def crossed_plan():
+    """Corners and benches of the crossed-corner configuration, in its own order."""
+    config = tomllib.loads(CROSSED_CONFIG.read_text())
+    return [corner["name"] for corner in config["corner"]], [bench["name"] for bench in config["bench"]]
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -50,19 +56,20 @@ def crossed(folder, output):
         "A dash is a run that printed no such figure.",
         "",
     ]
+    corners, benches = crossed_plan()
     missing = []
-    for bench in CROSSED_BENCHES:
+    for bench in benches:
         columns = {}
-        for corner in CROSSED_CORNERS:
+        for corner in corners:
             logs = sorted((folder / f"{bench}_{corner}").glob(f"spec/{bench}/*/run.log"))
             columns[corner] = run_figures(logs[0]) if logs else {}
             if not columns[corner]:
                 missing.append(f"{bench} at {corner}")
         names = list(dict.fromkeys(name for figures in columns.values() for name in figures))
-        text += [f"## {bench}", "", "| Figure | " + " | ".join(CROSSED_CORNERS) + " |",
-                 "|---" * (len(CROSSED_CORNERS) + 1) + "|"]
+        text += [f"## {bench}", "", "| Figure | " + " | ".join(corners) + " |",
+                 "|---" * (len(corners) + 1) + "|"]
         for name in names:
-            text.append(f"| {name} | " + " | ".join(columns[c].get(name, "-") for c in CROSSED_CORNERS) + " |")
+            text.append(f"| {name} | " + " | ".join(columns[c].get(name, "-") for c in corners) + " |")
         text.append("")
     if missing:
         text += ["Runs that gave no figures: " + ", ".join(missing) + ".", ""]

@@ -46,7 +46,7 @@ def test_dsource_refuses_a_code_out_of_range():
 def test_committed_cases_match_the_generator(tmp_path):
     plan = tmp_path / "clock_plan.spice"
     for path in stimulus.write_cases(tmp_path, plan):
-        committed = ROOT / ("benches" if path.suffix == ".spice" else "tests/cases") / path.name
+        committed = ROOT / ("benches" if path.suffix in (".spice", ".sp") else "tests/cases") / path.name
         assert committed.read_text() == path.read_text(), f"{committed} is out of date"
 
 
