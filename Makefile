@@ -14,7 +14,7 @@ TWOTONE_RUN := build/signoff/nahanni.sim.twotone/spec/twotone/tt
 twotone: netlist logic
 	signoff sim signoff/nahanni.toml twotone --corner tt
 	@mkdir -p doc/plots
-	python3 -m nahanni.plot $(TWOTONE_RUN) doc/plots/twotone_spectrum.png
+	python3 -m nahanni.plot twotone $(TWOTONE_RUN) doc/plots/twotone_spectrum.png
 
 netlist: $(NETLISTS)
 

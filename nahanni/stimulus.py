@@ -40,6 +40,13 @@ def hold_words(cycles):
 
 
 FULLSCALE_WORDS = hold_words(MEASURE_CYCLES)
+
+# Model points: the carrier at codes -N/2, -N/4, +N/4 and +N/2 about
+# mid-scale, each held for MODEL_WORDS words and read over MODEL_CYCLES LO
+# periods at the end of its hold.
+MODEL_CODES = [191, 255, 64, 0]
+MODEL_WORDS = 8
+MODEL_CYCLES = 4
 LEAKAGE_FULL_WORDS = hold_words(REFERENCE_CYCLES)
 TWO_TONE_REFERENCE_WORDS = hold_words(REFERENCE_CYCLES)
 
@@ -122,6 +129,8 @@ def schedule(bench, phase=0.0):
         return reset + record + [255] * TWO_TONE_REFERENCE_WORDS
     if bench == "inl_load":
         return reset + [code for code in LOAD_CODES for _ in range(LOAD_SLOT_WORDS)]
+    if bench == "model":
+        return reset + [code for code in MODEL_CODES for _ in range(MODEL_WORDS)]
     raise ValueError(f"no schedule for bench {bench}")
 
 
@@ -152,6 +161,22 @@ def two_tone_reference_start():
 def fullscale_start():
     """Start of the full-scale record, SETTLE after the step from code 128."""
     return timing.d_change(RESET_WORDS) + SETTLE
+
+
+def model_window(point):
+    """Start of a model point's record: whole LO periods from the LO's first edge.
+
+    The record ends one LO period before the next code reaches the switches,
+    so every window starts at the same LO phase and the carrier phases of the
+    points can be compared.
+    """
+    first = RESET_WORDS + point * MODEL_WORDS
+    end = timing.d_change(first + MODEL_WORDS) - timing.T_LO
+    periods = math.floor((end - timing.LO_DELAY) / timing.T_LO) - MODEL_CYCLES
+    start = timing.LO_DELAY + periods * timing.T_LO
+    if start < timing.d_change(first) + SETTLE / 2:
+        raise ValueError("a model point is held too briefly for its record")
+    return start
 
 
 def load_burst_start(slot):
@@ -240,7 +265,7 @@ def write_cases(folder, plan):
     return written
 
 
-BENCHES = ["fullscale", "leakage", "twotone", "inl_load"]
+BENCHES = ["fullscale", "leakage", "twotone", "inl_load", "model"]
 
 # capture and retiming flops of every cell in the die: a master node that
 # holds D and a slave node that holds its complement

@@ -1,0 +1,29 @@
+Nahanni-TX model points: carrier amplitude and phase at four codes
+* Starts at code 128 (reset), then holds codes 191, 255, 64 and 0 in turn.
+* Each record is whole LO periods at the end of its hold, at the same LO
+* phase, so the carrier phases of the four codes can be compared.
+
+.include benches/harness.spice
+.include benches/start_code128.spice
+.model codes d_source(input_file="$ROOT/tests/cases/model_codes.txt")
+.model logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/nahanni_logic.vvp"])
+
+vlo lo_src 0 pulse(0 {vddl} {lo_delay} {t_edge} {t_edge} {t_lo/2 - t_edge} {t_lo})
+rlo lo_src LO_IN 50
+xbrd OUTP OUTN vdd_src RF nahanni_board
+
+.tran 5p {tstop_model} 0 20p
+
+.control
+set num_threads=1
+save v(rf) i(v.xbrd.xfeedp.vmeter) i(v.xbrd.xfeedn.vmeter)
+run
+let rf = v(rf)
+let i_choke_p = i(v.xbrd.xfeedp.vmeter)
+let i_choke_n = i(v.xbrd.xfeedn.vmeter)
+set wr_singlescale
+set wr_vecnames
+wrdata model_carrier.txt rf
+wrdata chokes.txt i_choke_p i_choke_n
+.endc
+.end
