@@ -38,6 +38,15 @@ layout-plot: layout
 	@mkdir -p doc/plots
 	klayout -zz -r layout/plot.py -rd gds=build/layout/dac_array.gds -rd lyp=$(LYP) -rd png=doc/plots/dac_array_layout.png
 
+# Picture of the routed logic from the flow's final GDS. The stock flow only
+# reruns the steps whose inputs changed, which takes seconds when none did.
+LOGIC_GDS := build/flow/results/sky130hd/nahanni_logic/base/6_final.gds
+.PHONY: logic-plot
+logic-plot:
+	flow/run.sh
+	@mkdir -p doc/plots
+	klayout -zz -r flow/plot.py -rd gds=$(LOGIC_GDS) -rd lyp=$(LYP) -rd png=doc/plots/logic_layout.png
+
 # logic: the compiled model that d_cosim loads, and its testbench
 .PHONY: logic logic-bench
 logic: build/logic/nahanni_logic.vvp

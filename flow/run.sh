@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# nahanni_logic through the stock flow, then its routing and slack figures
+# nahanni_logic through the stock flow, then its routing, slack and gate-level figures
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$root/build/flow"
@@ -44,3 +44,29 @@ for corner in slow:sky130_fd_sc_hd__ss_n40C_1v60 fast:sky130_fd_sc_hd__ff_100C_1
 done
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
+
+# Routed netlist in the logic's own testbench, with the kit's functional cell
+# models. Each flop gets 100 ps from clock to output (UNIT_DELAY is in ns),
+# because with zero delay the order of events in the clock tree would decide
+# what a flop captures. The testbench reads its outputs 200 ps later to match.
+netlist="results/sky130hd/nahanni_logic/base/6_final.v"
+[ -s "$netlist" ] || { echo "error: no routed netlist $netlist" >&2; exit 1; }
+models="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+mkdir -p gate
+if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -DOUTPUT_DELAY_PS=200 -o gate/nahanni_logic_tb.vvp \
+    "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$netlist" "$root/tb/nahanni_logic_tb.sv" \
+    > gate/compile.log 2>&1; then
+  tail -n 30 gate/compile.log >&2
+  echo "error: the gate-level testbench did not compile" >&2
+  exit 1
+fi
+if ! vvp -n gate/nahanni_logic_tb.vvp > gate/sim.log 2>&1; then
+  tail -n 30 gate/sim.log >&2
+  echo "error: the gate-level simulation failed" >&2
+  exit 1
+fi
+
+if ! PYTHONPATH="$root" python3 -m nahanni.logic gate/sim.log --prefix gate_; then
+  tail -n 30 gate/sim.log >&2
+  exit 1
+fi

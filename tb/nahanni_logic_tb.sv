@@ -1,9 +1,17 @@
 // Self-checking testbench of nahanni_logic against a reference model.
 `timescale 1ps/1ps
 
+`ifndef OUTPUT_DELAY_PS
+`define OUTPUT_DELAY_PS 0
+`endif
+
 module nahanni_logic_tb;
 
   localparam time Period = 4963;
+
+  // The gate-level run gives every flop a clock-to-output delay, so it reads
+  // the outputs that much later after each clock or reset edge.
+  localparam time OutputDelay = `OUTPUT_DELAY_PS;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -44,7 +52,7 @@ module nahanni_logic_tb;
   task automatic apply(input logic [7:0] value);
     code = value;
     @(posedge clk);
-    #1;
+    #(1 + OutputDelay);
     checks++;
     if ({bin, therm} !== expected(previous)) begin
       failures++;
@@ -57,10 +65,10 @@ module nahanni_logic_tb;
   initial begin
     // reset asserted before the first clock edge, then held over clock edges
     #1 rst_n = 1'b0;
-    #100;
+    #(100 + OutputDelay);
     check_reset("before the first clock edge");
     repeat (3) @(posedge clk);
-    #1;
+    #(1 + OutputDelay);
     check_reset("with reset held");
 
     @(negedge clk);
@@ -73,7 +81,7 @@ module nahanni_logic_tb;
 
     // reset in the middle of a run
     rst_n = 1'b0;
-    #10;
+    #(10 + OutputDelay);
     check_reset("after a reset in the run");
     @(negedge clk);
     rst_n = 1'b1;

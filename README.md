@@ -127,6 +127,7 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `make cases` | regenerates the code files in `tests/cases` and the clock plan |
 | `make layout` | draws the cell array in Magic from the cell netlist, into `build/layout/dac_array.gds` |
 | `make layout-plot` | the layout picture `doc/plots/dac_array_layout.png` |
+| `make logic-plot` | runs the logic's flow and draws the routed logic `doc/plots/logic_layout.png` |
 
 `.ci/run` installs what the build uses and calls `make check`.
 
@@ -137,7 +138,7 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `xschem/` | block and cell schematics |
 | `spice/` | top level, wire loads, board fixture |
 | `rtl/`, `tb/` | logic and its self-checking testbench |
-| `flow/` | the logic through the stock OpenROAD flow on sky130hd |
+| `flow/` | the logic through the stock OpenROAD flow on sky130hd, its gate-level run and its layout picture script |
 | `layout/` | the layout script of the cell array and its picture script |
 | `benches/` | whole-circuit benches, block benches, clock plan, the crossed-corner configuration |
 | `nahanni/` | stimulus, measurement and post-processing code |
