@@ -25,8 +25,9 @@ iref vdd_src IREF 72u
 rref vdd_src IREF 1meg
 cref vdd_src IREF 1p
 
-* LO held high and CLK held low through their 50 ohm sources
-vlo lo_src 0 {vddl}
+* LO held high and CLK held low through their 50 ohm sources; the LO
+* source is the noise analysis's input and takes no part in its output
+vlo lo_src 0 dc {vddl} ac 1
 rlo lo_src LO_IN 50
 vclk clk_src 0 0
 rclk clk_src CLK 50
@@ -42,8 +43,9 @@ rload_n load_n OUTN 100
 xdut VDD VSS VDDL VSSL IREF LO_IN CLK
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3 OUTP OUTN nahanni_tx
 
-* KLU gives wrong .noise results
-.options sparse rshunt=1e9
+* KLU gives wrong .noise results. The noise analysis solves its own
+* operating point without gmin stepping, which needs more iterations.
+.options sparse rshunt=1e9 itl1=2000
 
 .control
 set num_threads=1
