@@ -76,12 +76,12 @@ def spice_init(folder):
 
 
 def carrier_points(folder):
-    """Complex carrier at the load for each model code, on one LO phase reference."""
-    time, (load,) = read_wrdata(folder / "model_carrier.txt", ["rf"])
+    """Complex carrier of the die's output current for each model code, on one LO phase reference."""
+    time, (current,) = read_wrdata(folder / "model_carrier.txt", ["i_out"])
     points = {}
     for index, code in enumerate(stimulus.MODEL_CODES):
         start = stimulus.model_window(index)
-        amplitude, phase = tone(time, load, start, stimulus.MODEL_CYCLES, timing.F_LO, measure.POINTS_PER_LO_CYCLE)
+        amplitude, phase = tone(time, current, start, stimulus.MODEL_CYCLES, timing.F_LO, measure.POINTS_PER_LO_CYCLE)
         points[code] = amplitude * np.exp(1j * phase)
     return points
 

@@ -27,25 +27,29 @@ LOAD_BURST_PERIODS = 4
 
 # Every record is read over whole LO periods, SETTLE after the LO starts or
 # after a code step: MEASURE_CYCLES for the figures themselves and
-# REFERENCE_CYCLES for the full-scale carrier they are held against. The
-# board fixture settles to 1% in 2.5 ns, and SETTLE keeps four times that.
-SETTLE = 10e-9
-MEASURE_CYCLES = 8
+# REFERENCE_CYCLES for the full-scale carrier they are held against. Four LO
+# periods are two word periods, so the word clock's own feedthrough drops out
+# of every record. The board fixture settles to 1% in 2.5 ns, and SETTLE
+# keeps four times that.
+SETTLE = 4 * timing.T_LO
+MEASURE_CYCLES = 4
 REFERENCE_CYCLES = 4
 
 
 def hold_words(cycles):
     """Words that hold a code through SETTLE and a record of whole LO periods."""
-    return math.ceil((SETTLE + cycles * timing.T_LO) / timing.T_CLK)
+    return math.ceil((SETTLE + cycles * timing.T_LO) / timing.T_CLK - 1e-9)
 
 
 FULLSCALE_WORDS = hold_words(MEASURE_CYCLES)
 
 # Model points: the carrier at codes -N/2, -N/4, +N/4 and +N/2 about
 # mid-scale, each held for MODEL_WORDS words and read over MODEL_CYCLES LO
-# periods at the end of its hold.
+# periods at the end of its hold. The die's output current settles to 2e-3
+# of its step within 7.5 ns, where the load voltage takes some 25 ns because
+# of the board (design note on the model points).
 MODEL_CODES = [191, 255, 64, 0]
-MODEL_WORDS = 8
+MODEL_WORDS = 4
 MODEL_CYCLES = 4
 LEAKAGE_FULL_WORDS = hold_words(REFERENCE_CYCLES)
 TWO_TONE_REFERENCE_WORDS = hold_words(REFERENCE_CYCLES)
@@ -166,12 +170,12 @@ def fullscale_start():
 def model_window(point):
     """Start of a model point's record: whole LO periods from the LO's first edge.
 
-    The record ends one LO period before the next code reaches the switches,
-    so every window starts at the same LO phase and the carrier phases of the
-    points can be compared.
+    The record ends at the LO_IN edge where the next code reaches the
+    switches, before the LO driver's delay, and every window starts at the
+    same LO phase, so the carrier phases of the points can be compared.
     """
     first = RESET_WORDS + point * MODEL_WORDS
-    end = timing.d_change(first + MODEL_WORDS) - timing.T_LO
+    end = timing.d_change(first + MODEL_WORDS)
     periods = math.floor((end - timing.LO_DELAY) / timing.T_LO) - MODEL_CYCLES
     start = timing.LO_DELAY + periods * timing.T_LO
     if start < timing.d_change(first) + SETTLE / 2:
