@@ -204,7 +204,7 @@ def noise_channel_dbc(frequency, density, v_out, low, high):
 
 
 def figures(points, parameters, two_tone_codes=None):
-    """The model bench's printed figures."""
+    """The model bench's printed figures, with the carrier points in amperes."""
     from . import stimulus
 
     codes = stimulus.two_tone_codes() if two_tone_codes is None else two_tone_codes
@@ -213,11 +213,11 @@ def figures(points, parameters, two_tone_codes=None):
     exact = HALF_SCALE + HALF_SCALE / 2 * np.cos(2 * math.pi * np.arange(len(codes)) / len(codes))
     result = {}
     for code in sorted(points):
-        result[f"carrier_{code}_mv"] = abs(points[code]) * 1e3
+        result[f"carrier_{code}_ma"] = abs(points[code]) * 1e3
         result[f"phase_{code}_deg"] = math.degrees(np.angle(points[code]))
     result.update({
-        "alpha1_mv": parameters["alpha1"] * 1e3,
-        "alpha3_nv": parameters["alpha3"] * 1e9,
+        "alpha1_ua": parameters["alpha1"] * 1e6,
+        "alpha3_pa": parameters["alpha3"] * 1e12,
         "compression_pct": 100 * parameters["alpha3"] * HALF_SCALE**2 / parameters["alpha1"],
         "beta0_mrad": parameters["beta0"] * 1e3,
         "beta2_urad": parameters["beta2"] * 1e6,

@@ -228,11 +228,11 @@ def test_figures_print_every_parameter_and_result():
     truth = parameters(alpha1=2e-3, alpha3=-3e-10, beta2=1e-6)
     points = carrier_points(truth)
     result = model.figures(points, model.fit(points))
-    for name in ["alpha1_mv", "alpha3_nv", "beta0_mrad", "beta2_urad", "im3_dbc", "acpr_db", "inl_rf_lsb"]:
+    for name in ["alpha1_ua", "alpha3_pa", "beta0_mrad", "beta2_urad", "im3_dbc", "acpr_db", "inl_rf_lsb"]:
         assert math.isfinite(result[name])
-    assert result["alpha1_mv"] == pytest.approx(2.0)
-    assert result["alpha3_nv"] == pytest.approx(-0.3)
-    assert result["carrier_255_mv"] == pytest.approx(abs(points[255]) * 1e3)
+    assert result["alpha1_ua"] == pytest.approx(2000.0)
+    assert result["alpha3_pa"] == pytest.approx(-300.0)
+    assert result["carrier_255_ma"] == pytest.approx(abs(points[255]) * 1e3)
 
 
 def test_figures_reject_a_short_two_tone_period():
