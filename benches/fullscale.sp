@@ -1,6 +1,6 @@
 Nahanni-TX full-scale carrier
-* Starts at code 128 (reset), steps to code 255, settles 10 ns and measures
-* 8 LO cycles at the 50 ohm load. Also reports the LO edges and crossing skew
+* Starts at code 128 (reset), steps to code 255, settles 4 LO cycles and
+* measures 4 at the 50 ohm load. Also reports the LO edges and crossing skew
 * at the array's pins.
 
 .include benches/harness.spice

@@ -1,6 +1,7 @@
 Nahanni-TX carrier leakage at code 128
-* Code 128 from a correct operating point, 10 ns of running LO, 8 LO cycles
-* measured. Then code 255, 10 ns, 4 cycles for the full-scale reference.
+* Code 128 from a correct operating point, 4 LO cycles of running LO, 4 LO
+* cycles measured. Then code 255, 4 cycles to settle and 4 for the full-scale
+* reference.
 
 .include benches/harness.spice
 .include benches/start_code128.spice

@@ -27,8 +27,8 @@ that shows the finding is handled, or that it is still open.
        replaced by exact current sources. With the code phase of R10 the
        stimulus gives -48.8 dBc, so unseen terms must stay near -62 dBc.
      - ``twotone`` at tt (``im3_dbc`` beside ``stimulus_im3_dbc``);
-       ``make floor``; the ``model_agreement`` goal (pending until the model
-       is built)
+       ``make floor``; ``model`` at tt (``im3_dbc``, ``im3_circuit_dbc``)
+       and the ``model_agreement`` goal
    * - R2
      - A 256-code INL sweep pulses the LO 256 times per sample and overruns
        the 30-minute run limit and the CPU budget.
@@ -51,11 +51,15 @@ that shows the finding is handled, or that it is still open.
      - Measuring code 128 right after a full-scale step reads the ringing
        charge packet of the step as carrier.
      - high
-     - The leakage bench measures code 128 first, after 15 ns of running LO
-       (twice the fixture's measured settling), and only then steps to full
+     - The leakage bench measures code 128 first, after four LO periods
+       (9.9 ns) of running LO, four times the fixture's settling to 1%,
+       and only then steps to full
        scale. The board's DC feed is damped so the fixture settles to 1%
        within 30 ns after a step.
-     - ``leakage``; ``fixture`` (``settle_ns``, row ``fixture_settle``)
+     - ``leakage``; ``fixture`` (``settle_ns``, row ``fixture_settle``).
+       The model's code points start from code 128 in the same way, and are
+       read from the die's output current, which settles within 10 ns where
+       the load voltage does not (design note on the model points).
    * - R5
      - Switch drivers crossing at 70% of VDD leave both switches off at
        ss_cold, and the common node collapses twice per LO period.
@@ -86,7 +90,8 @@ that shows the finding is handled, or that it is still open.
        configuration, the faults and the per-run limit.
      - medium
      - The table was recounted, signoff runs a bench only at the corners its
-       rows name, and a run over 30 minutes gets its own minutes.
+       rows name (the model at tt and ss_cold), and a run over 30 minutes
+       gets its own minutes.
      - the CI log's run times, given with each landing
    * - R9
      - The benches give the logic a 10 ps output delay at every corner. The
@@ -105,10 +110,11 @@ that shows the finding is handled, or that it is still open.
        -81.8 dBc, so a 1 ps skew between binary and unary cells (-78.6 dBc)
        breaks the model's 2 dB agreement, which only extraction would show.
      - medium
-     - The twotone bench (and the model, when built) use code phase 0, whose
-       own product of -48.8 dBc meets both IM3 rows. Binary-to-unary skew
+     - The twotone bench and the model use code phase 0, whose own product
+       of -48.8 dBc meets both IM3 rows. Binary-to-unary skew
        joins the budget of unseen terms, and R11 removes it.
-     - ``twotone`` (``im3_dbc`` beside ``stimulus_im3_dbc``); the ``cell``
+     - ``twotone`` (``im3_dbc`` beside ``stimulus_im3_dbc``); ``model``
+       (``im3_dbc`` on the same codes, ``tests/test_model.py``); the ``cell``
        block bench prints ``skew_w8_ps`` to ``skew_w1_ps``
    * - R11
      - Binary cells switch 43 to 70 ps ahead of the unary cells because one
@@ -160,9 +166,10 @@ that shows the finding is handled, or that it is still open.
      - At 0.3 CPU-minute per LO cycle the benches need far more than the
        CPU target.
      - medium
-     - Benches measure 8 whole LO periods, 15 ns after the LO starts or a
-       code step, the two-tone record follows code 128 directly, and the
-       bias fault runs on a block bench.
+     - Benches measure 4 whole LO periods, 4 LO periods after the LO starts
+       or a code step, the two-tone record follows code 128 directly, the
+       model holds each code for 4 words, and the bias fault runs on a block
+       bench.
      - the CI log's run times, given with each landing
    * - R17
      - The twotone IM3 includes the quantized stimulus's own -48.8 dBc,

@@ -66,15 +66,17 @@ def plot_model(folder, axes):
     def bow(k, amplitude):
         return (amplitude - lsb * k) / lsb
 
-    axes.plot(curve, bow(curve, fit["alpha1"] * curve + fit["alpha3"] * curve**3), label="fit")
-    axes.plot(k, bow(k, np.sign(k) * np.abs(turned)), "o", label="transistors")
+    lines = axes.plot(curve, bow(curve, fit["alpha1"] * curve + fit["alpha3"] * curve**3), label="amplitude fit")
+    lines += axes.plot(k, bow(k, np.sign(k) * np.abs(turned)), "o", label="amplitude, transistors")
     axes.set_xlabel("code offset k from mid-scale")
-    axes.set_ylabel("amplitude less end-point line (LSB)")
-    axes.legend(fontsize=8, loc="upper left")
+    axes.set_ylabel("amplitude less the fit's end-point line (LSB)")
     phase = axes.twinx()
-    phase.plot(curve, np.degrees(fit["beta0"] + fit["beta2"] * curve**2), "--", color="tab:red")
-    phase.plot(k, np.degrees(np.angle(turned * np.exp(-1j * fit["baseline"]))), "s", color="tab:red")
+    lines += phase.plot(curve, np.degrees(fit["beta0"] + fit["beta2"] * curve**2), "--", color="tab:red", label="phase fit")
+    lines += phase.plot(
+        k, np.degrees(np.angle(turned * np.exp(-1j * fit["baseline"]))), "s", color="tab:red", label="phase, transistors"
+    )
     phase.set_ylabel("phase less baseline (deg)", color="tab:red")
+    axes.legend(lines, [line.get_label() for line in lines], fontsize=7, loc="lower right")
 
 
 PLOTS = {

@@ -55,6 +55,35 @@ Every switch driver has 17 slices, one per unit of weight on the switch gate
 and the rest on a dummy node with the same load, so every weight crosses at
 the same time and level.
 
+## Model
+
+The band-pass model (`nahanni/model.py`) follows "Relation Between INL and
+ACPR of RF DACs" (Sections II-B, III and V). It treats the carrier as a
+complex function of the code offset k from mid-scale,
+G(k) = (α1 k + α3 k³) exp(j (β0 + β2 k²)), with k from -127.5 (code 0) to
++127.5 (code 255). The model bench (`python3 -m nahanni.model_bench`, bench
+`model`) simulates the whole circuit through the leaf blocks that signoff
+hands it for the corner, holds codes 191, 255, 64 and 0 for four words each,
+and reads the carrier of the die's differential output current over the last
+four LO periods of each hold. The negative codes have π taken off, α1 and α3
+are fitted to the amplitudes and β2 to the phases, and β0 is the phase at
+k = 0 against the middle of the fitted excursion. The bench then prints:
+
+| Figure | What it is |
+|---|---|
+| `alpha1_ua`, `alpha3_pa` | the fitted AM/AM terms, per code step and per code step cubed |
+| `beta0_mrad`, `beta2_urad`, `phase_excursion_deg` | the fitted AM/PM terms and the phase change from mid-scale to full scale |
+| `compression_pct`, `inl_rf_lsb` | α3 k² / α1 at full scale, and the end-point INL of the fit |
+| `im3_dbc` | two-tone IM3 of the model on the twotone bench's 32 codes (code phase 0), each word held for its word period |
+| `im3_circuit_dbc` | the same on the exact, unquantized two-tone envelope |
+| `acpr_db` | four equal in-phase tones 0.5 and 1.5 MHz either side of the carrier, peak envelope at full scale, the worse adjacent 4 MHz channel against the 4 MHz main channel |
+| `noise_dbc_hz`, `noise_channel_dbc` | an estimate of the noise floor at 4 MHz from the carrier and in the 2 to 6 MHz channel, from a `.noise` run of the held full-scale state (ngspice has no periodic noise analysis) |
+
+A pure cubic puts the model's four-tone ACPR 10.6 dB above its two-tone IM3
+(10 log 11.5), and a pure AM/PM term gives the Bessel-function IM3 of a phase
+that goes as k². `tests/test_model.py` checks both against their closed
+forms.
+
 ## Results
 
 All figures in this table come from `signoff run` under `.ci/run` on a clean
@@ -141,8 +170,8 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `flow/` | the logic through the stock OpenROAD flow on sky130hd, its gate-level run and its layout picture script |
 | `layout/` | the layout script of the cell array and its picture script |
 | `benches/` | whole-circuit benches, block benches, clock plan, the crossed-corner configuration |
-| `nahanni/` | stimulus, measurement and post-processing code |
-| `tests/` | tests of the measurement code; `tests/cases` holds generated code files |
+| `nahanni/` | stimulus, measurement, post-processing, the band-pass model and its bench |
+| `tests/` | tests of the measurement code and the model; `tests/cases` holds generated code files, `tests/faults` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table, design notes, datasheet and plots |
 | `runs/` | recorded results of the long make targets (floor, INL sweep, stress, crossed corners, simulator rate) |
