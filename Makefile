@@ -74,15 +74,16 @@ test:
 	python3 -m pytest -q tests
 
 # The two configurations run side by side. The drawn array's three extracted
-# leakage runs take about 4 GB each, so they get three cores and the whole
-# circuit's runs the rest.
+# leakage runs take about 4 GB each and end early, so they get three jobs and
+# the whole circuit's runs (1.3 GB each) all cores but two, about 20 GB in all.
 ARRAY_JOBS ?= 3
+WHOLE_JOBS ?= $(shell n=$$(( $(JOBS) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 check: netlist logic layout test
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	@mkdir -p build
 	signoff run signoff/dac_array.toml -j $(ARRAY_JOBS) > build/signoff_dac_array.log 2>&1 & array=$$!; \
-	signoff run signoff/nahanni.toml -j $$(( $(JOBS) > $(ARRAY_JOBS) + 1 ? $(JOBS) - $(ARRAY_JOBS) : 1 )); whole=$$?; \
+	signoff run signoff/nahanni.toml -j $(WHOLE_JOBS); whole=$$?; \
 	wait $$array; drawn=$$?; \
 	cat build/signoff_dac_array.log; \
 	test $$whole -eq 0 && test $$drawn -eq 0

@@ -2,9 +2,17 @@
 
 Nahanni-TX is an 8-bit mixing RF DAC for SKY130 that drives a 403 MHz carrier,
 modulated by an 8-bit amplitude code at 201.5 MHz, into a lattice balun and a
-50 ohm load. All figures on this page come from ngspice runs of the
-transistor-level schematic with estimated wire loads. No layout has been
-drawn yet, so no figure is from an extracted netlist.
+50 ohm load. Each cell's current is commutated between the two outputs by
+the LO, and the data bit sets the sign of the cell's share, so the carrier at
+the load goes as 2 code - 255 and the output conductance is the same at every
+code.
+
+Every figure on this page names the run that made it and its source: the
+transistor-level schematic with estimated wire loads, the drawn array after
+C-only extraction, or the band-pass model. The whole-circuit rows are judged
+on the schematic, because the extracted array runs at a quarter of the
+schematic's rate (design note on the extracted array's cost). The drawn array
+is extracted and judged in its own configuration.
 
 ## Pins
 
@@ -20,54 +28,28 @@ drawn yet, so no figure is from an extracted netlist.
 | OUTP, OUTN | output | core | open-drain current outputs, choke-fed from the board at VDD |
 
 The logic (`nahanni_logic`) takes code[7:0] on a CLK edge and drives T1..T15
-and B0..B3 after the next one. Its outputs must be stable from 3.8 to 4.5 ns
-after the edge that launches them. Reset loads code 128.
+and B0..B3 after the next one. Reset loads code 128.
 
 ## Operation
 
-Each cell of weight w carries w units of 18 uA. Its data bit is taken by a
-capture flip-flop on the falling edge of WCK, the word clock that the LO
-driver makes by sampling CLK on the LO rising edge, and is then retimed by
-two static flip-flops, one on each LO edge. A transmission-gate multiplexer
-gives SP = LO ? QA : not QB. With D = 1 the cell's current flows to OUTP while
-LO is high and to OUTN while LO is low, and with D = 0 the other way round,
-so the carrier at the load goes as 2 code - 255. Code 128 leaves one LSB of
-carrier, and code 255 gives full scale.
+Each cell of weight w carries w units of 18 uA, 4.59 mA at full scale. Its
+data bit is taken by a capture flip-flop on the falling edge of WCK, the word
+clock that the LO driver makes by sampling CLK on the LO rising edge, and is
+then retimed by two static flip-flops, one on each LO edge. A
+transmission-gate multiplexer gives SP = LO ? QA : not QB. With D = 1 the
+cell's current flows to OUTP while LO is high and to OUTN while LO is low,
+and with D = 0 the other way round. Code 128 leaves one LSB of carrier, and
+code 255 gives full scale.
 
-CLK must rise on an LO_IN falling edge. WCK then falls on the LO rising edge
-3.7 ns after the CLK edge, and the capture flop takes the word 4.1 to 4.4 ns
-after CLK across the corners (cell block bench). A word reaches the switches
-6.2 ns plus the LO driver's delay after its CLK edge.
+## Interface timing
 
-## Performance
+| Parameter | Value | Condition |
+|---|---|---|
+| CLK rising edge | on an LO_IN falling edge | every corner; the word clock flop then samples CLK half an LO period from either CLK edge |
+| WCK falling edge after the launching CLK edge | 3.7 ns | the LO rising edge after it |
+| capture of the word after CLK | 4.14 to 4.43 ns | cell block bench at ff_hot and ss_cold |
+| logic outputs stable after CLK | 3.8 to 4.5 ns | the window the logic's flow is constrained with |
+| code[7:0] taken on CLK edge n reaches the switches | 6.2 ns after edge n + 1, plus the LO driver's delay | output register on edge n + 1, then capture, flop A on the next LO falling edge and flop B on the rising edge after it |
 
-The table below is from `signoff run` in CI on a clean clone of commit
-98ede28, before the capture flop, the sliced switch drivers and the drawn
-array. The README's results table gives the figures of the present design.
-The table is from the schematic with estimated wire loads. The corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
-
-| Parameter | Condition | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| Full-scale output power | code 255, 50 ohm through the balun | -1.55 | -1.75 | -1.41 | dBm |
-| Two-tone IM3 | tones at fc plus and minus fs/32, each at a quarter of full scale | -46.9 | -44.0 | -48.3 | dBc |
-| Tone level | against the same run's full-scale carrier | -12.05 | -12.04 | -12.06 | dBFS |
-| Supply power | two-tone, VDD and VDDL, including the output current | 13.6 | 11.4 | 16.1 | mW |
-| Carrier at code 128 | worst of 8 mismatch samples | -43.6 | -39.0 | -44.8 | dBc |
-| LO edge at the cells | 10 to 90% | 34 | 42 | 31 | ps |
-| LO/LOB crossing skew | at the cells | 0.4 | 1.8 | 1.1 | ps |
-| Switch common-node dip | unary cell, full scale | 95 | 68 | 110 | mV |
-
-The supply power at ss_cold and ff_hot and the LO and common-node figures come
-from the same benches at those corners, which print them beside their rows.
-The limits of the specification, and the rows still open, are in the README.
-
-## Plots
-
-![Two-tone spectrum at tt](plots/twotone_spectrum.png)
-
-The two-tone spectrum at the 50 ohm load (tt, tones at the carrier plus and
-minus fs/32, each at a quarter of full scale), relative to the full-scale
-carrier of the same run. This one is drawn by `python3 -m nahanni.plot` from
-the twotone run at tt of the CI run on commit 98ede28, and `make` redraws it
-from a fresh twotone run.
+The routed logic meets this window at its slow and fast corners with a 5%
+derate (setup and hold slack below).
