@@ -73,9 +73,26 @@ from half of their sum against 50 uA. Fitting that run's written carrier with
 `nahanni.model` gives -30.9 dB and -10.3% compression, so it would not reach
 the limit either. Its full-scale current is also seven times the design's.
 
-## Status
+## The planted fault
 
-No candidate reaches -28 dB at ss_cold, so the second circuit fault, the one
-that must move a model figure, is not planted and stays in `signoff/pending`.
-The array's linearity rests on the M4 gate sitting at VDD, and a slip that
-defeats it on its own moves the model by about 23 dB of the 38 dB needed.
+No candidate reaches -28 dB at ss_cold, so no planted slip can fail the
+model_acpr row. The fault that moves a model figure is the gate-on-drain slip
+(`tests/faults/output_cascode_gate_on_drain.patch`), held by the project row
+model_inl. That row holds the end-point INL of the running DAC's carrier,
+from the model's alpha1 and alpha3 (Section II-A, Eq. 8, of "Relation
+Between INL and ACPR of RF DACs"), to the 0.6 LSB of the static INL row at
+ss_cold. With the model bench that reads the die's output current (four-word
+holds), the slip gives at ss_cold:
+
+| Figure | healthy | M4 gates on their own drains |
+|---|---|---|
+| inl_rf_lsb | 0.022 | 1.54 |
+| compression_pct | -0.044 | -3.05 |
+| acpr_db | -69.2 | -43.5 |
+| im3_dbc | -48.7 | -45.2 |
+
+Both runs are `signoff sim signoff/nahanni.toml model --corner ss_cold`, the
+healthy one on this design and the faulty one on a scratch copy with the
+patch applied (8.5 CPU-minutes each). The array's linearity rests on the M4
+gate sitting at VDD, and a slip that defeats it moves the model's ACPR by
+about 26 dB of the 41 dB needed to reach the limit.
