@@ -53,3 +53,34 @@ code 255 gives full scale.
 
 The routed logic meets this window at its slow and fast corners with a 5%
 derate (setup and hold slack below).
+
+## Performance
+
+The table comes from `signoff run` under `.ci/run` on a clean clone of commit
+CI_COMMIT (empty HOME, CI=true). The corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+
+PERFORMANCE_TABLE
+
+## Model
+
+The band-pass model treats the carrier as G(k) = (α1 k + α3 k³)
+exp(j (β0 + β2 k²)) of the code offset k from mid-scale, after "Relation
+Between INL and ACPR of RF DACs" (Sections II-B, III and V). Its parameters
+are fitted at each corner from the carrier of the die's output current at
+codes 0, 64, 191 and 255, simulated on the schematic through the leaf blocks
+of that corner. Its two-tone IM3 uses the twotone bench's own 32 codes, and
+its ACPR four equal in-phase tones 1 MHz apart with peak envelope at full
+scale.
+
+MODEL_TABLE
+
+The noise floor is an estimate. ngspice has no periodic noise analysis, so a
+`.noise` run of the held full-scale state (LO high, code 255) gives the
+output noise, and the LO's square wave is taken to carry it to the carrier in
+the same ratio to full scale as the signal. Noise folded from the LO's
+harmonics and the switches' own noise during their edges are not included.
+
+## Plots
+
+PLOTS
