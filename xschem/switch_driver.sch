@@ -6,7 +6,7 @@ S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1P
 L=0.15
-W=0.84
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDL}
 T {buffer so the mux sees one small gate} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1N
 L=0.15
-W=1.26
+W=5.04
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
