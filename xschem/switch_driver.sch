@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l19 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l20 sig_type=std_logic lab=VSSL}
 T {one pull-down slice per switch finger, so the gate charge scales with the weight} 460 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M2F
-L=12
+L=4
 W=0.42
 nf=1
 mult=wt
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 820 230 0 0 {name=l502 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l503 sig_type=std_logic lab=VSSL}
 T {dummy pull-down slices} 860 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M3F
-L=12
+L=4
 W=0.42
 nf=1
 mult="'17-wt'"
