@@ -165,9 +165,18 @@ def flatten(subcircuits, name, nets, scope, prefix=""):
     return devices
 
 
+def cell_settings(subcircuits, weight):
+    """Parameters of the array's cells of one weight, such as their driver slices."""
+    for words in subcircuits.get("dac_array", {}).get("lines", []):
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        if int(evaluate(params.get("wt", "0"), {})) == weight:
+            return {k: evaluate(v, {}) for k, v in params.items()}
+    return {"wt": weight}
+
+
 def cell_devices(subcircuits, weight):
     cell = subcircuits["dac_cell"]
-    devices = flatten(subcircuits, "dac_cell", cell["ports"], {"wt": weight})
+    devices = flatten(subcircuits, "dac_cell", cell["ports"], cell_settings(subcircuits, weight))
     stack = {d["name"]: d for d in devices if d["name"] in STACK}
     if set(stack) != set(STACK):
         sys.exit(f"dac_cell lacks drawn devices: {sorted(set(STACK) - set(stack))}")

@@ -46,7 +46,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2P
 L=0.15
 W=0.42
 nf=1
-mult=wt
+mult=slices
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -65,7 +65,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3P
 L=0.15
 W=0.42
 nf=1
-mult="'17-wt'"
+mult="'17-slices'"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -84,7 +84,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M2N
 L=0.15
 W=0.42
 nf=1
-mult=wt
+mult=slices
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -103,7 +103,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M2F
 L=4
 W=0.42
 nf=1
-mult=wt
+mult=slices
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -122,7 +122,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M3N
 L=0.15
 W=0.42
 nf=1
-mult="'17-wt'"
+mult="'17-slices'"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -141,7 +141,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M3F
 L=4
 W=0.42
 nf=1
-mult="'17-wt'"
+mult="'17-slices'"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -160,7 +160,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M3L
 L=0.15
 W=1.8
 nf=1
-mult="'17-wt'"
+mult="'17-slices'"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
