@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {dac_cell.sym} 0 0 0 0 {name=XT1 wt=16 slices=16}
+C {dac_cell.sym} 0 0 0 0 {name=XT1 wt=16}
 C {devices/lab_pin.sym} -80 180 0 0 {name=lw0 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 20 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} -80 140 0 0 {name=l8 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} -80 160 0 0 {name=l9 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l10 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 80 20 0 0 {name=l11 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 400 0 0 0 {name=XT2 wt=16 slices=16}
+C {dac_cell.sym} 400 0 0 0 {name=XT2 wt=16}
 C {devices/lab_pin.sym} 320 180 0 0 {name=lw1 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 20 0 0 {name=l13 sig_type=std_logic lab=VSS}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 320 140 0 0 {name=l19 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 320 160 0 0 {name=l20 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l21 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 480 20 0 0 {name=l22 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 800 0 0 0 {name=XT3 wt=16 slices=16}
+C {dac_cell.sym} 800 0 0 0 {name=XT3 wt=16}
 C {devices/lab_pin.sym} 720 180 0 0 {name=lw2 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 20 0 0 {name=l24 sig_type=std_logic lab=VSS}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 720 140 0 0 {name=l30 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 720 160 0 0 {name=l31 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l32 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 880 20 0 0 {name=l33 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 1200 0 0 0 {name=XT4 wt=16 slices=16}
+C {dac_cell.sym} 1200 0 0 0 {name=XT4 wt=16}
 C {devices/lab_pin.sym} 1120 180 0 0 {name=lw3 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 20 0 0 {name=l35 sig_type=std_logic lab=VSS}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 1120 140 0 0 {name=l41 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1120 160 0 0 {name=l42 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l43 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1280 20 0 0 {name=l44 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 1600 0 0 0 {name=XT5 wt=16 slices=16}
+C {dac_cell.sym} 1600 0 0 0 {name=XT5 wt=16}
 C {devices/lab_pin.sym} 1520 180 0 0 {name=lw4 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 20 0 0 {name=l46 sig_type=std_logic lab=VSS}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 1520 140 0 0 {name=l52 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1520 160 0 0 {name=l53 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l54 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1680 20 0 0 {name=l55 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 0 300 0 0 {name=XT6 wt=16 slices=16}
+C {dac_cell.sym} 0 300 0 0 {name=XT6 wt=16}
 C {devices/lab_pin.sym} -80 480 0 0 {name=lw5 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} -80 300 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 320 0 0 {name=l57 sig_type=std_logic lab=VSS}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} -80 440 0 0 {name=l63 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} -80 460 0 0 {name=l64 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l65 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 80 320 0 0 {name=l66 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 400 300 0 0 {name=XT7 wt=16 slices=16}
+C {dac_cell.sym} 400 300 0 0 {name=XT7 wt=16}
 C {devices/lab_pin.sym} 320 480 0 0 {name=lw6 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 320 0 0 {name=l68 sig_type=std_logic lab=VSS}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 320 440 0 0 {name=l74 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 320 460 0 0 {name=l75 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l76 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 480 320 0 0 {name=l77 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 800 300 0 0 {name=XT8 wt=16 slices=16}
+C {dac_cell.sym} 800 300 0 0 {name=XT8 wt=16}
 C {devices/lab_pin.sym} 720 480 0 0 {name=lw7 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l78 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 320 0 0 {name=l79 sig_type=std_logic lab=VSS}
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 720 440 0 0 {name=l85 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 720 460 0 0 {name=l86 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l87 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 880 320 0 0 {name=l88 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 1200 300 0 0 {name=XT9 wt=16 slices=16}
+C {dac_cell.sym} 1200 300 0 0 {name=XT9 wt=16}
 C {devices/lab_pin.sym} 1120 480 0 0 {name=lw8 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 320 0 0 {name=l90 sig_type=std_logic lab=VSS}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 1120 440 0 0 {name=l96 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1120 460 0 0 {name=l97 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l98 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1280 320 0 0 {name=l99 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 1600 300 0 0 {name=XT10 wt=16 slices=16}
+C {dac_cell.sym} 1600 300 0 0 {name=XT10 wt=16}
 C {devices/lab_pin.sym} 1520 480 0 0 {name=lw9 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 320 0 0 {name=l101 sig_type=std_logic lab=VSS}
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 1520 440 0 0 {name=l107 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1520 460 0 0 {name=l108 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l109 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1680 320 0 0 {name=l110 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 0 600 0 0 {name=XT11 wt=16 slices=16}
+C {dac_cell.sym} 0 600 0 0 {name=XT11 wt=16}
 C {devices/lab_pin.sym} -80 780 0 0 {name=lw10 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} -80 600 0 0 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 620 0 0 {name=l112 sig_type=std_logic lab=VSS}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} -80 740 0 0 {name=l118 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} -80 760 0 0 {name=l119 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l120 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 80 620 0 0 {name=l121 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 400 600 0 0 {name=XT12 wt=16 slices=16}
+C {dac_cell.sym} 400 600 0 0 {name=XT12 wt=16}
 C {devices/lab_pin.sym} 320 780 0 0 {name=lw11 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l122 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 620 0 0 {name=l123 sig_type=std_logic lab=VSS}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 320 740 0 0 {name=l129 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 320 760 0 0 {name=l130 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l131 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 480 620 0 0 {name=l132 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 800 600 0 0 {name=XT13 wt=16 slices=16}
+C {dac_cell.sym} 800 600 0 0 {name=XT13 wt=16}
 C {devices/lab_pin.sym} 720 780 0 0 {name=lw12 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 720 600 0 0 {name=l133 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 620 0 0 {name=l134 sig_type=std_logic lab=VSS}
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 720 740 0 0 {name=l140 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 720 760 0 0 {name=l141 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l142 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 880 620 0 0 {name=l143 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 1200 600 0 0 {name=XT14 wt=16 slices=16}
+C {dac_cell.sym} 1200 600 0 0 {name=XT14 wt=16}
 C {devices/lab_pin.sym} 1120 780 0 0 {name=lw13 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 1120 600 0 0 {name=l144 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 620 0 0 {name=l145 sig_type=std_logic lab=VSS}
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 1120 740 0 0 {name=l151 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1120 760 0 0 {name=l152 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l153 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1280 620 0 0 {name=l154 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 1600 600 0 0 {name=XT15 wt=16 slices=16}
+C {dac_cell.sym} 1600 600 0 0 {name=XT15 wt=16}
 C {devices/lab_pin.sym} 1520 780 0 0 {name=lw14 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l155 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 620 0 0 {name=l156 sig_type=std_logic lab=VSS}
@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 1520 740 0 0 {name=l162 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1520 760 0 0 {name=l163 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1680 600 0 0 {name=l164 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1680 620 0 0 {name=l165 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 0 900 0 0 {name=XB3 wt=8 slices=9}
+C {dac_cell.sym} 0 900 0 0 {name=XB3 wt=8}
 C {devices/lab_pin.sym} -80 1080 0 0 {name=lw15 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} -80 900 0 0 {name=l166 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 920 0 0 {name=l167 sig_type=std_logic lab=VSS}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} -80 1040 0 0 {name=l173 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} -80 1060 0 0 {name=l174 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 80 900 0 0 {name=l175 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 80 920 0 0 {name=l176 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 400 900 0 0 {name=XB2 wt=4 slices=6}
+C {dac_cell.sym} 400 900 0 0 {name=XB2 wt=4}
 C {devices/lab_pin.sym} 320 1080 0 0 {name=lw16 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l177 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 920 0 0 {name=l178 sig_type=std_logic lab=VSS}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 320 1040 0 0 {name=l184 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 320 1060 0 0 {name=l185 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l186 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 480 920 0 0 {name=l187 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 800 900 0 0 {name=XB1 wt=2 slices=4}
+C {dac_cell.sym} 800 900 0 0 {name=XB1 wt=2}
 C {devices/lab_pin.sym} 720 1080 0 0 {name=lw17 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 720 900 0 0 {name=l188 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 920 0 0 {name=l189 sig_type=std_logic lab=VSS}
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 720 1040 0 0 {name=l195 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 720 1060 0 0 {name=l196 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l197 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 880 920 0 0 {name=l198 sig_type=std_logic lab=OUTN}
-C {dac_cell.sym} 1200 900 0 0 {name=XB0 wt=1 slices=3}
+C {dac_cell.sym} 1200 900 0 0 {name=XB0 wt=1}
 C {devices/lab_pin.sym} 1120 1080 0 0 {name=lw18 sig_type=std_logic lab=WCK}
 C {devices/lab_pin.sym} 1120 900 0 0 {name=l199 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 920 0 0 {name=l200 sig_type=std_logic lab=VSS}

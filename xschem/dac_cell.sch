@@ -39,12 +39,12 @@ C {devices/lab_pin.sym} 320 360 0 0 {name=l25 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 320 380 0 0 {name=l26 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l27 sig_type=std_logic lab=LOB}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l28 sig_type=std_logic lab=YN}
-C {switch_driver.sym} 800 0 0 0 {name=XDP slices=slices}
+C {switch_driver.sym} 800 0 0 0 {name=XDP wt=wt}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l29 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 720 20 0 0 {name=l30 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} 720 40 0 0 {name=l31 sig_type=std_logic lab=YP}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l32 sig_type=std_logic lab=SP}
-C {switch_driver.sym} 800 300 0 0 {name=XDN slices=slices}
+C {switch_driver.sym} 800 300 0 0 {name=XDN wt=wt}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l33 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 720 320 0 0 {name=l34 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} 720 340 0 0 {name=l35 sig_type=std_logic lab=YN}

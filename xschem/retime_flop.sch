@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 820 700 0 0 {name=l48 sig_type=std_logic lab=VSSL}
 T {weak keeper, long L so the pass gate overrides it} 860 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MOP
 L=0.15
-W=2.52
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 1220 500 0 0 {name=l52 sig_type=std_logic lab=VDDL}
 T {QN output inverter, same as the Q one} 1260 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MON
 L=0.15
-W=1.26
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 1220 700 0 0 {name=l56 sig_type=std_logic lab=VSSL}
 T {QN output inverter} 1260 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 500 0 0 {name=MRP
 L=0.15
-W=2.52
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 1620 500 0 0 {name=l503 sig_type=std_logic lab=VDDL}
 T {Q and QN come from equal inverters with equal loads, so a held one and a held zero feed the muxes alike} 1660 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=MRN
 L=0.15
-W=1.26
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -6,7 +6,7 @@ S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MAN
 L=0.15
-W=1.26
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSSL}
 T {minimum size, LO gate load per cell} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MAP
 L=0.15
-W=1.26
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=VDDL}
 T {minimum size, LO gate load per cell} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MBN
 L=0.15
-W=1.26
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VSSL}
 T {minimum size, LO gate load per cell} 460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MBP
 L=0.15
-W=1.26
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -6,7 +6,7 @@ S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1P
 L=0.15
-W=3.36
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDL}
 T {buffer so the mux sees one small gate} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1N
 L=0.15
-W=5.04
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -46,7 +46,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2P
 L=0.15
 W=0.42
 nf=1
-mult=slices
+mult=wt
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -65,7 +65,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3P
 L=0.15
 W=0.42
 nf=1
-mult="'17-slices'"
+mult="'17-wt'"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -84,7 +84,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M2N
 L=0.15
 W=0.42
 nf=1
-mult=slices
+mult=wt
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -100,10 +100,10 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l19 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l20 sig_type=std_logic lab=VSSL}
 T {one pull-down slice per switch finger, so the gate charge scales with the weight} 460 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M2F
-L=4
+L=12
 W=0.42
 nf=1
-mult=slices
+mult=wt
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -122,7 +122,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M3N
 L=0.15
 W=0.42
 nf=1
-mult="'17-slices'"
+mult="'17-wt'"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -138,10 +138,10 @@ C {devices/lab_pin.sym} 820 230 0 0 {name=l502 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l503 sig_type=std_logic lab=VSSL}
 T {dummy pull-down slices} 860 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M3F
-L=4
+L=12
 W=0.42
 nf=1
-mult="'17-slices'"
+mult="'17-wt'"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -160,7 +160,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M3L
 L=0.15
 W=1.8
 nf=1
-mult="'17-slices'"
+mult="'17-wt'"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname slices=@slices"
-template="name=x1 slices=16"
+format="@name @pinlist @symname wt=@wt"
+template="name=x1 wt=16"
 }
 V {}
 S {}

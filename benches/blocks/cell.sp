@@ -51,19 +51,19 @@ rlo2 lo2_src lo2 50
 rlob2 lob2_src lob2 50
 rwck2 wck2_src wck2 50
 vhold hold 0 {vdd - 0.2}
-.subckt held_pair VDD VDDL LO LOB WCK VB VCAS HOLD wt=16 slices=16
-xone VDD 0 VDDL 0 VDDL LO LOB WCK VB VCAS op1 on1 dac_cell wt={wt} slices={slices}
-xzero VDD 0 VDDL 0 0 LO LOB WCK VB VCAS op0 on0 dac_cell wt={wt} slices={slices}
+.subckt held_pair VDD VDDL LO LOB WCK VB VCAS HOLD wt=16
+xone VDD 0 VDDL 0 VDDL LO LOB WCK VB VCAS op1 on1 dac_cell wt={wt}
+xzero VDD 0 VDDL 0 0 LO LOB WCK VB VCAS op0 on0 dac_cell wt={wt}
 vp1 HOLD op1 0
 vn1 HOLD on1 0
 vp0 HOLD op0 0
 vn0 HOLD on0 0
 .ends held_pair
 xh16 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=16
-xh8 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=8 slices=9
-xh4 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=4 slices=6
-xh2 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=2 slices=4
-xh1 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=1 slices=3
+xh8 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=8
+xh4 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=4
+xh2 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=2
+xh1 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=1
 
 .ic v(xlodrv.xfw.m)=0 v(xlodrv.xfw.s)={vddl}
 .nodeset v(xdut.xt1.xfc.m)=0 v(xdut.xt1.xfa.m)=0 v(xdut.xt1.xfb.m)=0
