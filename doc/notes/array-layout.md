@@ -113,7 +113,11 @@ nahanni.wiring build/signoff/dac_array/netlists/dac_array.spice`).
 LO and LOB carry seven times the estimate, mostly to the supply tracks and
 buses that shield them from the flop nodes, so the LO driver's last stage
 sees about 0.7 pF more than it was sized for. Note that the whole-circuit
-decks still add the estimated loads on top of the extracted array.
+decks still add the estimated loads on top of the extracted array. The
+schematic leakage bench with these loads on LO, LOB and WCK gives the same
+carrier, so the driver copes with them. The wiring inside the cells is what
+matters (notes on the carrier leakage of the extracted array and on cell
+logic too weak for its drawn wiring).
 
 ## Checks
 

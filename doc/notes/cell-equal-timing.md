@@ -12,3 +12,5 @@ The driver now has 17 slices in every weight, each a 0.42/0.15 pull-up, a 0.42/0
 | array VDDL power (mW) | 4.86 | 3.81 | |
 
 The array's VDDL power is 4.86 mW at tt, over the 4 mW that the plan allows it. Most of it is the switch gates themselves and the buffer outputs, which now carry 17 pull-downs each. A lighter dummy load saves 0.4 mW but misses the 3 ps skew rule at ss_cold, so the overrun is listed. The supply row is not at risk (the whole die was 13.6 mW before this change).
+
+The drawn array needs shorter footers (L = 4) and more slices than the weight on the binary cells' switch gates, for wiring that the schematic does not carry. Those sizes were tried and taken back, because on the schematic they break the crossing and skew rules of this note (notes on cell logic too weak for its drawn wiring and on binary cells late on their drawn switch gate wiring).
