@@ -26,6 +26,17 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
+# datasheet plots from the runs of the last make check
+RUNS := build/signoff/nahanni/spec
+INL_SAMPLE ?= 1
+.PHONY: plots
+plots:
+	@mkdir -p doc/plots
+	python3 -m nahanni.plot twotone $(RUNS)/twotone/tt doc/plots/twotone_spectrum.png
+	python3 -m nahanni.plot inl $(RUNS)/inl/tt_sample_$(INL_SAMPLE) doc/plots/inl.png --title "Static INL, LO held, tt, mismatch sample $(INL_SAMPLE)"
+	python3 -m nahanni.plot model $(RUNS)/model/tt doc/plots/model_tt.png --title "Carrier amplitude and phase against code, tt"
+	python3 -m nahanni.plot model $(RUNS)/model/ss_cold doc/plots/model_ss_cold.png --title "Carrier amplitude and phase against code, ss_cold"
+
 # drawn cell array: Magic layout and GDS in build/layout, from the cell netlist
 .PHONY: layout
 layout: build/netlist/dac_array.spice
@@ -36,7 +47,8 @@ LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 .PHONY: layout-plot
 layout-plot: layout
 	@mkdir -p doc/plots
-	klayout -zz -r layout/plot.py -rd gds=build/layout/dac_array.gds -rd lyp=$(LYP) -rd png=doc/plots/dac_array_layout.png
+	klayout -zz -r layout/plot.py -rd gds=build/layout/dac_array.gds -rd lyp=$(LYP) -rd png=doc/plots/dac_array_layout.png \
+	  -rd layers=64/20,65/20,66/20,67/20,68/20,69/20 -rd size=1400x700
 
 # Picture of the routed logic from the flow's final GDS. The stock flow only
 # reruns the steps whose inputs changed, which takes seconds when none did.
@@ -45,7 +57,8 @@ LOGIC_GDS := build/flow/results/sky130hd/nahanni_logic/base/6_final.gds
 logic-plot:
 	flow/run.sh
 	@mkdir -p doc/plots
-	klayout -zz -r flow/plot.py -rd gds=$(LOGIC_GDS) -rd lyp=$(LYP) -rd png=doc/plots/logic_layout.png
+	klayout -zz -r layout/plot.py -rd gds=$(LOGIC_GDS) -rd lyp=$(LYP) -rd png=doc/plots/logic_layout.png \
+	  -rd layers=65/20,66/20,67/20,68/20,69/20,70/20,71/20 -rd size=800x800
 
 # logic: the compiled model that d_cosim loads, and its testbench
 .PHONY: logic logic-bench

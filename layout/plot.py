@@ -1,4 +1,4 @@
-"""Picture of the drawn array for the docs: klayout -zz -r layout/plot.py -rd gds=... -rd png=..."""
+"""Layout picture for the docs: klayout -zz -r layout/plot.py -rd gds=... -rd lyp=... -rd png=... -rd layers=65/20,66/20 -rd size=1400x700"""
 
 import pya
 
@@ -10,15 +10,15 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# metal3 and metal4 hide the devices, so only diffusion, poly and the lower metals are shown
-shown = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (64, 20)}
+# only the layers asked for, so upper metals and fill do not hide the devices
+shown = {tuple(int(part) for part in pair.split("/")) for pair in layers.split(",")}
 iterator = view.begin_layers()
 while not iterator.at_end():
     node = iterator.current()
-    key = (node.source_layer, node.source_datatype)
-    node.visible = key in shown
+    node.visible = (node.source_layer, node.source_datatype) in shown
     view.set_layer_properties(iterator, node)
     iterator.next()
 
+width, height = (int(part) for part in size.split("x"))
 view.zoom_fit()
-view.save_image(png, 1400, 700)
+view.save_image(png, width, height)

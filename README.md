@@ -167,8 +167,8 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `xschem/` | block and cell schematics |
 | `spice/` | top level, wire loads, board fixture |
 | `rtl/`, `tb/` | logic and its self-checking testbench |
-| `flow/` | the logic through the stock OpenROAD flow on sky130hd, its gate-level run and its layout picture script |
-| `layout/` | the layout script of the cell array and its picture script |
+| `flow/` | the logic through the stock OpenROAD flow on sky130hd, and its gate-level run |
+| `layout/` | the layout script of the cell array and the picture script of both layouts |
 | `benches/` | whole-circuit benches, block benches, clock plan, the crossed-corner configuration |
 | `nahanni/` | stimulus, measurement, post-processing, the band-pass model and its bench |
 | `tests/` | tests of the measurement code and the model; `tests/cases` holds generated code files, `tests/faults` the planted faults |
