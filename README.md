@@ -87,33 +87,43 @@ forms.
 ## Results
 
 All figures in this table come from `signoff run` under `.ci/run` on a clean
-clone of commit c4736a6 (empty HOME, CI=true). The rows of
+clone of commit ae1ec4a (empty HOME, CI=true). The rows of
 `signoff/nahanni.toml` are judged on the transistor-level schematic with
 estimated wire loads, because the extracted array is too slow for every bench
 (design note on its cost). The drawn array is extracted in its own
 configuration, `signoff/dac_array.toml`, whose one row is in the last column.
+Model figures come from the band-pass model fitted at that corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Extracted array | Status |
 |---|---|---|---|---|---|---|
-| Full-scale power into 50 ohm (dBm) | at least -3 | -1.27 | -1.55 | -1.14 | | met on the schematic |
-| Two-tone IM3 (dBc) | at most -40 | -49.0 | -48.6 | -49.1 | | met on the schematic (stretch -46 met at tt) |
+| Full-scale power into 50 ohm (dBm) | at least -3 | -1.26 | -1.54 | -1.14 | | met on the schematic |
+| Two-tone IM3 (dBc) | at most -40 | -49.05 | -48.59 | -49.09 | | met on the schematic (stretch -46 met at tt) |
 | Circuit's own IM3, stimulus taken off (dBc, project row) | at most -64 | -68.8 | -69.1 | -68.5 | | met at tt, where it is held |
 | Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.06 | -12.07 | -12.06 | | met |
 | Supply power, two-tone (mW) | at most 20 | 15.0 | 12.5 | 18.1 | | met at tt, where it is held |
-| Carrier at code 128, 8 mismatch samples, worst (dBc) | at most -40 | -45.7 | -43.9 | -46.2 | | met on the schematic |
-| Carrier at code 128, drawn array, no mismatch (dBc) | at most -40 | | | | -29.9, +21.3, -36.8 | missed, listed |
+| Carrier at code 128, 8 mismatch samples, worst (dBc) | at most -40 | -45.4 | -43.2 | -46.1 | | met on the schematic |
+| Carrier at code 128, drawn array, no mismatch (dBc) | at most -40 | | | | -28.5, +17.9, -36.5 | missed after three recorded attempts, listed |
 | Static INL, 10 mismatch samples (LSB) | at most 0.6 | 0.060 to 0.155 | | | | met on the schematic |
+| Model four-tone ACPR (dB) | at most -28 (stretch -35) | -67.5 | -69.2 | | | met at ss_cold, where it is held |
+| Model two-tone IM3 (dBc, stretch row) | at most -40 | -48.55 | -48.68 | | | met |
+| Model agreement, model IM3 against the twotone IM3 at tt (dB) | at most 2 | 0.50 | | | | met |
+| RF INL of the model's fit (LSB, project row) | at most 0.6 | 0.074 | 0.022 | | | met at ss_cold, where it is held |
 | Word-load check, codes off the line (project row) | 0 | 0 | | | | met |
 | Logic testbench failures, unknowns after reset, routing violations | 0 | 0, 0, 0 | | | | met |
+| Routed logic netlist in the testbench: failures, unknowns after reset (project rows) | 0 | 0, 0 | | | | met |
 | Logic setup and hold slack, slow and fast corners (ns) | at least 0 | 0.956, 0.127 | | | | met |
 | Unit current of the bias replica (uA, project row) | 16.2 to 19.8 | 17.60 | 17.25 | 17.85 | | met |
 | Board fixture settling to 1% (ns) | at most 30 | 2.5 | | | | met |
 | Each output's load at 403 MHz (ohm, degrees) | 100 within 5%, 0 within 10 | 99.4 at -0.5, 100.8 at +0.4 | | | | met |
 | Drawn array DRC, LVS | 0 errors, match | 0, match | | | | met |
 
-That run took 56 minutes of wall time and 297 CPU-minutes on 8 cores. Both
-configurations ended SIGNOFF OPEN, with every failing item listed in
-`signoff/pending`.
+The three planted faults of the whole circuit (a bias master of eight units,
+an off-by-one thermometer decoder and output cascodes with their gates on
+their own drains) and the drawn array's layout fault (a VB contact at one end
+only) were all caught. `signoff/nahanni.toml` ended SIGNOFF PASS and
+`signoff/dac_array.toml` SIGNOFF OPEN, with array_leakage listed in
+`signoff/pending`. The run took 46 minutes of wall time and 251 CPU-minutes
+on 8 cores.
 
 The cell block bench (commit 1e72dc8) gives the timing of the array:
 
@@ -156,6 +166,7 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `make cases` | regenerates the code files in `tests/cases` and the clock plan |
 | `make layout` | draws the cell array in Magic from the cell netlist, into `build/layout/dac_array.gds` |
 | `make layout-plot` | the layout picture `doc/plots/dac_array_layout.png` |
+| `make plots` | the datasheet's two-tone spectrum, INL and model curves from the runs of the last `make check` |
 | `make logic-plot` | runs the logic's flow and draws the routed logic `doc/plots/logic_layout.png` |
 
 `.ci/run` installs what the build uses and calls `make check`.

@@ -57,10 +57,30 @@ derate (setup and hold slack below).
 ## Performance
 
 The table comes from `signoff run` under `.ci/run` on a clean clone of commit
-CI_COMMIT (empty HOME, CI=true). The corners are tt (1.8 V, 27 C), ss_cold
+ae1ec4a (empty HOME, CI=true). The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
-PERFORMANCE_TABLE
+| Parameter | Condition | tt | ss_cold | ff_hot | Unit | Source |
+|---|---|---|---|---|---|---|
+| Full-scale output power | code 255, 50 ohm through the balun | -1.26 | -1.54 | -1.14 | dBm | schematic |
+| Two-tone IM3 | tones at fc plus and minus fs/32, each at a quarter of full scale | -49.05 | -48.59 | -49.09 | dBc | schematic |
+| Two-tone IM3, stimulus's own product taken off | as above | -68.8 | -69.1 | -68.5 | dBc | schematic |
+| Tone level | against the same run's full-scale carrier | -12.06 | -12.07 | -12.06 | dBFS | schematic |
+| Supply power | two-tone, VDD and VDDL, including the output current | 15.0 | 12.5 | 18.1 | mW | schematic |
+| Carrier at code 128 | worst of 8 mismatch samples | -45.4 | -43.2 | -46.1 | dBc | schematic |
+| Carrier at code 128 | no mismatch | -28.5 | +17.9 | -36.5 | dBc | extracted array |
+| Static INL, LO held | worst of 10 mismatch samples | 0.155 | | | LSB | schematic |
+| LO edge at the cells | 10 to 90% | 35 | 44 | 33 | ps | schematic |
+| LO/LOB crossing skew | at the cells | 1.8 | 1.7 | 1.6 | ps | schematic |
+| Logic setup and hold slack | slow and fast corners, 5% derate | 0.956, 0.127 | | | ns | routed logic |
+
+The drawn array misses the carrier row at every corner. The wiring inside
+each cell, which the cell logic was not sized for, slows the switch gates,
+and at ss_cold the switches never turn on fully, so the full-scale carrier
+collapses. Three recorded attempts have not closed it (design note on the
+carrier leakage of the extracted array). The schematic figures therefore
+hold for a cell whose wiring is small against its device loads, which the
+present drawing is not.
 
 ## Model
 
@@ -73,7 +93,25 @@ of that corner. Its two-tone IM3 uses the twotone bench's own 32 codes, and
 its ACPR four equal in-phase tones 1 MHz apart with peak envelope at full
 scale.
 
-MODEL_TABLE
+| Parameter | tt | ss_cold | Unit |
+|---|---|---|---|
+| α1 (carrier current per code step) | 45.81 | 44.33 | uA |
+| α3 | -4.25 | -1.20 | pA |
+| compression at full scale, α3 k² / α1 | -0.151 | -0.044 | % |
+| β0 | 0.64 | 0.79 | mrad |
+| β2 | -0.079 | -0.097 | urad |
+| phase excursion, mid-scale to full scale | -0.073 | -0.091 | degrees |
+| end-point INL of the fit | 0.074 | 0.022 | LSB |
+| two-tone IM3 on the twotone codes | -48.55 | -48.68 | dBc |
+| two-tone IM3 on the exact envelope | -78.1 | -79.8 | dBc |
+| four-tone ACPR | -67.5 | -69.2 | dB |
+| noise at 4 MHz from the carrier (estimate) | -137.2 | -137.4 | dBc/Hz |
+| noise in the 2 to 6 MHz channel (estimate) | -71.0 | -71.2 | dBc |
+
+The model's two-tone IM3 at tt is within 0.50 dB of the twotone bench's
+-49.05 dBc. Both are set by the quantized codes' own product of -48.8 dBc,
+because the array itself is linear to within 0.15% at full scale. The ACPR
+limit of -28 dB at ss_cold is met with 41 dB to spare.
 
 The noise floor is an estimate. ngspice has no periodic noise analysis, so a
 `.noise` run of the held full-scale state (LO high, code 255) gives the
@@ -83,4 +121,32 @@ harmonics and the switches' own noise during their edges are not included.
 
 ## Plots
 
-PLOTS
+All curves come from the CI run of commit ae1ec4a, drawn by `make plots`.
+
+![Two-tone spectrum at tt](plots/twotone_spectrum.png)
+
+The two-tone spectrum at the 50 ohm load (tt, schematic), relative to the
+full-scale carrier of the same run.
+
+![Static INL at tt](plots/inl.png)
+
+Static INL with the LO held (tt, schematic), mismatch sample 6, the worst of
+the ten at 0.155 LSB.
+
+![Carrier against code at tt](plots/model_tt.png)
+
+![Carrier against code at ss_cold](plots/model_ss_cold.png)
+
+The carrier of the die's output current at the four model codes, with the
+model's fit, at tt and ss_cold (schematic). The amplitude is shown less the
+fit's end-point line, in LSB, and the phase less its baseline. The points
+stray from the odd fit by a few hundredths of an LSB, the carrier's even
+part, which the model leaves out.
+
+![Drawn cell array](plots/dac_array_layout.png)
+
+The drawn cell array (Magic, 0.338 mm2), diffusion, poly and the lower metals.
+
+![Routed logic](plots/logic_layout.png)
+
+The logic after the stock OpenROAD flow on sky130hd.
