@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nahanni import floorplan  # noqa: E402
+from nahanni.netlist import evaluate, read_subcircuits  # noqa: E402
 
 NETLIST = ROOT / "build/netlist/dac_array.spice"
 OUT = ROOT / "build/layout"
@@ -113,29 +114,6 @@ class Cell:
 
 
 # netlist
-
-def read_subcircuits(path):
-    text = path.read_text().replace("\n+", " ")
-    subcircuits = {}
-    current = None
-    for line in text.splitlines():
-        words = re.findall(r"\S+?='[^']*'|\S+", line)
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            params = dict(w.split("=", 1) for w in words[2:] if "=" in w)
-            current = {"ports": [w for w in words[2:] if "=" not in w], "params": params, "lines": []}
-            subcircuits[words[1]] = current
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None and words[0][0] in "xX":
-            current["lines"].append(words)
-    return subcircuits
-
-
-def evaluate(expression, scope):
-    return eval(expression.strip("'"), {"int": int}, dict(scope))
-
 
 def flatten(subcircuits, name, nets, scope, prefix=""):
     """Devices of a subcircuit as dicts with type, w, l, nf, d, g, s, b and name."""
@@ -665,7 +643,7 @@ def draw_top(subcircuits):
 
 
 def main():
-    subcircuits = read_subcircuits(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else NETLIST)
+    subcircuits = read_subcircuits((pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else NETLIST).read_text())
     top, children, order = draw_top(subcircuits)
     ports = subcircuits["dac_array"]["ports"]
     numbers = {name: k + 1 for k, name in enumerate(ports)}

@@ -5,7 +5,8 @@ import pathlib
 import re
 import sys
 
-WORD = re.compile(r"\S+?='[^']*'|\S+")
+from .netlist import WORD, evaluate, read_subcircuits
+
 CELL_NET = re.compile(r"(x[tb]\d+)_(.*)")
 MIRROR = {"sp": "sn", "yp": "yn", "dp": "dn", "qa": "qan", "qbn": "qb"}
 MIRROR.update({value: key for key, value in MIRROR.items()})
@@ -13,26 +14,6 @@ MIRROR.update({value: key for key, value in MIRROR.items()})
 
 class AnnotateError(Exception):
     pass
-
-
-def read_subcircuits(text):
-    subcircuits = {}
-    current = None
-    for line in text.replace("\n+", " ").splitlines():
-        words = WORD.findall(line)
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = {
-                "ports": [w for w in words[2:] if "=" not in w],
-                "lines": [],
-            }
-            subcircuits[words[1]] = current
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None and words[0][0] in "xX":
-            current["lines"].append(words)
-    return subcircuits
 
 
 def substitute(expression, scope):
@@ -54,7 +35,7 @@ def expand(subcircuits, name, nets, prefix, scope):
             inner = {}
             for setting in settings:
                 key, value = setting.split("=", 1)
-                inner[key] = eval(substitute(value.strip("'"), scope), {"__builtins__": {}})
+                inner[key] = evaluate(value, scope)
             lines += expand(subcircuits, model, local, prefix + words[0].lower() + "_", {**scope, **inner})
         else:
             body = substitute(" ".join(local + [model] + settings), scope)
@@ -73,7 +54,7 @@ def flatten_array(schematic, top="dac_array"):
         scope = {}
         for setting in (w for w in words[1:] if "=" in w):
             key, value = setting.split("=", 1)
-            scope[key] = eval(value.strip("'"), {"__builtins__": {}})
+            scope[key] = evaluate(value, {})
         lines += expand(subcircuits, positional[-1], positional[:-1], words[0].lower() + "_", scope)
     return subcircuits[top]["ports"], lines
 

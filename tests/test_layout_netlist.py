@@ -14,11 +14,11 @@ spec.loader.exec_module(layout)
 def read(folder, text):
     path = folder / "cell.spice"
     path.write_text(text)
-    return layout.read_subcircuits(path)
+    return layout.read_subcircuits(path.read_text())
 
 
 def test_stack_and_logic_at_weight_four():
-    stack, logic = layout.cell_devices(layout.read_subcircuits(CASE), 4)
+    stack, logic = layout.cell_devices(layout.read_subcircuits(CASE.read_text()), 4)
     assert stack["XM2"]["w"] == pytest.approx(12.0)
     assert stack["XM2"]["nf"] == 4
     kinds = [d["type"] for d in logic]
