@@ -14,7 +14,7 @@ import math
 
 import numpy as np
 
-from . import timing
+from . import stimulus, timing
 from .waveform import WaveformError
 
 HALF_SCALE = 127.5
@@ -169,44 +169,43 @@ def read_print(path, name):
     raise WaveformError(f"{path}: no finite value of {name}")
 
 
-def _noise_power(frequency, density, low, high):
+def noise_spectrum(frequency, density, at):
+    """Output noise power density (V^2/Hz) at the given frequencies, log-interpolated."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if low < frequency[0] or high > frequency[-1] or not np.all(density > 0):
-        raise WaveformError(f"the noise run does not cover {low:.3g} to {high:.3g} Hz with positive density")
-    grid = np.geomspace(low, high, 401)
-    spectrum = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density**2)))
-    return float(np.trapezoid(spectrum, grid))
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.min() < frequency[0] or at.max() > frequency[-1] or not np.all(density > 0):
+        raise WaveformError(f"the noise run does not cover {at.min():.3g} to {at.max():.3g} Hz with positive density")
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density**2)))
 
 
-def noise_dbc_hz(frequency, density, v_out, offset_hz):
-    """Noise density at an offset from the carrier against the full-scale carrier.
+def carrier_power(v_out):
+    """Full-scale carrier power for a differential DC output v_out of the held state.
 
-    density is the output noise (V/rtHz) of the held full-scale state and v_out
-    its differential DC output. The LO's square wave carries both to the
-    carrier in the same ratio, so the carrier power is v_out^2 / 2 and the
-    noise at offset f on one side is its baseband density at f.
+    The LO's square wave carries the output and its noise to the carrier in
+    the same ratio, so the carrier is v_out^2 / 2 and the noise at offset f on
+    one side is the baseband density at f.
     """
     if not abs(v_out) > 0:
         raise WaveformError("the full-scale output is zero")
-    frequency = np.asarray(frequency, dtype=float)
-    if offset_hz < frequency[0] or offset_hz > frequency[-1]:
-        raise WaveformError(f"the noise run does not reach {offset_hz:.3g} Hz")
-    level = np.exp(np.interp(math.log(offset_hz), np.log(frequency), np.log(np.asarray(density) ** 2)))
-    return 10 * math.log10(level / (v_out**2 / 2))
+    return v_out**2 / 2
+
+
+def noise_dbc_hz(frequency, density, v_out, offset_hz):
+    """Noise density at an offset from the carrier against the full-scale carrier."""
+    level = noise_spectrum(frequency, density, offset_hz)[0]
+    return 10 * math.log10(level / carrier_power(v_out))
 
 
 def noise_channel_dbc(frequency, density, v_out, low, high):
     """Noise in one adjacent channel against the full-scale carrier."""
-    if not abs(v_out) > 0:
-        raise WaveformError("the full-scale output is zero")
-    return 10 * math.log10(_noise_power(frequency, density, low, high) / (v_out**2 / 2))
+    grid = np.geomspace(low, high, 401)
+    power = float(np.trapezoid(noise_spectrum(frequency, density, grid), grid))
+    return 10 * math.log10(power / carrier_power(v_out))
 
 
 def figures(points, parameters, two_tone_codes=None):
     """The model bench's printed figures, with the carrier points in amperes."""
-    from . import stimulus
-
     codes = stimulus.two_tone_codes() if two_tone_codes is None else two_tone_codes
     if len(codes) != timing.TWO_TONE_WORDS:
         raise WaveformError(f"the two-tone period has {len(codes)} codes")

@@ -13,12 +13,11 @@ import sys
 import numpy as np
 
 from . import measure, model, stimulus, timing
-from .post import check_chokes
+from .post import check_chokes, print_figures
 from .waveform import WaveformError, read_wrdata, tone
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ["model_carrier", "model_noise"]
-RUN_MINUTES = 90
 
 # offset of the noise figure from the carrier, and the adjacent channel
 NOISE_OFFSET = 4e6
@@ -54,7 +53,6 @@ def simulate(folder, name, header, netlist):
             stdout=handle,
             stderr=subprocess.STDOUT,
             env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)),
-            timeout=RUN_MINUTES * 60,
             check=False,
         )
     text = log.read_text()
@@ -107,11 +105,10 @@ def main():
         fit = model.fit(points)
         figures.update(model.figures(points, fit))
         figures.update(noise_figures(folder))
-    except (WaveformError, OSError, subprocess.TimeoutExpired) as error:
+    except (WaveformError, OSError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

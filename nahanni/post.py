@@ -305,6 +305,12 @@ BENCHES = {
 }
 
 
+def print_figures(figures):
+    """Figures in the "name = value" form that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
@@ -315,8 +321,7 @@ def main(argv=None):
     except (WaveformError, OSError) as error:
         print(f"error: {argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
