@@ -29,8 +29,8 @@ C {devices/lab_pin.sym} 320 40 0 0 {name=l17 sig_type=std_logic lab=QA}
 C {devices/lab_pin.sym} 320 60 0 0 {name=l18 sig_type=std_logic lab=QBN}
 C {devices/lab_pin.sym} 320 80 0 0 {name=l19 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 320 100 0 0 {name=l20 sig_type=std_logic lab=LOB}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l21 sig_type=std_logic lab=YP}
-T {YP = LO ? QA : not QB} 340 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l21 sig_type=std_logic lab=XP}
+T {XP = not (LO ? QA : not QB)} 340 -60 0 0 0.2 0.2 {}
 C {steer_mux.sym} 400 300 0 0 {name=XMN}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l22 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 320 320 0 0 {name=l23 sig_type=std_logic lab=VSSL}
@@ -38,16 +38,16 @@ C {devices/lab_pin.sym} 320 340 0 0 {name=l24 sig_type=std_logic lab=QAN}
 C {devices/lab_pin.sym} 320 360 0 0 {name=l25 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 320 380 0 0 {name=l26 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l27 sig_type=std_logic lab=LOB}
-C {devices/lab_pin.sym} 480 300 0 0 {name=l28 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l28 sig_type=std_logic lab=XN}
 C {switch_driver.sym} 800 0 0 0 {name=XDP wt=wt}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l29 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 720 20 0 0 {name=l30 sig_type=std_logic lab=VSSL}
-C {devices/lab_pin.sym} 720 40 0 0 {name=l31 sig_type=std_logic lab=YP}
+C {devices/lab_pin.sym} 720 40 0 0 {name=l31 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l32 sig_type=std_logic lab=SP}
 C {switch_driver.sym} 800 300 0 0 {name=XDN wt=wt}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l33 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 720 320 0 0 {name=l34 sig_type=std_logic lab=VSSL}
-C {devices/lab_pin.sym} 720 340 0 0 {name=l35 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 720 340 0 0 {name=l35 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l36 sig_type=std_logic lab=SN}
 T {driver slices and switch fingers scale with the weight, so every cell moves charge in proportion to its current} 740 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M4P
