@@ -42,6 +42,14 @@ plots:
 layout: build/netlist/dac_array.spice
 	python3 layout/dac_array.py
 
+# The extracted array with its parallel fingers merged, which signoff simulates.
+# B2's output cascodes (4 fingers of 1 um) fail the model check at ss as one
+# nf=4 device, so --nf-fallback gives such groups m at the drawn width.
+.PHONY: merged
+merged: layout
+	signoff extract signoff/dac_array.toml dac_array
+	python3 -m nahanni.merge build/extracted/dac_array.spice build/layout/dac_array_merged.spice --nf-fallback
+
 # picture of the drawn array for the docs
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 .PHONY: layout-plot
@@ -91,7 +99,7 @@ test:
 # the whole circuit's runs (1.3 GB each) all cores but two, about 20 GB in all.
 ARRAY_JOBS ?= 3
 WHOLE_JOBS ?= $(shell n=$$(( $(JOBS) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
-check: netlist logic layout test
+check: netlist logic layout merged test
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	@mkdir -p build
