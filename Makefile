@@ -47,7 +47,7 @@ layout: build/netlist/dac_array.spice
 # nf=4 device, so --nf-fallback gives such groups m at the drawn width.
 .PHONY: merged
 merged: layout
-	signoff extract signoff/dac_array.toml dac_array
+	signoff extract -D merged= signoff/dac_array.toml dac_array
 	python3 -m nahanni.merge build/extracted/dac_array.spice build/layout/dac_array_merged.spice --nf-fallback
 
 # picture of the drawn array for the docs
