@@ -1,0 +1,101 @@
+# Merged extraction of the drawn array
+
+Magic's C-only extraction of the drawn array gives every finger and every
+driver slice its own device, 4851 in all, where the schematic has 1558
+instances with nf or m. We merge the parallel fingers back into the
+schematic's form before simulation, which cuts the array to 1559 devices and
+halves the CPU time of a run with the same carrier figure. `make merged` does
+it in two steps:
+
+```
+signoff extract -D merged= signoff/dac_array.toml dac_array
+python3 -m nahanni.merge build/extracted/dac_array.spice build/layout/dac_array_merged.spice --nf-fallback
+```
+
+The first writes Magic's flat netlist with the schematic's net names. With
+`merged` left at its default, `signoff/dac_array.toml` names the merged
+netlist as the array's `extracted` netlist, so every bench of that
+configuration simulates it and signoff runs its LVS against the schematic
+(1558 devices and 30 ports match). Note that `signoff extract` writes the
+given netlist once `extracted` is set, which is why the first step clears it.
+`make check` depends on `merged`.
+
+## Which fingers are merged
+
+Fingers are merged when they have the same model, gate, bulk, both channel
+nets (drain and source either way round), length and finger width. Each
+group then takes the form of the schematic device that it belongs to. The
+schematic is flattened to the extraction's names (xt1/xdp/x becomes
+xt1_xdp_x), and a group belongs to the schematic device with the same model,
+length, gate, bulk and channel nets.
+
+| Schematic device | Merged device | Junctions (ad, as, pd, ps) |
+|---|---|---|
+| nf above 1 (the current stack M1 to M4) | W and nf summed | summed |
+| nf of 1, with any m (driver slices, dummies, flops, multiplexers) | drawn finger width, m = number of fingers | the group's mean |
+| none, drain and source on one net (layout dummy) | drawn finger width, m = number of fingers | the group's mean |
+
+A finger drawn the other way round has its drain and source junctions
+swapped before they are added. The mean equals one finger's junction when
+the fingers are alike, and keeps the group's total where Magic put a large
+shared diffusion on one finger (520 µm² on one dummy load of B0's SN
+driver, which becomes 32.5 µm² on each of its 16 copies). The 69 dummies of
+M1's size (3/2, every terminal on VSS) are the only layout dummies today.
+
+The script stops on a group that belongs to no schematic device, on a group
+whose schematic device has both forms, and on any line it cannot read.
+Single fingers, capacitors, comments and the subcircuit lines are copied as
+they are.
+
+## Model check of the merged sizes
+
+Every distinct merged size goes into one small deck with the device fully on,
+run as a plain ngspice operating point at tt, ss and ff with the kit's
+models and the model check on (no start-up file, `ng_nomodcheck` unset).
+ngspice stops at the first device that fails its check, so the deck is rerun
+without it until it runs clean. A failing size stops the script with its
+devices named. Today's layout has 21 merged sizes, and every one passes. We
+also ran them once by hand at the temperatures of ss_cold and ff_hot, and
+they passed.
+
+The check found that B2's output cascodes fail it as the schematic draws them
+(M4P and M4N, W = 4 µm, nf = 4, L = 0.15 µm). At ss the kit's bin gives
+Pclm = -0.069 and Drout = -0.109, and the schematic runs them like that at
+ss_cold, because signoff's start-up file turns the model check off. The same
+width passes with nf = 2 or nf = 1, and 3 µm with nf = 3 passes, while 5 µm
+with nf = 5 fails. With `--nf-fallback` a group whose summed nf size fails
+takes m at its drawn width instead (W = 1 µm, m = 4), which is exactly what
+the unmerged extraction simulates, and LVS still matches. Without the option
+the script stops on X467 and X1352. The fix belongs in the cell, with a
+finger count for M4 at weight 4 that stays out of this bin.
+
+## Leakage bench, merged and unmerged
+
+Both runs are on the layout of commit dadba8a at tt, one after the other on
+the shared machine. The unmerged run takes Magic's netlist, the merged run
+the netlist that `make merged` wrote at commit aa390d9.
+
+```
+signoff sim -D merged= signoff/dac_array.toml leakage --corner tt --out build/leak_unmerged
+signoff sim signoff/dac_array.toml leakage --corner tt --out build/leak_merged
+```
+
+The deck runs until 43.21 ns and the LO starts at 1 ns with a 2.481 ns
+period, so a run covers 17 LO cycles. The CPU time is the user time of the
+whole `signoff sim` command, whose extraction and LVS take about half a
+minute of it.
+
+| Netlist | Devices | carrier_dbc | residual_uv | fullscale_mv | CPU (min) | CPU per LO cycle (min) | Memory (GB) |
+|---|---|---|---|---|---|---|---|
+| unmerged | 4851 | -28.485 | 9832 | 261.15 | 12.0 | 0.71 | 3.9 |
+| merged | 1559 | -28.451 | 9869 | 261.11 | 6.2 | 0.36 | 1.3 |
+
+The two carrier figures agree within 0.04 dB, and the unmerged one is the
+-28.5 dBc of the last CI run. The merged run still takes about 1.3 times the
+schematic's 4.7 CPU-minutes for this bench, close to the 5.2 CPU-minutes of
+the schematic carrying the same capacitors (note on the carrier leakage of
+the extracted array). What is left is the 9521 wiring capacitors, which the
+merge keeps as they are.
+
+We have not run the merged netlist at ss_cold or ff_hot, nor any bench of the
+whole circuit other than leakage.
