@@ -138,9 +138,9 @@ def merge(extracted, schematic, demoted=()):
     lines = extracted.splitlines()
     groups = {}
     slots = []
-    for number_, line in enumerate(lines, 1):
+    for index, line in enumerate(lines, 1):
         words = line.split()
-        where = f"line {number_}"
+        where = f"line {index}"
         if not words or line[0] in "*.":
             slots.append(line)
         elif line[0] in "xX" and any(MOS.fullmatch(word) for word in words):
@@ -194,7 +194,7 @@ def check_deck(sizes, corner):
 
     # every device fully on, so each one is evaluated in saturation
     for index, (model, width, length, fingers) in enumerate(sizes, 1):
-        on = "high low low low" if "nfet" in model else "low high high high"
+        on = "high high low low" if "nfet" in model else "low low high high"
         lines.append(f"xs{index} {on} {model} w={width:.10g} l={length:.10g} nf={fingers}")
     lines += [".control", "set num_threads=1", "unset ng_nomodcheck", "op", "print i(vhigh) i(vlow)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
