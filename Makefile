@@ -43,8 +43,8 @@ layout: build/netlist/dac_array.spice
 	python3 layout/dac_array.py
 
 # The extracted array with its parallel fingers merged, which signoff simulates.
-# B2's output cascodes (4 fingers of 1 um) fail the model check at ss as one
-# nf=4 device, so --nf-fallback gives such groups m at the drawn width.
+# B2's output cascodes (4 fingers of 1 um) fail plain ngspice's model check at
+# ss as one nf=4 device, so --nf-fallback gives such groups m at the drawn width.
 .PHONY: merged
 merged: layout
 	signoff extract -D merged= signoff/dac_array.toml dac_array

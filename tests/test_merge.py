@@ -131,12 +131,17 @@ def test_model_check_passes_good_sizes_and_names_bad_ones():
              (NFET, 5.04, 0.15, 12): ["X90"]}
     failed = failing_sizes(sizes)
     assert set(failed) == {(NFET, 5.04, 0.15, 12)}
-    assert [corner for corner, _ in failed[(NFET, 5.04, 0.15, 12)]] == ["tt", "ss", "ff"]
+    assert [corner for corner, _ in failed[(NFET, 5.04, 0.15, 12)]] == ["tt plain", "ss plain", "ff plain"]
+
+
+def test_signoff_mode_bins_by_finger_width(monkeypatch):
+    monkeypatch.setattr(merging, "MODES", {"signoff": merging.MODES["signoff"]})
+    assert failing_sizes({(NFET, 5.04, 0.15, 12): ["X90"], (NFET, 4.0, 0.15, 4): ["X0"]}) == {}
 
 
 def test_cascode_in_a_broken_bin_stops_unless_moved_to_m():
     extracted = (CASES / "merge_cascode.spice").read_text()
-    with pytest.raises(MergeError, match=r"X0: sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 fails at ss"):
+    with pytest.raises(MergeError, match=r"X0: sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 fails at ss plain"):
         merge_checked(extracted, SCHEMATIC)
     text, sizes, moved = merge_checked(extracted, SCHEMATIC, fallback=True)
     assert moved == {(NFET, 4.0, 0.15, 4): ["X0"]}
