@@ -94,9 +94,9 @@ JOBS ?= $(shell nproc)
 test:
 	python3 -m pytest -q tests
 
-# The two configurations run side by side. The drawn array's three extracted
-# leakage runs take about 4 GB each and end early, so they get three jobs and
-# the whole circuit's runs (1.3 GB each) all cores but two, about 20 GB in all.
+# The two configurations run side by side. The drawn array's three leakage runs
+# on the merged extraction end early, so they get three jobs and the whole
+# circuit's runs all cores but two, at about 1.3 GB a run.
 ARRAY_JOBS ?= 3
 WHOLE_JOBS ?= $(shell n=$$(( $(JOBS) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 check: netlist logic layout merged test
