@@ -36,7 +36,7 @@ def test_forms_come_from_the_schematic():
 def test_nf_form_sums_width_fingers_and_junctions(merged):
     device = devices(merged[0])["X0"]
 
-    # X1 is drawn the other way round, so its drain junction counts on the source side
+    # drain and source go in name order, so the junctions of X0, X2 and X3 swap sides
     assert device["nets"] == ["xt1_com", "xt1_sp", "xt1_dp", "VSS"]
     assert float(device["w"]) == pytest.approx(7.2)
     assert device["nf"] == "4"
