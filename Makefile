@@ -16,7 +16,12 @@ twotone: netlist logic
 	@mkdir -p doc/plots
 	python3 -m nahanni.plot twotone $(TWOTONE_RUN) doc/plots/twotone_spectrum.png
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/dac_array_wired.spice
+
+# the array with the cell's wire loads, for every bench of the whole circuit;
+# the plain netlist stays the LVS reference of the drawn array
+build/netlist/dac_array_wired.spice: build/netlist/dac_array.spice spice/cell_wire_loads.spice nahanni/cell_wires.py nahanni/netlist.py
+	python3 -m nahanni.cell_wires build/netlist/dac_array.spice spice/cell_wire_loads.spice $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)

@@ -8,6 +8,7 @@
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vvddl_lo vddl_lo 0 {vddl}
+vvddl_held vddl_held 0 {vddl}
 
 * LO_IN and CLK through 50 ohm, 60 ps edges; CLK rises on an LO_IN falling edge
 vlo lo_src 0 pulse(0 {vddl} {tdelay} 60p 60p {half - 60p} {per})
@@ -42,8 +43,8 @@ xdut vdd 0 vddl 0 d vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0
 rp vdd outp 100
 rn vdd outn 100
 
-* held-data cells of every weight with D = 1 and D = 0, on their own LO and
-* word clock, outputs held at a quiet level through ammeters
+* held-data cells of every weight with D = 1 and D = 0, on their own LO, word
+* clock and VDDL, outputs held at a quiet level through ammeters
 vlo2 lo2_src 0 pulse(0 {vddl} {tdelay} 60p 60p {half - 60p} {per})
 vlob2 lob2_src 0 pulse({vddl} 0 {tdelay} 60p 60p {half - 60p} {per})
 vwck2 wck2_src 0 pulse(0 {vddl} {tdelay + per} 60p 60p {per - 60p} {tclk})
@@ -59,11 +60,11 @@ vn1 HOLD on1 0
 vp0 HOLD op0 0
 vn0 HOLD on0 0
 .ends held_pair
-xh16 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=16
-xh8 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=8
-xh4 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=4
-xh2 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=2
-xh1 vdd vddl lo2 lob2 wck2 vb vcas hold held_pair wt=1
+xh16 vdd vddl_held lo2 lob2 wck2 vb vcas hold held_pair wt=16
+xh8 vdd vddl_held lo2 lob2 wck2 vb vcas hold held_pair wt=8
+xh4 vdd vddl_held lo2 lob2 wck2 vb vcas hold held_pair wt=4
+xh2 vdd vddl_held lo2 lob2 wck2 vb vcas hold held_pair wt=2
+xh1 vdd vddl_held lo2 lob2 wck2 vb vcas hold held_pair wt=1
 
 .ic v(xlodrv.xfw.m)=0 v(xlodrv.xfw.s)={vddl}
 .nodeset v(xdut.xt1.xfc.m)=0 v(xdut.xt1.xfa.m)=0 v(xdut.xt1.xfb.m)=0
@@ -75,7 +76,7 @@ save v(lo) v(lob) v(clk) v(wck) v(d) v(vdd) v(outp)
 + v(xdut.xt1.sp) v(xdut.xt1.sn) v(xdut.xb3.sp) v(xdut.xb3.sn) v(xdut.xb2.sp) v(xdut.xb2.sn)
 + v(xdut.xb1.sp) v(xdut.xb1.sn) v(xdut.xb0.sp) v(xdut.xb0.sn)
 + v(xdut.xb3.com) v(xdut.xb2.com) v(xdut.xb1.com) v(xdut.xb0.com)
-+ i(vvddl) i(vvddl_lo) i(vmlo) i(vmlob)
++ i(vvddl) i(vvddl_lo) i(vvddl_held) i(vmlo) i(vmlob)
 + i(v.xh16.vp1) i(v.xh16.vn1) i(v.xh16.vp0) i(v.xh16.vn0)
 + i(v.xh8.vp1) i(v.xh8.vn1) i(v.xh8.vp0) i(v.xh8.vn0)
 + i(v.xh4.vp1) i(v.xh4.vn1) i(v.xh4.vp0) i(v.xh4.vn0)
@@ -220,13 +221,16 @@ echo "a_setup_ps = $&a_setup"
 echo "b_hold_ps = $&b_hold"
 echo "c_capture_after_clk_ns = $&c_take"
 
-* VDDL power of the 19 cells, and of the LO driver with WCK
+* VDDL power of the 19 cells, of the LO driver with WCK and of the ten held cells
 meas tran ivddl avg i(vvddl) from=$&t0 to=$&t1
 meas tran ivddl_lo avg i(vvddl_lo) from=$&t0 to=$&t1
+meas tran ivddl_held avg i(vvddl_held) from=$&t0 to=$&t1
 let pvddl = -ivddl*vsup*1000
 let pvddl_lo = -ivddl_lo*vsup*1000
+let pvddl_held = -ivddl_held*vsup*1000
 echo "p_vddl_array_mw = $&pvddl"
 echo "p_vddl_lo_driver_mw = $&pvddl_lo"
+echo "p_vddl_held_mw = $&pvddl_held"
 
 * carrier of the held-data cells, in units of one unit's square-wave carrier
 * (4 * 18 uA / pi, in phase with LO); the even part (A1 + A0)/2 ignores D
