@@ -4,6 +4,10 @@
 .param tclk0={tdelay + half + 30p}
 .param tout=3.8n
 
+* wiring of the cells' inner nets against the estimate; --at cell_wire_scale=2 doubles it
+.param cell_wire_scale=1
+vscale wire_scale 0 {cell_wire_scale}
+
 * supplies
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
@@ -71,7 +75,7 @@ xh1 vdd vddl_held lo2 lob2 wck2 vb vcas hold held_pair wt=1
 
 .control
 set num_threads=1
-save v(lo) v(lob) v(clk) v(wck) v(d) v(vdd) v(outp)
+save v(wire_scale) v(lo) v(lob) v(clk) v(wck) v(d) v(vdd) v(outp)
 + v(xdut.xt1.qc) v(xdut.xt1.com) v(xdut.xt1.ns) v(xdut.xt1.dp)
 + v(xdut.xt1.sp) v(xdut.xt1.sn) v(xdut.xb3.sp) v(xdut.xb3.sn) v(xdut.xb2.sp) v(xdut.xb2.sn)
 + v(xdut.xb1.sp) v(xdut.xb1.sn) v(xdut.xb0.sp) v(xdut.xb0.sn)
@@ -91,6 +95,7 @@ let tclk = 2*per
 let t0 = 0.4e-9 + 4*per
 let t1 = t0 + 6*per
 meas tran vsup avg v(vdd) from=0 to=1n
+meas tran cell_wire_scale find v(wire_scale) at=1n
 
 * settled stack voltages just before an LO edge, and headroom margins
 let tq = t0 + 2*per - 50e-12
