@@ -59,7 +59,7 @@ def wired(netlist, loads, source="", load_file=""):
             raise ValueError(f"subcircuit {name}: a capacitor name is used twice")
         for capacitor, first, second, _ in capacitors:
             for net in (first, second):
-                if net.lower() not in nets:
+                if net != "0" and net.lower() not in nets:
                     raise ValueError(f"subcircuit {name}: {capacitor} names {net}, which is not a net of it")
 
     lines, current = [], None

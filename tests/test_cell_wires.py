@@ -32,6 +32,10 @@ def test_scale_defaults_to_one_and_netlist_is_kept():
     assert kept == NETLIST.splitlines()
 
 
+def test_global_ground_is_a_net():
+    assert "cw_g OUT 0 {(1f)*cell_wire_scale}" in wired(NETLIST, "* subckt slice\ncw_g OUT 0 1f\n")
+
+
 def test_numbers_and_expressions_are_read():
     blocks = read_loads(LOADS)
     assert blocks["dac_cell"][0] == ("cw_sp", "SP", "VSSL", "{wt*0.55f}")
