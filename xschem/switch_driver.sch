@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDL}
-T {one pull-up slice per switch finger; 0.64 lifts a finger in about 20 ps and keeps the X load small} 60 -20 0 0 0.2 0.2 {}
+T {one pull-up slice per switch finger; 0.64 still outruns the X edge and keeps the X load small} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2N
 L=0.15
 W=0.42

@@ -26,16 +26,18 @@ The flops, the WCK inverter and the current stack keep their sizes.
 ## Why these ratios
 
 At an LO edge one X falls through its multiplexer's n stack and the other
-rises through its p stack, and both stacks are gated by the same LO line. The
-n and p stacks have the same widths, so the n stack is about three times
-stronger. The falling X therefore starts early on the LO edge and
-falls fast, while the rising X waits until its p stack overcomes the other
-branch's n stack as it turns off. The switch gate that rises follows the
-early X, and the one that falls follows the late X, so one switch is fully on
-before the other turns off and the pair crosses near the top of VDDL. The
-crossing level is set by the ratio of the two stacks on the same X net, and
-the crossing instant by the p stack against that net's load, which is the 17
-slice gates plus their wiring.
+rises through its p stack. In each multiplexer the stack that turns on and
+the other branch's stack that turns off have the same LO line at their
+gates, so the output switches like an inverter on that line, at the trip
+point that the two stacks set. The n and p stacks have the same widths, so
+the n stack is about three times stronger and the trip point sits low. The
+falling X therefore starts as soon as its LO line has risen past an nfet
+threshold, while the rising X waits until its LO line has fallen well below
+the middle. The switch gate that rises follows the early X, and the one that
+falls follows the late X, so one switch is fully on before the other turns
+off and the pair crosses near the top of VDDL. The crossing level is set by
+the ratio of the two stacks, and the crossing instant by the p stack against
+the X net's load, which is the 17 slice gates plus their wiring.
 
 The data devices sit next to the rails and are wider (2.52 µm) than the LO
 devices next to the output (1.68 µm). The data gates settle half an LO period
@@ -43,12 +45,15 @@ before their branch is selected, so their width costs no timing and adds
 nothing to the LO lines. Each cell puts 6.7 µm of gate on each of LO and LOB
 through its multiplexers, against 4.2 µm in the first cut.
 
-The slice pull-ups went from 0.84 to 0.64 µm. A slice lifts its finger, about
-2.9 fF with the finger's own wiring and its junctions, in about 20 ps at tt,
-still several times faster than the X edge that drives it. The narrower slice
-cuts the X net's load by a sixth, which is most of the power saved. Every
-slice sees one finger, so every weight has the same load per slice and on X,
-and the weights cross within 1.3 ps of each other at every corner.
+The slice pull-ups went from 0.84 to 0.64 µm. A slice's load is its finger,
+about 2.9 fF with the finger's own wiring and the slice's junctions, and the
+0.64 µm pull-up still lifts it faster than the X edge that drives the slice,
+so the switch gate follows X. The narrower slice cuts the X net's load by a
+sixth. With the faster X edges, which leave both devices of every slice on
+for less time, it brought the array's VDDL power at tt from 5.25 to 4.66 mW.
+Every slice sees one finger, so every weight has the same load per slice and
+on X, and every weight crosses within 1.5 ps of the unary cell at every
+corner and wiring scale.
 
 No device in the path is long or starved. The pair crosses 217 ps after the
 LO edge at tt and 388 ps at ss_cold, and doubling the cell wiring moves that
@@ -63,8 +68,8 @@ The first cut had 0.84/0.15 p stacks and 1.26/0.15 n stacks in the
 multiplexers and 0.84 µm slice pull-ups. With the estimated wiring it met
 every rule of the cell testbench at tt, but the pair crossed 432 ps after the
 LO edge at tt and 920 ps after it at ss_cold, three quarters of a half
-period. Its carrier was half of what it
-should be there (odd_w16_per_unit 0.50), and the carrier that ignores D was
+period. Its carrier at ss_cold was half of what it should be
+(odd_w16_per_unit 0.50), and the carrier that ignores D was
 0.00092 unit per unit of weight for weight 1, at the edge of its limit. The
 p stack simply could not charge the 30 fF of the X net. Widening the
 multiplexers and narrowing the slice pull-ups fixed it (first recorded attempt
@@ -128,6 +133,7 @@ range over the weights, and the even carrier is the worst weight.
 | cell1_tt | 95c60d0 | tt | 1 | 217 | -1.25 | 0.967 to 0.970 | 35 to 39 | 0.765 | 0.0000021 | 444, 746, 485 | 4.66 | 6.9 |
 | cell1_ss_cold | 95c60d0 | ss_cold | 1 | 388 | 1.24 | 0.986 to 0.988 | 29 to 31 | 0.554 | 0.000058 | 635, 529, 722 | 3.68 | 7.1 |
 | cell1_ff_hot | 95c60d0 | ff_hot | 1 | 149 | -0.64 | 0.934 to 0.936 | 33 to 39 | 0.992 | 0.000014 | 349, 853, 374 | 7.02 | 6.8 |
+| cell1_tt_x2 | 5e428b2 | tt | 2 | 256 | -1.48 | 0.968 to 0.971 | 35 to 37 | 0.766 | 0.0000016 | 444, 713, 518 | 5.54 | 5.9 |
 | cell1_ss_cold_x2 | 5e428b2 | ss_cold | 2 | 459 | 1.25 | 0.990 to 0.991 | 28 to 29 | 0.556 | 0.00011 | 635, 474, 776 | 4.33 | 6.1 |
 | cell1_ff_hot_x2 | 5e428b2 | ff_hot | 2 | 176 | -0.71 | 0.934 to 0.936 | 35 to 39 | 0.989 | 0.000022 | 349, 828, 399 | 8.29 | 5.9 |
 
@@ -138,16 +144,20 @@ and XN at 7.6 fF, the flop outputs at 0.95 fF, the multiplexer inner nodes at
 time is within a few seconds of its wall time.
 
 Every rule of the cell testbench holds at all three corners with the
-estimated wiring and at ss_cold and ff_hot with it doubled. The crossing stays
-above the old cell's 0.900, 0.923 and 0.896 at tt, ss_cold and ff_hot, and the
+estimated wiring and at all three with it doubled. The array's VDDL power is
+judged at tt with the estimated wiring (4.66 mW against 5.5 mW). With the
+wiring doubled it reads 5.54 mW. The crossing stays above the old cell's 0.900, 0.923 and 0.896 at tt, ss_cold and ff_hot, and the
 common node dips less than the old cell's 46, 32 and about 40 mV.
 
 ## Whole circuit at tt
 
+Both runs used commit 5e428b2, the leakage run 5.5 CPU-minutes and the
+fullscale run 5.1. The full-scale carrier is 0.08 dB under the old cell's.
+
 | Bench | Command | Figure | Value | Old cell |
 |---|---|---|---|---|
 | leakage | `signoff sim signoff/nahanni.toml leakage --corner tt --samples 0 --out build/leak_tt` | carrier_dbc (residual_uv, fullscale_mv) | -48.21 dBc (1055.7 µV, 271.78 mV) | about -48.5 dBc (1034 µV, 274.2 mV) |
-| fullscale | `signoff sim signoff/nahanni.toml fullscale --corner tt --out build/full_tt` | pout_dbm | | -1.26 dBm |
+| fullscale | `signoff sim signoff/nahanni.toml fullscale --corner tt --out build/full_tt` | pout_dbm (carrier_mv, lo_edge_ps) | -1.32 dBm (271.77 mV, 42.5 ps) | -1.26 dBm |
 
 ## Not run
 
