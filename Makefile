@@ -18,8 +18,8 @@ twotone: netlist logic
 
 netlist: $(NETLISTS) build/netlist/dac_array_wired.spice
 
-# the array with the cell's wire loads, for every bench of the whole circuit;
-# the plain netlist stays the LVS reference of the drawn array
+# The array with its cells' wire loads, for the benches of the whole circuit.
+# The plain netlist stays the LVS reference of the drawn array.
 build/netlist/dac_array_wired.spice: build/netlist/dac_array.spice spice/cell_wire_loads.spice nahanni/cell_wires.py nahanni/netlist.py
 	python3 -m nahanni.cell_wires build/netlist/dac_array.spice spice/cell_wire_loads.spice $@
 

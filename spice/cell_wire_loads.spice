@@ -1,5 +1,5 @@
 * Floorplan estimate of the cell tile's wiring at its budget (Nahanni-TX architecture, section Layout), until the tile's extraction replaces it
-* Values are the wiring alone, to VSSL; nahanni/cell_wires.py multiplies each by cell_wire_scale (default 1).
+* Values are the wiring alone, to VSSL. nahanni/cell_wires.py multiplies each by cell_wire_scale (default 1).
 * Inner logic nets: a third of the net's device load (gates and junctions at tt, 0.95 fF/um of gate at L = 0.15,
 * 8.4 fF/um2 for the long keepers, 0.6 fF/um of drain), never above 10 fF.
 * Switch gates and dummy gates: a third of their fingers' gate capacitance, 0.55 fF a 1.8/0.15 finger.
