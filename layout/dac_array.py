@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -16,28 +15,19 @@ from nahanni.netlist import evaluate, read_subcircuits  # noqa: E402
 NETLIST = ROOT / "build/netlist/dac_array.spice"
 OUT = ROOT / "build/layout"
 
-# drawn devices, width and length of one finger (um); the cell logic takes its sizes from the netlist
-STACK = {
-    "XM1": {"w": 3.0, "l": 2.0},
-    "XM2": {"w": 3.0, "l": 0.5},
-    "XM3P": {"w": 1.8, "l": 0.15},
-    "XM3N": {"w": 1.8, "l": 0.15},
-    "XM4P": {"w": 1.0, "l": 0.15},
-    "XM4N": {"w": 1.0, "l": 0.15},
-}
-
-# grid unit pitch, cell column pitch and logic row width (um)
+# grid unit pitch and NS fan pitch (um)
 UNIT_X = 3.6
 UNIT_Y = 10.2
-COLUMN = 42.0
-LOGIC_WIDTH = 39.0
-
-# routing pitches (um)
-TRACK = 0.52
-TAP_REACH = 10.0
-CLOCKS = ("WCK", "LO", "LOB", "WCKB")
-SLOT = 0.8
 FAN = 0.6
+SLOT = 0.8
+
+# contact centre to gate edge in the stack and the slices, contact to gate centre in the logic
+DENSE = 0.17
+LOGIC = 0.6
+TRACK = 0.52
+DIFF_SPACE = 0.27
+TAP_SPACE = 0.31
+EDGE = 1.0
 
 ORDER = ["nwell", "isosub", "ndiff", "pdiff", "psd", "nsd", "poly", "ndc", "pdc", "psc", "nsc",
          "pc", "li", "mcon", "m1", "v1", "m2", "v2", "m3", "v3", "m4"]
@@ -58,6 +48,9 @@ class Cell:
         self.shapes = []
         self.uses = []
         self.labels = []
+
+    def x(self, x):
+        return x
 
     def rect(self, layer, x1, y1, x2, y2):
         self.shapes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -113,6 +106,28 @@ class Cell:
         return lines
 
 
+class Mirror:
+    """The same drawing calls on a cell, mirrored about x = axis."""
+
+    def __init__(self, cell, axis):
+        self.cell, self.axis = cell, axis
+
+    def x(self, x):
+        return 2 * self.axis - x
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.cell.rect(layer, self.x(x1), y1, self.x(x2), y2)
+
+    def box(self, layer, x, y, width, height=None):
+        self.cell.box(layer, self.x(x), y, width, height)
+
+    def wire(self, layer, x1, y1, x2, y2, width):
+        self.cell.wire(layer, self.x(x1), y1, self.x(x2), y2, width)
+
+    def via(self, x, y, bottom, top):
+        self.cell.via(self.x(x), y, bottom, top)
+
+
 # netlist
 
 def flatten(subcircuits, name, nets, scope, prefix=""):
@@ -144,7 +159,7 @@ def flatten(subcircuits, name, nets, scope, prefix=""):
 
 
 def cell_settings(subcircuits, weight):
-    """Parameters of the array's cells of one weight, such as their driver slices."""
+    """Parameters of the array's cells of one weight."""
     for words in subcircuits.get("dac_array", {}).get("lines", []):
         params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
         if int(evaluate(params.get("wt", "0"), {})) == weight:
@@ -152,369 +167,684 @@ def cell_settings(subcircuits, weight):
     return {"wt": weight}
 
 
-def cell_devices(subcircuits, weight):
-    cell = subcircuits["dac_cell"]
-    devices = flatten(subcircuits, "dac_cell", cell["ports"], cell_settings(subcircuits, weight))
-    stack = {d["name"]: d for d in devices if d["name"] in STACK}
-    if set(stack) != set(STACK):
-        sys.exit(f"dac_cell lacks drawn devices: {sorted(set(STACK) - set(stack))}")
-    for name, device in stack.items():
-        finger = device["w"] / device["nf"]
-        if device["nf"] != weight or abs(finger - STACK[name]["w"]) > 1e-6 or abs(device["l"] - STACK[name]["l"]) > 1e-6:
-            sys.exit(f"{name} at weight {weight} is W={device['w']} L={device['l']} nf={device['nf']}, not the size table's")
-    logic = [d for d in devices if d["name"] not in STACK]
-    for device in logic:
-        body = "VSSL" if device["type"] == "n" else "VDDL"
-        if device["b"] != body or device["nf"] != 1:
-            sys.exit(f"{device['name']}: body {device['b']} or nf {device['nf']} not drawable in the logic row")
-    return stack, logic
+class Devices:
+    """The devices of one cell by name; each is taken exactly once by the drawing."""
+
+    def __init__(self, subcircuits, weight):
+        cell = subcircuits["dac_cell"]
+        devices = flatten(subcircuits, "dac_cell", cell["ports"], cell_settings(subcircuits, weight))
+        self.weight = weight
+        self.all = {d["name"]: d for d in devices}
+        self.taken = set()
+
+    def peek(self, name):
+        if name not in self.all:
+            sys.exit(f"dac_cell of weight {self.weight} has no device {name}")
+        return self.all[name]
+
+    def take(self, name):
+        device = self.peek(name)
+        if name in self.taken:
+            sys.exit(f"{name} drawn twice")
+        self.taken.add(name)
+        return device
+
+    def copies(self, name):
+        names = sorted((n for n in self.all if n == name or n.startswith(name + "#")),
+                       key=lambda n: int(n.split("#")[1]) if "#" in n else 0)
+        if not names:
+            sys.exit(f"dac_cell of weight {self.weight} has no device {name}")
+        return names
+
+    def check(self):
+        left = sorted(set(self.all) - self.taken)
+        if left:
+            sys.exit(f"devices of weight {self.weight} not drawn: {left}")
 
 
-# devices
-
-def finger_array(cell, x0, y0, fingers, width, length, kind="n"):
-    """Fingers on one diffusion; even contacts go down to the strap below, odd ones up to the strap above."""
-    region = 0.34
-    pitch = length + region
-    x1 = x0 + fingers * pitch + region
-    cell.rect("ndiff" if kind == "n" else "pdiff", x0, y0, x1, y0 + width)
-    for k in range(fingers):
-        gate = x0 + region + k * pitch
-        cell.rect("poly", gate, y0 - 0.48, gate + length, y0 + width + 0.15)
-    contact = "ndc" if kind == "n" else "pdc"
-    for k in range(fingers + 1):
-        x = x0 + region / 2 + k * pitch
-        cell.rect(contact, x - 0.085, y0 + 0.06, x + 0.085, y0 + width - 0.06)
-        if k % 2 == 0:
-            cell.rect("li", x - 0.085, y0 - 0.88, x + 0.085, y0 + width + 0.02)
-            cell.box("mcon", x, y0 - 0.715, 0.17)
-        else:
-            cell.rect("li", x - 0.085, y0 - 0.02, x + 0.085, y0 + width + 0.58)
-            cell.box("mcon", x, y0 + width + 0.415, 0.17)
-    return x1
+def finger(device, kind=None, body=None):
+    """Width of one finger, checked against the type and body the drawing gives it."""
+    if kind and device["type"] != kind:
+        sys.exit(f"{device['name']} is not a {kind}fet")
+    if body and device["b"] != body:
+        sys.exit(f"{device['name']} has its body on {device['b']}, the drawing puts it on {body}")
+    return device["w"] / device["nf"]
 
 
-def strap_below(cell, x0, x1, y0):
-    cell.rect("m1", x0, y0 - 1.55, x1, y0 - 0.55)
+# shared diffusion
+
+def row(view, x0, y0, kind, width, lengths, gaps, below=0.13, above=0.13):
+    """Gates on one diffusion from x0, each gap the distance from a contact centre to the
+    next gate edge; returns the contact and gate centres."""
+    contacts, gates = [x0 + 0.17], []
+    for length, gap in zip(lengths, gaps):
+        left = contacts[-1] + gap
+        view.rect("poly", left, y0 - below, left + length, y0 + width + above)
+        gates.append(left + length / 2)
+        contacts.append(left + length + gap)
+    end = contacts[-1] + 0.17
+    view.rect("ndiff" if kind == "n" else "pdiff", x0, y0, end, y0 + width)
+    for x in contacts:
+        view.rect("ndc" if kind == "n" else "pdc", x - 0.085, y0 + 0.06, x + 0.085, y0 + width - 0.06)
+        view.rect("li", x - 0.085, y0 - 0.02, x + 0.085, y0 + width + 0.02)
+    return contacts, gates, end
 
 
-def strap_above(cell, x0, x1, y0, width):
-    cell.rect("m1", x0, y0 + width + 0.25, x1, y0 + width + 1.25)
+def tap_strip(cell, x1, x2, y, kind):
+    """Tap diffusion 0.42 um tall with a contact row, its li and metal1."""
+    cell.rect("psd" if kind == "n" else "nsd", x1, y, x2, y + 0.42)
+    cell.rect("psc" if kind == "n" else "nsc", x1 + 0.12, y + 0.125, x2 - 0.12, y + 0.295)
+    cell.rect("li", x1 + 0.04, y + 0.045, x2 - 0.04, y + 0.375)
+    cell.rect("mcon", x1 + 0.12, y + 0.125, x2 - 0.12, y + 0.295)
+    cell.rect("m1", x1, y, x2, y + 0.42)
 
 
-def gate_bar(cell, x0, x1, y0, contact_x):
-    """Poly bar under a finger array, out to a poly contact at contact_x, lifted to metal3."""
-    left, right = min(x0, contact_x - 0.165), max(x1, contact_x + 0.165)
-    cell.rect("poly", left, y0 - 0.48, right, y0 - 0.18)
-    y = y0 - 0.33
-    cell.box("poly", contact_x, y, 0.33)
-    cell.box("pc", contact_x, y, 0.17)
-    cell.via(contact_x, y, 0, 3)
-    return y
+# the tile: stack, driver slices, logic groups
+
+class Tile:
+    def __init__(self, devices, width):
+        self.devices = devices
+        self.weight = devices.weight
+        self.width = width
+        self.centre = width / 2
+        self.cell = Cell(f"dac_tile_{self.weight}")
+        self.buses = {}
+        self.dummy_contacts = []
+
+    def bus(self, net, y1, y2):
+        """A metal4 bus across the tile; the row joins the tiles' buses."""
+        self.cell.rect("m4", 0, y1, self.width, y2)
+        self.buses.setdefault(net, []).append((y1, y2))
 
 
-def single(cell, x0, yb, device, top_pad):
-    """One transistor on its own diffusion; returns the x and y of its source, gate and drain drops."""
-    w, length = device["w"], device["l"]
-    lead = max(0.14, 0.6 - length / 2)
-    xs = x0 + 0.145
-    gate0 = xs + lead
-    gate1 = gate0 + length
-    xd = gate1 + lead
-    xg = (gate0 + gate1) / 2
-    diffusion, contact = ("ndiff", "ndc") if device["type"] == "n" else ("pdiff", "pdc")
-    cell.rect(diffusion, x0, yb, xd + 0.145, yb + w)
-    cell.rect("poly", gate0, yb - 0.15, gate1, top_pad)
-    cell.rect("poly", xg - max(0.165, length / 2), top_pad - 0.33, xg + max(0.165, length / 2), top_pad)
-    ypc = top_pad - 0.165
-    cell.box("pc", xg, ypc, 0.17)
-    cell.box("li", xg, ypc, 0.33)
-    cell.box("mcon", xg, ypc, 0.17)
-    drops = []
-    for x in (xs, xd):
-        cell.rect(contact, x - 0.085, yb + 0.06, x + 0.085, yb + w - 0.06)
-        cell.rect("li", x - 0.085, yb - 0.02, x + 0.085, yb + w + 0.02)
-        cell.rect("mcon", x - 0.085, yb + w - 0.23, x + 0.085, yb + w - 0.06)
-        drops.append((x, yb + w - 0.29))
-    return xd + 0.145, [(device["s"], *drops[0]), (device["g"], xg, ypc - 0.15), (device["d"], *drops[1])]
+STACK = ("XM2", "XM3P", "XM3N", "XM4P", "XM4N")
 
 
-def tap(cell, x0, yb, kind):
-    diffusion, contact = ("psd", "psc") if kind == "n" else ("nsd", "nsc")
-    cell.rect(diffusion, x0, yb, x0 + 0.41, yb + 0.42)
-    x = x0 + 0.205
-    cell.box(contact, x, yb + 0.21, 0.17)
-    cell.rect("li", x - 0.085, yb + 0.04, x + 0.085, yb + 0.38)
-    cell.box("mcon", x, yb + 0.21, 0.17)
-    return x0 + 0.41, (x, yb + 0.065)
-
-
-# cell column: the stack at the bottom, its buses, the logic above
-
-ARRAY_X = 3.6
-# OUTP and OUTN sit between two quiet buses at equal spacing, so that both outputs see the same wiring
-BANDS = {"VSS": (0.0, 1.2), "VDD": (13.8, 14.8), "OUTP": (15.8, 19.8), "OUTN": (20.8, 24.8), "VCAS": (25.8, 26.8)}
-LOGIC_Y = 28.3
-BUS_GAP = 1.5
-# every clock bus lies between two supply buses, LO and LOB as mirror images
-TOP_BUSES = [("VSSL", 2.0), ("WCK", 1.0), ("VDDL", 2.0), ("LO", 1.0), ("VSSL", 2.0), ("LOB", 1.0), ("VDDL", 2.0)]
-
-
-def draw_stack(cell, weight):
-    size = STACK
-    ya = 2.75
-    yb = ya + size["XM2"]["w"] + 1.8
-    yc = yb + size["XM3P"]["w"] + 1.8
-    if yc + size["XM4P"]["w"] + 1.25 + 0.4 > BANDS["VDD"][0]:
-        sys.exit("the stack no longer fits under the bus band")
-    x = ARRAY_X
+def draw_stack(tile):
+    """Cascode, output cascodes and switches from the bottom up, P half on the left as the mirror
+    image of the N half; returns the height of the switch row's top."""
+    cell, devices, weight, xc = tile.cell, tile.devices, tile.weight, tile.centre
+    m2, m3, m4 = (devices.take(n) for n in ("XM2", "XM3N", "XM4N"))
+    m3p, m4p = devices.take("XM3P"), devices.take("XM4P")
+    for device in (m2, m3, m4, m3p, m4p):
+        if device["nf"] != weight:
+            sys.exit(f"{device['name']} has nf={device['nf']}, not the weight {weight}")
+        finger(device, "n", "VSS")
+    if (m3["w"], m3["l"], m4["w"], m4["l"]) != (m3p["w"], m3p["l"], m4p["w"], m4p["l"]):
+        sys.exit("the P and N halves of the stack differ in size")
+    if m3["l"] != m4["l"]:
+        sys.exit("M3 and M4 must share a finger pitch, so that their drain contacts line up")
+    wa, la = finger(m2), m2["l"]
+    wb, lb = finger(m4), m4["l"]
+    wc, lc = finger(m3), m3["l"]
 
     # substrate tap and VSS bus
-    cell.rect("psd", 0.5, 0.2, COLUMN - 0.5, 0.62)
-    cell.rect("psc", 0.6, 0.325, COLUMN - 0.6, 0.495)
-    cell.rect("li", 0.52, 0.245, COLUMN - 0.52, 0.575)
-    cell.rect("mcon", 0.6, 0.325, COLUMN - 0.6, 0.495)
-    cell.rect("m1", 0.5, 0.2, COLUMN - 0.5, 0.62)
-    cell.rect("m4", 0, BANDS["VSS"][0], COLUMN, BANDS["VSS"][1])
-    riser = x + min(1.0, (weight * 0.84 + 0.34) / 2)
-    for stack_x in [v + 0.5 for v in range(2, int(COLUMN) - 1, 4)]:
-        if abs(stack_x - riser) > 1.2:
-            cell.via(stack_x, 0.41, 1, 4)
+    cell.rect("psd", 0.2, 0.2, tile.width - 0.2, 0.62)
+    cell.rect("psc", 0.3, 0.325, tile.width - 0.3, 0.495)
+    cell.rect("li", 0.22, 0.245, tile.width - 0.22, 0.575)
+    cell.rect("mcon", 0.3, 0.325, tile.width - 0.3, 0.495)
+    cell.rect("m1", 0.2, 0.2, tile.width - 0.2, 0.62)
+    tile.bus("VSS", 0.0, 1.2)
+    for x in [1.0 + 2.0 * k for k in range(int((tile.width - 1.0) / 2.0))]:
+        if abs(x - xc) > 1.2:
+            cell.via(x, 0.41, 1, 4)
 
-    # M2 over its NS strap, COM above
-    end_a = finger_array(cell, x, ya, weight, size["XM2"]["w"], size["XM2"]["l"])
-    strap_below(cell, x, end_a, ya)
+    # M2 over its NS strap, VCAS bar below, COM strap above
+    ya = 2.75
+    span = weight * (la + 2 * DENSE) + 0.34
+    xa = xc - span / 2
+    contacts, _, end = row(cell, xa, ya, "n", wa, [la] * weight, [DENSE] * weight, below=0.48)
+    cell.rect("poly", xa - 0.8, ya - 0.48, end + 0.8, ya - 0.18)
+    for k, x in enumerate(contacts):
+        if k % 2 == 0:
+            cell.rect("li", x - 0.085, ya - 0.88, x + 0.085, ya)
+            cell.box("mcon", x, ya - 0.715, 0.17)
+        else:
+            cell.rect("li", x - 0.085, ya + wa, x + 0.085, ya + wa + 0.58)
+            cell.box("mcon", x, ya + wa + 0.415, 0.17)
+    cell.rect("m1", xa, ya - 1.55, end, ya - 0.55)
+    com = ya + wa + 0.45
+    cell.rect("m1", xa, com - 0.2, end, com + 0.2)
+    vcas = ya - 0.33
+    for x in (xa - 0.6, end + 0.6):
+        cell.box("poly", x, vcas, 0.33)
+        cell.box("pc", x, vcas, 0.17)
+        cell.via(x, vcas, 0, 4)
+    tile.bus("VCAS", vcas - 0.45, vcas + 0.45)
 
-    # switch pair on the COM strap
-    end_p = finger_array(cell, x, yb, weight, size["XM3P"]["w"], size["XM3P"]["l"])
-    start_n = end_p + 1.0
-    end_n = finger_array(cell, start_n, yb, weight, size["XM3N"]["w"], size["XM3N"]["l"])
+    # NS from below the tile
+    cell.wire("m3", xc, 0.0, xc, ya - 1.05, 0.4)
+    cell.via(xc, ya - 1.05, 1, 3)
 
-    # VCAS is taken at both ends, so that the columns beside SP and SN are mirror images
-    gate_bar(cell, x, end_a, ya, x - 2.6)
-    gate_bar(cell, x, end_a, ya, end_n + 2.6)
-    cell.rect("m1", x, ya + size["XM2"]["w"] + 0.25, max(end_a, end_n), ya + size["XM2"]["w"] + 1.25)
-    gate_bar(cell, x, end_p, yb, x - 0.6)
-    gate_bar(cell, start_n, end_n, yb, end_n + 0.6)
-    strap_above(cell, x, end_p, yb, size["XM3P"]["w"])
-    strap_above(cell, start_n, end_n, yb, size["XM3N"]["w"])
+    # levels of the halves
+    out = ya + wa + 1.1
+    vdd = ya + wa + 1.6
+    yb = ya + wa + 1.9
+    drain = yb + wb + 0.5
+    com2 = yb + wb + 1.15
+    yc = yb + wb + 1.65
+    inner = xc + TAP_SPACE + 0.205
 
-    # output cascodes
-    finger_array(cell, x, yc, weight, size["XM4P"]["w"], size["XM4P"]["l"])
-    finger_array(cell, start_n, yc, weight, size["XM4N"]["w"], size["XM4N"]["l"])
-    gate_bar(cell, x, end_p, yc, x - 1.6)
-    gate_bar(cell, start_n, end_n, yc, end_n + 1.6)
-    strap_above(cell, x, end_p, yc, size["XM4P"]["w"])
-    strap_above(cell, start_n, end_n, yc, size["XM4N"]["w"])
+    # VDD bar across both halves, contacted in the middle
+    half = weight * (lb + 2 * DENSE) + 0.34
+    cell.rect("poly", xc - inner + xc - half, vdd - 0.15, inner + half, vdd + 0.15)
+    cell.box("poly", xc, vdd, 0.33)
+    cell.box("pc", xc, vdd, 0.17)
+    cell.via(xc, vdd, 0, 4)
+    tile.bus("VDD", vdd - 0.4, vdd + 0.4)
 
-    # risers to the band buses
-    strap = yc + size["XM4P"]["w"] + 0.75
-    rises = [("OUTP", (x + end_p) / 2, strap, 1), ("OUTN", (start_n + end_n) / 2, strap, 1),
-             ("VDD", x - 1.6, yc - 0.33, 3), ("VDD", end_n + 1.6, yc - 0.33, 3),
-             ("VCAS", x - 2.6, ya - 0.33, 3), ("VCAS", end_n + 2.6, ya - 0.33, 3)]
-    for net, rx, ry, level in rises:
-        if level == 1:
-            cell.via(rx, ry, 1, 3)
-        low, high = BANDS[net]
-        cell.wire("m3", rx, ry, rx, (low + high) / 2, 0.4)
-        cell.via(rx, (low + high) / 2, 3, 4)
-    for net in ("OUTP", "OUTN", "VDD", "VCAS"):
-        cell.rect("m4", 0, BANDS[net][0], COLUMN, BANDS[net][1])
+    # COM straps joined by two metal2 links
+    cell.rect("m1", 2 * xc - inner - half, com2 - 0.2, inner + half, com2 + 0.2)
+    for x in (xc - 0.6, xc + 0.6):
+        cell.via(x, com, 1, 2)
+        cell.wire("m2", x, com, x, com2, 0.38)
+        cell.via(x, com2, 1, 2)
 
-    # NS from below the column
-    cell.wire("m3", riser, 0.0, riser, ya - 1.05, 0.4)
-    cell.via(riser, ya - 1.05, 1, 3)
-
-    # SP and SN turn to neighbouring columns at the middle of the pair, mirror images of each other
-    jog = LOGIC_Y - 1.0
-    centre = (x + end_n) / 2
-    ends = {}
-    for net, gate_x, column_x in (("SP", x - 0.6, centre - SLOT / 2), ("SN", end_n + 0.6, centre + SLOT / 2)):
-        cell.wire("m3", gate_x, yb - 0.33, gate_x, jog, 0.4)
-        cell.via(gate_x, jog, 2, 3)
-        cell.wire("m2", gate_x, jog, column_x, jog, 0.38)
-        cell.via(column_x, jog, 2, 3)
-        ends[net] = (column_x, jog)
-    return {**ends, "NS": riser}
-
-
-def track_order(net):
-    """Tracks of the two drivers mirror each other about SN and SP, so both see the same neighbours."""
-    side = {"SN": -1, "SP": 1}.get(net, -1 if net.startswith("XDN/") else 1 if net.startswith("XDP/") else 0)
-    if side == 0:
-        return (0, 0)
-    rank = {"SN": 0, "SP": 0, "x": 1, "dummy": 2, "f": 3, "f2": 4}[net.split("/")[-1]]
-    return (1, side * (rank + 0.5))
-
-
-def draw_logic(cell, devices, fixed):
-    """Devices in rows of one type each, every net on its own metal2 track in the row's channel
-    and its own metal3 column across the rows."""
-    # the switch drivers go next to the stack so that SP and SN stay short, P and N slices of
-    # both drivers interleaved so that the two nets see the same wiring
-    drivers = [d for d in devices if d["name"].startswith(("XDP/", "XDN/"))]
-    drivers.sort(key=lambda d: (d["l"] > 1, d["name"].split("/", 1)[1], not d["name"].startswith("XDP/")))
-    # flops A and B, and the two multiplexers, interleaved device by device to match LO and LOB
-    others = [d for d in devices if d not in drivers]
-    others.sort(key=lambda d: (d["name"].split("/")[-1], d["name"]))
-    groups = [("p", drivers), ("n", drivers), ("n", others), ("p", others)]
-
-    rows = []
-    for kind, group in groups:
-        current = None
-        for device in [d for d in group if d["type"] == kind]:
-            lead = max(0.14, 0.6 - device["l"] / 2)
-            span = 2 * lead + device["l"] + 0.6
-            if current is None or current["width"] + span > LOGIC_WIDTH:
-                current = {"kind": kind, "items": [None], "width": 1.72, "since_tap": 0.0}
-                rows.append(current)
-            if current["since_tap"] + span > TAP_REACH:
-                current["items"].append(None)
-                current["width"] += 0.72
-                current["since_tap"] = 0.0
-            current["items"].append(device)
-            current["width"] += span
-            current["since_tap"] += span
-
-    y = LOGIC_Y
-    row_tracks = []
-    well = None
-    for number, row in enumerate(rows):
-        wmax = max(d["w"] for d in row["items"] if d is not None)
-        top_pad = y + wmax + 0.565
-        supply = "VSSL" if row["kind"] == "n" else "VDDL"
-        drops = []
-        x = 1.0
-        for device in row["items"]:
-            if device is None:
-                x_end, drop = tap(cell, x, y, row["kind"])
-                drops.append((supply, *drop))
+    buses = {"OUTP": (vdd - 2.35, vdd - 0.85), "OUTN": (vdd + 0.85, vdd + 2.35)}
+    for net, (y1, y2) in buses.items():
+        tile.bus(net, y1, y2)
+    for view, suffix in ((cell, "N"), (Mirror(cell, xc), "P")):
+        contacts4, _, end4 = row(view, inner, yb, "n", wb, [lb] * weight, [DENSE] * weight, below=0.45)
+        contacts3, _, end3 = row(view, inner, yc, "n", wc, [lc] * weight, [DENSE] * weight,
+                                 above=0.53)
+        for k, x in enumerate(contacts4):
+            if k % 2 == 0:
+                view.rect("li", x - 0.085, out - 0.165, x + 0.085, yb)
+                view.box("mcon", x, out, 0.17)
             else:
-                x_end, terminals = single(cell, x, y, device, top_pad)
-                drops += terminals
-            x = x_end + 0.31
-        nets = sorted(dict.fromkeys(net for net, _, _ in drops), key=track_order)
+                view.rect("li", x - 0.085, yb + wb, x + 0.085, drain + 0.165)
+                view.box("mcon", x, drain, 0.17)
+        for k, x in enumerate(contacts3):
+            target = com2 if k % 2 == 0 else drain
+            view.rect("li", x - 0.085, target - 0.165, x + 0.085, yc)
+            view.box("mcon", x, target, 0.17)
+        view.rect("m1", inner, out - 0.2, end4, out + 0.2)
+        view.rect("m1", inner, drain - 0.2, end4, drain + 0.2)
 
-        # every clock track lies between two tracks of the row's supply, so that LO, LOB and
-        # WCK kick no flop node through the channel
-        clocks = [net for net in nets if net in CLOCKS]
-        order = [supply]
-        for clock in clocks:
-            order += [clock, supply]
-        order += [net for net in nets if net not in order]
-        first = top_pad + 0.6
-        tracks = [(net, first + k * TRACK) for k, net in enumerate(order)]
-        landing = {}
-        for net, track_y in tracks:
-            landing.setdefault(net, track_y)
-        for net, dx, dy in drops:
-            cell.wire("m1", dx, dy, dx, landing[net] + 0.16, 0.23)
-            cell.box("v1", dx, landing[net], 0.26)
-            cell.box("m1", dx, landing[net], 0.32)
-            cell.box("m2", dx, landing[net], 0.38)
-        row_tracks.append((tracks, drops))
-        nets = order
-        if row["kind"] == "p" and well is None:
-            well = y - 1.0
-        y = first + len(nets) * TRACK + 0.5
-        if well is not None and (number + 1 == len(rows) or rows[number + 1]["kind"] == "n"):
-            cell.rect("nwell", 0, well, COLUMN, y - 0.6)
-            well = None
-    logic_top = y
-    cell.rect("isosub", 0, LOGIC_Y - 1.0, COLUMN, logic_top + 0.2)
-
-    # metal3 columns
-    appearances = {}
-    for tracks, _ in row_tracks:
-        for net in dict.fromkeys(net for net, _ in tracks):
-            appearances[net] = appearances.get(net, 0) + 1
-    external = {name for name, _ in TOP_BUSES} | {"D"} | set(fixed)
-    columns = dict((net, x) for net, (x, _) in fixed.items())
-    free = [0.8 + k * SLOT for k in range(int((COLUMN - 1.2) / SLOT))]
-    free = [s for s in free if all(abs(s - x) >= SLOT for x in columns.values())]
-
-    # LO and LOB take columns in the middle, inside every row's span, so that their tracks have
-    # the same length; every clock column keeps an empty slot on each side
-    middle = min(range(len(free) - 1), key=lambda k: abs(free[k] - COLUMN / 2)) - 3
-    for k, net in enumerate(CLOCKS):
-        columns[net] = free[middle + 2 * k]
-    del free[middle - 1:middle + 2 * len(CLOCKS)]
-    for net in appearances:
-        if net in columns or (appearances[net] < 2 and net not in external):
-            continue
-        if not free:
-            sys.exit(f"no metal3 column left for {net}")
-        columns[net] = free.pop(0)
-
-    spans = {}
-    for tracks, drops in row_tracks:
-        shield = [dx for n, dx, _ in drops if n in CLOCKS] + [columns[n] for n, _ in tracks if n in CLOCKS]
-        landed = set()
-        for net, track_y in tracks:
-            xs = [dx for n, dx, _ in drops if n == net] if net not in landed else []
-            landed.add(net)
-            if not xs or net == tracks[0][0]:
-                xs = xs + shield
-            if net in columns:
-                xs.append(columns[net])
-                cell.box("v2", columns[net], track_y, 0.28)
-                cell.box("m2", columns[net], track_y, 0.38)
-                cell.box("m3", columns[net], track_y, 0.4)
-                low, high = spans.get(net, (track_y, track_y))
-                spans[net] = (min(low, track_y), max(high, track_y))
-            cell.wire("m2", min(xs), track_y, max(xs), track_y, 0.38)
-
-    return logic_top, spans, columns
+        # output straps up or down to their buses, clear of the COM links
+        x = max(end4 - 0.4, xc + 1.5)
+        view.rect("m1", end4 - 0.2, out - 0.2, x + 0.16, out + 0.2)
+        net = "OUT" + suffix
+        middle = sum(buses[net]) / 2
+        view.via(x, out, 1, 3)
+        view.wire("m3", x, out, x, middle, 0.4)
+        view.via(x, middle, 3, 4)
+    return yc + wc, inner, (wc, lc)
 
 
-def draw_buses(cell, logic, bus_y):
-    """Top buses at a height common to every column, and the metal3 columns that reach them."""
-    _, spans, columns = logic
-    buses = {}
-    for name, width in TOP_BUSES:
-        buses.setdefault(name, []).append((bus_y + bus_y + width) / 2)
-        cell.rect("m4", 0, bus_y, COLUMN, bus_y + width)
-        bus_y += width + BUS_GAP
-    top = bus_y + 0.4
-    ends = {}
-    for net, (low, high) in spans.items():
-        if net in cell.fixed:
-            low = cell.fixed[net][1]
-        for middle in buses.get(net, []):
-            high = max(high, middle)
-            cell.via(columns[net], middle, 3, 4)
+def slice_roles(weight):
+    """Role of each of the 18 contacts of a 17-slice row: source, or the drain of slices that
+    drive the switch gate (gate) or the dummy (dummy). The row starts on a source when the weight
+    is even and on a drain when it is odd, so that no drain is shared by both kinds."""
+    roles = []
+    for contact in range(18):
+        if (contact % 2 == 0) == (weight % 2 == 0):
+            roles.append("source")
+        else:
+            fingers = [f for f in (contact - 1, contact) if 0 <= f < 17]
+            kinds = {"gate" if f < weight else "dummy" for f in fingers}
+            if len(kinds) != 1:
+                sys.exit(f"slice drain {contact} of weight {weight} is shared by both kinds")
+            roles.append(kinds.pop())
+    return roles
+
+
+def draw_drivers(tile, top, inner, switch):
+    """The 17 slices of each driver stand above the switch fingers, n slices first, then the p
+    slices in the n-well and the dummy fingers (M3L) above them; returns the top and the IN
+    contacts."""
+    cell, devices, weight, xc = tile.cell, tile.devices, tile.weight, tile.centre
+    wc, lc = switch
+    bar = (top + 0.2, top + 0.53)
+    y_n = top + 0.88
+    entries = {}
+    for view, side in ((cell, "N"), (Mirror(cell, xc), "P")):
+        driver = f"XD{side}"
+        drive_n = devices.copies(f"{driver}/XM2N")
+        drive_p = devices.copies(f"{driver}/XM2P")
+        spare_n = devices.copies(f"{driver}/XM3N")
+        spare_p = devices.copies(f"{driver}/XM3P")
+        loads = devices.copies(f"{driver}/XM3L")
+        if len(drive_n) != weight or len(drive_p) != weight or len(spare_n) + weight != 17 \
+                or len(spare_p) != len(spare_n) or len(loads) != len(spare_n):
+            sys.exit(f"{driver} of weight {weight} does not have 17 slices with one finger each")
+        nfets = [devices.take(n) for n in drive_n + spare_n]
+        pfets = [devices.take(n) for n in drive_p + spare_p]
+        dummies = [devices.take(n) for n in loads]
+        wn = {finger(d, "n", "VSSL") for d in nfets}
+        wp = {finger(d, "p", "VDDL") for d in pfets}
+        lengths = {d["l"] for d in nfets + pfets}
+        if len(wn) != 1 or len(wp) != 1 or len(lengths) != 1:
+            sys.exit(f"{driver} slices differ in size")
+        wn, wp, length = wn.pop(), wp.pop(), lengths.pop()
+        y_p = y_n + wn + 0.8
+        roles = slice_roles(weight)
+        gaps = [DENSE] * 17
+        contacts, gates, end = row(view, inner, y_n, "n", wn, [length] * 17, gaps, above=0.0)
+        row(view, inner, y_p, "p", wp, [length] * 17, gaps, below=0.0)
+        for x in gates:
+            view.rect("poly", x - length / 2, y_n + wn, x + length / 2, y_p)
+        y_in = y_n + wn + 0.4
+        view.rect("poly", gates[0] - length / 2, y_in - 0.15, gates[-1] + length / 2, y_in + 0.15)
+
+        # sources on metal1 over each row, joined at the centre taps
+        for y, w in ((y_n, wn), (y_p, wp)):
+            view.rect("m1", xc + 0.2, y, end, y + w)
+        for x, role in zip(contacts, roles):
+            if role == "source":
+                view.box("mcon", x, y_n + wn / 2, 0.17)
+                view.box("mcon", x, y_p + wp / 2, 0.17)
+
+        # IN on a source column near the middle
+        sources = [x for x, role in zip(contacts, roles) if role == "source"]
+        x_in = sources[len(sources) // 2]
+        view.rect("poly", x_in - 0.17, y_in - 0.165, x_in + 0.17, y_in + 0.165)
+        view.box("pc", x_in, y_in, 0.17)
+        view.via(x_in, y_in, 0, 3)
+        entries[f"X{side}"] = (view.x(x_in), y_in)
+
+        # switch gate bar with its fingers below, dummy bar with its fingers above
+        gate_x = [x for x, role in zip(contacts, roles) if role == "gate"]
+        dummy_x = [x for x, role in zip(contacts, roles) if role == "dummy"]
+        switch_gates = [inner + 0.17 + DENSE + lc / 2 + k * (lc + 2 * DENSE) for k in range(weight)]
+        low = min(gate_x + [g - lc / 2 for g in switch_gates]) - 0.165
+        high = max(gate_x + [g + lc / 2 for g in switch_gates]) + 0.165
+        view.rect("poly", low, bar[0], high, bar[1])
+        y_sw = sum(bar) / 2
+        for x in gate_x:
+            view.box("pc", x, y_sw, 0.17)
+            view.rect("li", x - 0.085, y_sw - 0.165, x + 0.085, y_p + wp + 0.02)
+        y_dummy_bar = (y_p + wp + 0.34, y_p + wp + 0.67)
+        y_dummy = sum(y_dummy_bar) / 2
+        y_m = y_p + wp + 0.95
+        wm = {finger(d, "n", "VSSL") for d in dummies}
+        lm = {d["l"] for d in dummies}
+        if len(wm) > 1 or len(lm) > 1:
+            sys.exit(f"{driver} dummy fingers differ in size")
+        wm = wm.pop() if wm else wc
+        if dummies:
+            lm = lm.pop()
+            start = contacts[weight] - 0.17
+            m_contacts, m_gates, _ = row(view, start, y_m, "n", wm, [lm] * len(dummies),
+                                         [DENSE] * len(dummies), below=y_m - y_dummy_bar[0])
+            low = min(dummy_x + [g - lm / 2 for g in m_gates]) - 0.165
+            high = max(dummy_x + [g + lm / 2 for g in m_gates]) + 0.165
+            view.rect("poly", low, y_dummy_bar[0], high, y_dummy_bar[1])
+            for x in dummy_x:
+                view.box("pc", x, y_dummy, 0.17)
+                view.rect("li", x - 0.085, y_n - 0.02, x + 0.085, y_dummy + 0.165)
+            tile.dummy_contacts.append((view, m_contacts, y_m + wm))
+        tile.driver_top = y_m + wm
+        tile.driver_rows = (y_n, wn, y_p, wp)
+        tile.driver_end = end
+
+    # centre taps, wells and the supply lines over the rows
+    y_n, wn, y_p, wp = tile.driver_rows
+    tap_strip(cell, xc - 0.205, xc + 0.205, y_n + wn / 2 - 0.21, "n")
+    tap_strip(cell, xc - 0.205, xc + 0.205, y_p + wp / 2 - 0.21, "p")
+    cell.rect("nwell", 0, y_n + wn + 0.4, tile.width, y_p + wp + 0.3)
+    for net, y in (("VSSL", y_n + wn / 2), ("VDDL", y_p + wp / 2)):
+        cell.via(xc, y, 1, 4)
+        tile.bus(net, y - 0.3, y + 0.3)
+    return tile.driver_top, bar[0] - 0.1, entries
+
+
+# logic groups: a row of n devices and a row of p devices on shared diffusion, each in the order
+# written here, with a channel of metal1 tracks between them. The bottom row reaches the tracks
+# in li1 and the top row in metal2, so that their drops never meet.
+
+# (device, terminal on the left): d or s
+FLOP_N = [("MTN", "d"), ("MFN", "d"), ("MIN", "s"), ("MSN", "d"), ("MKN", "d"), ("MQN", "s"),
+          ("MON", "d"), ("MRN", "s")]
+FLOP_P = [("MTP", "s"), ("MFP", "d"), ("MKP", "s"), ("MSP", "d"), ("MIP", "d"), ("MRP", "s"),
+          ("MQP", "d"), ("MOP", "s")]
+MUX_N = [("XMP", "MAN1", "s"), ("XMP", "MAN2", "s"), ("XMP", "MBN2", "d"), ("XMP", "MBN1", "d"),
+         ("XMN", "MBN1", "s"), ("XMN", "MBN2", "s"), ("XMN", "MAN2", "d"), ("XMN", "MAN1", "d")]
+MUX_P = [("XMP", "MAP1", "s"), ("XMP", "MAP2", "s"), ("XMP", "MBP2", "d"), ("XMP", "MBP1", "d"),
+         ("XMN", "MBP1", "s"), ("XMN", "MBP2", "s"), ("XMN", "MAP2", "d"), ("XMN", "MAP1", "d")]
+
+
+def flop(instance, order):
+    return [(f"{instance}/X{device}", side) for device, side in order]
+
+
+# from the drivers up: multiplexers, retiming flops B and A, capture flop with the WCK inverter
+GROUPS = [
+    ("mux", [(f"{i}/X{d}", s) for i, d, s in MUX_N], [(f"{i}/X{d}", s) for i, d, s in MUX_P]),
+    ("retime_b", flop("XFB", FLOP_P), flop("XFB", FLOP_N)),
+    ("retime_a", flop("XFA", FLOP_N), flop("XFA", FLOP_P)),
+    ("capture", [("XMWP", "s")] + flop("XFC", FLOP_P), [("XMWN", "s")] + flop("XFC", FLOP_N)),
+]
+
+# nets that leave the logic for a bus, the data line or a driver
+OUTSIDE = ("LO", "LOB", "WCK", "D", "XP", "XN")
+SUPPLIES = ("VDDL", "VSSL")
+
+
+def chains(devices, order, kind):
+    """Consecutive devices share a contact where their nets meet and their widths agree."""
+    groups = []
+    for name, side in order:
+        device = devices.take(name)
+        finger(device, kind, "VSSL" if kind == "n" else "VDDL")
+        if device["nf"] != 1:
+            sys.exit(f"{name} has nf={device['nf']}; the logic rows draw one finger a device")
+        left = device[side]
+        item = (device, left, device["s"] if side == "d" else device["d"])
+        if groups:
+            last = groups[-1][-1]
+            if last[2] == left and finger(last[0]) == finger(device):
+                groups[-1].append(item)
+                continue
+        groups.append([item])
+    return groups
+
+
+def logic_gap(length):
+    return max(DENSE, LOGIC - length / 2)
+
+
+def layout_strip(chain_list, x0):
+    """Contact and gate positions of a row of chains from x0."""
+    placed = []
+    x = x0
+    for chain in chain_list:
+        contacts, gates = [x + 0.17], []
+        for device, _, _ in chain:
+            gap = logic_gap(device["l"])
+            gates.append((contacts[-1] + gap + device["l"] / 2, device["g"], device["l"]))
+            contacts.append(contacts[-1] + 2 * gap + device["l"])
+        nets = [chain[0][1]] + [right for _, _, right in chain]
+        placed.append({"x0": x, "contacts": list(zip(contacts, nets)), "gates": gates,
+                       "width": finger(chain[0][0]), "lengths": [d["l"] for d, _, _ in chain]})
+        x = contacts[-1] + 0.17 + DIFF_SPACE
+    return placed, x - DIFF_SPACE - x0
+
+
+class Group:
+    def __init__(self, devices, name, bottom_order, top_order, flipped, width):
+        self.name, self.flipped = name, flipped
+        self.kinds = ("p", "n") if flipped else ("n", "p")
+        self.bottom = chains(devices, bottom_order, self.kinds[0])
+        self.top = chains(devices, top_order, self.kinds[1])
+        self.w_bottom = max(finger(c[0][0]) for c in self.bottom)
+        self.w_top = max(finger(c[0][0]) for c in self.top)
+        _, span_b = layout_strip(self.bottom, 0.0)
+        _, span_t = layout_strip(self.top, 0.0)
+        self.span = max(span_b, span_t)
+        self.layout_b, _ = layout_strip(self.bottom, (width - span_b) / 2)
+        self.layout_t, _ = layout_strip(self.top, (width - span_t) / 2)
+        self.points = []
+        for side, layout in (("bottom", self.layout_b), ("top", self.layout_t)):
+            for chain in layout:
+                for x, net in chain["contacts"]:
+                    if net not in SUPPLIES:
+                        self.points.append((net, x, side, "contact", chain["width"]))
+                for x, net, _ in chain["gates"]:
+                    self.points.append((net, x, side, "gate", chain["width"]))
+        self.nets = {p[0] for p in self.points}
+
+
+def track_rows(group, columns, priority):
+    """Left-edge packing of the group's nets onto channel tracks, the nets with a metal3 column
+    first and lowest, so that no metal2 drop of the top row passes a column's via."""
+    pins = {}
+    for net, x, *_ in group.points:
+        pins.setdefault(net, []).append(x)
+    for net, x in columns.items():
+        pins.setdefault(net, []).append(x)
+    routed = {net: xs for net, xs in pins.items() if len(xs) > 1}
+    rows, assignment = [], {}
+    for tier in (sorted((n for n in routed if n in columns), key=priority),
+                 sorted((n for n in routed if n not in columns), key=lambda n: (min(routed[n]), n))):
+        base = len(rows)
+        for net in tier:
+            low, high = min(routed[net]) - 0.16, max(routed[net]) + 0.16
+            for k in range(base, len(rows)):
+                if all(high + 0.2 < a or b + 0.2 < low for a, b in rows[k]):
+                    rows[k].append((low, high))
+                    assignment[net] = k
+                    break
+            else:
+                rows.append([(low, high)])
+                assignment[net] = len(rows) - 1
+    return assignment, len(rows)
+
+
+def passing_drops(group, assignment, net):
+    """x of the top row's metal2 drops that pass the track of net."""
+    row_of = assignment[net]
+    return [x for other, x, side, *_ in group.points
+            if side == "top" and other != net and other in assignment and assignment[other] < row_of]
+
+
+def plan_columns(tile, groups, fixed):
+    """Column x of every net that joins groups or leaves the logic, as near its pins as the
+    drops and the other columns allow."""
+    where = {}
+    for group in groups:
+        for net in group.nets:
+            where.setdefault(net, []).append(group)
+    wanted = {net: found for net, found in where.items() if len(found) > 1 or net in OUTSIDE}
+    rank = {net: (net not in fixed, -len(wanted[net]), net) for net in wanted}
+    chosen = {}
+    for net, found in wanted.items():
+        pins = [p[1] for group in found for p in group.points if p[0] == net]
+        chosen[net] = fixed.get(net, sum(pins) / len(pins))
+    candidates = [EDGE + 0.3 + 0.05 * k for k in range(int((tile.width - 2 * EDGE - 0.6) / 0.05) + 1)]
+    for _ in range(4):
+        rows = {group.name: track_rows(group, {n: chosen[n] for n in group.nets if n in wanted},
+                                       rank.get)[0] for group in groups}
+        placed = {}
+        for net in sorted(wanted, key=rank.get):
+            if net in fixed:
+                placed[net] = fixed[net]
+                continue
+            drops = [x for group in wanted[net] for x in passing_drops(group, rows[group.name], net)]
+            pins = [p[1] for group in wanted[net] for p in group.points if p[0] == net]
+            target = sum(pins) / len(pins)
+            free = [x for x in candidates if all(abs(x - d) >= 0.6 for d in drops)
+                    and all(abs(x - other) >= 0.9 for other in placed.values())]
+            if not free:
+                sys.exit(f"no metal3 column left for {net}")
+            placed[net] = min(free, key=lambda x: abs(x - target))
+        if placed == chosen:
+            break
+        chosen = placed
+    return chosen, wanted, rank
+
+
+def draw_row(cell, layout, y0, kind, pad_y, top):
+    for chain in layout:
+        width = chain["width"]
+        gaps = [logic_gap(length) for length in chain["lengths"]]
+        if top:
+            row(cell, chain["x0"], y0, kind, width, chain["lengths"], gaps, below=y0 - pad_y + 0.165)
+        else:
+            row(cell, chain["x0"], y0, kind, width, chain["lengths"], gaps,
+                above=pad_y + 0.165 - y0 - width)
+        for x, _, _ in chain["gates"]:
+            cell.box("poly", x, pad_y, 0.33)
+            cell.box("pc", x, pad_y, 0.17)
+
+
+def draw_group(tile, group, y0, columns, rank, rows_needed):
+    """One logic group on the rail at y0; returns the y of its top rail and of its rows."""
+    cell = tile.cell
+    y_b = y0 + 0.42 + TAP_SPACE
+    pad_b = y_b + group.w_bottom + 0.4
+    assignment, count = track_rows(group, columns, rank.get)
+    for net, x in columns.items():
+        if any(abs(x - d) < 0.6 for d in passing_drops(group, assignment, net)):
+            sys.exit(f"group {group.name}: a metal2 drop passes the column of {net}")
+    count = max(count, rows_needed)
+    first = pad_b + 0.465
+    track_y = {net: first + k * TRACK for net, k in assignment.items()}
+    y_t = first + (count - 1) * TRACK + 0.95
+    pad_t = y_t - 0.4
+    y_rail = y_t + group.w_top + TAP_SPACE
+    draw_row(cell, group.layout_b, y_b, group.kinds[0], pad_b, False)
+    draw_row(cell, group.layout_t, y_t, group.kinds[1], pad_t, True)
+
+    # drops onto the tracks
+    for net, y in track_y.items():
+        xs = [p[1] for p in group.points if p[0] == net] + ([columns[net]] if net in columns else [])
+        cell.rect("m1", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
+    for net, x, side, what, width in group.points:
+        y = track_y.get(net)
+        if side == "bottom":
+            low = pad_b - 0.165 if what == "gate" else y_b + width
+            high = y + 0.165 if y is not None else pad_b + 0.165
+            cell.rect("li", x - 0.085, low, x + 0.085, high)
+            if y is not None:
+                cell.box("mcon", x, y, 0.17)
+        elif y is not None:
+            y_pad = pad_t if what == "gate" else y_t + width / 2
+            cell.via(x, y_pad, 0, 2)
+            cell.wire("m2", x, y, x, y_pad, 0.38)
+            cell.via(x, y, 1, 2)
+    for net, x in columns.items():
+        y = track_y[net]
+        near = [p[1] for p in group.points if p[0] == net and p[2] == "top" and abs(p[1] - x) < 0.6]
+        if near:
+            cell.wire("m2", near[0], y, x, y, 0.38)
+            cell.via(x, y, 2, 3)
+        else:
+            cell.via(x, y, 1, 3)
+        tile.column_ends.setdefault(net, []).append(y)
+
+    # supply contacts out to the rails
+    for chain in group.layout_b:
+        for x, net in chain["contacts"]:
+            if net in SUPPLIES:
+                cell.rect("li", x - 0.085, y0 + 0.2, x + 0.085, y_b)
+    for chain in group.layout_t:
+        for x, net in chain["contacts"]:
+            if net in SUPPLIES:
+                cell.rect("li", x - 0.085, y_t + chain["width"], x + 0.085, y_rail + 0.2)
+    return y_rail, (y_b, y_t), count
+
+
+def spine(tile, net):
+    return 0.45 if net == "VSSL" else tile.width - 0.45
+
+
+def draw_rail(tile, y, kind):
+    net = "VSSL" if kind == "n" else "VDDL"
+    tap_strip(tile.cell, 0.2, tile.width - 0.2, y, kind)
+    tile.cell.via(spine(tile, net), y + 0.21, 1, 4)
+    tile.bus(net, y + 0.21 - 0.3, y + 0.21 + 0.3)
+
+
+def draw_tile(subcircuits, weight, width, rows_needed):
+    devices = Devices(subcircuits, weight)
+    tile = Tile(devices, width)
+    tile.column_ends = {}
+    cell = tile.cell
+
+    top, inner, switch = draw_stack(tile)
+    driver_top, iso_bottom, entries = draw_drivers(tile, top, inner, switch)
+    groups = [Group(devices, name, bottom, upper, k % 2 == 1, width)
+              for k, (name, bottom, upper) in enumerate(GROUPS)]
+    devices.take("XM1")  # its units are in the grid
+    devices.check()
+    chosen, wanted, rank = plan_columns(tile, groups, {net: x for net, (x, _) in entries.items()})
+
+    # dummy fingers up to the first rail, then the groups on alternating rails
+    y = driver_top + 0.35
+    for view, contacts, y_top in tile.dummy_contacts:
+        for x in contacts:
+            view.rect("li", x - 0.085, y_top, x + 0.085, y + 0.2)
+    draw_rail(tile, y, "n")
+    counts = {}
+    for group in groups:
+        columns = {net: chosen[net] for net in group.nets if net in wanted}
+        y_next, (y_b, y_t), counts[group.name] = draw_group(tile, group, y, columns, rank,
+                                                            rows_needed.get(group.name, 0))
+        if group.flipped:
+            cell.rect("nwell", 0, y - 0.4, tile.width, y_b + group.w_bottom + 0.6)
+        else:
+            cell.rect("nwell", 0, y_t - 0.6, tile.width, y_next + 0.82)
+        y = y_next
+        draw_rail(tile, y, "n" if group.flipped else "p")
+    cell.rect("isosub", 0, iso_bottom, tile.width, y + 0.62)
+
+    # every supply line of the tile joined by a metal3 spine at its edge
+    for net in SUPPLIES:
+        x = spine(tile, net)
+        lines = [sum(span) / 2 for span in tile.buses[net]]
+        for line in lines[:1]:
+            cell.via(x, line, 3, 4)
+        cell.wire("m3", x, min(lines) - 0.25, x, max(lines) + 0.25, 0.4)
+
+    # clock buses above the logic, and the columns
+    bus_y = y + 1.2
+    clocks = {}
+    for net in ("WCK", "LO", "LOB"):
+        clocks[net] = bus_y + 0.4
+        tile.bus(net, bus_y, bus_y + 0.8)
+        bus_y += 1.3
+    tile.height = bus_y + 0.2
+    for net, ends in tile.column_ends.items():
+        x = chosen[net]
+        low, high = min(ends) - 0.2, max(ends) + 0.2
+        if net in entries:
+            low = entries[net][1]
+        if net in clocks:
+            high = clocks[net]
+            cell.via(x, high, 3, 4)
         if net == "D":
-            high = top
-            ends["D"] = columns[net]
-        cell.wire("m3", columns[net], low - 0.2, columns[net], high + 0.2, 0.4)
-    return top, ends
+            high = tile.height
+            tile.d_column = x
+        cell.wire("m3", x, low, x, high, 0.4)
+    tile.counts = counts
+    return tile
 
 
-def draw_columns(subcircuits):
-    cells, logics = {}, {}
+def slice_span(length):
+    return 17 * (length + 2 * DENSE) + 0.34
+
+
+def tile_width(subcircuits):
+    """Tile pitch: the wider of the two driver halves and the widest logic row."""
+    need = 0.0
     for weight in sorted(set(floorplan.WEIGHTS.values())):
-        cell = Cell(f"dac_column_{weight}")
-        _, logic = cell_devices(subcircuits, weight)
-        entries = draw_stack(cell, weight)
-        cell.fixed = {"SP": entries["SP"], "SN": entries["SN"]}
-        logics[weight] = draw_logic(cell, logic, cell.fixed)
-        cell.entries = {"NS": entries["NS"]}
-        cells[weight] = cell
-    bus_y = max(logic[0] for logic in logics.values()) + 0.6
-    for weight, cell in cells.items():
-        cell.height, ends = draw_buses(cell, logics[weight], bus_y)
-        cell.entries["D"] = ends["D"]
-    return cells
+        devices = Devices(subcircuits, weight)
+        lengths = [devices.peek(n)["l"] for n in devices.copies("XDN/XM2N")]
+        switch = devices.peek("XM3N")["l"]
+        span = slice_span(max(lengths + [switch]))
+        need = max(need, 2 * (TAP_SPACE + 0.205 + span + 0.2))
+        m2 = devices.peek("XM2")
+        need = max(need, weight * (m2["l"] + 2 * DENSE) + 0.34 + 2.0)
+        for k, (name, bottom, upper) in enumerate(GROUPS):
+            group = Group(devices, name, bottom, upper, k % 2 == 1, 0.0)
+            need = max(need, group.span + 2 * EDGE)
+    return round(need + 0.05, 1)
+
+
+def draw_tiles(subcircuits):
+    width = tile_width(subcircuits)
+    weights = sorted(set(floorplan.WEIGHTS.values()))
+    rows_needed = {}
+    for _ in range(2):
+        tiles = {weight: draw_tile(subcircuits, weight, width, rows_needed) for weight in weights}
+        for tile in tiles.values():
+            for name, count in tile.counts.items():
+                rows_needed[name] = max(rows_needed.get(name, 0), count)
+    heights = {round(tile.height, 3) for tile in tiles.values()}
+    if len(heights) != 1:
+        sys.exit(f"tiles of different heights: {sorted(heights)}")
+    return tiles
 
 
 # current-source grid
 
-def draw_grid(places):
+def draw_grid(places, unit):
     cell = Cell("dac_grid")
     count = floorplan.GRID + 2
     width = count * UNIT_X
     yd = 1.5
-    w, length = STACK["XM1"]["w"], STACK["XM1"]["l"]
+    w, length = unit
     drain = 0.81 + length
     margin = UNIT_X - 0.2
     offsets = (0.9, 1.9)
@@ -525,6 +855,7 @@ def draw_grid(places):
     step = len(slots) / len(names)
     bus_x = {name: slots[int(k * step + step / 2)] for k, name in enumerate(names)}
     bus_low = {}
+    track_pitch = 0.52
 
     for row in range(count):
         oy = row * UNIT_Y
@@ -535,8 +866,8 @@ def draw_grid(places):
         cell.rect("m1", 0.1, oy, width - 0.1, oy + 0.6)
         for column in range(count):
             ox = column * UNIT_X
-            inner = 0 < row < count - 1 and 0 < column < count - 1
-            name = places[(column - 1, row - 1)] if inner else None
+            inside = 0 < row < count - 1 and 0 < column < count - 1
+            name = places[(column - 1, row - 1)] if inside else None
             xd = ox + drain
             cell.rect("ndiff", ox + 0.3, oy + yd, xd + 0.17, oy + yd + w)
             cell.rect("poly", ox + 0.64, oy + yd - 0.48, ox + 0.64 + length, oy + yd + w + 0.15)
@@ -552,7 +883,7 @@ def draw_grid(places):
 
             # the VB bar runs through every active unit of the row
             cell.rect("poly", ox, oy + yd - 0.48, ox + UNIT_X, oy + yd - 0.18)
-            track = oy + 1.7 + (column - 1) * TRACK
+            track = oy + 1.7 + (column - 1) * track_pitch
             cell.rect("li", xd - 0.085, oy + yd - 0.02, xd + 0.085, oy + yd + w + 0.02)
             cell.rect("mcon", xd - 0.085, oy + yd + 0.06, xd + 0.085, oy + yd + w - 0.06)
             cell.rect("m1", xd - 0.115, oy + yd, xd + 0.115, max(oy + yd + w, track + 0.16))
@@ -588,38 +919,59 @@ def draw_grid(places):
     return cell
 
 
+def unit_size(subcircuits):
+    """Finger width and length of M1, the same at every weight."""
+    sizes = set()
+    for weight in sorted(set(floorplan.WEIGHTS.values())):
+        device = Devices(subcircuits, weight).take("XM1")
+        if device["nf"] != weight or device["type"] != "n" or device["b"] != "VSS":
+            sys.exit(f"XM1 at weight {weight} is not {weight} fingers of an nfet on VSS")
+        sizes.add((device["w"] / device["nf"], device["l"]))
+    if len(sizes) != 1:
+        sys.exit(f"M1 differs between weights: {sorted(sizes)}")
+    return sizes.pop()
+
+
 # top cell
 
 def draw_top(subcircuits):
     places = floorplan.grid_assignment()
     order = floorplan.row_order()
-    columns = draw_columns(subcircuits)
-    grid_cell = draw_grid(places)
+    tiles = draw_tiles(subcircuits)
+    grid_cell = draw_grid(places, unit_size(subcircuits))
 
     top = Cell("dac_array")
-    row_width = len(order) * COLUMN
+    pitch = tiles[16].width
+    row_width = len(order) * pitch
     grid_x = round((row_width - grid_cell.width) / 2 / 0.005) * 0.005
     fan_y = grid_cell.height + 1.0
-    row_y = fan_y + len(order) * FAN + 1.0
     top.place(grid_cell, grid_x, 0.0)
+    risers = {name: k * pitch + tiles[floorplan.WEIGHTS[name]].centre for k, name in enumerate(order)}
 
-    risers = {}
+    # NS fan: metal3 bus over the grid, metal2 across, metal3 up to the tile. Where a tile's
+    # riser stands over another cell's grid bus, the riser's track is put two above the bus's.
+    buses = {name: grid_x + grid_cell.bus_x[name] for name in order}
+    below = {name: {other for other in order if other != name and abs(risers[name] - buses[other]) < SLOT}
+             for name in order}
+    tracks, waiting = {}, list(order)
+    while waiting:
+        ready = [name for name in waiting if below[name] <= set(tracks)]
+        if not ready:
+            sys.exit(f"NS fan risers and grid buses cross in a loop: {waiting}")
+        name = ready[0]
+        start = max([tracks[other] + 2 for other in below[name]] + [len(tracks) and max(tracks.values()) + 1])
+        tracks[name] = start
+        waiting.remove(name)
+    row_y = fan_y + max(tracks.values()) * FAN + 2.0
+    height = tiles[16].height
     for position, name in enumerate(order):
-        column = columns[floorplan.WEIGHTS[name]]
-        x = position * COLUMN
-        top.place(column, x, row_y)
-        risers[name] = x + column.entries["NS"]
-        d_x = x + column.entries["D"]
-        top.label(name, "m3", d_x - 0.2, row_y + column.height - 1.0, d_x + 0.2, row_y + column.height)
-
-    # NS fan: metal3 bus over the grid, metal2 across, metal3 up to the column
-    for k, name in enumerate(order):
-        bus = grid_x + grid_cell.bus_x[name]
-        track = fan_y + k * FAN
-        for other, riser in risers.items():
-            other_track = fan_y + order.index(other) * FAN
-            if other != name and abs(riser - bus) < SLOT and other_track < track + 0.5:
-                sys.exit(f"NS riser of {other} crosses the grid bus of {name}")
+        tile = tiles[floorplan.WEIGHTS[name]]
+        x = position * pitch
+        top.place(tile.cell, x, row_y)
+        d_x = x + tile.d_column
+        top.label(name, "m3", d_x - 0.2, row_y + height - 1.0, d_x + 0.2, row_y + height)
+    for name in order:
+        bus, track = buses[name], fan_y + tracks[name] * FAN
         top.wire("m3", bus, grid_cell.height - 0.5, bus, track, 0.4)
         top.via(bus, track, 2, 3)
         top.wire("m2", bus, track, risers[name], track, 0.2)
@@ -628,18 +980,13 @@ def draw_top(subcircuits):
     for x in grid_cell.straps:
         top.wire("m4", grid_x + x, grid_cell.height, grid_x + x, row_y + 1.0, 1.0)
 
-    # ports
-    middle = row_width / 2
-    height = columns[16].height
-    for net, (low, high) in BANDS.items():
+    # ports on the buses at the middle of the row, where LO, LOB and WCK are fed
+    middle = round(row_width / 2 / 0.005) * 0.005
+    for net, spans in tiles[16].buses.items():
+        low, high = spans[-1] if net in ("VDDL", "VSSL") else spans[0]
         top.label(net, "m4", middle - 1.0, row_y + low, middle + 1.0, row_y + high)
-    bus_y = row_y + height - 0.4 - sum(w + BUS_GAP for _, w in TOP_BUSES)
-    for net, width in TOP_BUSES:
-        if net not in {text for text, *_ in top.labels}:
-            top.label(net, "m4", middle - 1.0, bus_y, middle + 1.0, bus_y + width)
-        bus_y += width + BUS_GAP
     top.label("VB", "m3", grid_x + UNIT_X - 0.4, -2.6, grid_x + UNIT_X + 1.6, -1.6)
-    return top, [grid_cell] + list(columns.values()), order
+    return top, [grid_cell] + [tiles[w].cell for w in sorted(tiles)], order
 
 
 def main():
@@ -647,9 +994,9 @@ def main():
     top, children, order = draw_top(subcircuits)
     ports = subcircuits["dac_array"]["ports"]
     numbers = {name: k + 1 for k, name in enumerate(ports)}
-    missing = set(ports) - {text for text, *_ in top.labels}
-    if missing:
-        sys.exit(f"ports without a label: {sorted(missing)}")
+    labelled = {text for text, *_ in top.labels}
+    if set(ports) != labelled:
+        sys.exit(f"ports and labels differ: {sorted(set(ports) ^ labelled)}")
 
     OUT.mkdir(parents=True, exist_ok=True)
     script = ["drc off", "snap internal", "cif ostyle gdsii", "gds compress 0"]
@@ -665,7 +1012,7 @@ def main():
     (OUT / "magic.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not (OUT / "dac_array.gds").exists():
         sys.exit("magic failed, see build/layout/magic.log")
-    print("row order: " + " ".join(order))
+    print(f"tile {children[1].name}: row order " + " ".join(order))
 
 
 if __name__ == "__main__":
