@@ -4,43 +4,61 @@ import pathlib
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests/cases/dac_cell_small.spice"
+CASE = ROOT / "tests/cases/dac_cell_tile.spice"
 
 spec = importlib.util.spec_from_file_location("dac_array_layout", ROOT / "layout/dac_array.py")
 layout = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(layout)
 
 
-def read(folder, text):
-    path = folder / "cell.spice"
-    path.write_text(text)
-    return layout.read_subcircuits(path.read_text())
+def subcircuits(text=None):
+    return layout.read_subcircuits(text if text is not None else CASE.read_text())
 
 
-def test_stack_and_logic_at_weight_four():
-    stack, logic = layout.cell_devices(layout.read_subcircuits(CASE.read_text()), 4)
-    assert stack["XM2"]["w"] == pytest.approx(12.0)
-    assert stack["XM2"]["nf"] == 4
-    kinds = [d["type"] for d in logic]
-    assert kinds.count("p") == 2 * 4
-    assert kinds.count("n") == 2 * 13
-    assert {d["d"] for d in logic} == {"SP", "SN"}
-    assert {d["g"] for d in logic} == {"D", "LO"}
+def test_slice_drains_split_at_the_weight():
+    roles = layout.slice_roles(16)
+    assert roles[0] == "source" and roles[15] == "gate" and roles[17] == "dummy"
+    assert roles.count("gate") == 8
+    roles = layout.slice_roles(1)
+    assert roles[0] == "gate" and roles[2] == "dummy" and roles[17] == "source"
+    for weight in (1, 2, 4, 8, 16):
+        roles = layout.slice_roles(weight)
+        assert roles.count("source") == 9
 
 
-def test_size_off_the_table_fails(tmp_path):
-    text = CASE.read_text().replace("XM2 COM VCAS NS VSS sky130_fd_pr__nfet_01v8 L=0.5", "XM2 COM VCAS NS VSS sky130_fd_pr__nfet_01v8 L=1")
-    with pytest.raises(SystemExit):
-        layout.cell_devices(read(tmp_path, text), 16)
+def test_every_device_of_a_tile_is_drawn():
+    cells = subcircuits()
+    width = layout.tile_width(cells)
+    tile = layout.draw_tile(cells, 4, width, {})
+    assert tile.devices.taken == set(tile.devices.all)
+    assert tile.height > 30 and 15 < width < 25
 
 
-def test_missing_stack_device_fails(tmp_path):
-    text = "\n".join(line for line in CASE.read_text().splitlines() if not line.startswith("XM4N"))
-    with pytest.raises(SystemExit):
-        layout.cell_devices(read(tmp_path, text), 16)
+def test_missing_device_fails():
+    text = "\n".join(line for line in CASE.read_text().splitlines() if not line.startswith("XMAN1"))
+    with pytest.raises(SystemExit, match="MAN1"):
+        layout.draw_tile(subcircuits(text), 16, 18.8, {})
 
 
-def test_logic_on_the_wrong_body_fails(tmp_path):
-    text = CASE.read_text().replace("XMN OUT IN VSSL VSSL", "XMN OUT IN VSSL VSS")
-    with pytest.raises(SystemExit):
-        layout.cell_devices(read(tmp_path, text), 16)
+def test_device_not_drawn_fails():
+    text = CASE.read_text().replace(
+        "XMBN1 nb B VSSL VSSL",
+        "XMBN9 nb B VSSL VSSL sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1\nXMBN1 nb B VSSL VSSL")
+    with pytest.raises(SystemExit, match="not drawn"):
+        layout.draw_tile(subcircuits(text), 16, 18.8, {})
+
+
+def test_wider_device_widens_its_row():
+    cells = subcircuits()
+    narrow = layout.Group(layout.Devices(cells, 16), *layout.GROUPS[0], False, 18.8)
+    text = CASE.read_text().replace("XMAN2 Y S na VSSL sky130_fd_pr__nfet_01v8 L=0.15 W=1.26",
+                                    "XMAN2 Y S na VSSL sky130_fd_pr__nfet_01v8 L=0.5 W=2.52")
+    wide = layout.Group(layout.Devices(subcircuits(text), 16), *layout.GROUPS[0], False, 18.8)
+    assert wide.w_bottom == pytest.approx(2.52)
+    assert wide.span > narrow.span + 0.3
+
+
+def test_logic_on_the_wrong_body_fails():
+    text = CASE.read_text().replace("XMAN1 na A VSSL VSSL", "XMAN1 na A VSSL VSS")
+    with pytest.raises(SystemExit, match="body"):
+        layout.draw_tile(subcircuits(text), 16, 18.8, {})
