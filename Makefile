@@ -48,7 +48,7 @@ LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 layout-plot: layout
 	@mkdir -p doc/plots
 	klayout -zz -r layout/plot.py -rd gds=build/layout/dac_array.gds -rd lyp=$(LYP) -rd png=doc/plots/dac_array_layout.png \
-	  -rd layers=64/20,65/20,66/20,67/20,68/20,69/20 -rd size=1400x700
+	  -rd layers=64/20,65/20,66/20,67/20,68/20,69/20 -rd size=1100x800
 
 # Picture of the routed logic from the flow's final GDS. The stock flow only
 # reruns the steps whose inputs changed, which takes seconds when none did.

@@ -508,12 +508,18 @@ def flop(instance, order):
     return [(f"{instance}/X{device}", side) for device, side in order]
 
 
+def mirrored(order):
+    """The same row read from the right."""
+    return [(name, "s" if side == "d" else "d") for name, side in reversed(order)]
+
+
 # from the drivers up: multiplexers, retiming flops B and A, capture flop with the WCK inverter
 GROUPS = [
     ("mux", [(f"{i}/X{d}", s) for i, d, s in MUX_N], [(f"{i}/X{d}", s) for i, d, s in MUX_P]),
     ("retime_b", flop("XFB", FLOP_P), flop("XFB", FLOP_N)),
     ("retime_a", flop("XFA", FLOP_N), flop("XFA", FLOP_P)),
-    ("capture", [("XMWP", "s")] + flop("XFC", FLOP_P), [("XMWN", "s")] + flop("XFC", FLOP_N)),
+    # Q of the capture flop on the left, over the D inputs of the retiming flops
+    ("capture", mirrored([("XMWP", "s")] + flop("XFC", FLOP_P)), mirrored([("XMWN", "s")] + flop("XFC", FLOP_N))),
 ]
 
 # nets that leave the logic for a bus, the data line or a driver
