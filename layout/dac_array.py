@@ -427,9 +427,10 @@ def draw_drivers(tile, top, inner, switch):
         y_in = y_n + wn + 0.4
         view.rect("poly", gates[0] - length / 2, y_in - 0.15, gates[-1] + length / 2, y_in + 0.15)
 
-        # sources on metal1 over each row, joined at the centre taps
+        # sources on a narrow metal1 line along each row, joined at the centre taps; the drain
+        # straps cross under it, so it is kept to the width of its contacts
         for y, w in ((y_n, wn), (y_p, wp)):
-            view.rect("m1", xc + 0.2, y, end, y + w)
+            view.rect("m1", xc + 0.2, y + w / 2 - 0.145, end, y + w / 2 + 0.145)
         for x, role in zip(contacts, roles):
             if role == "source":
                 view.box("mcon", x, y_n + wn / 2, 0.17)
