@@ -1,10 +1,11 @@
 # Drawn cell array
 
 The array is drawn by `layout/dac_array.py` (`make layout`), which writes Magic
-cells and `build/layout/dac_array.gds`. It reads the cell netlist that `make
-netlist` writes, so the logic follows the schematic, and it stops if the drawn
-current stack no longer matches the size table at the top of the script.
-`make layout-plot` draws `doc/plots/dac_array_layout.png`.
+cells and `build/layout/dac_array.gds`. Every device is put at coordinates the
+script chooses for it by name; the script reads the cell netlist that `make
+netlist` writes only for the sizes (W, L, nf, m), computes every pitch and
+spacing from them, and stops if a netlist device is not drawn or a drawn one is
+missing. `make layout-plot` draws `doc/plots/dac_array_layout.png`.
 
 ![dac_array](../plots/dac_array_layout.png)
 
@@ -12,39 +13,80 @@ current stack no longer matches the size table at the top of the script.
 
 The 255 unit current sources (M1, one 3 µm finger at L = 2) sit in a 16 by
 16 grid with a ring of dummies, 18 by 18 places at 3.6 µm by 10.2 µm. The
-nineteen cell columns stand side by side above it, 42 µm each, in the row
-order below. The grid is centred under the row, and each cell's NS node is
-carried from its units to its column over a fan of metal2 tracks.
+nineteen cell tiles stand side by side above it, 18.8 µm wide and 50.6 µm
+tall, in the row order below. The grid is centred under the row, and each
+cell's NS node is carried from its units to the middle of its tile over a fan
+of metal2 tracks. Where a tile's NS riser would stand over another cell's
+grid bus, its fan track is put two tracks above that bus's track, so the two
+metal3 lines never meet. The array covers 357.2 µm by 253.6 µm, 90,593 µm²,
+against 338,410 µm² for the first drawn array.
 
-Each column holds, from the bottom up: a substrate tap on VSS, the cascode M2
-(wt fingers of 3 µm at L = 0.5), the switch pair M3P and M3N side by side,
-the output cascodes M4P and M4N above them, a band of buses, and the cell's
-logic over an isolated substrate (81/53) on VSSL. The four stack levels share
-their metal1 straps, so COM, DP and DN are only a few microns long.
+## The tile
 
-The logic is placed from the cell netlist in rows of one device type, each
-device on its own diffusion with a substrate tap every 10 µm. Every net of a
-row gets its own metal2 track in the channel above the row, and every net
-that spans rows gets its own metal3 column, so the wiring is correct by
-construction. The switch drivers fill the rows next to the stack, and every
-LO, LOB and WCK track and column lies between supply tracks or empty slots.
+A tile is the same for every weight except for the number of switch fingers
+and which driver slices drive them. From the bottom up:
 
-M2 is drawn in the column, not above its M1 in the grid. The schematic joins
-the NS nodes of a cell's units, so a unit stack of M1 and M2 would still need
-NS and COM both carried back from every unit. With M2 by the switches only NS
-travels, and the switch common node stays small.
+1. A substrate tap on VSS under the VSS bus.
+2. The cascode M2 (wt fingers of 3 µm at L = 0.5), centred, with its NS strap
+   and the VCAS bar below it and the COM strap above.
+3. The output strap of each half (OUTP on the left, OUTN on the right) and the
+   VDD bar, which runs through both halves and is contacted once in the
+   middle, under the output cascodes M4P and M4N.
+4. The DP and DN straps and a second COM strap, joined to the first one by two
+   metal2 links beside the middle.
+5. The switches M3P and M3N, wt fingers each, whose poly runs straight up into
+   the switch gate bars SP and SN.
+6. The driver slices, over an isolated substrate (81/53) on VSSL: 17 n slices,
+   the IN bar, 17 p slices in the n-well, the dummy bar and the dummy switch
+   fingers M3L.
+7. Four logic groups on VSSL and VDDL rails: the two multiplexers side by side,
+   retiming flop B, retiming flop A, and the capture flop with the WCK
+   inverter.
+8. The WCK, LO and LOB buses.
 
-| Bus (metal4) | Width (µm) | Where |
+The left half (P) is the mirror image of the right half (N), so SP and SN,
+XP and XN, DP and DN see the same wiring.
+
+**Slices.** Slice k of a driver stands directly above switch finger k, at the
+same 0.49 µm pitch. Neighbouring slices share their drain, and every drain
+column is one li1 strap from the n drain through the channel to the p drain.
+The straps of the first wt slices go down onto the switch gate bar, those of
+the others up onto the dummy bar of the M3L fingers above them. A weight-16
+tile has sixteen switch fingers and one dummy finger a side, a weight-1 tile
+one switch finger and sixteen dummies. The slice row starts on a source when
+the weight is even and on a drain when it is odd, so no drain is shared by a
+switch slice and a dummy slice. The sources of each row are joined by a
+metal1 line along the contact row, no wider than the contacts, and by the
+taps in the middle of the tile. XP and XN reach the IN bar through a poly
+contact between two slices in the middle of each row.
+
+**Logic groups.** A group is an n row and a p row of devices on shared
+diffusion, in an order written in the script for each device. Neighbours
+share a contact where their nets meet and their widths agree, and the
+diffusion is broken elsewhere. The rows face each other across a channel of
+metal1 tracks. The bottom row reaches the tracks in li1 and the top row in
+metal2, so the drops of the two rows never meet whatever their order. Tracks
+are packed from the left, and a track spans only the pins of its net. The
+nets that leave a group (QC, QA, QAN, QB, QBN, XP, XN, LO, LOB, WCK and D)
+take the lowest tracks and a metal3 column each, placed where no metal2 drop
+passes. Supply contacts go out to the rails. Alternate groups are flipped, so
+that neighbours share a rail. The capture flop is drawn mirrored, so that QC
+leaves it on the side where the retiming flops take it.
+
+Only the supplies, LO, LOB, WCK, the data line, VB, VCAS, NS, OUTP and OUTN
+cross a tile's edge, all on the buses below or on the data column.
+
+| Bus (metal4) | Width (µm) | Where in the tile |
 |---|---|---|
-| VSS | 1.2 | column bottom, joined to the grid's straps |
-| VDD | 1.0 | band, M4 gates |
-| OUTP, OUTN | 4.0 each | band, between VDD and VCAS at 1 µm spacing |
-| VCAS | 1.0 | band, M2 gates from both ends of each bar |
-| VSSL, WCK, VDDL, LO, VSSL, LOB, VDDL | 2, 1, 2, 1, 2, 1, 2 | above the logic, every clock between two supplies |
+| VSS | 1.2 | bottom, joined to the grid's straps |
+| VCAS | 0.9 | over the VCAS bar, contacted at both ends of the bar |
+| OUTP, VDD, OUTN | 1.5, 0.8, 1.5 | over the M2 and M4 rows |
+| VSSL, VDDL | 0.6 each | over the slice rows and over every logic rail, joined by a metal3 line at each tile edge |
+| WCK, LO, LOB | 0.8 each | above the logic |
 
 Every port is labelled on its bus at the middle of the row, which is where
 LO, LOB and WCK are fed. VB is labelled on the metal3 bar under the grid, and
-T1 to T15 and B0 to B3 on the top end of each column's data line.
+T1 to T15 and B0 to B3 on the top end of each tile's data column.
 
 ## Grid assignment
 
@@ -96,33 +138,70 @@ at code 128 and at most 0.14 LSB at a two-tone code.
 
 ## Wiring
 
-The C-only extraction carries 25.5 pF of wiring in all (`signoff run
-signoff/dac_array.toml --only drc,lvs,pex`, per net from `python3 -m
-nahanni.wiring build/signoff/dac_array/netlists/dac_array.spice`).
+The figures below come from the C-only extraction of `signoff run
+signoff/dac_array.toml --only drc,lvs,pex` on the layout of commit a43278b,
+read with `python3 -m nahanni.wiring build/signoff/dac_array/netlists/dac_array.spice`
+and `python3 -m nahanni.tile_wiring build/signoff/dac_array/netlists/dac_array.spice --table`.
+The first drawn array's figures are those of commit 58335af (the note on cell
+logic too weak for its drawn wiring). The array carries 5.0 pF of wiring in
+all, against 25.5 pF.
 
-| Net | Wiring (fF) | Estimate in the wire loads |
+| Net | First drawn array (fF) | Tile (fF) |
 |---|---|---|
-| OUTP, OUTN | 229, 242 | 150 |
-| LO, LOB | 697, 715 | 100 |
-| WCK | 462 | 100 |
-| VB, VCAS | 439, 361 | 200 |
-| T1 (data line inside the array) | 18 | 20 |
-| COM of a unary cell | 11 | |
-| NS of the unary cells | 111 to 158 | |
+| switch gate SP, SN, weight 16 | 71.3, 69.2 | 5.5, 5.5 |
+| switch gate SP, SN, weight 1 | | 0.6, 0.6 |
+| multiplexer output (YP, YN then, XP, XN now) | 38.1, 31.6 | 6.3, 6.3 |
+| driver input stage output x | 73.4, 67.3 | (gone) |
+| driver footer node f | 79.7, 106.0 | (gone) |
+| dummy slice node, weight 16 and weight 1 | | 0.7, 6.0 |
+| retiming flop inner nets m, mb, s, t | | 4.2 to 6.7 |
+| QC, QA, QAN, QB, QBN | | 5.7, 6.3, 4.4, 4.3, 5.1 |
+| WCKB | | 3.7 |
+| multiplexer stack nodes na, nb, pa, pb | | 0.2 to 0.3 |
+| LO, LOB | 697, 715 | 329, 329 |
+| WCK | 462 | 170 |
+| OUTP, OUTN | 229, 242 | 119, 121 |
+| VB, VCAS | 439, 361 | 439, 160 |
+| data line inside the array | 18 | 3.2 to 3.7 |
+| COM, weight 16 and weight 1 | 11 | 15.7, 2.6 |
+| NS | 111 to 158 | 36 to 139 |
 
-LO and LOB carry seven times the estimate, mostly to the supply tracks and
-buses that shield them from the flop nodes, so the LO driver's last stage
-sees about 0.7 pF more than it was sized for. Note that the whole-circuit
-decks still add the estimated loads on top of the extracted array. The
-schematic leakage bench with these loads on LO, LOB and WCK gives the same
-carrier, so the driver copes with them. The wiring inside the cells is what
-matters (notes on the carrier leakage of the extracted array and on cell
-logic too weak for its drawn wiring).
+The multiplexers now drive the slices directly, so the old input stage and
+footer nodes no longer exist. COM of a unary tile grew from 11 to 15.7 fF,
+because its two straps are joined by metal2 over the output cascodes. The
+schematic's wire loads of the cell (`spice/cell_wire_loads.spice`) are written
+from this extraction by `python3 -m nahanni.cell_wire_loads`, each line the
+largest wiring among the instances it stands for.
+
+## Wiring budget
+
+The plan's budget is held by the project rows of `signoff/dac_array.toml`,
+which read the bench `wiring` (`python3 -m nahanni.tile_wiring` on the
+extraction signoff hands it). The device load of a net is the gates and
+junctions on it, from the tt model cards of nfet_01v8 and pfet_01v8: a gate
+counts W (L − 2 DLC) EPSROX ε0 / TOXE and both overlaps W (CGSO + CGDO), and a
+source or drain CJS A + CJSWS (P − W) + CJSWGS W at 0.9 V of reverse bias, with
+A and P as the extraction gives them. A switch gate is held to its fingers at
+1.64 fF a finger, the operating-point figure of the plan.
+
+| Row | Budget | Drawn | Status |
+|---|---|---|---|
+| worst inner logic net (`wiring.inner_max_ff`) | at most 10 fF | 6.73 fF (flop C's t) | met |
+| worst inner net against its device load (`wiring.inner_ratio_max`) | at most 0.333 | 1.87 (QCN) | missed, 304 of 589 inner nets over |
+| worst switch gate against its fingers (`wiring.switch_ratio_max`) | at most 0.333 | 0.38 (weight 1) | missed at weight 1 only, 0.22 to 0.25 at the other weights |
+| LO, LOB, WCK (`wiring.lo_ff`, `lob_ff`, `wck_ff`) | at most 500 fF each | 329, 329, 170 | met |
+
+The nets that meet their third are the multiplexer stack nodes, XP and XN
+(0.19), the dummy nodes (0.12 to 0.19) and the flops' mb (0.30 to 0.32). The
+note on the tile's wiring budget gives the causes of the misses.
 
 ## Checks
 
-DRC (Magic's full rules and the kit's KLayout deck) and LVS pass in
-`signoff run signoff/dac_array.toml --only drc,lvs`. Every device size of
-the extracted netlist (0.42/0.15, 0.42/2, 0.42/12, 1/0.15, 1.8/0.15, 3/0.5,
-3/2 nfet and 0.42/0.15, 0.42/2, 0.84/0.15 pfet) runs in a plain ngspice
-operating point with the model check on.
+DRC (Magic's full rules and the kit's KLayout deck) and LVS pass in `signoff
+run signoff/dac_array.toml --only drc,lvs,pex` on commit a43278b. The planted
+layout fault (`tests/faults/vb_contact_one_end.patch`, a VB contact at one end
+of each grid row only) was applied to a copy of the tree and fails LVS there
+with six floating VB gates. Note that the extraction puts 278 µm² of junction
+area on the source of one dummy finger M3L (drain, source and body all on
+VSSL), the trap named in the project's tool notes, so the merged extraction
+must not trust that device's junctions.

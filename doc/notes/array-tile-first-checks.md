@@ -1,0 +1,15 @@
+# First checks of the cell tile
+
+The first runs of the tile script (`make layout`, then `signoff run
+signoff/dac_array.toml --only drc,lvs,pex`) found the faults below. Each was
+fixed in `layout/dac_array.py`, and no rule or deck was changed. The run on
+commit 24870ca passed DRC and LVS.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS: VDDL pieces with 380 pfet bodies on nets of their own | each logic rail reached only its own metal4 line, and the lines of one tile were never joined | one metal3 line at each tile edge joins every VSSL line, one at the other edge every VDDL line |
+| LVS: COM open in the binary tiles; metal1 spacing at the end of the second COM strap at weight 4 | the two COM straps were linked at 3 µm each side of the middle, beyond the short straps of the small weights | links 0.6 µm from the middle, inside every weight's straps |
+| LVS: OUTP and OUTN shorted | with the links moved, the via stack of a small weight's output strap landed on a COM link | output via stack at least 1.5 µm from the middle, the strap drawn out to it |
+| metal2 and via1 spacing in the channels (224 and 37 errors) | via pads 0.38 µm tall on tracks 0.5 µm apart left 0.12 µm between neighbouring tracks, and a column could land 0.3 µm from a drop of its own net | tracks 0.52 µm apart; a column that lands next to its own net's drop joins it in metal2 with no second via1 |
+| metal3 spacing in the NS fan | one tile's NS riser started one fan track above another cell's grid bus, 0.6 µm apart with 0.5 µm pads | the riser's track is put two tracks above that bus's track |
+| no metal3 column left for QC | the columns were kept clear of every metal2 drop of a group's top row, which leaves no room in a flop | the nets with a column take a group's lowest tracks, so only drops to still lower tracks can pass a column's via |
