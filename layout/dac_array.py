@@ -693,10 +693,13 @@ def draw_group(tile, group, y0, columns, rank, rows_needed):
     draw_row(cell, group.layout_b, y_b, group.kinds[0], pad_b, False)
     draw_row(cell, group.layout_t, y_t, group.kinds[1], pad_t, True)
 
-    # drops onto the tracks
+    # drops onto the tracks; tracks and drops are narrow between their pads, which keeps the
+    # coupling between neighbouring drops and tracks down
     for net, y in track_y.items():
         xs = [p[1] for p in group.points if p[0] == net] + ([columns[net]] if net in columns else [])
-        cell.rect("m1", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
+        cell.rect("m1", min(xs), y - 0.1, max(xs), y + 0.1)
+        for x in xs:
+            cell.box("m1", x, y, 0.32)
     for net, x, side, what, width in group.points:
         y = track_y.get(net)
         if side == "bottom":
@@ -708,7 +711,7 @@ def draw_group(tile, group, y0, columns, rank, rows_needed):
         elif y is not None:
             y_pad = pad_t if what == "gate" else y_t + width / 2
             cell.via(x, y_pad, 0, 2)
-            cell.wire("m2", x, y, x, y_pad, 0.38)
+            cell.wire("m2", x, y, x, y_pad, 0.38 if abs(y_pad - y) < 1.0 else 0.2)
             cell.via(x, y, 1, 2)
     for net, x in columns.items():
         y = track_y[net]
