@@ -661,18 +661,19 @@ def plan_columns(tile, groups, fixed):
     return chosen, wanted, rank
 
 
-def draw_row(cell, layout, y0, kind, pad_y, top):
+def draw_row(cell, layout, y0, kind, top):
+    """A row of chains with a poly pad for every gate on the channel side. A long gate reaches its
+    pad through a neck no wider than the pad, which keeps its poly over the field small."""
     for chain in layout:
         width = chain["width"]
         gaps = [logic_gap(length) for length in chain["lengths"]]
-        if top:
-            row(cell, chain["x0"], y0, kind, width, chain["lengths"], gaps, below=y0 - pad_y + 0.165)
-        else:
-            row(cell, chain["x0"], y0, kind, width, chain["lengths"], gaps,
-                above=pad_y + 0.165 - y0 - width)
-        for x, _, _ in chain["gates"]:
-            cell.box("poly", x, pad_y, 0.33)
-            cell.box("pc", x, pad_y, 0.17)
+        row(cell, chain["x0"], y0, kind, width, chain["lengths"], gaps)
+        pad = y0 - 0.4 if top else y0 + width + 0.4
+        for x, _, length in chain["gates"]:
+            neck = min(length, 0.33) / 2
+            cell.rect("poly", x - neck, pad, x + neck, y0 if top else y0 + width)
+            cell.box("poly", x, pad, 0.33)
+            cell.box("pc", x, pad, 0.17)
 
 
 def draw_group(tile, group, y0, columns, rank, rows_needed):
@@ -690,8 +691,8 @@ def draw_group(tile, group, y0, columns, rank, rows_needed):
     y_t = first + (count - 1) * TRACK + 0.95
     pad_t = y_t - 0.4
     y_rail = y_t + group.w_top + TAP_SPACE
-    draw_row(cell, group.layout_b, y_b, group.kinds[0], pad_b, False)
-    draw_row(cell, group.layout_t, y_t, group.kinds[1], pad_t, True)
+    draw_row(cell, group.layout_b, y_b, group.kinds[0], False)
+    draw_row(cell, group.layout_t, y_t, group.kinds[1], True)
 
     # drops onto the tracks; tracks and drops are narrow between their pads, which keeps the
     # coupling between neighbouring drops and tracks down
@@ -703,8 +704,9 @@ def draw_group(tile, group, y0, columns, rank, rows_needed):
     for net, x, side, what, width in group.points:
         y = track_y.get(net)
         if side == "bottom":
-            low = pad_b - 0.165 if what == "gate" else y_b + width
-            high = y + 0.165 if y is not None else pad_b + 0.165
+            pad = y_b + width + 0.4
+            low = pad - 0.165 if what == "gate" else y_b + width
+            high = y + 0.165 if y is not None else pad + 0.165
             cell.rect("li", x - 0.085, low, x + 0.085, high)
             if y is not None:
                 cell.box("mcon", x, y, 0.17)
