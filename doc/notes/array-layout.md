@@ -139,30 +139,30 @@ at code 128 and at most 0.14 LSB at a two-tone code.
 ## Wiring
 
 The figures below come from the C-only extraction of `signoff run
-signoff/dac_array.toml --only drc,lvs,pex` on the layout of commit a43278b,
+signoff/dac_array.toml --only drc,lvs,pex` on the layout of commit eeb8bea,
 read with `python3 -m nahanni.wiring build/signoff/dac_array/netlists/dac_array.spice`
 and `python3 -m nahanni.tile_wiring build/signoff/dac_array/netlists/dac_array.spice --table`.
 The first drawn array's figures are those of commit 58335af (the note on cell
-logic too weak for its drawn wiring). The array carries 5.0 pF of wiring in
+logic too weak for its drawn wiring). The array carries 4.9 pF of wiring in
 all, against 25.5 pF.
 
 | Net | First drawn array (fF) | Tile (fF) |
 |---|---|---|
 | switch gate SP, SN, weight 16 | 71.3, 69.2 | 5.5, 5.5 |
 | switch gate SP, SN, weight 1 | | 0.6, 0.6 |
-| multiplexer output (YP, YN then, XP, XN now) | 38.1, 31.6 | 6.3, 6.3 |
+| multiplexer output (YP, YN then, XP, XN now) | 38.1, 31.6 | 6.2, 6.2 |
 | driver input stage output x | 73.4, 67.3 | (gone) |
 | driver footer node f | 79.7, 106.0 | (gone) |
-| dummy slice node, weight 16 and weight 1 | | 0.7, 6.0 |
-| retiming flop inner nets m, mb, s, t | | 4.2 to 6.7 |
-| QC, QA, QAN, QB, QBN | | 5.7, 6.3, 4.4, 4.3, 5.1 |
-| WCKB | | 3.7 |
+| dummy slice node, weight 16 and weight 1 | | 0.7, 5.8 |
+| flop inner nets m, mb, s, t | | 3.6 to 5.7 |
+| QC, QA, QAN, QB, QBN | | 5.4, 5.8, 4.2, 4.0, 4.7 |
+| WCKB | | 3.3 |
 | multiplexer stack nodes na, nb, pa, pb | | 0.2 to 0.3 |
-| LO, LOB | 697, 715 | 329, 329 |
-| WCK | 462 | 170 |
+| LO, LOB | 697, 715 | 307, 305 |
+| WCK | 462 | 160 |
 | OUTP, OUTN | 229, 242 | 119, 121 |
 | VB, VCAS | 439, 361 | 439, 160 |
-| data line inside the array | 18 | 3.2 to 3.7 |
+| data line inside the array | 18 | 3.0 to 3.4 |
 | COM, weight 16 and weight 1 | 11 | 15.7, 2.6 |
 | NS | 111 to 158 | 36 to 139 |
 
@@ -186,19 +186,20 @@ A and P as the extraction gives them. A switch gate is held to its fingers at
 
 | Row | Budget | Drawn | Status |
 |---|---|---|---|
-| worst inner logic net (`wiring.inner_max_ff`) | at most 10 fF | 6.73 fF (flop C's t) | met |
-| worst inner net against its device load (`wiring.inner_ratio_max`) | at most 0.333 | 1.87 (QCN) | missed, 304 of 589 inner nets over |
+| worst inner logic net (`wiring.inner_max_ff`) | at most 10 fF | 6.18 fF (XP) | met |
+| worst inner net against its device load (`wiring.inner_ratio_max`) | at most 0.333 | 1.75 (QC) | missed, 266 of 589 inner nets over |
 | worst switch gate against its fingers (`wiring.switch_ratio_max`) | at most 0.333 | 0.38 (weight 1) | missed at weight 1 only, 0.22 to 0.25 at the other weights |
-| LO, LOB, WCK (`wiring.lo_ff`, `lob_ff`, `wck_ff`) | at most 500 fF each | 329, 329, 170 | met |
+| LO, LOB, WCK (`wiring.lo_ff`, `lob_ff`, `wck_ff`) | at most 500 fF each | 307, 305, 160 | met |
 
 The nets that meet their third are the multiplexer stack nodes, XP and XN
-(0.19), the dummy nodes (0.12 to 0.19) and the flops' mb (0.30 to 0.32). The
-note on the tile's wiring budget gives the causes of the misses.
+(0.18), the dummy nodes (0.11 to 0.19), the flops' mb (0.25 to 0.27) and t in
+the retiming flops (0.31 to 0.33). The note on the tile's wiring budget gives
+the causes of the misses.
 
 ## Checks
 
 DRC (Magic's full rules and the kit's KLayout deck) and LVS pass in `signoff
-run signoff/dac_array.toml --only drc,lvs,pex` on commit a43278b. The planted
+run signoff/dac_array.toml --only drc,lvs,pex` on commit eeb8bea. The planted
 layout fault (`tests/faults/vb_contact_one_end.patch`, a VB contact at one end
 of each grid row only) was applied to a copy of the tree and fails LVS there
 with six floating VB gates. Note that the extraction puts 278 µm² of junction
