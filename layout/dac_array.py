@@ -477,7 +477,6 @@ def draw_drivers(tile, top, inner, switch):
             tile.dummy_contacts.append((view, m_contacts, y_m + wm))
         tile.driver_top = y_m + wm
         tile.driver_rows = (y_n, wn, y_p, wp)
-        tile.driver_end = end
 
     # centre taps, wells and the supply lines over the rows
     y_n, wn, y_p, wp = tile.driver_rows

@@ -2,10 +2,11 @@
 
 The array is drawn by `layout/dac_array.py` (`make layout`), which writes Magic
 cells and `build/layout/dac_array.gds`. Every device is put at coordinates the
-script chooses for it by name; the script reads the cell netlist that `make
+script chooses for it by name. The script reads the cell netlist that `make
 netlist` writes only for the sizes (W, L, nf, m), computes every pitch and
 spacing from them, and stops if a netlist device is not drawn or a drawn one is
-missing. `make layout-plot` draws `doc/plots/dac_array_layout.png`.
+missing. Note that the two halves of the stack must keep equal finger lengths
+for M3 and M4, whose drain contacts line up. `make layout-plot` draws `doc/plots/dac_array_layout.png`.
 
 ![dac_array](../plots/dac_array_layout.png)
 
@@ -74,7 +75,8 @@ that neighbours share a rail. The capture flop is drawn mirrored, so that QC
 leaves it on the side where the retiming flops take it.
 
 Only the supplies, LO, LOB, WCK, the data line, VB, VCAS, NS, OUTP and OUTN
-cross a tile's edge, all on the buses below or on the data column.
+cross a tile's edge: on the buses in the table below, on the data column at
+the top and on the NS riser at the bottom.
 
 | Bus (metal4) | Width (µm) | Where in the tile |
 |---|---|---|
