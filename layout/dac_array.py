@@ -213,9 +213,10 @@ def finger(device, kind=None, body=None):
 
 # shared diffusion
 
-def row(view, x0, y0, kind, width, lengths, gaps, below=0.13, above=0.13):
+def row(view, x0, y0, kind, width, lengths, gaps, below=0.13, above=0.13, bare=()):
     """Gates on one diffusion from x0, each gap the distance from a contact centre to the
-    next gate edge; returns the contact and gate centres."""
+    next gate edge; returns the contact and gate centres. The contacts numbered in bare are left
+    out, for a node that only joins the two devices on either side of it."""
     contacts, gates = [x0 + 0.17], []
     for length, gap in zip(lengths, gaps):
         left = contacts[-1] + gap
@@ -224,7 +225,9 @@ def row(view, x0, y0, kind, width, lengths, gaps, below=0.13, above=0.13):
         contacts.append(left + length + gap)
     end = contacts[-1] + 0.17
     view.rect("ndiff" if kind == "n" else "pdiff", x0, y0, end, y0 + width)
-    for x in contacts:
+    for k, x in enumerate(contacts):
+        if k in bare:
+            continue
         view.rect("ndc" if kind == "n" else "pdc", x - 0.085, y0 + 0.06, x + 0.085, y0 + width - 0.06)
         view.rect("li", x - 0.085, y0 - 0.02, x + 0.085, y0 + width + 0.02)
     return contacts, gates, end
@@ -528,7 +531,8 @@ SUPPLIES = ("VDDL", "VSSL")
 
 
 def chains(devices, order, kind):
-    """Consecutive devices share a contact where their nets meet and their widths agree."""
+    """Consecutive devices share a contact where their nets meet, and where their widths differ
+    only if both contacts are wide enough for the diffusion to step between them."""
     groups = []
     for name, side in order:
         device = devices.take(name)
@@ -539,7 +543,8 @@ def chains(devices, order, kind):
         item = (device, left, device["s"] if side == "d" else device["d"])
         if groups:
             last = groups[-1][-1]
-            if last[2] == left and finger(last[0]) == finger(device):
+            steps = min(logic_gap(last[0]["l"]), logic_gap(device["l"])) >= 0.3
+            if last[2] == left and (finger(last[0]) == finger(device) or steps):
                 groups[-1].append(item)
                 continue
         groups.append([item])
@@ -561,8 +566,11 @@ def layout_strip(chain_list, x0):
             gates.append((contacts[-1] + gap + device["l"] / 2, device["g"], device["l"]))
             contacts.append(contacts[-1] + 2 * gap + device["l"])
         nets = [chain[0][1]] + [right for _, _, right in chain]
+        widths = [finger(d) for d, _, _ in chain]
+        heights = [max(widths[max(k - 1, 0):k + 1]) for k in range(len(contacts))]
         placed.append({"x0": x, "contacts": list(zip(contacts, nets)), "gates": gates,
-                       "width": finger(chain[0][0]), "lengths": [d["l"] for d, _, _ in chain]})
+                       "widths": widths, "heights": heights, "width": max(widths),
+                       "lengths": [d["l"] for d, _, _ in chain]})
         x = contacts[-1] + 0.17 + DIFF_SPACE
     return placed, x - DIFF_SPACE - x0
 
@@ -583,29 +591,29 @@ class Group:
         self.points = []
         for side, layout in (("bottom", self.layout_b), ("top", self.layout_t)):
             for chain in layout:
-                for x, net in chain["contacts"]:
+                for (x, net), height in zip(chain["contacts"], chain["heights"]):
                     if net not in SUPPLIES:
-                        self.points.append((net, x, side, "contact", chain["width"]))
+                        self.points.append((net, x, side, "contact", height))
                 for x, net, _ in chain["gates"]:
                     self.points.append((net, x, side, "gate", chain["width"]))
         self.nets = {p[0] for p in self.points}
 
 
-def track_rows(group, columns, priority):
-    """Left-edge packing of the group's nets onto channel tracks, the nets with a metal3 column
-    first and lowest, so that no metal2 drop of the top row passes a column's via."""
+def track_rows(group, spans, priority):
+    """Left-edge packing of the group's nets onto channel tracks. A net with a metal3 column keeps
+    its track over the whole span of its pins in every group, wherever its column lands, and takes
+    the lowest tracks, so that no metal2 drop of the top row passes a column's via."""
     pins = {}
     for net, x, *_ in group.points:
         pins.setdefault(net, []).append(x)
-    for net, x in columns.items():
-        pins.setdefault(net, []).append(x)
-    routed = {net: xs for net, xs in pins.items() if len(xs) > 1}
+    routed = {net: xs for net, xs in pins.items() if len(xs) > 1 or net in spans}
     rows, assignment = [], {}
-    for tier in (sorted((n for n in routed if n in columns), key=priority),
-                 sorted((n for n in routed if n not in columns), key=lambda n: (min(routed[n]), n))):
+    for tier in (sorted((n for n in routed if n in spans), key=priority),
+                 sorted((n for n in routed if n not in spans), key=lambda n: (min(routed[n]), n))):
         base = len(rows)
         for net in tier:
-            low, high = min(routed[net]) - 0.16, max(routed[net]) + 0.16
+            xs = routed[net] + list(spans.get(net, ()))
+            low, high = min(xs) - 0.16, max(xs) + 0.16
             for k in range(base, len(rows)):
                 if all(high + 0.2 < a or b + 0.2 < low for a, b in rows[k]):
                     rows[k].append((low, high))
@@ -625,62 +633,87 @@ def passing_drops(group, assignment, net):
 
 
 def plan_columns(tile, groups, fixed):
-    """Column x of every net that joins groups or leaves the logic, as near its pins as the
-    drops and the other columns allow."""
+    """Column x of every net that joins groups or leaves the logic: inside the span of its pins,
+    clear of the drops that pass its track and of the other columns."""
     where = {}
     for group in groups:
         for net in group.nets:
             where.setdefault(net, []).append(group)
     wanted = {net: found for net, found in where.items() if len(found) > 1 or net in OUTSIDE}
     rank = {net: (net not in fixed, -len(wanted[net]), net) for net in wanted}
-    chosen = {}
+    spans = {}
     for net, found in wanted.items():
-        pins = [p[1] for group in found for p in group.points if p[0] == net]
-        chosen[net] = fixed.get(net, sum(pins) / len(pins))
+        xs = [p[1] for group in found for p in group.points if p[0] == net] + \
+            ([fixed[net]] if net in fixed else [])
+        spans[net] = (min(xs), max(xs))
+    # a column that finds no room inside its span widens the span, and the tracks are packed again
     candidates = [EDGE + 0.3 + 0.05 * k for k in range(int((tile.width - 2 * EDGE - 0.6) / 0.05) + 1)]
-    for _ in range(4):
-        rows = {group.name: track_rows(group, {n: chosen[n] for n in group.nets if n in wanted},
+    for _ in range(len(wanted)):
+        rows = {group.name: track_rows(group, {n: spans[n] for n in group.nets if n in wanted},
                                        rank.get)[0] for group in groups}
-        placed = {}
+        chosen, widened = dict(fixed), False
         for net in sorted(wanted, key=rank.get):
-            if net in fixed:
-                placed[net] = fixed[net]
+            if net in chosen:
                 continue
             drops = [x for group in wanted[net] for x in passing_drops(group, rows[group.name], net)]
             pins = [p[1] for group in wanted[net] for p in group.points if p[0] == net]
             target = sum(pins) / len(pins)
+            low, high = spans[net]
             free = [x for x in candidates if all(abs(x - d) >= 0.6 for d in drops)
-                    and all(abs(x - other) >= 0.9 for other in placed.values())]
+                    and all(abs(x - other) >= 0.9 for other in chosen.values())]
             if not free:
                 sys.exit(f"no metal3 column left for {net}")
-            placed[net] = min(free, key=lambda x: abs(x - target))
-        if placed == chosen:
+            inside = [x for x in free if low <= x <= high]
+            chosen[net] = min(inside or free, key=lambda x: abs(x - target))
+            if not inside:
+                spans[net] = (min(low, chosen[net]), max(high, chosen[net]))
+                widened = True
+        if not widened:
             break
-        chosen = placed
-    return chosen, wanted, rank
+    else:
+        sys.exit("the metal3 columns found no stable place")
+    return chosen, wanted, rank, spans
 
 
-def draw_row(cell, layout, y0, kind, top):
-    """A row of chains with a poly pad for every gate on the channel side. A long gate reaches its
-    pad through a neck no wider than the pad, which keeps its poly over the field small."""
+def draw_row(cell, layout, y0, kind, top, bare):
+    """A row of chains. The diffusion steps to the wider neighbour's width inside a contact,
+    0.1 um clear of the narrower gate. Every gate has a poly pad on the channel side, reached
+    through a neck no wider than the pad, which keeps a long gate's poly over the field small."""
+    diffusion, contact = ("ndiff", "ndc") if kind == "n" else ("pdiff", "pdc")
     for chain in layout:
-        width = chain["width"]
-        gaps = [logic_gap(length) for length in chain["lengths"]]
-        row(cell, chain["x0"], y0, kind, width, chain["lengths"], gaps)
-        pad = y0 - 0.4 if top else y0 + width + 0.4
-        for x, _, length in chain["gates"]:
+        xs = [x for x, _ in chain["contacts"]]
+        widths, heights = chain["widths"], chain["heights"]
+        pad = y0 - 0.4 if top else y0 + chain["width"] + 0.4
+        edges = []
+        for (x, _, length), width in zip(chain["gates"], widths):
+            cell.rect("poly", x - length / 2, y0 - 0.13, x + length / 2, y0 + width + 0.13)
+            cell.rect(diffusion, x - length / 2, y0, x + length / 2, y0 + width)
             neck = min(length, 0.33) / 2
             cell.rect("poly", x - neck, pad, x + neck, y0 if top else y0 + width)
             cell.box("poly", x, pad, 0.33)
             cell.box("pc", x, pad, 0.17)
+            edges.append((x - length / 2, x + length / 2))
+        for k, ((x, net), height) in enumerate(zip(chain["contacts"], heights)):
+            left = edges[k - 1][1] if k > 0 else x - 0.17
+            right = edges[k][0] if k < len(edges) else x + 0.17
+            beside = [widths[j] for j in (k - 1, k) if 0 <= j < len(widths)]
+            cell.rect(diffusion, left, y0, right, y0 + min(beside))
+            if height > min(beside):
+                low = left + 0.1 if k > 0 and widths[k - 1] < height else left
+                high = right - 0.1 if k < len(widths) and widths[k] < height else right
+                cell.rect(diffusion, low, y0, high, y0 + height)
+            if net in bare:
+                continue
+            cell.rect(contact, x - 0.085, y0 + 0.06, x + 0.085, y0 + height - 0.06)
+            cell.rect("li", x - 0.085, y0 - 0.02, x + 0.085, y0 + height + 0.02)
 
 
-def draw_group(tile, group, y0, columns, rank, rows_needed):
+def draw_group(tile, group, y0, columns, rank, spans, rows_needed):
     """One logic group on the rail at y0; returns the y of its top rail and of its rows."""
     cell = tile.cell
     y_b = y0 + 0.42 + TAP_SPACE
     pad_b = y_b + group.w_bottom + 0.4
-    assignment, count = track_rows(group, columns, rank.get)
+    assignment, count = track_rows(group, {net: spans[net] for net in columns}, rank.get)
     for net, x in columns.items():
         if any(abs(x - d) < 0.6 for d in passing_drops(group, assignment, net)):
             sys.exit(f"group {group.name}: a metal2 drop passes the column of {net}")
@@ -690,8 +723,13 @@ def draw_group(tile, group, y0, columns, rank, rows_needed):
     y_t = first + (count - 1) * TRACK + 0.95
     pad_t = y_t - 0.4
     y_rail = y_t + group.w_top + TAP_SPACE
-    draw_row(cell, group.layout_b, y_b, group.kinds[0], False)
-    draw_row(cell, group.layout_t, y_t, group.kinds[1], True)
+    counts = {}
+    for net, *_ in group.points:
+        counts[net] = counts.get(net, 0) + 1
+    bare = {net for net, _, _, what, _ in group.points
+            if what == "contact" and counts[net] == 1 and net not in columns}
+    draw_row(cell, group.layout_b, y_b, group.kinds[0], False, bare)
+    draw_row(cell, group.layout_t, y_t, group.kinds[1], True, bare)
 
     # drops onto the tracks; tracks and drops are narrow between their pads, which keeps the
     # coupling between neighbouring drops and tracks down
@@ -702,6 +740,8 @@ def draw_group(tile, group, y0, columns, rank, rows_needed):
             cell.box("m1", x, y, 0.32)
     for net, x, side, what, width in group.points:
         y = track_y.get(net)
+        if net in bare:
+            continue
         if side == "bottom":
             pad = y_b + width + 0.4
             low = pad - 0.165 if what == "gate" else y_b + width
@@ -730,9 +770,9 @@ def draw_group(tile, group, y0, columns, rank, rows_needed):
             if net in SUPPLIES:
                 cell.rect("li", x - 0.085, y0 + 0.2, x + 0.085, y_b)
     for chain in group.layout_t:
-        for x, net in chain["contacts"]:
+        for (x, net), height in zip(chain["contacts"], chain["heights"]):
             if net in SUPPLIES:
-                cell.rect("li", x - 0.085, y_t + chain["width"], x + 0.085, y_rail + 0.2)
+                cell.rect("li", x - 0.085, y_t + height, x + 0.085, y_rail + 0.2)
     return y_rail, (y_b, y_t), count
 
 
@@ -759,7 +799,7 @@ def draw_tile(subcircuits, weight, width, rows_needed):
               for k, (name, bottom, upper) in enumerate(GROUPS)]
     devices.take("XM1")  # its units are in the grid
     devices.check()
-    chosen, wanted, rank = plan_columns(tile, groups, {net: x for net, (x, _) in entries.items()})
+    chosen, wanted, rank, spans = plan_columns(tile, groups, {net: x for net, (x, _) in entries.items()})
 
     # dummy fingers up to the first rail, then the groups on alternating rails
     y = driver_top + 0.35
@@ -770,7 +810,7 @@ def draw_tile(subcircuits, weight, width, rows_needed):
     counts = {}
     for group in groups:
         columns = {net: chosen[net] for net in group.nets if net in wanted}
-        y_next, (y_b, y_t), counts[group.name] = draw_group(tile, group, y, columns, rank,
+        y_next, (y_b, y_t), counts[group.name] = draw_group(tile, group, y, columns, rank, spans,
                                                             rows_needed.get(group.name, 0))
         if group.flipped:
             cell.rect("nwell", 0, y - 0.4, tile.width, y_b + group.w_bottom + 0.6)
