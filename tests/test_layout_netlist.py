@@ -48,17 +48,27 @@ def test_device_not_drawn_fails():
         layout.draw_tile(subcircuits(text), 16, 18.8, {})
 
 
-def test_wider_device_widens_its_row():
+def test_larger_device_grows_its_row():
     cells = subcircuits()
-    narrow = layout.Group(layout.Devices(cells, 16), *layout.GROUPS[0], False, 18.8)
+    small = layout.Group(layout.Devices(cells, 16), *layout.GROUPS[0], False, 18.8)
     text = CASE.read_text().replace("XMAN2 Y S na VSSL sky130_fd_pr__nfet_01v8 L=0.15 W=1.26",
-                                    "XMAN2 Y S na VSSL sky130_fd_pr__nfet_01v8 L=0.5 W=2.52")
-    wide = layout.Group(layout.Devices(subcircuits(text), 16), *layout.GROUPS[0], False, 18.8)
-    assert wide.w_bottom == pytest.approx(2.52)
-    assert wide.span > narrow.span + 0.3
+                                    "XMAN2 Y S na VSSL sky130_fd_pr__nfet_01v8 L=2 W=2.52")
+    large = layout.Group(layout.Devices(subcircuits(text), 16), *layout.GROUPS[0], False, 18.8)
+    assert large.w_bottom == pytest.approx(2.52)
+    assert large.span > small.span + 1.0
 
 
 def test_logic_on_the_wrong_body_fails():
     text = CASE.read_text().replace("XMAN1 na A VSSL VSSL", "XMAN1 na A VSSL VSS")
     with pytest.raises(SystemExit, match="body"):
         layout.draw_tile(subcircuits(text), 16, 18.8, {})
+
+
+def test_mixed_widths_step_inside_one_diffusion():
+    text = CASE.read_text().replace("XMAN1 na A VSSL VSSL sky130_fd_pr__nfet_01v8 L=0.15 W=1.26",
+                                    "XMAN1 na A VSSL VSSL sky130_fd_pr__nfet_01v8 L=0.15 W=2.52")
+    group = layout.Group(layout.Devices(subcircuits(text), 16), *layout.GROUPS[0], False, 18.8)
+    assert len(group.bottom) == 1
+    chain = group.layout_b[0]
+    assert chain["heights"][:3] == pytest.approx([2.52, 2.52, 1.26])
+    assert chain["width"] == pytest.approx(2.52)
