@@ -14,12 +14,12 @@ for M3 and M4, whose drain contacts line up. `make layout-plot` draws `doc/plots
 
 The 255 unit current sources (M1, one 3 µm finger at L = 2) sit in a 16 by
 16 grid with a ring of dummies, 18 by 18 places at 3.6 µm by 10.2 µm. The
-nineteen cell tiles stand side by side above it, 18.8 µm wide and 50.6 µm
+nineteen cell tiles stand side by side above it, 18.8 µm wide and 55.4 µm
 tall, in the row order below. The grid is centred under the row, and each
 cell's NS node is carried from its units to the middle of its tile over a fan
 of metal2 tracks. Where a tile's NS riser would stand over another cell's
 grid bus, its fan track is put two tracks above that bus's track, so the two
-metal3 lines never meet. The array covers 357.2 µm by 253.6 µm, 90,593 µm²,
+metal3 lines never meet. The array covers 357.2 µm by 258.4 µm, 92,315 µm²,
 against 338,410 µm² for the first drawn array.
 
 ## The tile
@@ -63,8 +63,11 @@ contact between two slices in the middle of each row.
 
 **Logic groups.** A group is an n row and a p row of devices on shared
 diffusion, in an order written in the script for each device. Neighbours
-share a contact where their nets meet and their widths agree, and the
-diffusion is broken elsewhere. The rows face each other across a channel of
+share a contact where their nets meet, and the diffusion is broken elsewhere.
+Where two neighbours differ in width, as in the multiplexer stacks (2.52 µm
+outer and 1.68 µm inner devices), the diffusion steps to the wider one inside
+the shared contact, 0.1 µm clear of the narrower gate. A stack node that only
+joins the two devices beside it (na, nb, pa, pb) is drawn without a contact. The rows face each other across a channel of
 metal1 tracks. The bottom row reaches the tracks in li1 and the top row in
 metal2, so the drops of the two rows never meet whatever their order. Tracks
 are packed from the left, and a track spans only the pins of its net. The
@@ -141,26 +144,26 @@ at code 128 and at most 0.14 LSB at a two-tone code.
 ## Wiring
 
 The figures below come from the C-only extraction of `signoff run
-signoff/dac_array.toml --only drc,lvs,pex` on the layout of commit eeb8bea,
+signoff/dac_array.toml --only drc,lvs,pex` on the layout of commit 24bd96a,
 read with `python3 -m nahanni.wiring build/signoff/dac_array/netlists/dac_array.spice`
 and `python3 -m nahanni.tile_wiring build/signoff/dac_array/netlists/dac_array.spice --table`.
 The first drawn array's figures are those of commit 58335af (the note on cell
-logic too weak for its drawn wiring). The array carries 4.9 pF of wiring in
+logic too weak for its drawn wiring). The array carries 5.0 pF of wiring in
 all, against 25.5 pF.
 
 | Net | First drawn array (fF) | Tile (fF) |
 |---|---|---|
-| switch gate SP, SN, weight 16 | 71.3, 69.2 | 5.5, 5.5 |
+| switch gate SP, SN, weight 16 | 71.3, 69.2 | 5.3, 5.3 |
 | switch gate SP, SN, weight 1 | | 0.6, 0.6 |
-| multiplexer output (YP, YN then, XP, XN now) | 38.1, 31.6 | 6.2, 6.2 |
+| multiplexer output (YP, YN then, XP, XN now) | 38.1, 31.6 | 6.5, 6.5 |
 | driver input stage output x | 73.4, 67.3 | (gone) |
 | driver footer node f | 79.7, 106.0 | (gone) |
-| dummy slice node, weight 16 and weight 1 | | 0.7, 5.8 |
-| flop inner nets m, mb, s, t | | 3.6 to 5.7 |
-| QC, QA, QAN, QB, QBN | | 5.4, 5.8, 4.2, 4.0, 4.7 |
+| dummy slice node, weight 16 and weight 1 | | 0.6, 5.5 |
+| flop inner nets m, mb, s, t | | 3.6 to 5.9 |
+| QC, QA, QAN, QB, QBN | | 5.3, 6.1, 4.7, 4.4, 5.1 |
 | WCKB | | 3.3 |
-| multiplexer stack nodes na, nb, pa, pb | | 0.2 to 0.3 |
-| LO, LOB | 697, 715 | 307, 305 |
+| multiplexer stack nodes na, nb, pa, pb | | 0.2 |
+| LO, LOB | 697, 715 | 323, 315 |
 | WCK | 462 | 160 |
 | OUTP, OUTN | 229, 242 | 119, 121 |
 | VB, VCAS | 439, 361 | 439, 160 |
@@ -188,20 +191,22 @@ A and P as the extraction gives them. A switch gate is held to its fingers at
 
 | Row | Budget | Drawn | Status |
 |---|---|---|---|
-| worst inner logic net (`wiring.inner_max_ff`) | at most 10 fF | 6.18 fF (XP) | met |
-| worst inner net against its device load (`wiring.inner_ratio_max`) | at most 0.333 | 1.75 (QC) | missed, 266 of 589 inner nets over |
-| worst switch gate against its fingers (`wiring.switch_ratio_max`) | at most 0.333 | 0.38 (weight 1) | missed at weight 1 only, 0.22 to 0.25 at the other weights |
-| LO, LOB, WCK (`wiring.lo_ff`, `lob_ff`, `wck_ff`) | at most 500 fF each | 307, 305, 160 | met |
+| worst inner logic net (`wiring.inner_max_ff`) | at most 10 fF | 6.53 fF (XN) | met |
+| worst inner net against its device load (`wiring.inner_ratio_max`) | at most 0.333 | 1.74 (QC) | missed, 285 of 589 inner nets over |
+| worst switch gate against its fingers (`wiring.switch_ratio_max`) | at most 0.333 | 0.37 (weight 1) | missed at weight 1 only, 0.20 to 0.23 at the other weights |
+| LO, LOB, WCK (`wiring.lo_ff`, `lob_ff`, `wck_ff`) | at most 500 fF each | 323, 315, 160 | met |
 
-The nets that meet their third are the multiplexer stack nodes, XP and XN
-(0.18), the dummy nodes (0.11 to 0.19), the flops' mb (0.25 to 0.27) and t in
-the retiming flops (0.31 to 0.33). The note on the tile's wiring budget gives
+The nets that meet their third are the multiplexer stack nodes (0.05 to
+0.09), XP and XN (0.21), the dummy nodes (0.11 to 0.19), the flops' mb (0.25
+to 0.28) and t in retiming flop A (0.31). The note on the tile's wiring budget gives
 the causes of the misses.
 
 ## Checks
 
 DRC (Magic's full rules and the kit's KLayout deck) and LVS pass in `signoff
-run signoff/dac_array.toml --only drc,lvs,pex` on commit eeb8bea. The planted
+run signoff/dac_array.toml --only drc,lvs,pex` on commit 24bd96a, with the
+cell sizes of the cell branch merged in (multiplexers at 2.52 and 1.68 µm,
+slice pull-ups at 0.64 µm). The planted
 layout fault (`tests/faults/vb_contact_one_end.patch`, a VB contact at one end
 of each grid row only) was applied to a copy of the tree and fails LVS there
 with six floating VB gates. Note that the extraction puts 278 µm² of junction
