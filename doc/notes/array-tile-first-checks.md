@@ -13,3 +13,12 @@ commit 24870ca passed DRC and LVS.
 | metal2 and via1 spacing in the channels (224 and 37 errors) | via pads 0.38 µm tall on tracks 0.5 µm apart left 0.12 µm between neighbouring tracks, and a column could land 0.3 µm from a drop of its own net | tracks 0.52 µm apart; a column that lands next to its own net's drop joins it in metal2 with no second via1 |
 | metal3 spacing in the NS fan | one tile's NS riser started one fan track above another cell's grid bus, 0.6 µm apart with 0.5 µm pads | the riser's track is put two tracks above that bus's track |
 | no metal3 column left for QC | the columns were kept clear of every metal2 drop of a group's top row, which leaves no room in a flop | the nets with a column take a group's lowest tracks, so only drops to still lower tracks can pass a column's via |
+
+The cell branch's sizes (multiplexers at 2.52 and 1.68 µm, commit 9c9312f)
+stopped the script twice more before the run of commit 24bd96a passed.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| the script stopped: a metal2 drop passes the QA column | the columns were placed and the tracks packed in turn, and with the wider multiplexers the two did not settle in four rounds | a column net's track is reserved over the span of all its pins, so the packing no longer depends on where the column lands |
+| the script stopped: no column left for QB inside its span | the drops and the other columns left no room between QB's pins | a column that finds no room inside its span may land outside it; its span is widened and the tracks are packed again |
+| na, nb, pa and pb at 1.0 to 1.6 fF, four times their wiring with the earlier sizes | the rows broke the diffusion wherever two neighbours differed in width, so each stack node became two contacts joined on a track | the diffusion steps inside the shared contact, and a node that joins only its two devices has no contact; the nodes are at 0.2 fF |
