@@ -198,16 +198,15 @@ A and P as the extraction gives them. A switch gate is held to its fingers at
 
 The nets that meet their third are the multiplexer stack nodes (0.05 to
 0.09), XP and XN (0.21), the dummy nodes (0.11 to 0.19), the flops' mb (0.25
-to 0.28) and t in retiming flop A (0.31). The note on the tile's wiring budget gives
-the causes of the misses.
+to 0.28) and t in retiming flop A (0.31). The note on the tile's wiring
+budget gives the causes of the misses.
 
 ## Checks
 
 DRC (Magic's full rules and the kit's KLayout deck) and LVS pass in `signoff
 run signoff/dac_array.toml --only drc,lvs,pex` on commit 24bd96a, with the
 cell sizes of the cell branch merged in (multiplexers at 2.52 and 1.68 µm,
-slice pull-ups at 0.64 µm). The planted
-layout fault (`tests/faults/vb_contact_one_end.patch`, a VB contact at one end
+slice pull-ups at 0.64 µm). The planted layout fault (`tests/faults/vb_contact_one_end.patch`, a VB contact at one end
 of each grid row only) was applied to a copy of the tree and fails LVS there
 with six floating VB gates. Note that the extraction puts 278 µm² of junction
 area on the source of one dummy finger M3L (drain, source and body all on
