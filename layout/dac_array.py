@@ -260,9 +260,6 @@ class Tile:
         self.buses.setdefault(net, []).append((y1, y2))
 
 
-STACK = ("XM2", "XM3P", "XM3N", "XM4P", "XM4N")
-
-
 def draw_stack(tile):
     """Cascode, output cascodes and switches from the bottom up, P half on the left as the mirror
     image of the N half; returns the height of the switch row's top."""
@@ -330,7 +327,7 @@ def draw_stack(tile):
 
     # VDD bar across both halves, contacted in the middle
     half = weight * (lb + 2 * DENSE) + 0.34
-    cell.rect("poly", xc - inner + xc - half, vdd - 0.15, inner + half, vdd + 0.15)
+    cell.rect("poly", 2 * xc - inner - half, vdd - 0.15, inner + half, vdd + 0.15)
     cell.box("poly", xc, vdd, 0.33)
     cell.box("pc", xc, vdd, 0.17)
     cell.via(xc, vdd, 0, 4)
@@ -348,8 +345,7 @@ def draw_stack(tile):
         tile.bus(net, y1, y2)
     for view, suffix in ((cell, "N"), (Mirror(cell, xc), "P")):
         contacts4, _, end4 = row(view, inner, yb, "n", wb, [lb] * weight, [DENSE] * weight, below=0.45)
-        contacts3, _, end3 = row(view, inner, yc, "n", wc, [lc] * weight, [DENSE] * weight,
-                                 above=0.53)
+        contacts3, _, _ = row(view, inner, yc, "n", wc, [lc] * weight, [DENSE] * weight, above=0.53)
         for k, x in enumerate(contacts4):
             if k % 2 == 0:
                 view.rect("li", x - 0.085, out - 0.165, x + 0.085, yb)
@@ -681,7 +677,6 @@ def draw_row(cell, layout, y0, kind, top, bare):
     through a neck no wider than the pad, which keeps a long gate's poly over the field small."""
     diffusion, contact = ("ndiff", "ndc") if kind == "n" else ("pdiff", "pdc")
     for chain in layout:
-        xs = [x for x, _ in chain["contacts"]]
         widths, heights = chain["widths"], chain["heights"]
         pad = y0 - 0.4 if top else y0 + chain["width"] + 0.4
         edges = []
