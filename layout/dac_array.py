@@ -28,6 +28,7 @@ TRACK = 0.52
 DIFF_SPACE = 0.27
 TAP_SPACE = 0.31
 EDGE = 1.0
+DENSE_EDGE = 0.15
 
 ORDER = ["nwell", "isosub", "ndiff", "pdiff", "psd", "nsd", "poly", "ndc", "pdc", "psc", "nsc",
          "pc", "li", "mcon", "m1", "v1", "m2", "v2", "m3", "v3", "m4"]
@@ -492,33 +493,15 @@ def draw_drivers(tile, top, inner, switch):
 # written here, with a channel of metal1 tracks between them. The bottom row reaches the tracks
 # in li1 and the top row in metal2, so that their drops never meet.
 
-# (device, terminal on the left): d or s
-FLOP_N = [("MTN", "d"), ("MFN", "d"), ("MIN", "s"), ("MSN", "d"), ("MKN", "d"), ("MQN", "s"),
-          ("MON", "d"), ("MRN", "s")]
-FLOP_P = [("MTP", "s"), ("MFP", "d"), ("MKP", "s"), ("MSP", "d"), ("MIP", "d"), ("MRP", "s"),
-          ("MQP", "d"), ("MOP", "s")]
-MUX_N = [("XMP", "MAN1", "s"), ("XMP", "MAN2", "s"), ("XMP", "MBN2", "d"), ("XMP", "MBN1", "d"),
+# (instance, device, terminal on the left): d or s. Flop B's outputs come down on the left and
+# flop A's on the right, so each multiplexer input sits on the side of the flop that drives it.
+MUX_N = [("XMP", "MBN1", "s"), ("XMP", "MBN2", "s"), ("XMP", "MAN2", "d"), ("XMP", "MAN1", "d"),
          ("XMN", "MBN1", "s"), ("XMN", "MBN2", "s"), ("XMN", "MAN2", "d"), ("XMN", "MAN1", "d")]
-MUX_P = [("XMP", "MAP1", "s"), ("XMP", "MAP2", "s"), ("XMP", "MBP2", "d"), ("XMP", "MBP1", "d"),
+MUX_P = [("XMP", "MBP1", "s"), ("XMP", "MBP2", "s"), ("XMP", "MAP2", "d"), ("XMP", "MAP1", "d"),
          ("XMN", "MBP1", "s"), ("XMN", "MBP2", "s"), ("XMN", "MAP2", "d"), ("XMN", "MAP1", "d")]
 
-
-def flop(instance, order):
-    return [(f"{instance}/X{device}", side) for device, side in order]
-
-
-def mirrored(order):
-    """The same row read from the right."""
-    return [(name, "s" if side == "d" else "d") for name, side in reversed(order)]
-
-
-# from the drivers up: multiplexers, retiming flops B and A, capture flop with the WCK inverter
 GROUPS = [
     ("mux", [(f"{i}/X{d}", s) for i, d, s in MUX_N], [(f"{i}/X{d}", s) for i, d, s in MUX_P]),
-    ("retime_b", flop("XFB", FLOP_P), flop("XFB", FLOP_N)),
-    ("retime_a", flop("XFA", FLOP_N), flop("XFA", FLOP_P)),
-    # Q of the capture flop on the left, over the D inputs of the retiming flops
-    ("capture", mirrored([("XMWP", "s")] + flop("XFC", FLOP_P)), mirrored([("XMWN", "s")] + flop("XFC", FLOP_N))),
 ]
 
 # nets that leave the logic for a bus, the data line or a driver
@@ -628,19 +611,21 @@ def passing_drops(group, assignment, net):
             if side == "top" and other != net and other in assignment and assignment[other] < row_of]
 
 
-def plan_columns(tile, groups, fixed):
+def plan_columns(tile, groups, fixed, avoid=(), first=(), extra=None):
     """Column x of every net that joins groups or leaves the logic: inside the span of its pins,
-    clear of the drops that pass its track and of the other columns."""
+    clear of the drops that pass its track, of the places in avoid and of the other columns."""
     where = {}
     for group in groups:
         for net in group.nets:
             where.setdefault(net, []).append(group)
     wanted = {net: found for net, found in where.items() if len(found) > 1 or net in OUTSIDE}
-    rank = {net: (net not in fixed, -len(wanted[net]), net) for net in wanted}
+    extra = extra or {}
+    wanted.update({net: where.get(net, []) for net in list(fixed) + list(extra)})
+    rank = {net: (net not in first, net not in fixed, -len(wanted[net]), net) for net in wanted}
     spans = {}
     for net, found in wanted.items():
         xs = [p[1] for group in found for p in group.points if p[0] == net] + \
-            ([fixed[net]] if net in fixed else [])
+            ([fixed[net]] if net in fixed else []) + extra.get(net, [])
         spans[net] = (min(xs), max(xs))
     # a column that finds no room inside its span widens the span, and the tracks are packed again
     candidates = [EDGE + 0.3 + 0.05 * k for k in range(int((tile.width - 2 * EDGE - 0.6) / 0.05) + 1)]
@@ -652,7 +637,8 @@ def plan_columns(tile, groups, fixed):
             if net in chosen:
                 continue
             drops = [x for group in wanted[net] for x in passing_drops(group, rows[group.name], net)]
-            pins = [p[1] for group in wanted[net] for p in group.points if p[0] == net]
+            drops += list(avoid)
+            pins = [p[1] for group in wanted[net] for p in group.points if p[0] == net] or [tile.centre]
             target = sum(pins) / len(pins)
             low, high = spans[net]
             free = [x for x in candidates if all(abs(x - d) >= 0.6 for d in drops)
@@ -771,13 +757,413 @@ def draw_group(tile, group, y0, columns, rank, spans, rows_needed):
     return y_rail, (y_b, y_t), count
 
 
+# Flops and the WCK inverter at standard-cell density. A dense group is an n row and a p row
+# across a gap that holds two pad lanes, L beside the n row and U beside the p row. A pair that
+# shares its gate stands on one vertical poly, neighbours share their diffusion where their nets
+# meet, and the inner nets run in li1 along the lanes. The clock pair of each flop is joined on a
+# metal1 line and a metal2 line in the middle of the gap, between the lanes.
+
+GAP = 1.65
+PAD_GAP = 0.265
+STEP_GAP = 0.2
+LANE = 0.32
+LINE_M1 = 0.69
+LINE_M2 = 1.09
+
+# (n device, p device, n terminal on the left, p terminal on the left, pad) in the flop's own
+# order, D on the left. A pad is "split" for a pair with two gates, or a lane, or a lane and the
+# side of a long gate it sits at.
+FLOP_CHAINS = [
+    [("MTN", "MTP", "d", "s", "split"), ("MFN", "MFP", "d", "d", ("L", 1)), ("MIN", "MIP", "s", "s", "U"),
+     ("MSN", "MSP", "d", "s", "split"), ("MKN", "MKP", "d", "d", ("L", 1)), ("MQN", "MQP", "s", "s", "U")],
+    [("MRN", "MRP", "d", "d", None), ("MON", "MOP", "s", "s", "L")],
+]
+WCK_CHAIN = [("XMWN", "XMWP", "s", "s", "U")]
+
+# inner routing of a flop by (chain, contact or gate): li1 on a lane, poly between two gates with
+# only contacts between them, metal1 on a lane where a strap stands in the way
+FLOP_LI = [("U", ("c", 0, 1), ("g", 0, 2)), ("L", ("g", 0, 1), ("c", 0, 3)),
+           ("U", ("c", 0, 4), ("g", 0, 5)), ("L", ("g", 0, 4), ("c", 0, 6))]
+FLOP_POLY = [(("g", 0, 5), ("g", 1, 0))]
+FLOP_M1 = [("L", ("c", 0, 6), ("g", 1, 1))]
+# clock pads: CK on the n gate of S and the p gate of T, CKB on the n gate of T and the p gate of S
+FLOP_CK = [(0, 3, "n"), (0, 0, "p")]
+FLOP_CKB = [(0, 0, "n"), (0, 3, "p")]
+
+
+class Frame:
+    """Local group coordinates (n row at the bottom, x from a chosen origin) in a tile cell."""
+
+    def __init__(self, cell, x0, sign, y0, flip_height=None):
+        self.cell, self.x0, self.sign, self.y0, self.flip = cell, x0, sign, y0, flip_height
+
+    def x(self, x):
+        return self.x0 + self.sign * x
+
+    def y(self, y):
+        return self.y0 + (self.flip - y if self.flip is not None else y)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.cell.rect(layer, self.x(x1), self.y(y1), self.x(x2), self.y(y2))
+
+    def box(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def via(self, x, y, bottom, top):
+        self.cell.via(self.x(x), self.y(y), bottom, top)
+
+
+def dense_chains(devices, prefix, spec, start=0.0):
+    """Chains of gate columns from x = start in local coordinates: contacts and gates with their
+    nets, widths and positions."""
+    placed = []
+    x = start
+    for chain_spec in spec:
+        gates = []
+        for n_name, p_name, n_side, p_side, pad in chain_spec:
+            pair = []
+            for name, kind, side in ((n_name, "n", n_side), (p_name, "p", p_side)):
+                device = devices.take(prefix + name)
+                finger(device, kind, "VSSL" if kind == "n" else "VDDL")
+                if device["nf"] != 1:
+                    sys.exit(f"{prefix}{name} has nf={device['nf']}; the logic rows draw one finger a device")
+                left = device[side]
+                pair.append((device, left, device["s"] if side == "d" else device["d"]))
+            if pair[0][0]["l"] != pair[1][0]["l"]:
+                sys.exit(f"{prefix}{n_name} and {p_name} differ in length and cannot share a gate column")
+            gates.append({"n": pair[0], "p": pair[1], "pad": pad, "l": pair[0][0]["l"],
+                          "shared": pair[0][0]["g"] == pair[1][0]["g"]})
+        nets = {}
+        for kind in ("n", "p"):
+            row_nets = [gates[0][kind][1]]
+            for k, gate in enumerate(gates):
+                if k and gate[kind][1] != gates[k - 1][kind][2]:
+                    sys.exit(f"{prefix}: {gates[k - 1][kind][0]['name']} and {gate[kind][0]['name']} share no net")
+                row_nets.append(gate[kind][2])
+            nets[kind] = row_nets
+        contacts = []
+        for k, (n_net, p_net) in enumerate(zip(nets["n"], nets["p"])):
+            if n_net == "VSSL" and p_net == "VDDL":
+                role = "supply"
+            elif n_net == p_net and n_net not in SUPPLIES:
+                role = "strap"
+            else:
+                sys.exit(f"{prefix}: contact {k} joins {n_net} and {p_net}")
+            beside = [gates[j] for j in (k - 1, k) if 0 <= j < len(gates)]
+            widths = {kind: [finger(g[kind][0]) for g in beside] for kind in ("n", "p")}
+            contacts.append({"net": n_net, "role": role, "widths": widths,
+                             "step": any(len(set(w)) > 1 for w in widths.values())})
+
+        # side gaps: wider beside a strap where the gate has its pad at the gate, and at a step
+        def side(gate, contact):
+            gap = DENSE
+            if gate["pad"] and gate["l"] < 0.6 and contact["role"] == "strap":
+                gap = PAD_GAP
+            return max(gap, STEP_GAP) if contact["step"] else gap
+
+        contacts[0]["x"] = x + 0.17
+        for k, gate in enumerate(gates):
+            left = contacts[k]["x"] + side(gate, contacts[k])
+            gate["x"] = left + gate["l"] / 2
+            contacts[k + 1]["x"] = left + gate["l"] + side(gate, contacts[k + 1])
+        for k, contact in enumerate(contacts):
+            contact["left"] = gates[k - 1]["x"] + gates[k - 1]["l"] / 2 if k else contact["x"] - 0.17
+            contact["right"] = gates[k]["x"] - gates[k]["l"] / 2 if k < len(gates) else contact["x"] + 0.17
+        placed.append({"gates": gates, "contacts": contacts})
+        x = contacts[-1]["x"] + 0.17 + DIFF_SPACE
+    return placed
+
+
+class DenseGroup:
+    """One dense group: its chains in local x, its rows and lanes in local y."""
+
+    def __init__(self, name, parts, flipped):
+        self.name, self.parts, self.flipped = name, parts, flipped
+        chains = [chain for part in parts for chain in part["chains"]]
+        self.wn = max(finger(g["n"][0]) for c in chains for g in c["gates"])
+        self.wp = max(finger(g["p"][0]) for c in chains for g in c["gates"])
+        self.ntop = 0.42 + TAP_SPACE + self.wn
+        self.yp = self.ntop + GAP
+        self.height = self.yp + self.wp + TAP_SPACE
+        self.lane = {"L": self.ntop + LANE, "U": self.yp - LANE}
+        self.line = {"m1": self.ntop + LINE_M1, "m2": self.ntop + LINE_M2}
+
+    def extent(self):
+        xs = [part["x0"] + part["sign"] * (c["x"] + d) for part in self.parts for chain in part["chains"]
+              for c in chain["contacts"] for d in (-0.17, 0.17)]
+        return min(xs), max(xs)
+
+
+def band(group, kind, width):
+    """y range of a device of this width, aligned at the gap edge of its row."""
+    if kind == "n":
+        return group.ntop - width, group.ntop
+    return group.yp, group.yp + width
+
+
+def pad_place(group, gate, kind):
+    """(x, lane) of the pad that a gate column gives its n or p gate, or None."""
+    pad = gate["pad"]
+    if pad is None:
+        return None
+    if pad == "split":
+        return gate["x"], "L" if kind == "n" else "U"
+    lane, toward = pad if isinstance(pad, tuple) else (pad, 0)
+    x = gate["x"]
+    if toward and gate["l"] >= 0.6:
+        x += toward * (gate["l"] / 2 - 0.25)
+    return x, lane
+
+
+def draw_dense_chain(group, view, chain):
+    for gate in chain["gates"]:
+        x, length = gate["x"], gate["l"]
+        wn, wp = finger(gate["n"][0]), finger(gate["p"][0])
+        n_low, n_high = band(group, "n", wn)
+        p_low, p_high = band(group, "p", wp)
+        view.rect("ndiff", x - length / 2, n_low, x + length / 2, n_high)
+        view.rect("pdiff", x - length / 2, p_low, x + length / 2, p_high)
+        if gate["shared"]:
+            view.rect("poly", x - length / 2, n_low - 0.13, x + length / 2, p_high + 0.13)
+        else:
+            view.rect("poly", x - length / 2, n_low - 0.13, x + length / 2, group.lane["L"] + 0.165)
+            view.rect("poly", x - length / 2, group.lane["U"] - 0.165, x + length / 2, p_high + 0.13)
+        places = {pad_place(group, gate, kind) for kind in ("n", "p")} - {None}
+        for px, lane in places:
+            y = group.lane[lane]
+            view.rect("poly", px - 0.135, y - 0.165, px + 0.135, y + 0.165)
+            view.box("pc", px, y, 0.17)
+            view.rect("li", px - 0.085, y - 0.165, px + 0.085, y + 0.165)
+
+    for contact in chain["contacts"]:
+        x, left, right = contact["x"], contact["left"], contact["right"]
+        for kind, layer, cut in (("n", "ndiff", "ndc"), ("p", "pdiff", "pdc")):
+            widths = contact["widths"][kind]
+            narrow = min(widths)
+            low, high = band(group, kind, narrow)
+            view.rect(layer, left, low, right, high)
+            if len(widths) == 2 and widths[0] != widths[1]:
+                wide = max(widths)
+                w_low, w_high = band(group, kind, wide)
+                if widths[0] > widths[1]:
+                    view.rect(layer, left, w_low, right - 0.1, w_high)
+                else:
+                    view.rect(layer, left + 0.1, w_low, right, w_high)
+            elif len(widths) == 1:
+                w_low, w_high = band(group, kind, widths[0])
+                view.rect(layer, left, w_low, right, w_high)
+            view.rect(cut, x - 0.085, low + 0.06, x + 0.085, high - 0.06)
+        n_low, n_high = band(group, "n", min(contact["widths"]["n"]))
+        p_low, p_high = band(group, "p", min(contact["widths"]["p"]))
+        if contact["role"] == "strap":
+            view.rect("li", x - 0.085, n_low - 0.02, x + 0.085, p_high + 0.02)
+        else:
+            # the supply contacts reach the rails; wide li keeps its enclosure off the lanes
+            view.rect("li", x - 0.165, 0.2, x + 0.165, n_high - 0.06)
+            view.rect("li", x - 0.165, p_low + 0.06, x + 0.165, group.height + 0.2)
+
+
+def locate(chains, ref):
+    what, chain, k = ref
+    return chains[chain]["contacts" if what == "c" else "gates"][k]
+
+
+def ref_x(group, chains, ref):
+    item = locate(chains, ref)
+    return item["x"] if ref[0] == "c" else pad_place(group, item, "n")[0]
+
+
+def shift(chains, dx):
+    for chain in chains:
+        for item in chain["contacts"] + chain["gates"]:
+            item["x"] += dx
+        for contact in chain["contacts"]:
+            contact["left"] += dx
+            contact["right"] += dx
+
+
+def flop_part(devices, instance, anchor, x_anchor, sign, inverter=False):
+    """One flop as a part of a dense group, D on the left in its own order; the contact named by
+    anchor ("D" or "Q") is put at x_anchor, and sign -1 mirrors it. The capture flop carries the
+    WCK inverter on its D side, WCKB next to the T gates."""
+    chains = dense_chains(devices, f"{instance}/X", FLOP_CHAINS)
+    extra = []
+    if inverter:
+        extra = dense_chains(devices, "", [WCK_CHAIN])
+        shift(extra, -(extra[-1]["contacts"][-1]["x"] + 0.17 + DIFF_SPACE))
+    local = chains[0]["contacts"][0]["x"] if anchor == "D" else chains[1]["contacts"][0]["x"]
+    return {"instance": instance, "flop": chains, "inverter": extra, "sign": sign,
+            "x0": x_anchor - sign * local}
+
+
+def part_extent(part):
+    xs = [part["x0"] + part["sign"] * (c["x"] + d) for chain in part["flop"] + part["inverter"]
+          for c in chain["contacts"] for d in (-0.17, 0.17)]
+    return min(xs), max(xs)
+
+
+class DenseGroup:
+    """A dense group of flop parts: rows and lanes in local y, n row at the bottom."""
+
+    def __init__(self, name, parts, flipped, lines):
+        self.name, self.parts, self.flipped, self.lines = name, parts, flipped, lines
+        chains = [chain for part in parts for chain in part["flop"] + part["inverter"]]
+        self.wn = max(finger(g["n"][0]) for c in chains for g in c["gates"])
+        self.wp = max(finger(g["p"][0]) for c in chains for g in c["gates"])
+        self.ntop = 0.42 + TAP_SPACE + self.wn
+        self.yp = self.ntop + GAP
+        self.height = self.yp + self.wp + TAP_SPACE
+        self.lane = {"L": self.ntop + LANE, "U": self.yp - LANE}
+        self.line = {"m1": self.ntop + LINE_M1, "m2": self.ntop + LINE_M2}
+
+
+def frame(tile, group, y0, x0=0.0, sign=1):
+    return Frame(tile.cell, x0, sign, y0, group.height + 0.42 if group.flipped else None)
+
+
+def clock_net(part, chain, k, kind):
+    return part["flop"][chain]["gates"][k][kind][0]["g"]
+
+
+def dense_clock_pads(group, part):
+    """(net, x in the tile, lane) of every clock pad of a part."""
+    pads = []
+    for chain, k, kind in FLOP_CK + FLOP_CKB:
+        x, lane = pad_place(group, part["flop"][chain]["gates"][k], kind)
+        pads.append((clock_net(part, chain, k, kind), part["x0"] + part["sign"] * x, lane))
+    for chain in part["inverter"]:
+        for gate in chain["gates"]:
+            x, lane = pad_place(group, gate, "n")
+            pads.append((gate["n"][0]["g"], part["x0"] + part["sign"] * x, lane))
+    return pads
+
+
+def draw_dense_group(tile, group, y0, columns, outputs):
+    """Draws a dense group on the rail at y0 and returns the next rail's y. outputs maps a flop
+    output net to its column x; it is jogged there in metal2 over the p row."""
+    cell = tile.cell
+    lines = {layer: [] for layer in group.lines}
+    for part in group.parts:
+        view = frame(tile, group, y0, part["x0"], part["sign"])
+        for chain in part["flop"] + part["inverter"]:
+            draw_dense_chain(group, view, chain)
+        chains = part["flop"]
+        for lane, start, end in FLOP_LI:
+            xs = [ref_x(group, chains, ref) for ref in (start, end)]
+            y = group.lane[lane]
+            view.rect("li", min(xs) - 0.085, y - 0.085, max(xs) + 0.085, y + 0.085)
+        for start, end in FLOP_POLY:
+            xs = [locate(chains, ref)["x"] for ref in (start, end)]
+            y = group.lane["U"]
+            view.rect("poly", min(xs), y - 0.1, max(xs), y + 0.1)
+        for lane, start, end in FLOP_M1:
+            xs = [ref_x(group, chains, ref) for ref in (start, end)]
+            y = group.lane[lane]
+            for x in xs:
+                view.box("mcon", x, y, 0.17)
+            view.rect("m1", min(xs) - 0.115, y - 0.145, max(xs) + 0.115, y + 0.145)
+        for chain in part["inverter"]:
+            for contact in chain["contacts"]:
+                if contact["role"] == "strap":
+                    layer = next(layer for layer, net in group.lines.items() if net == contact["net"])
+                    view.box("mcon", contact["x"], group.line[layer], 0.17)
+                    view.box("m1", contact["x"], group.line[layer], 0.23, 0.29)
+                    lines[layer].append(part["x0"] + part["sign"] * contact["x"])
+    whole = frame(tile, group, y0)
+    for net, x, lane in [pad for part in group.parts for pad in dense_clock_pads(group, part)]:
+        layer = next(layer for layer, line_net in group.lines.items() if line_net == net)
+        dense_pad_to_line(group, whole, x, lane, layer)
+        lines[layer].append(x)
+
+    # clock lines and their columns
+    ends = {}
+    for layer, net in group.lines.items():
+        y = group.line[layer]
+        xs = lines[layer]
+        if net in columns:
+            x = columns[net]
+            xs.append(x)
+            whole.via(x, y, int(layer[1]), 3)
+            ends.setdefault(net, []).append(whole.y(y))
+        whole.rect(layer, min(xs) - 0.115, y - 0.07, max(xs) + 0.115, y + 0.07)
+
+    # flop outputs: a metal2 jog over the p row at one of two heights, then the column
+    straps = {}
+    for part in group.parts:
+        for contact in part["flop"][1]["contacts"]:
+            if contact["net"] in outputs:
+                straps[contact["net"]] = part["x0"] + part["sign"] * contact["x"]
+    levels = (group.yp + 0.22, group.yp + 0.7)
+    plan = output_levels(straps, outputs)
+    for net, level in plan.items():
+        x, column = straps[net], outputs[net]
+        y = levels[level]
+        whole.box("mcon", x, y, 0.17)
+        whole.via(x, y, 1, 2)
+        whole.rect("m2", min(x, column) - 0.07, y - 0.07, max(x, column) + 0.07, y + 0.07)
+        whole.via(column, y, 2, 3)
+        ends.setdefault(net, []).append(whole.y(y))
+
+    whole.rect("nwell", 0, group.yp - 0.25, tile.width, group.height + 0.42 + 0.4)
+    return y0 + group.height, ends
+
+
+def output_levels(straps, columns):
+    """Two heights for the output jogs, such that no jog passes another net's via at its height."""
+    nets = sorted(straps)
+    for choice in range(2 ** len(nets)):
+        levels = {net: (choice >> k) & 1 for k, net in enumerate(nets)}
+        fine = True
+        for net in nets:
+            low, high = sorted((straps[net], columns[net]))
+            for other in nets:
+                if other == net or levels[other] != levels[net]:
+                    continue
+                o_low, o_high = sorted((straps[other], columns[other]))
+                if not (high + 0.5 < o_low or o_high + 0.5 < low):
+                    fine = False
+        if fine:
+            return levels
+    sys.exit(f"no two heights hold the output jogs {nets}")
+
+
+def dense_pad_to_line(group, view, x, lane, layer):
+    y = group.lane[lane]
+    line = group.line[layer]
+    view.box("mcon", x, y, 0.17)
+    if layer == "m1":
+        view.rect("m1", x - 0.115, min(y - 0.145, line), x + 0.115, max(y + 0.145, line))
+    else:
+        view.via(x, y, 1, 2)
+        view.rect("m2", x - 0.1, min(y, line), x + 0.1, max(y, line))
+
+
+def dense_groups(devices, width):
+    """Retiming flops B (left, mirrored) and A (right) on one diffusion that shares QC in the middle
+    of the tile, and above them the capture flop, mirrored, with its Q over that contact."""
+    middle = width / 2
+    retime = DenseGroup("retime", [flop_part(devices, "XFB", "D", middle, -1),
+                                   flop_part(devices, "XFA", "D", middle, 1)], True,
+                        {"m1": "LOB", "m2": "LO"})
+    capture = DenseGroup("capture", [flop_part(devices, "XFC", "Q", middle, -1, inverter=True)], False,
+                         {"m1": "WCKB", "m2": "WCK"})
+    return retime, capture
+
+
 def spine(tile, net):
     return 0.45 if net == "VSSL" else tile.width - 0.45
 
 
-def draw_rail(tile, y, kind):
+def draw_rail(tile, y, kind, passes=()):
+    """A tap strip on its rail. Where an li1 net passes the rail, the strip's li1 and contacts
+    stop short of it and its metal1 runs on over it."""
     net = "VSSL" if kind == "n" else "VDDL"
-    tap_strip(tile.cell, 0.2, tile.width - 0.2, y, kind)
+    edges = [0.2] + [e for x in sorted(passes) for e in (x - 0.3, x + 0.3)] + [tile.width - 0.2]
+    for x1, x2 in zip(edges[::2], edges[1::2]):
+        tap_strip(tile.cell, x1, x2, y, kind)
+    for x in passes:
+        tile.cell.rect("m1", x - 0.3, y, x + 0.3, y + 0.42)
     tile.cell.via(spine(tile, net), y + 0.21, 1, 4)
     tile.bus(net, y + 0.21 - 0.3, y + 0.21 + 0.3)
 
@@ -792,28 +1178,62 @@ def draw_tile(subcircuits, weight, width, rows_needed):
     driver_top, iso_bottom, entries = draw_drivers(tile, top, inner, switch)
     groups = [Group(devices, name, bottom, upper, k % 2 == 1, width)
               for k, (name, bottom, upper) in enumerate(GROUPS)]
+    retime, capture = dense_groups(devices, width)
     devices.take("XM1")  # its units are in the grid
     devices.check()
-    chosen, wanted, rank, spans = plan_columns(tile, groups, {net: x for net, (x, _) in entries.items()})
 
-    # dummy fingers up to the first rail, then the groups on alternating rails
+    # the flop outputs drop onto the multiplexer tracks under their gates; D lands on the capture
+    # flop's D contact and WCK over its S gate
+    mux = groups[0]
+    straps = {contact["net"]: part["x0"] + part["sign"] * contact["x"]
+              for part in retime.parts for contact in part["flop"][1]["contacts"]}
+    flop_c = capture.parts[0]
+    d_x = flop_c["x0"] + flop_c["sign"] * flop_c["flop"][0]["contacts"][0]["x"]
+    s_x = flop_c["x0"] + flop_c["sign"] * flop_c["flop"][0]["gates"][3]["x"]
+    fixed = {net: x for net, (x, _) in entries.items()}
+    fixed.update({"D": d_x, "WCK": s_x})
+    avoid = [x for part in retime.parts for net, x, _ in dense_clock_pads(retime, part)
+             if net == retime.lines["m2"]]
+    chosen, wanted, rank, spans = plan_columns(tile, groups, fixed, avoid, first=set(entries),
+                                               extra={net: [straps[net]] for net in ("QA", "QAN", "QB", "QBN")})
+    outputs = {net: chosen[net] for net in ("QA", "QAN", "QB", "QBN")}
+
+    # dummy fingers up to the first rail, the multiplexers, then the dense groups
     y = driver_top + 0.35
     for view, contacts, y_top in tile.dummy_contacts:
         for x in contacts:
             view.rect("li", x - 0.085, y_top, x + 0.085, y + 0.2)
     draw_rail(tile, y, "n")
     counts = {}
-    for group in groups:
-        columns = {net: chosen[net] for net in group.nets if net in wanted}
-        y_next, (y_b, y_t), counts[group.name] = draw_group(tile, group, y, columns, rank, spans,
-                                                            rows_needed.get(group.name, 0))
-        if group.flipped:
-            cell.rect("nwell", 0, y - 0.4, tile.width, y_b + group.w_bottom + 0.6)
-        else:
-            cell.rect("nwell", 0, y_t - 0.6, tile.width, y_next + 0.82)
-        y = y_next
-        draw_rail(tile, y, "n" if group.flipped else "p")
+    columns = {net: chosen[net] for net in mux.nets if net in wanted}
+    y_next, (y_b, y_t), counts[mux.name] = draw_group(tile, mux, y, columns, rank, spans,
+                                                      rows_needed.get(mux.name, 0))
+    cell.rect("nwell", 0, y_t - 0.6, tile.width, y_next + 0.82)
+    y = y_next
+    draw_rail(tile, y, "p")
+    middle = tile.width / 2
+    y_retime = y
+    y, ends = draw_dense_group(tile, retime, y, chosen, outputs)
+    for net, found in ends.items():
+        tile.column_ends.setdefault(net, []).extend(found)
+    draw_rail(tile, y, "n", passes=[middle])
+    y_capture = y
+    y, ends = draw_dense_group(tile, capture, y, chosen, {})
+    for net, found in ends.items():
+        tile.column_ends.setdefault(net, []).extend(found)
+    draw_rail(tile, y, "p")
     cell.rect("isosub", 0, iso_bottom, tile.width, y + 0.62)
+
+    # QC straight up in li1 from the shared D contact of flops A and B to Q of the capture flop
+    low = frame(tile, retime, y_retime).y(retime.ntop - retime.wn)
+    high = frame(tile, capture, y_capture).y(capture.ntop - capture.wn)
+    cell.rect("li", middle - 0.085, low, middle + 0.085, high)
+
+    # D from its column onto the capture flop's D contact, over the p row
+    y_d = frame(tile, capture, y_capture).y(capture.yp + capture.wp / 2)
+    cell.box("mcon", d_x, y_d, 0.17)
+    cell.via(d_x, y_d, 1, 3)
+    tile.column_ends.setdefault("D", []).append(y_d)
 
     # every supply line of the tile joined by a metal3 spine at its edge
     for net in SUPPLIES:
@@ -865,6 +1285,9 @@ def tile_width(subcircuits):
         for k, (name, bottom, upper) in enumerate(GROUPS):
             group = Group(devices, name, bottom, upper, k % 2 == 1, 0.0)
             need = max(need, group.span + 2 * EDGE)
+        for group in dense_groups(devices, 0.0):
+            for part in group.parts:
+                need = max(need, 2 * max(abs(x) for x in part_extent(part)) + 2 * DENSE_EDGE)
     return round(need + 0.05, 1)
 
 

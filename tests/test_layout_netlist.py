@@ -65,8 +65,8 @@ def test_logic_on_the_wrong_body_fails():
 
 
 def test_mixed_widths_step_inside_one_diffusion():
-    text = CASE.read_text().replace("XMAN1 na A VSSL VSSL sky130_fd_pr__nfet_01v8 L=0.15 W=1.26",
-                                    "XMAN1 na A VSSL VSSL sky130_fd_pr__nfet_01v8 L=0.15 W=2.52")
+    text = CASE.read_text().replace("XMBN1 nb B VSSL VSSL sky130_fd_pr__nfet_01v8 L=0.15 W=1.26",
+                                    "XMBN1 nb B VSSL VSSL sky130_fd_pr__nfet_01v8 L=0.15 W=2.52")
     group = layout.Group(layout.Devices(subcircuits(text), 16), *layout.GROUPS[0], False, 18.8)
     assert len(group.bottom) == 1
     chain = group.layout_b[0]
