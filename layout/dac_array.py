@@ -761,14 +761,13 @@ def draw_group(tile, group, y0, columns, rank, spans, rows_needed):
 # across a gap that holds two pad lanes, L beside the n row and U beside the p row. A pair that
 # shares its gate stands on one vertical poly, neighbours share their diffusion where their nets
 # meet, and the inner nets run in li1 along the lanes. The clock pair of each flop is joined on a
-# metal1 line and a metal2 line in the middle of the gap, between the lanes.
+# metal1 line in the middle of the gap and a metal2 line over the n row.
 
-GAP = 1.65
+GAP = 1.38
 PAD_GAP = 0.265
 STEP_GAP = 0.2
 LANE = 0.32
 LINE_M1 = 0.69
-LINE_M2 = 1.09
 
 # (n device, p device, n terminal on the left, p terminal on the left, pad) in the flop's own
 # order, D on the left. A pad is "split" for a pair with two gates, or a lane, or a lane and the
@@ -875,26 +874,6 @@ def dense_chains(devices, prefix, spec, start=0.0):
     return placed
 
 
-class DenseGroup:
-    """One dense group: its chains in local x, its rows and lanes in local y."""
-
-    def __init__(self, name, parts, flipped):
-        self.name, self.parts, self.flipped = name, parts, flipped
-        chains = [chain for part in parts for chain in part["chains"]]
-        self.wn = max(finger(g["n"][0]) for c in chains for g in c["gates"])
-        self.wp = max(finger(g["p"][0]) for c in chains for g in c["gates"])
-        self.ntop = 0.42 + TAP_SPACE + self.wn
-        self.yp = self.ntop + GAP
-        self.height = self.yp + self.wp + TAP_SPACE
-        self.lane = {"L": self.ntop + LANE, "U": self.yp - LANE}
-        self.line = {"m1": self.ntop + LINE_M1, "m2": self.ntop + LINE_M2}
-
-    def extent(self):
-        xs = [part["x0"] + part["sign"] * (c["x"] + d) for part in self.parts for chain in part["chains"]
-              for c in chain["contacts"] for d in (-0.17, 0.17)]
-        return min(xs), max(xs)
-
-
 def band(group, kind, width):
     """y range of a device of this width, aligned at the gap edge of its row."""
     if kind == "n":
@@ -924,7 +903,13 @@ def draw_dense_chain(group, view, chain):
         p_low, p_high = band(group, "p", wp)
         view.rect("ndiff", x - length / 2, n_low, x + length / 2, n_high)
         view.rect("pdiff", x - length / 2, p_low, x + length / 2, p_high)
-        if gate["shared"]:
+        if gate["shared"] and length >= 0.6:
+            # a long gate crosses the gap on a neck at its pad, so the lanes pass it over field
+            neck = (pad_place(group, gate, "n") or (x, None))[0]
+            view.rect("poly", x - length / 2, n_low - 0.13, x + length / 2, n_high + 0.13)
+            view.rect("poly", x - length / 2, p_low - 0.13, x + length / 2, p_high + 0.13)
+            view.rect("poly", neck - 0.165, n_high, neck + 0.165, p_low)
+        elif gate["shared"]:
             view.rect("poly", x - length / 2, n_low - 0.13, x + length / 2, p_high + 0.13)
         else:
             view.rect("poly", x - length / 2, n_low - 0.13, x + length / 2, group.lane["L"] + 0.165)
@@ -1015,7 +1000,7 @@ class DenseGroup:
         self.yp = self.ntop + GAP
         self.height = self.yp + self.wp + TAP_SPACE
         self.lane = {"L": self.ntop + LANE, "U": self.yp - LANE}
-        self.line = {"m1": self.ntop + LINE_M1, "m2": self.ntop + LINE_M2}
+        self.line = {"m1": self.ntop + LINE_M1, "m2": self.ntop - self.wn / 2}
 
 
 def frame(tile, group, y0, x0=0.0, sign=1):
@@ -1067,8 +1052,10 @@ def draw_dense_group(tile, group, y0, columns, outputs):
             for contact in chain["contacts"]:
                 if contact["role"] == "strap":
                     layer = next(layer for layer, net in group.lines.items() if net == contact["net"])
-                    view.box("mcon", contact["x"], group.line[layer], 0.17)
-                    view.box("m1", contact["x"], group.line[layer], 0.23, 0.29)
+                    # contacted on lane L, clear of the inverter's own pad on lane U
+                    x, y = contact["x"], group.lane["L"]
+                    view.box("mcon", x, y, 0.17)
+                    view.rect("m1", x - 0.115, y - 0.145, x + 0.115, group.line[layer] + 0.07)
                     lines[layer].append(part["x0"] + part["sign"] * contact["x"])
     whole = frame(tile, group, y0)
     for net, x, lane in [pad for part in group.parts for pad in dense_clock_pads(group, part)]:
