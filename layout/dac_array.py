@@ -346,7 +346,7 @@ def draw_stack(tile):
         tile.bus(net, y1, y2)
     for view, suffix in ((cell, "N"), (Mirror(cell, xc), "P")):
         contacts4, _, end4 = row(view, inner, yb, "n", wb, [lb] * weight, [DENSE] * weight, below=0.45)
-        contacts3, _, _ = row(view, inner, yc, "n", wc, [lc] * weight, [DENSE] * weight, above=0.53)
+        contacts3, _, _ = row(view, inner, yc, "n", wc, [lc] * weight, [DENSE] * weight, above=0.49)
         for k, x in enumerate(contacts4):
             if k % 2 == 0:
                 view.rect("li", x - 0.085, out - 0.165, x + 0.085, yb)
@@ -395,8 +395,8 @@ def draw_drivers(tile, top, inner, switch):
     contacts."""
     cell, devices, weight, xc = tile.cell, tile.devices, tile.weight, tile.centre
     wc, lc = switch
-    bar = (top + 0.2, top + 0.53)
-    y_n = top + 0.88
+    bar = (top + 0.22, top + 0.49)
+    y_n = top + 0.83
     entries = {}
     for view, side in ((cell, "N"), (Mirror(cell, xc), "P")):
         driver = f"XD{side}"
@@ -417,14 +417,14 @@ def draw_drivers(tile, top, inner, switch):
         if len(wn) != 1 or len(wp) != 1 or len(lengths) != 1:
             sys.exit(f"{driver} slices differ in size")
         wn, wp, length = wn.pop(), wp.pop(), lengths.pop()
-        y_p = y_n + wn + 0.8
+        y_p = y_n + wn + 0.7
         roles = slice_roles(weight)
         gaps = [DENSE] * 17
         contacts, gates, end = row(view, inner, y_n, "n", wn, [length] * 17, gaps, above=0.0)
         row(view, inner, y_p, "p", wp, [length] * 17, gaps, below=0.0)
         for x in gates:
             view.rect("poly", x - length / 2, y_n + wn, x + length / 2, y_p)
-        y_in = y_n + wn + 0.4
+        y_in = y_n + wn + 0.33
         view.rect("poly", gates[0] - length / 2, y_in - 0.15, gates[-1] + length / 2, y_in + 0.15)
 
         # sources on a narrow metal1 line along each row, joined at the centre taps; the drain
@@ -441,7 +441,9 @@ def draw_drivers(tile, top, inner, switch):
         x_in = sources[len(sources) // 2]
         view.rect("poly", x_in - 0.17, y_in - 0.165, x_in + 0.17, y_in + 0.165)
         view.box("pc", x_in, y_in, 0.17)
-        view.via(x_in, y_in, 0, 3)
+        view.box("li", x_in, y_in, 0.33, 0.17)
+        view.box("mcon", x_in, y_in, 0.17)
+        view.via(x_in, y_in, 1, 3)
         entries[f"X{side}"] = (view.x(x_in), y_in)
 
         # switch gate bar with its fingers below, dummy bar with its fingers above
