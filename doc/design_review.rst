@@ -195,3 +195,99 @@ that shows the finding is handled, or that it is still open.
      - The balun is retuned for what the die shows through its pad and
        bond wire.
      - ``fixture`` bench, each side's impedance held by project rows
+   * - R20
+     - The switch driver's fall was set by 0.42/12 um footers sinking about
+       2.2 uA a slice, so every femtofarad of drawn wiring became delay and
+       every wiring difference became skew. The drawn switch gates carried
+       70 fF against 26 fF of fingers, and the crossing came 0.5 to 1.1 ns
+       after the LO edge.
+     - high
+     - No long or starved device in the switch path. The multiplexers are
+       three-state inverters whose n and p stacks set the crossing level by
+       their ratio, and each slice is an inverter on one switch finger, so
+       the load per slice is the same in every weight. The cell testbench
+       runs with the drawn tile's wire loads and again with them doubled.
+     - ``cell`` block bench at tt, ss_cold and ff_hot with the tile's wire
+       loads, and at ss_cold and ff_hot with ``cell_wire_scale=2``
+       (design note on the cell that drives its own wiring);
+       ``array_leakage`` at the three corners on the merged extraction
+   * - R21
+     - The 0.42 um pass-gate multiplexers swung only 0.1 to 0.75 V into
+       their drawn wiring at ss_cold, so both switch gates sat near 0 V and
+       no full-scale carrier came out (+17.9 dBc).
+     - high
+     - The multiplexer restores its level, and no pass gate drives a net
+       that leaves its own gate.
+     - ``array_leakage`` at ss_cold on the merged extraction, which prints
+       the drawn array's full-scale carrier (``fullscale_mv``) beside the
+       carrier at code 128
+   * - R22
+     - The layout placed the cell logic from the netlist and gave every net
+       its own track across the row, so inner nets carried 30 to 110 fF and
+       LO and LOB 0.7 pF each.
+     - high
+     - A hand-placed tile with each slice above the switch finger it drives,
+       logic on shared diffusion, and only named nets crossing a tile's
+       edge. The wiring is held by project rows at the budget.
+     - ``wiring`` bench of ``signoff/dac_array.toml`` (rows
+       ``tile_inner_wiring``, ``tile_inner_ratio``, ``tile_switch_ratio``,
+       ``lo_wiring``, ``lob_wiring``, ``wck_wiring``); ``array_leakage``
+   * - R23
+     - Every finger of the extraction was its own device, so the extracted
+       array ran four times slower than the schematic and the rows asked for
+       after extraction were never run on it.
+     - high
+     - Parallel fingers are merged into the schematic's own form
+       (``nahanni/merge.py``), and signoff simulates that netlist as the
+       array's extraction after matching it in LVS.
+     - leakage at tt on the same layout merged and unmerged, the same
+       carrier within 0.04 dB at half the CPU time (design note on the
+       merged extraction); ``array_leakage`` runs on the merged netlist.
+       Moving the whole circuit's rows onto it is still open
+       (``array_in_benches`` in ``signoff/pending``).
+   * - R24
+     - Merging driver slices into one W and nf device puts them in a model
+       bin with negative mobility, and signoff runs ngspice with the model
+       check off.
+     - high
+     - Each group takes the schematic's form for that device (nf for the
+       stack, m at the drawn width elsewhere), and the merging script stops
+       on any merged size that fails a model-checked operating point at tt,
+       ss and ff.
+     - the merging script's own check in every ``make check``;
+       ``tests/test_merge.py``; LVS of the merged netlist
+   * - R25
+     - The die supplies ring through their bond wires at every LO edge, so
+       devices see up to 2.24 V at ff_hot.
+     - medium
+     - Damped on-die decoupling with each die supply within 50 mV of its
+       pin.
+     - ``make stress`` (``runs/stress.md``). Not fixed yet: the decoupling
+       has not been reworked, and ``stress_over_supply`` stays in
+       ``signoff/pending``.
+   * - R26
+     - A damping resistor in series with the only decap would drop 70 to
+       140 mV on each LO edge's charge, and the power items added to more
+       than the plan said.
+     - medium
+     - An undamped low-resistance decap with a separate damping branch, and
+       a power budget of 18 mW at tt with each domain's share printed.
+     - Not built yet. The twotone bench does not print the ripple or the
+       shares, and the supply row is judged on the schematic
+       (``array_in_benches`` in ``signoff/pending``).
+   * - R27
+     - The step limit was named as the first CPU lever, which buys 2 to 5%,
+       and no extracted rate was counted.
+     - medium
+     - LO cycles are the lever, and the merged extraction is counted at its
+       measured rate.
+     - the merged rate in the design note on the merged extraction; each
+       bench's CPU time in the closing note of every change
+   * - R28
+     - The model's IM3 on the exact two-tone envelope (-78 dBc at tt) and
+       the circuit's own IM3 (-68.8 dBc) differ by about 9 dB, so the static
+       fit misses the circuit's largest distortion term.
+     - low
+     - The model bench prints both figures side by side, and the datasheet
+       states the model's reach.
+     - Not done yet (``model_reach`` in ``signoff/pending``)
