@@ -4,7 +4,7 @@ Magic's C-only extraction of the drawn array gives every finger and every
 driver slice its own device, 4851 in all, where the schematic has 1558
 instances with nf or m. We merge the parallel fingers back into the
 schematic's form before simulation, which cuts the array to 1559 devices and
-halves the CPU time of a run with the same carrier figure. `make merged` does
+cuts the CPU time of a run by half or more with the same carrier figure. `make merged` does
 it in two steps:
 
 ```
@@ -93,13 +93,16 @@ schematic, must only be simulated in signoff's mode.
 All runs are on the layout of commit dadba8a. The unmerged runs take Magic's
 netlist, the merged runs the netlist that `make merged` wrote at commit
 aa390d9 (the same netlist as the current script writes). The two tt runs ran
-one after the other on the shared machine, the two ss_cold runs side by side.
+one after the other on the shared machine, the two runs at ss_cold and the
+two at ff_hot side by side.
 
 ```
 signoff sim -D merged= signoff/dac_array.toml leakage --corner tt --out build/leak_unmerged
 signoff sim signoff/dac_array.toml leakage --corner tt --out build/leak_merged
 signoff sim -D merged= signoff/dac_array.toml leakage --corner ss_cold --out build/leak_unmerged_ss
 signoff sim signoff/dac_array.toml leakage --corner ss_cold --out build/leak_merged_ss
+signoff sim -D merged= signoff/dac_array.toml leakage --corner ff_hot --out build/leak_unmerged_ff
+signoff sim signoff/dac_array.toml leakage --corner ff_hot --out build/leak_merged_ff
 ```
 
 The deck runs until 43.21 ns and the LO starts at 1 ns with a 2.481 ns
@@ -112,10 +115,13 @@ whole `signoff sim` command, of which extraction and LVS take about 20 s.
 | tt | merged | 1559 | -28.451 | 9869 | 261.11 | 6.2 | 0.36 | 1.3 |
 | ss_cold | unmerged | 4851 | +17.931 | 2614 | 0.332 | 18.2 | 1.07 | 3.9 |
 | ss_cold | merged | 1559 | +17.906 | 2665 | 0.339 | 7.3 | 0.43 | 1.3 |
+| ff_hot | unmerged | 4851 | -36.493 | 3916 | 261.50 | 23.4 | 1.38 | 3.9 |
+| ff_hot | merged | 1559 | -36.428 | 3909 | 259.11 | 5.3 | 0.31 | 1.3 |
 
-The carrier figures agree within 0.04 dB at both corners, and the unmerged
-ones are those of the last CI run (-28.5 and +17.9 dBc). At ss_cold the choke
-currents of the merged run are 0.9% higher, as expected from the nf form.
+The carrier figures agree within 0.07 dB at every corner, and the unmerged
+ones are those of the last CI run (-28.5, +17.9 and -36.5 dBc). The choke
+currents of the merged runs are 0.9% higher at ss_cold and 0.7% lower at
+ff_hot, as expected from the nf form.
 
 The merged run at tt still takes about 1.2 times the schematic's 4.7
 CPU-minutes for this bench (ngspice alone ran 5.8 minutes merged and 11.7
@@ -123,5 +129,5 @@ unmerged), close to the 5.2 CPU-minutes of the schematic carrying the same
 capacitors (note on the carrier leakage of the extracted array). What is left
 is the 9521 wiring capacitors, which the merge keeps as they are.
 
-We have not run the merged netlist at ff_hot, nor any bench of the whole
-circuit other than leakage.
+We have not run any bench of the whole circuit other than leakage on the
+merged netlist.
