@@ -4,8 +4,8 @@ Magic's C-only extraction of the drawn array gives every finger and every
 driver slice its own device, 4851 in all, where the schematic has 1558
 instances with nf or m. We merge the parallel fingers back into the
 schematic's form before simulation, which cuts the array to 1559 devices and
-cuts the CPU time of a run by half or more with the same carrier figure. `make merged` does
-it in two steps:
+the CPU time of a run by half or more, with the same carrier figure. `make
+merged` does it in two steps:
 
 ```
 signoff extract -D merged= signoff/dac_array.toml dac_array
