@@ -1083,11 +1083,12 @@ def draw_dense_group(tile, group, y0, columns, outputs):
         for contact in part["flop"][1]["contacts"]:
             if contact["net"] in outputs:
                 straps[contact["net"]] = part["x0"] + part["sign"] * contact["x"]
-    levels = (group.yp + 0.22, group.yp + 0.7)
+    levels = (group.yp + 0.2, group.yp + 0.72)
     plan = output_levels(straps, outputs)
     for net, level in plan.items():
         x, column = straps[net], outputs[net]
         y = levels[level]
+        whole.box("li", x, y, 0.17, 0.33)
         whole.box("mcon", x, y, 0.17)
         whole.via(x, y, 1, 2)
         whole.rect("m2", min(x, column) - 0.07, y - 0.07, max(x, column) + 0.07, y + 0.07)
@@ -1214,8 +1215,8 @@ def draw_tile(subcircuits, weight, width, rows_needed):
     cell.rect("isosub", 0, iso_bottom, tile.width, y + 0.62)
 
     # QC straight up in li1 from the shared D contact of flops A and B to Q of the capture flop
-    low = frame(tile, retime, y_retime).y(retime.ntop - retime.wn)
-    high = frame(tile, capture, y_capture).y(capture.ntop - capture.wn)
+    low = frame(tile, retime, y_retime).y(retime.ntop)
+    high = frame(tile, capture, y_capture).y(capture.ntop)
     cell.rect("li", middle - 0.085, low, middle + 0.085, high)
 
     # D from its column onto the capture flop's D contact, over the p row

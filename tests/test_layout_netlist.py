@@ -72,3 +72,20 @@ def test_mixed_widths_step_inside_one_diffusion():
     chain = group.layout_b[0]
     assert chain["heights"][:3] == pytest.approx([2.52, 2.52, 1.26])
     assert chain["width"] == pytest.approx(2.52)
+
+
+def test_capture_q_stands_over_the_shared_d_of_the_retiming_flops():
+    cells = subcircuits()
+    retime, capture = layout.dense_groups(layout.Devices(cells, 16), 18.8)
+    d_x = [part["x0"] + part["sign"] * part["flop"][0]["contacts"][0]["x"] for part in retime.parts]
+    flop = capture.parts[0]
+    q_x = flop["x0"] + flop["sign"] * flop["flop"][1]["contacts"][0]["x"]
+    assert d_x == pytest.approx([9.4, 9.4]) and q_x == pytest.approx(9.4)
+    assert flop["flop"][1]["contacts"][0]["net"] == "QC"
+
+
+def test_pair_of_unequal_lengths_cannot_share_a_gate_column():
+    text = CASE.read_text().replace("XMIP mb m VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.15",
+                                    "XMIP mb m VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.3")
+    with pytest.raises(SystemExit, match="gate column"):
+        layout.draw_tile(subcircuits(text), 16, 18.8, {})
