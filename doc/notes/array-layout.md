@@ -14,12 +14,12 @@ for M3 and M4, whose drain contacts line up. `make layout-plot` draws `doc/plots
 
 The 255 unit current sources (M1, one 3 µm finger at L = 2) sit in a 16 by
 16 grid with a ring of dummies, 18 by 18 places at 3.6 µm by 10.2 µm. The
-nineteen cell tiles stand side by side above it, 18.8 µm wide and 55.4 µm
+nineteen cell tiles stand side by side above it, 19.1 µm wide and 40.4 µm
 tall, in the row order below. The grid is centred under the row, and each
 cell's NS node is carried from its units to the middle of its tile over a fan
 of metal2 tracks. Where a tile's NS riser would stand over another cell's
 grid bus, its fan track is put two tracks above that bus's track, so the two
-metal3 lines never meet. The array covers 357.2 µm by 258.4 µm, 92,315 µm²,
+metal3 lines never meet. The array covers 362.9 µm by 243.4 µm, 88,339 µm²,
 against 338,410 µm² for the first drawn array.
 
 ## The tile
@@ -40,9 +40,9 @@ and which driver slices drive them. From the bottom up:
 6. The driver slices, over an isolated substrate (81/53) on VSSL: 17 n slices,
    the IN bar, 17 p slices in the n-well, the dummy bar and the dummy switch
    fingers M3L.
-7. Four logic groups on VSSL and VDDL rails: the two multiplexers side by side,
-   retiming flop B, retiming flop A, and the capture flop with the WCK
-   inverter.
+7. Three logic groups on VSSL and VDDL rails: the two multiplexers side by
+   side, the retiming flops B and A side by side, and the capture flop with
+   the WCK inverter.
 8. The WCK, LO and LOB buses.
 
 The left half (P) is the mirror image of the right half (N), so SP and SN,
@@ -60,9 +60,12 @@ switch slice and a dummy slice. The sources of each row are joined by a
 metal1 line along the contact row, no wider than the contacts, and by the
 taps in the middle of the tile. XP and XN reach the IN bar through a poly
 contact between two slices in the middle of each row.
+The n and p slice rows stand 0.7 µm apart with the IN bar between them,
+and its contact has a flat li1 pad (0.33 by 0.17 µm), which keeps the drain
+straps short.
 
-**Logic groups.** A group is an n row and a p row of devices on shared
-diffusion, in an order written in the script for each device. Neighbours
+**Multiplexers.** The multiplexer group is an n row and a p row of devices
+on shared diffusion, in an order written in the script for each device. Neighbours
 share a contact where their nets meet, and the diffusion is broken elsewhere.
 Where two neighbours differ in width, as in the multiplexer stacks (2.52 µm
 outer and 1.68 µm inner devices), the diffusion steps to the wider one inside
@@ -71,11 +74,45 @@ joins the two devices beside it (na, nb, pa, pb) is drawn without a contact. The
 metal1 tracks. The bottom row reaches the tracks in li1 and the top row in
 metal2, so the drops of the two rows never meet whatever their order. Tracks
 are packed from the left, and a track spans only the pins of its net. The
-nets that leave a group (QC, QA, QAN, QB, QBN, XP, XN, LO, LOB, WCK and D)
-take the lowest tracks and a metal3 column each, placed where no metal2 drop
-passes. Supply contacts go out to the rails. Alternate groups are flipped, so
-that neighbours share a rail. The capture flop is drawn mirrored, so that QC
-leaves it on the side where the retiming flops take it.
+nets that leave the group (QA, QAN, QB, QBN, XP, XN, LO and LOB) take the
+lowest tracks and a metal3 column each, placed where no metal2 drop passes.
+Supply contacts go out to the rails. Each multiplexer takes one input from
+each retiming flop, and the inputs are ordered so that QBN and QB enter on
+the left, where flop B's outputs come down, and QA and QAN on the right.
+
+**Flops.** The three flops and the WCK inverter are drawn at standard-cell
+density, in two groups that share a rail: the retiming flops above the
+multiplexers and the capture flop above them. A group is an n row and a p row
+1.38 µm apart. Each complementary pair stands on one vertical poly gate where
+it shares its gate (MI, MF, MQ, MK, MO, MR and the WCK inverter), and the
+transmission gates MT and MS have a short gate from each row. Devices share
+their diffusion in signal order (D, MT, m, MF, VSSL, MI, mb, MS, s, MK, VSSL,
+MQ, t, then Q, MR, VSSL, MO, QN after a break), so every inner net except
+the outputs is one contact. The gap holds two pad lanes, L beside the n row and U beside
+the p row, which carry the gate pads and the inner nets in li1:
+
+| Net | Route |
+|---|---|
+| m | li1 on lane U from its contact over the keeper MF to the pad of MI |
+| mb | li1 on lane L from the pad of MF to its contact |
+| s | li1 on lane U to the pad of MQ, then poly under the t and Q contacts to the gate of MR |
+| t | li1 on lane L from the pad of MK to its contact, then metal1 over the Q contact to the pad of MO |
+| CK, CKB | LOB and WCKB on a metal1 line in the middle of the gap, LO and WCK on a metal2 line over the n row |
+
+The 2 µm keeper gates cross the gap on a 0.33 µm neck at their pad, so the
+lanes pass them over field. A pad at a short gate keeps its neighbouring
+contacts 0.265 µm from the gate, and a contact where the p row steps from 0.84
+to 0.42 µm stands 0.2 µm from both gates, which holds the 0.25 µm diffusion
+overhang of the wider gate. Flops A and B stand mirrored on one diffusion and share their D
+contact in the middle of the tile. The capture flop is mirrored above it with
+its Q contact on the same column, and QC runs straight up from one to the
+other in li1 through a gap in the tap strip of the rail between them (its
+metal1 runs on). The capture flop's inverter stands beside its D contact, so
+WCKB reaches the MT and MS gates on the metal1 line in the gap. QA, QAN, QB and
+QBN leave the retiming flops on a metal2 jog over the p row at one of two
+heights and drop to the multiplexer tracks on their metal3 columns. D comes
+down its column onto the capture flop's D contact, and WCK, LO and LOB come
+down theirs onto the clock lines of the group.
 
 Only the supplies, LO, LOB, WCK, the data line, VB, VCAS, NS, OUTP and OUTN
 cross a tile's edge: on the buses in the table below, on the data column at
@@ -144,32 +181,32 @@ at code 128 and at most 0.14 LSB at a two-tone code.
 ## Wiring
 
 The figures below come from the C-only extraction of `signoff run
-signoff/dac_array.toml --only drc,lvs,pex` on the layout of commit 24bd96a,
+signoff/dac_array.toml --only drc,lvs,pex` on the layout of commit 2f06430,
 read with `python3 -m nahanni.wiring build/signoff/dac_array/netlists/dac_array.spice`
 and `python3 -m nahanni.tile_wiring build/signoff/dac_array/netlists/dac_array.spice --table`.
 The first drawn array's figures are those of commit 58335af (the note on cell
-logic too weak for its drawn wiring). The array carries 5.0 pF of wiring in
+logic too weak for its drawn wiring). The array carries 4.2 pF of wiring in
 all, against 25.5 pF.
 
 | Net | First drawn array (fF) | Tile (fF) |
 |---|---|---|
-| switch gate SP, SN, weight 16 | 71.3, 69.2 | 5.3, 5.3 |
-| switch gate SP, SN, weight 1 | | 0.6, 0.6 |
-| multiplexer output (YP, YN then, XP, XN now) | 38.1, 31.6 | 6.5, 6.5 |
+| switch gate SP, SN, weight 16 | 71.3, 69.2 | 5.1, 5.1 |
+| switch gate SP, SN, weight 1 | | 0.58, 0.58 |
+| multiplexer output (YP, YN then, XP, XN now) | 38.1, 31.6 | 6.3, 6.2 |
 | driver input stage output x | 73.4, 67.3 | (gone) |
 | driver footer node f | 79.7, 106.0 | (gone) |
-| dummy slice node, weight 16 and weight 1 | | 0.6, 5.5 |
-| flop inner nets m, mb, s, t | | 3.6 to 5.9 |
-| QC, QA, QAN, QB, QBN | | 5.3, 6.1, 4.7, 4.4, 5.1 |
-| WCKB | | 3.3 |
+| dummy slice node, weight 16 and weight 1 | | 0.6, 5.4 |
+| flop inner nets m, mb, s, t | | 1.1 to 2.4 |
+| QC, QA, QAN, QB, QBN | | 1.1, 4.0, 3.3, 3.8, 3.3 |
+| QCN, WCKB | | 0.36, 1.8 |
 | multiplexer stack nodes na, nb, pa, pb | | 0.2 |
-| LO, LOB | 697, 715 | 323, 315 |
-| WCK | 462 | 160 |
-| OUTP, OUTN | 229, 242 | 119, 121 |
-| VB, VCAS | 439, 361 | 439, 160 |
-| data line inside the array | 18 | 3.0 to 3.4 |
-| COM, weight 16 and weight 1 | 11 | 15.7, 2.6 |
-| NS | 111 to 158 | 36 to 139 |
+| LO, LOB | 697, 715 | 235, 216 |
+| WCK | 462 | 122 |
+| OUTP, OUTN | 229, 242 | 120, 122 |
+| VB, VCAS | 439, 361 | 439, 161 |
+| data line inside the array | 18 | 1.6 to 1.7 |
+| COM, weight 16 and weight 1 | 11 | 15.6, 2.6 |
+| NS | 111 to 158 | 37 to 139 |
 
 The multiplexers now drive the slices directly, so the old input stage and
 footer nodes no longer exist. COM of a unary tile grew from 11 to 15.7 fF,
@@ -191,24 +228,29 @@ A and P as the extraction gives them. A switch gate is held to its fingers at
 
 | Row | Budget | Drawn | Status |
 |---|---|---|---|
-| worst inner logic net (`wiring.inner_max_ff`) | at most 10 fF | 6.53 fF (XN) | met |
-| worst inner net against its device load (`wiring.inner_ratio_max`) | at most 0.333 | 1.74 (QC) | missed, 285 of 589 inner nets over |
-| worst switch gate against its fingers (`wiring.switch_ratio_max`) | at most 0.333 | 0.37 (weight 1) | missed at weight 1 only, 0.20 to 0.23 at the other weights |
-| LO, LOB, WCK (`wiring.lo_ff`, `lob_ff`, `wck_ff`) | at most 500 fF each | 323, 315, 160 | met |
+| worst inner logic net (`wiring.inner_max_ff`) | at most 10 fF | 6.35 fF (XP) | met |
+| worst inner net against its device load (`wiring.inner_ratio_max`) | at most 0.333 | 0.692 (WCKB) | missed, 247 of 589 inner nets over |
+| worst switch gate against its fingers (`wiring.switch_ratio_max`) | at most 0.333 | 0.353 (weight 1) | missed at weight 1 only, 0.20 to 0.23 at the other weights |
+| LO, LOB, WCK (`wiring.lo_ff`, `lob_ff`, `wck_ff`) | at most 500 fF each | 235, 216, 122 | met |
 
 The nets that meet their third are the multiplexer stack nodes (0.05 to
-0.09), XP and XN (0.21), the dummy nodes (0.11 to 0.19), the flops' mb (0.25
-to 0.28) and t in retiming flop A (0.31). The note on the tile's wiring
-budget gives the causes of the misses.
+0.09), XP and XN (0.21), the dummy nodes (0.11 to 0.18), the flops' mb (0.12)
+and t (0.14). Those over it are m (0.43), s (0.34), QC (0.67), QCN (0.49),
+WCKB (0.69) and QA to QBN (0.40 to 0.50). The note on the tile's wiring
+budget gives the three attempts and the causes of the misses.
 
 ## Checks
 
 DRC (Magic's full rules and the kit's KLayout deck) and LVS pass in `signoff
-run signoff/dac_array.toml --only drc,lvs,pex` on commit 24bd96a, with the
-cell sizes of the cell branch merged in (multiplexers at 2.52 and 1.68 µm,
-slice pull-ups at 0.64 µm). The planted layout fault (`tests/faults/vb_contact_one_end.patch`, a VB contact at one end
-of each grid row only) was applied to a copy of the tree and fails LVS there
-with six floating VB gates. Note that the extraction puts 278 µm² of junction
-area on the source of one dummy finger M3L (drain, source and body all on
-VSSL), the trap named in the project's tool notes, so the merged extraction
-must not trust that device's junctions.
+run signoff/dac_array.toml --only drc,lvs,pex` on commit 2f06430, with the
+cell sizes of the cell branch (multiplexers at 2.52 and 1.68 µm, slice
+pull-ups at 0.64 µm). On a scratch copy with wider and longer flop devices
+(T's pull-up at 1.26 µm, F's pull-down at 0.64 µm, Q at L = 0.2, then R's
+pull-up at 1.68 µm, the WCK pull-down at 0.84 µm and K at L = 1), DRC and LVS
+pass as well. The planted layout fault (`tests/faults/vb_contact_one_end.patch`,
+a VB contact at one end of each grid row only) was applied to a copy of the
+tree and fails LVS there with six floating VB gates. Note that the extraction
+puts 302 µm² of junction area on the source of one dummy finger M3L (drain,
+source and body all on VSSL) and 401 µm² on one grid dummy (all on VSS), the
+trap named in the project's tool notes, so the merged extraction must not
+trust those devices' junctions.
