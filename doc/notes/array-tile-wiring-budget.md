@@ -36,7 +36,10 @@ The third attempt takes m and s down a little further. The 2 µm keeper gates
 cross the gap on a 0.33 µm neck, so the li1 links of m and s pass them over
 field, and the metal2 clock line moved from the gap to the n row, which let
 the gap shrink from 1.65 to 1.38 µm. The nets over their third stayed at 247,
-because s sits at 0.337 to 0.341 and m at 0.43.
+because s sits at 0.337 to 0.341 and m at 0.43. Moving the li1 links 0.05 µm
+off their lanes, away from the lips of the keeper gates, with a 0.15 µm poly
+link for s, left s at 0.34 and raised the worst ratio to 0.694, so it was
+dropped.
 
 ## Flop nets
 
