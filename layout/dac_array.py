@@ -1029,7 +1029,6 @@ def dense_clock_pads(group, part):
 def draw_dense_group(tile, group, y0, columns, outputs):
     """Draws a dense group on the rail at y0 and returns the next rail's y. outputs maps a flop
     output net to its column x; it is jogged there in metal2 over the p row."""
-    cell = tile.cell
     lines = {layer: [] for layer in group.lines}
     for part in group.parts:
         view = frame(tile, group, y0, part["x0"], part["sign"])
@@ -1196,7 +1195,7 @@ def draw_tile(subcircuits, weight, width, rows_needed):
     draw_rail(tile, y, "n")
     counts = {}
     columns = {net: chosen[net] for net in mux.nets if net in wanted}
-    y_next, (y_b, y_t), counts[mux.name] = draw_group(tile, mux, y, columns, rank, spans,
+    y_next, (_, y_t), counts[mux.name] = draw_group(tile, mux, y, columns, rank, spans,
                                                       rows_needed.get(mux.name, 0))
     cell.rect("nwell", 0, y_t - 0.6, tile.width, y_next + 0.82)
     y = y_next
