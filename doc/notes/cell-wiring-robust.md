@@ -149,22 +149,34 @@ judged at tt with the estimated wiring (4.66 mW against 5.5 mW). With the
 wiring doubled it reads 5.54 mW. The crossing stays above the old cell's 0.900, 0.923 and 0.896 at tt, ss_cold and ff_hot, and the
 common node dips less than the old cell's 46, 32 and about 40 mV.
 
-## Whole circuit at tt
+## Whole circuit
 
-Both runs used commit 5e428b2, the leakage run 5.5 CPU-minutes and the
-fullscale run 5.1. The full-scale carrier is 0.08 dB under the old cell's.
+Each run is `signoff sim signoff/nahanni.toml BENCH --corner X --out
+build/FOLDER`, with `--samples 0` for the leakage bench, on the estimated
+wiring.
 
-| Bench | Command | Figure | Value | Old cell |
-|---|---|---|---|---|
-| leakage | `signoff sim signoff/nahanni.toml leakage --corner tt --samples 0 --out build/leak_tt` | carrier_dbc (residual_uv, fullscale_mv) | -48.21 dBc (1055.7 µV, 271.78 mV) | about -48.5 dBc (1034 µV, 274.2 mV) |
-| fullscale | `signoff sim signoff/nahanni.toml fullscale --corner tt --out build/full_tt` | pout_dbm (carrier_mv, lo_edge_ps) | -1.32 dBm (271.77 mV, 42.5 ps) | -1.26 dBm |
+| Bench | Corner | Commit | Figures | Old cell | CPU (min) |
+|---|---|---|---|---|---|
+| leakage | tt | 5e428b2 | -48.21 dBc (residual 1055.7 µV, full scale 271.78 mV) | about -48.5 dBc (1034 µV, 274.2 mV) | 5.5 |
+| fullscale | tt | 5e428b2 | -1.32 dBm (carrier 271.77 mV, LO edge 42.5 ps) | -1.26 dBm | 5.1 |
+| fullscale | ss_cold | 65b1f70 | -1.77 dBm (carrier 257.78 mV, LO edge 52.4 ps) | -1.54 dBm (264.86 mV) | 3.4 |
+| leakage | ss_cold | ef2e4bb | -49.02 dBc (912.27 µV, 257.8 mV) | -48.3 dBc (1013 µV, 264.86 mV) | 4.9 |
+
+The full-scale carrier is 0.08 dB under the old cell's at tt and 0.24 dB
+under it at ss_cold. While both switches conduct, the current splits evenly
+between the outputs and carries no carrier, and the overlap is longest at
+ss_cold, where the two X edges lie furthest apart. A smaller overlap would
+bring the crossing at ff_hot closer to the old cell's 0.896, and the
+full-scale row keeps 1.2 dB of margin, so we left it.
 
 ## Not run
 
-The twotone, INL, model and mismatch leakage benches were not run with these
-sizes and the wiring, nor any bench at ss_cold or ff_hot other than the cell
-testbench. The multiplexers put about 2.5 µm more gate on each of LO and LOB
-per cell, about 50 fF on each line across the array, and the LO driver's
-VDDL power in the cell testbench rose from 3.18 to 3.30 mW at tt. The
-extraction of the new tile has not been run, so the wiring is still the
-estimate.
+The INL, model and mismatch leakage benches were not run with these sizes
+and the wiring, nor any bench at ff_hot other than the cell testbench. The
+multiplexers put about 2.5 µm more gate on each of LO and LOB per cell, about
+50 fF on each line across the array, and the LO driver's VDDL power in the
+cell testbench rose from 3.18 to 3.30 mW at tt. The extraction of the new
+tile has not been run, so the wiring is still the estimate. The present
+layout script still draws the array with these sizes, and `signoff run
+signoff/dac_array.toml --only drc,lvs` passed both checks on commit 647efa5,
+but its wiring is not the tile's.
