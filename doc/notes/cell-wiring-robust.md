@@ -66,14 +66,14 @@ was not kept, and then checked in the recorded runs below.
 
 The first cut had 0.84/0.15 p stacks and 1.26/0.15 n stacks in the
 multiplexers and 0.84 µm slice pull-ups. With the estimated wiring it met
-every rule of the cell testbench at tt, but the pair crossed 432 ps after the
-LO edge at tt and 920 ps after it at ss_cold, three quarters of a half
-period. Its carrier at ss_cold was half of what it should be
-(odd_w16_per_unit 0.50), and the carrier that ignores D was
-0.00092 unit per unit of weight for weight 1, at the edge of its limit. The
-p stack simply could not charge the 30 fF of the X net. Widening the
-multiplexers and narrowing the slice pull-ups fixed it (first recorded attempt
-below).
+every rule of the cell testbench at tt and ss_cold, but the pair crossed 432
+ps after the LO edge at tt and 920 ps after it at ss_cold, three quarters of
+a half period. Its carrier at ss_cold was half of what it should be
+(odd_w16_per_unit 0.50), and the carrier that ignores D was 0.00092 unit per
+unit of weight for weight 1, at the edge of its limit. The p stack could not
+charge the 30 fF of the X net in time. Widening the multiplexers and
+narrowing the slice pull-ups fixed it (first recorded attempt below). The
+first cut was not run at ff_hot.
 
 ## Wire loads on the schematic
 
