@@ -161,7 +161,7 @@ wiring.
 | fullscale | tt | 5e428b2 | -1.32 dBm (carrier 271.77 mV, LO edge 42.5 ps) | -1.26 dBm | 5.1 |
 | fullscale | ss_cold | 65b1f70 | -1.77 dBm (carrier 257.78 mV, LO edge 52.4 ps) | -1.54 dBm (264.86 mV) | 3.4 |
 | leakage | ss_cold | ef2e4bb | -49.02 dBc (912.27 µV, 257.8 mV) | -48.3 dBc (1013 µV, 264.86 mV) | 4.9 |
-| twotone | tt | 5e428b2 | IM3 -49.09 dBc, circuit's own IM3 -67.74 dBc, tone -12.07 dBFS, supply 16.79 mW | -49.05 dBc, -68.8 dBc, -12.06 dBFS, 15.0 mW | 26.4 |
+| twotone | tt | 647efa5 | IM3 -49.09 dBc, circuit's own IM3 -67.74 dBc, tone -12.07 dBFS, supply 16.79 mW | -49.05 dBc, -68.8 dBc, -12.06 dBFS, 15.0 mW | 26.4 |
 
 The full-scale carrier is 0.08 dB under the old cell's at tt and 0.24 dB
 under it at ss_cold. While both switches conduct, the current splits evenly
@@ -170,8 +170,9 @@ ss_cold, where the two X edges lie furthest apart. A smaller overlap would
 bring the crossing at ff_hot closer to the old cell's 0.896, and the
 full-scale row keeps 1.2 dB of margin, so we left it.
 
-The two-tone supply power rose by 1.8 mW to 16.79 mW at tt, inside the
-plan's 18 mW, before the drawn LO, LOB and WCK lines add theirs. The
+The two-tone supply power rose by 1.8 mW to 16.79 mW at tt. That is inside
+the 18 mW budget at tt (Nahanni-TX architecture, section Budgets) before the
+drawn LO, LOB and WCK lines add theirs. The
 circuit's own IM3 moved from -68.8 to -67.74 dBc, 3.7 dB inside its -64 dBc
 row.
 
