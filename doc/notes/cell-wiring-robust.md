@@ -146,8 +146,9 @@ time is within a few seconds of its wall time.
 Every rule of the cell testbench holds at all three corners with the
 estimated wiring and at all three with it doubled. The array's VDDL power is
 judged at tt with the estimated wiring (4.66 mW against 5.5 mW). With the
-wiring doubled it reads 5.54 mW. The crossing stays above the old cell's 0.900, 0.923 and 0.896 at tt, ss_cold and ff_hot, and the
-common node dips less than the old cell's 46, 32 and about 40 mV.
+wiring doubled it reads 5.54 mW. The crossing stays above the old cell's
+0.900, 0.923 and 0.896 at tt, ss_cold and ff_hot, and the common node dips
+less than the old cell's 46, 32 and about 40 mV.
 
 ## Whole circuit
 
