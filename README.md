@@ -28,7 +28,7 @@ and 4.59 mA at full scale.
 | bias_mirror | `xschem/bias_mirror.sch` | VDD VSS IREF VCAS VB IBC | IREF into an NMOS diode, copied by a PMOS mirror into a cascoded four-unit master that sets VB; IBC sources a copy of IREF to cascode_bias |
 | cascode_bias | `xschem/cascode_bias.sch` | VDD VSS IBC VCAS | wide-swing stack that puts every M1 drain at Vdsat + 0.1 V at ss_cold |
 | lo_driver | `xschem/lo_driver.sch` | VDDL VSSL LO_IN CLK LO LOB WCK | five tapered inverter stages split into LO and LOB rails with cross-coupled pairs; the word clock flop (`xschem/wck_flop.sch`) samples CLK on the LO rising edge and drives WCK through a two-stage buffer |
-| dac_array | `xschem/dac_array.sch`, drawn by `layout/dac_array.py` | VDD VSS VDDL VSSL T1..T15 B0..B3 LO LOB WCK VB VCAS OUTP OUTN | nineteen cells, each with a capture flop on the WCK falling edge, two retiming flops on the LO edges, two steering multiplexers, two sliced switch drivers and a four-transistor current stack |
+| dac_array | `xschem/dac_array.sch`, drawn by `layout/dac_array.py` | VDD VSS VDDL VSSL T1..T15 B0..B3 LO LOB WCK VB VCAS OUTP OUTN | nineteen cells, each with a capture flop on the WCK falling edge, two retiming flops on the LO edges, two steering multiplexers of three-state inverters, two sliced switch drivers and a four-transistor current stack; the cells' wire loads come from the drawn tile (`spice/cell_wire_loads.spice`) |
 | nahanni_tx | `spice/nahanni_tx.spice` | VDD VSS VDDL VSSL IREF LO_IN CLK T1..T15 B0..B3 OUTP OUTN | the four blocks, supply decoupling on both domains and the estimated wire loads (`spice/wire_loads.spice`) |
 | nahanni_logic | `rtl/nahanni_logic.sv` | clk rst_n code[7:0] therm[14:0] bin[3:0] | input register, thermometer decoder, output register; reset gives code 128 |
 
@@ -51,9 +51,15 @@ word reaches them 6.2 ns plus the LO driver's delay after its CLK edge. The
 logic's outputs must be stable from 3.8 to 4.5 ns after CLK, and the stock
 flow is constrained with exactly that window (`flow/constraint.sdc`).
 
-Every switch driver has 17 slices, one per unit of weight on the switch gate
-and the rest on a dummy node with the same load, so every weight crosses at
-the same time and level.
+Each steering multiplexer is a pair of three-state inverters, so it restores
+the logic level, and it drives the 17 slices of one switch driver directly.
+A slice is an inverter on one switch finger: wt slices drive the switch gate
+and the rest a dummy finger, so every weight has the same load per slice.
+The n stack of the multiplexer is stronger than its p stack, so the switch
+gate that rises leads the one that falls and the pair crosses near the top of
+VDDL. No long or starved device sets an edge, which keeps the timing
+independent of the drawn wiring (design note on the cell that drives its own
+wiring).
 
 ## Model
 
@@ -165,6 +171,7 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `make crossed` | the block benches at the crossed corners, recorded in `runs/crossed.md` |
 | `make cases` | regenerates the code files in `tests/cases` and the clock plan |
 | `make layout` | draws the cell array in Magic from the cell netlist, into `build/layout/dac_array.gds` |
+| `make merged` | extracts the drawn array (C only) and merges its parallel fingers into the schematic's form, `build/layout/dac_array_merged.spice`, which signoff simulates as the array's extraction |
 | `make layout-plot` | the layout picture `doc/plots/dac_array_layout.png` |
 | `make plots` | the datasheet's two-tone spectrum, INL and model curves from the runs of the last `make check` |
 | `make logic-plot` | runs the logic's flow and draws the routed logic `doc/plots/logic_layout.png` |
