@@ -16,3 +16,13 @@ the array_leakage row, which runs the leakage deck on the extracted array at
 the three corners. Moving every row onto the extracted array stays listed
 until the extracted netlist runs at the schematic's rate, for example with
 equal parallel devices merged before simulation.
+
+## Since then
+
+Parallel fingers are now merged into the schematic's form before simulation
+(`make merged`, design note on the merged extraction). On the first drawn
+array the leakage bench at tt took 6.2 CPU-minutes merged against 12.0
+unmerged, 0.36 against 0.71 CPU-minute per LO cycle, with the same carrier
+within 0.04 dB, and the drawn array's own row runs on the merged netlist.
+Moving the whole circuit's benches onto it is still listed in
+`signoff/pending`.
