@@ -184,10 +184,8 @@ that shows the finding is handled, or that it is still open.
      - low
      - The unary order is chosen against the symmetric profile too
        (design note on the drawn array).
-     - ``array_leakage`` row on the extracted array, which still misses
-       after three recorded attempts because of the wiring inside each cell,
-       not the LO feed (design note on the carrier leakage of the extracted
-       array; listed in ``signoff/pending``)
+     - ``array_leakage`` row on the merged extraction of the drawn array at
+       tt, ss_cold and ff_hot
    * - R19
      - The lattice balun presents 120 ohm at -21 degrees to OUTP and 87 ohm
        at +27 degrees to OUTN at the carrier.

@@ -4,8 +4,9 @@ The array_leakage row runs the leakage bench on the whole circuit with the
 drawn array extracted (C only) and the other blocks as schematics, at tt,
 ss_cold and ff_hot without mismatch (`signoff sim signoff/dac_array.toml
 leakage --corner X`). On the schematic the same bench gives about -48.5 dBc,
-one LSB as a mixing DAC should at code 128. The drawn array misses the -40 dBc
-limit at every corner so far.
+one LSB as a mixing DAC should at code 128. The first drawn array missed the
+-40 dBc limit at every corner in three recorded attempts. The new cell and its
+hand-placed tile meet it at every corner (last section).
 
 ## Recorded attempts
 
@@ -135,3 +136,28 @@ wider spacing on the fast nets, is the next step. The schematic testbenches
 carry none of this wiring, so the schematic cell testbench cannot judge a
 cell sized for it. The annotated netlist runs near the schematic's rate and
 could carry the drawn wiring into those benches.
+
+## The new cell and tile
+
+The cell now restores its level in three-state multiplexers that drive the
+driver slices directly, with no long or starved device on the way to a
+switch gate (design note on the cell that drives its own wiring), and the
+tile puts each slice above the switch finger it drives (design note on the
+drawn cell array). The drawn array is simulated as its merged extraction
+(design note on the merged extraction). This is the first recorded attempt
+of that design. `signoff sim signoff/dac_array.toml leakage --corner X` on
+commit b083b6f gives:
+
+| Corner | residual_uv | fullscale_mv | carrier_dbc | CPU (min) |
+|---|---|---|---|---|
+| tt | 1321.7 | 272.44 | -46.28 | 9.2 |
+| ss_cold | 877.8 | 259.01 | -49.40 | 6.9 |
+| ff_hot | 1021.6 | 276.84 | -48.66 | 7.2 |
+
+The CPU time is the user time of the whole command, with its extraction and
+LVS, while eight other runs shared the machine. The schematic with the drawn
+tile's wire loads (`signoff sim signoff/nahanni.toml leakage --corner X
+--samples 0`, same commit) gives -47.47, -47.58 and -47.53 dBc, so the drawn
+array now reads within 1.3 dB of its schematic at tt and a little better at
+the other two corners. The full-scale carrier at ss_cold is back to 259 mV,
+where the first drawn array gave 0.15 mV.
