@@ -131,16 +131,26 @@ only) were all caught. `signoff/nahanni.toml` ended SIGNOFF PASS and
 `signoff/pending`. The run took 46 minutes of wall time and 251 CPU-minutes
 on 8 cores.
 
-The cell block bench (commit 1e72dc8) gives the timing of the array:
+The cell block bench gives the timing of the array with the drawn tile's
+wire loads (`signoff sim signoff/nahanni.toml cell --corner X` on commit
+b083b6f, schematic):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst binary-to-unary switch skew (ps) | -1.14 | -1.72 | 2.79 |
-| SP/SN crossing, weight 16 and weight 1 (fraction of VDDL) | 0.900, 0.902 | 0.923, 0.925 | 0.896, 0.900 |
-| carrier that ignores D, worst weight (unit per unit of weight) | 0.00059 | 0.00100 | 0.00037 |
-| capture of the word after CLK (ns) | 4.24 | 4.43 | 4.14 |
-| B's hold margin after the LO rising edge (ps) | 450 | 666 | 350 |
-| array VDDL power (mW) | 4.89 | 3.85 | 6.32 |
+| binary-to-unary switch skew, weights 8, 4, 2 (ps) | -0.12, -0.06, 0.20 | 0.56, 0.96, 1.45 | -0.23, -0.15, 0.35 |
+| weight-1 switch skew (ps) | 2.66 | 4.30 | 3.38 |
+| SP/SN crossing, weight 16 and weight 1 (fraction of VDDL) | 0.972, 0.971 | 0.988, 0.989 | 0.939, 0.935 |
+| common-node dip, weight 16 and weight 1 (mV) | 35, 23 | 29, 24 | 29, 15 |
+| carrier that ignores D, worst weight (unit per unit of weight) | 0.0000051 | 0.000043 | 0.000014 |
+| capture of the word after CLK (ns) | 4.24 | 4.43 | 4.15 |
+| B's hold margin after the LO rising edge (ps) | 510 | 760 | 393 |
+| array VDDL power, 19 cells (mW) | 4.45 | 3.51 | 6.75 |
+
+The weight-1 cell misses the 3 ps rule at ss_cold and ff_hot, because its one
+slice has a drain strap of its own on the switch gate (design note on the
+weight-1 cell late on its drawn switch gate); it is listed in
+`signoff/pending`. With every inner net's wiring doubled, every other rule
+still holds at ss_cold and ff_hot.
 
 The quantized two-tone stimulus has its own third-order product at -48.8 dBc
 (code phase 0), and the twotone bench's floor with exact current sources for

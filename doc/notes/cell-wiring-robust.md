@@ -188,3 +188,15 @@ tile has not been run, so the wiring is still the estimate. The present
 layout script still draws the array with these sizes, and `signoff run
 signoff/dac_array.toml --only drc,lvs` passed both checks on commit 647efa5,
 but its wiring is not the tile's.
+
+## With the drawn tile's wire loads
+
+Once the tile was drawn, its extraction replaced the estimate
+(`python3 -m nahanni.cell_wire_loads`, tile commit 2f06430), and the cell
+testbench was run again on commit b083b6f (`--at cell_wire_scale=1` and `2`).
+Every rule still holds at tt, ss_cold and ff_hot, with the wiring doubled
+too, except the weight-1 skew: 2.66, 4.30 and 3.38 ps at tt, ss_cold and
+ff_hot, and 7.56 and 6.89 ps doubled. The array's VDDL power is 4.45 mW at tt
+against the 5.5 mW budget. The weight-1 slice drives a drain strap of its own,
+which the estimate did not have (design note on the weight-1 cell late on its
+drawn switch gate).
