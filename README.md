@@ -93,27 +93,29 @@ forms.
 ## Results
 
 All figures in this table come from `signoff run` under `.ci/run` on a clean
-clone of commit ae1ec4a (empty HOME, CI=true). The rows of
-`signoff/nahanni.toml` are judged on the transistor-level schematic with
-estimated wire loads, because the extracted array is too slow for every bench
-(design note on its cost). The drawn array is extracted in its own
-configuration, `signoff/dac_array.toml`, whose one row is in the last column.
-Model figures come from the band-pass model fitted at that corner.
+clone of commit 3642c60 (empty HOME, CI=true). The rows of
+`signoff/nahanni.toml` are judged on the transistor-level schematic, which
+carries the drawn cell tile's wire loads (`spice/cell_wire_loads.spice`,
+written from its extraction) and estimated loads on the lines between blocks.
+The drawn array is extracted, merged into the schematic's form and judged in
+its own configuration, `signoff/dac_array.toml`, whose figures are in the
+column "Drawn array". Model figures come from the band-pass model fitted at
+that corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Extracted array | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Drawn array | Status |
 |---|---|---|---|---|---|---|
-| Full-scale power into 50 ohm (dBm) | at least -3 | -1.26 | -1.54 | -1.14 | | met on the schematic |
-| Two-tone IM3 (dBc) | at most -40 | -49.05 | -48.59 | -49.09 | | met on the schematic (stretch -46 met at tt) |
-| Circuit's own IM3, stimulus taken off (dBc, project row) | at most -64 | -68.8 | -69.1 | -68.5 | | met at tt, where it is held |
-| Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.06 | -12.07 | -12.06 | | met |
-| Supply power, two-tone (mW) | at most 20 | 15.0 | 12.5 | 18.1 | | met at tt, where it is held |
-| Carrier at code 128, 8 mismatch samples, worst (dBc) | at most -40 | -45.4 | -43.2 | -46.1 | | met on the schematic |
-| Carrier at code 128, drawn array, no mismatch (dBc) | at most -40 | | | | -28.5, +17.9, -36.5 | missed after three recorded attempts, listed |
+| Full-scale power into 50 ohm (dBm) | at least -3 | -1.30 | -1.79 | -1.11 | | met on the schematic |
+| Two-tone IM3 (dBc) | at most -40 | -49.37 | -48.46 | -49.43 | | met on the schematic (stretch -46 met at tt) |
+| Circuit's own IM3, stimulus taken off (dBc, project row) | at most -64 | -66.1 | -71.6 | -64.9 | | met at tt, where it is held |
+| Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.07 | -12.06 | -12.06 | | met |
+| Supply power, two-tone (mW) | at most 20 | 16.6 | 13.7 | 21.2 | | met at tt, where it is held |
+| Carrier at code 128, 8 mismatch samples, worst (dBc) | at most -40 | -45.0 | -43.9 | -45.2 | | met on the schematic |
+| Carrier at code 128, no mismatch (dBc) | at most -40 | -47.47 | -47.58 | -47.53 | -46.28, -49.40, -48.66 | met on the merged extraction; schematic figures from `signoff sim signoff/nahanni.toml leakage --samples 0` on commit b083b6f |
 | Static INL, 10 mismatch samples (LSB) | at most 0.6 | 0.060 to 0.155 | | | | met on the schematic |
-| Model four-tone ACPR (dB) | at most -28 (stretch -35) | -67.5 | -69.2 | | | met at ss_cold, where it is held |
-| Model two-tone IM3 (dBc, stretch row) | at most -40 | -48.55 | -48.68 | | | met |
-| Model agreement, model IM3 against the twotone IM3 at tt (dB) | at most 2 | 0.50 | | | | met |
-| RF INL of the model's fit (LSB, project row) | at most 0.6 | 0.074 | 0.022 | | | met at ss_cold, where it is held |
+| Model four-tone ACPR (dB) | at most -28 (stretch -35) | -70.4 | -76.9 | | | met at ss_cold, where it is held |
+| Model two-tone IM3 (dBc, stretch row) | at most -40 | -48.61 | -48.71 | | | met |
+| Model agreement, model IM3 against the twotone IM3 at tt (dB) | at most 2 | 0.77 | | | | met |
+| RF INL of the model's fit (LSB, project row) | at most 0.6 | 0.070 | 0.030 | | | met at ss_cold, where it is held |
 | Word-load check, codes off the line (project row) | 0 | 0 | | | | met |
 | Logic testbench failures, unknowns after reset, routing violations | 0 | 0, 0, 0 | | | | met |
 | Routed logic netlist in the testbench: failures, unknowns after reset (project rows) | 0 | 0, 0 | | | | met |
@@ -121,15 +123,23 @@ Model figures come from the band-pass model fitted at that corner.
 | Unit current of the bias replica (uA, project row) | 16.2 to 19.8 | 17.60 | 17.25 | 17.85 | | met |
 | Board fixture settling to 1% (ns) | at most 30 | 2.5 | | | | met |
 | Each output's load at 403 MHz (ohm, degrees) | 100 within 5%, 0 within 10 | 99.4 at -0.5, 100.8 at +0.4 | | | | met |
-| Drawn array DRC, LVS | 0 errors, match | 0, match | | | | met |
+| Drawn array DRC, LVS | 0 errors, match | | | | 0, match | met |
+| Drawn array area (um2) | | | | | 88,339 | against 338,410 for the first drawn array |
+| Worst inner logic net of the tile (fF, project row) | at most 10 | | | | 6.35 | met |
+| Worst inner net against its device load (project row) | at most 0.333 | | | | 0.692 | missed after three recorded attempts, listed |
+| Worst switch gate against its fingers (project row) | at most 0.333 | | | | 0.353 (weight 1) | missed after three recorded attempts, listed |
+| LO, LOB, WCK wiring (fF, project rows) | at most 500 each | | | | 235, 216, 122 | met |
 
 The three planted faults of the whole circuit (a bias master of eight units,
 an off-by-one thermometer decoder and output cascodes with their gates on
 their own drains) and the drawn array's layout fault (a VB contact at one end
 only) were all caught. `signoff/nahanni.toml` ended SIGNOFF PASS and
-`signoff/dac_array.toml` SIGNOFF OPEN, with array_leakage listed in
-`signoff/pending`. The run took 46 minutes of wall time and 251 CPU-minutes
-on 8 cores.
+`signoff/dac_array.toml` SIGNOFF OPEN, with the two tile wiring rows listed
+in `signoff/pending`. The supply power of 21.2 mW at ff_hot is over the
+20 mW that the specification holds at tt only. The run took 77 min 37 s of wall
+time and 365 CPU-minutes on 8 cores, over the 45 minutes and 300 CPU-minutes
+that the project aims at (twotone runs 29 to 34 minutes a corner and sets the
+wall time).
 
 The cell block bench gives the timing of the array with the drawn tile's
 wire loads (`signoff sim signoff/nahanni.toml cell --corner X` on commit
@@ -154,7 +164,7 @@ still holds at ss_cold and ff_hot.
 
 The quantized two-tone stimulus has its own third-order product at -48.8 dBc
 (code phase 0), and the twotone bench's floor with exact current sources for
-the die is -86.8 dBc (`runs/floor.md`). The drawn array covers 0.338 mm2.
+the die is -86.8 dBc (`runs/floor.md`). The drawn array covers 0.088 mm2.
 Every row that is not met stands in `signoff/pending` with its reason.
 
 ## Tools

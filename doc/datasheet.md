@@ -8,11 +8,12 @@ the load goes as 2 code - 255 and the output conductance is the same at every
 code.
 
 Every figure on this page names the run that made it and its source: the
-transistor-level schematic with estimated wire loads, the drawn array after
-C-only extraction, or the band-pass model. The whole-circuit rows are judged
-on the schematic, because the extracted array runs at a quarter of the
-schematic's rate (design note on the extracted array's cost). The drawn array
-is extracted and judged in its own configuration.
+transistor-level schematic, the drawn array after C-only extraction, or the
+band-pass model. The schematic carries the wire loads of the drawn cell tile,
+written from its extraction, and estimated loads on the lines between blocks.
+The whole-circuit rows are still judged on that schematic. The drawn array is
+extracted, its parallel fingers merged into the schematic's form, and judged
+in its own configuration.
 
 ## Pins
 
@@ -47,7 +48,7 @@ code 255 gives full scale.
 |---|---|---|
 | CLK rising edge | on an LO_IN falling edge | every corner; the word clock flop then samples CLK half an LO period from either CLK edge |
 | WCK falling edge after the launching CLK edge | 3.7 ns | the LO rising edge after it |
-| capture of the word after CLK | 4.14 to 4.43 ns | cell block bench at ff_hot and ss_cold |
+| capture of the word after CLK | 4.15 to 4.43 ns | cell block bench at ff_hot and ss_cold, drawn tile's wire loads |
 | logic outputs stable after CLK | 3.8 to 4.5 ns | the window the logic's flow is constrained with |
 | code[7:0] taken on CLK edge n reaches the switches | 6.2 ns after edge n + 1, plus the LO driver's delay | output register on edge n + 1, then capture, flop A on the next LO falling edge and flop B on the rising edge after it |
 
@@ -57,30 +58,32 @@ derate (setup and hold slack below).
 ## Performance
 
 The table comes from `signoff run` under `.ci/run` on a clean clone of commit
-ae1ec4a (empty HOME, CI=true). The corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+3642c60 (empty HOME, CI=true). The corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The
+schematic carries the drawn cell tile's wire loads.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| Full-scale output power | code 255, 50 ohm through the balun | -1.26 | -1.54 | -1.14 | dBm | schematic |
-| Two-tone IM3 | tones at fc plus and minus fs/32, each at a quarter of full scale | -49.05 | -48.59 | -49.09 | dBc | schematic |
-| Two-tone IM3, stimulus's own product taken off | as above | -68.8 | -69.1 | -68.5 | dBc | schematic |
-| Tone level | against the same run's full-scale carrier | -12.06 | -12.07 | -12.06 | dBFS | schematic |
-| Supply power | two-tone, VDD and VDDL, including the output current | 15.0 | 12.5 | 18.1 | mW | schematic |
-| Carrier at code 128 | worst of 8 mismatch samples | -45.4 | -43.2 | -46.1 | dBc | schematic |
-| Carrier at code 128 | no mismatch | -28.5 | +17.9 | -36.5 | dBc | extracted array |
+| Full-scale output power | code 255, 50 ohm through the balun | -1.30 | -1.79 | -1.11 | dBm | schematic |
+| Two-tone IM3 | tones at fc plus and minus fs/32, each at a quarter of full scale | -49.37 | -48.46 | -49.43 | dBc | schematic |
+| Two-tone IM3, stimulus's own product taken off | as above | -66.1 | -71.6 | -64.9 | dBc | schematic |
+| Tone level | against the same run's full-scale carrier | -12.07 | -12.06 | -12.06 | dBFS | schematic |
+| Supply power | two-tone, VDD and VDDL, including the output current | 16.6 | 13.7 | 21.2 | mW | schematic |
+| Carrier at code 128 | worst of 8 mismatch samples | -45.0 | -43.9 | -45.2 | dBc | schematic |
+| Carrier at code 128 | no mismatch | -46.28 | -49.40 | -48.66 | dBc | extracted array, merged |
 | Static INL, LO held | worst of 10 mismatch samples | 0.155 | | | LSB | schematic |
-| LO edge at the cells | 10 to 90% | 35 | 44 | 33 | ps | schematic |
-| LO/LOB crossing skew | at the cells | 1.8 | 1.7 | 1.6 | ps | schematic |
+| LO edge at the cells | 10 to 90% | 42 | 53 | 39 | ps | schematic |
+| LO/LOB crossing skew | at the cells | 2.5 | 2.3 | 2.6 | ps | schematic |
 | Logic setup and hold slack | slow and fast corners, 5% derate | 0.956, 0.127 | | | ns | routed logic |
 
-The drawn array misses the carrier row at every corner. The wiring inside
-each cell, which the cell logic was not sized for, slows the switch gates,
-and at ss_cold the switches never turn on fully, so the full-scale carrier
-collapses. Three recorded attempts have not closed it (design note on the
-carrier leakage of the extracted array). The schematic figures therefore
-hold for a cell whose wiring is small against its device loads, which the
-present drawing is not.
+The drawn array meets the carrier row at every corner on its merged
+extraction, within 1.3 dB of the schematic with the drawn tile's wire loads
+(-47.47, -47.58 and -47.53 dBc without mismatch, `signoff sim
+signoff/nahanni.toml leakage --samples 0` on commit b083b6f). Its cells
+restore their level in three-state multiplexers and drive each switch finger
+from its own slice, so the switch timing no longer depends on a starved
+device (design note on the cell that drives its own wiring). The supply power
+at ff_hot is over 20 mW, which the specification holds at tt only.
 
 ## Model
 
@@ -95,23 +98,27 @@ scale.
 
 | Parameter | tt | ss_cold | Unit |
 |---|---|---|---|
-| α1 (carrier current per code step) | 45.81 | 44.33 | uA |
-| α3 | -4.25 | -1.20 | pA |
-| compression at full scale, α3 k² / α1 | -0.151 | -0.044 | % |
-| β0 | 0.64 | 0.79 | mrad |
-| β2 | -0.079 | -0.097 | urad |
-| phase excursion, mid-scale to full scale | -0.073 | -0.091 | degrees |
-| end-point INL of the fit | 0.074 | 0.022 | LSB |
-| two-tone IM3 on the twotone codes | -48.55 | -48.68 | dBc |
-| two-tone IM3 on the exact envelope | -78.1 | -79.8 | dBc |
-| four-tone ACPR | -67.5 | -69.2 | dB |
+| α1 (carrier current per code step) | 45.55 | 43.09 | uA |
+| α3 | -4.00 | -1.63 | pA |
+| compression at full scale, α3 k² / α1 | -0.143 | -0.061 | % |
+| β0 | 0.010 | 0.136 | mrad |
+| β2 | -0.0013 | -0.0167 | urad |
+| phase excursion, mid-scale to full scale | -0.0012 | -0.0156 | degrees |
+| end-point INL of the fit | 0.070 | 0.030 | LSB |
+| two-tone IM3 on the twotone codes | -48.61 | -48.71 | dBc |
+| two-tone IM3 on the exact envelope | -81.0 | -87.5 | dBc |
+| four-tone ACPR | -70.4 | -76.9 | dB |
 | noise at 4 MHz from the carrier (estimate) | -137.2 | -137.4 | dBc/Hz |
-| noise in the 2 to 6 MHz channel (estimate) | -71.0 | -71.2 | dBc |
+| noise in the 2 to 6 MHz channel (estimate) | -71.0 | -71.1 | dBc |
 
-The model's two-tone IM3 at tt is within 0.50 dB of the twotone bench's
--49.05 dBc. Both are set by the quantized codes' own product of -48.8 dBc,
-because the array itself is linear to within 0.15% at full scale. The ACPR
-limit of -28 dB at ss_cold is met with 41 dB to spare.
+The parameters come from the CI run of commit 3642c60. The model's two-tone
+IM3 at tt is within 0.77 dB of the twotone bench's -49.37 dBc. Both are set
+by the quantized codes' own product of -48.8 dBc, because the array itself is
+linear to within 0.15% at full scale. The ACPR limit of -28 dB at ss_cold is
+met with 49 dB to spare. The circuit's own IM3 with the stimulus taken off
+(-66.1 dBc at tt) is far above the model's -81.0 dBc on the exact envelope,
+so the static fit does not see the circuit's largest distortion term; which
+term that is has not been isolated yet.
 
 The noise floor is an estimate. ngspice has no periodic noise analysis, so a
 `.noise` run of the held full-scale state (LO high, code 255) gives the
@@ -121,7 +128,7 @@ harmonics and the switches' own noise during their edges are not included.
 
 ## Plots
 
-All curves come from the CI run of commit ae1ec4a, drawn by `make plots`.
+All curves come from the CI run of commit 3642c60, drawn by `make plots`.
 
 ![Two-tone spectrum at tt](plots/twotone_spectrum.png)
 
@@ -145,7 +152,7 @@ part, which the model leaves out.
 
 ![Drawn cell array](plots/dac_array_layout.png)
 
-The drawn cell array (Magic, 0.338 mm2), diffusion, poly and the lower metals.
+The drawn cell array (Magic, 0.088 mm2), diffusion, poly and the lower metals.
 
 ![Routed logic](plots/logic_layout.png)
 
