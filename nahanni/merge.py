@@ -9,12 +9,9 @@ import sys
 import tempfile
 
 from .annotate import AnnotateError, flatten_array
-from .netlist import WORD, evaluate
+from .netlist import WORD, evaluate, spice_number as number
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.IGNORECASE)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-         "f": 1e-15}
 JUNCTION = ("ad", "as", "pd", "ps")
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 CORNERS = ("tt", "ss", "ff")
@@ -26,14 +23,6 @@ MODES = {"plain": "", "signoff": "set ngbehavior=hsa\n"}
 
 class MergeError(Exception):
     pass
-
-
-def number(text):
-    match = NUMBER.fullmatch(text.strip("'"))
-    if not match:
-        raise ValueError(text)
-    suffix = (match.group(2) or "").lower()
-    return float(match.group(1)) * SCALE.get(suffix, 1.0)
 
 
 class Finger:

@@ -3,6 +3,9 @@
 import re
 
 WORD = re.compile(r"\S+?='[^']*'|\S+")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
 
 
 def read_subcircuits(text):
@@ -27,3 +30,11 @@ def read_subcircuits(text):
 def evaluate(expression, scope):
     """A parameter expression of the netlist, with the given parameters in scope."""
     return eval(expression.strip("'"), {"__builtins__": {}, "int": int}, dict(scope))
+
+
+def spice_number(text):
+    """A number as SPICE reads it, with its scale suffix; ValueError if it is none."""
+    match = NUMBER.fullmatch(text.strip("'"))
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)

@@ -5,10 +5,10 @@ python3 -m nahanni.tile_wiring [NETLIST] [--table]; NETLIST defaults to $SIGNOFF
 
 import math
 import os
-import re
 import sys
 
 from nahanni.floorplan import WEIGHTS
+from nahanni.netlist import spice_number
 from nahanni.wiring import net_capacitance
 
 # Device load on a net, from the tt model cards of sky130_fd_pr__nfet_01v8 and pfet_01v8: a gate
@@ -35,17 +35,6 @@ RATIO_LIMIT = 1 / 3
 STACK = ("ns", "com", "dp", "dn")
 SWITCH = ("sp", "sn")
 LINES = ("LO", "LOB", "WCK")
-NUMBER = re.compile(r"([-+0-9.eE]+)([a-zA-Z]*)")
-SCALE = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def value(text):
-    match = NUMBER.fullmatch(text)
-    if match is None or match.group(2).lower() not in SCALE:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
-
-
 def devices(text):
     """MOS devices of the netlist as (drain, gate, source, model, parameters)."""
     found = []
@@ -58,10 +47,10 @@ def devices(text):
         if len(nets) < 5 or nets[4] not in MODELS:
             raise ValueError(f"line {number}: not a MOS device of the kit: {line!r}")
         try:
-            sizes = {k: value(params[k]) for k in ("w", "l", "ad", "pd", "as", "ps")}
+            sizes = {k: spice_number(params[k]) for k in ("w", "l", "ad", "pd", "as", "ps")}
         except KeyError as missing:
             raise ValueError(f"line {number}: no {missing} in {line!r}") from None
-        sizes["m"] = value(params.get("m", "1"))
+        sizes["m"] = spice_number(params.get("m", "1"))
         found.append((nets[0], nets[1], nets[2], nets[4], sizes))
     if not found:
         raise ValueError("no device in the netlist")
