@@ -24,8 +24,8 @@ foreach code 0 1 2 4 8 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240 255
   let inl_code = $code
   print inl_code v(vddl_src) i(vmeter_p) i(vmeter_n) v(xdut.lo) v(xdut.lob) >> inl_ops.txt
   foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3
-    print v(xdut.xarr.x{$cell}.xfa.m) v(xdut.xarr.x{$cell}.xfa.s) i(vhold_{$cell}_a) >> inl_ops.txt
-    print v(xdut.xarr.x{$cell}.xfb.m) v(xdut.xarr.x{$cell}.xfb.s) i(vhold_{$cell}_b) >> inl_ops.txt
+    print v(xdut.xarr.x{$cell}_xfa_m) v(xdut.xarr.x{$cell}_xfa_s) i(vhold_{$cell}_a) >> inl_ops.txt
+    print v(xdut.xarr.x{$cell}_xfb_m) v(xdut.xarr.x{$cell}_xfb_s) i(vhold_{$cell}_b) >> inl_ops.txt
   end
 end
 .endc

@@ -22,8 +22,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let inl_code = $code
   print inl_code v(vddl_src) i(vmeter_p) i(vmeter_n) v(xdut.lo) v(xdut.lob) >> inl_sweep_ops.txt
   foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3
-    print v(xdut.xarr.x{$cell}.xfa.m) v(xdut.xarr.x{$cell}.xfa.s) i(vhold_{$cell}_a) >> inl_sweep_ops.txt
-    print v(xdut.xarr.x{$cell}.xfb.m) v(xdut.xarr.x{$cell}.xfb.s) i(vhold_{$cell}_b) >> inl_sweep_ops.txt
+    print v(xdut.xarr.x{$cell}_xfa_m) v(xdut.xarr.x{$cell}_xfa_s) i(vhold_{$cell}_a) >> inl_sweep_ops.txt
+    print v(xdut.xarr.x{$cell}_xfb_m) v(xdut.xarr.x{$cell}_xfb_s) i(vhold_{$cell}_b) >> inl_sweep_ops.txt
   end
 end
 .endc

@@ -80,8 +80,8 @@ def point_current(point, code):
     for cell, bit in zip(stimulus.CELLS, stimulus.cell_bits(code)):
         master, slave = (vddl, 0.0) if bit else (0.0, vddl)
         for flop, hold in (("xfa", "a"), ("xfb", "b")):
-            node = f"xdut.xarr.x{cell}.{flop}"
-            for name, level in ((f"v({node}.m)", master), (f"v({node}.s)", slave)):
+            node = f"xdut.xarr.x{cell}_{flop}"
+            for name, level in ((f"v({node}_m)", master), (f"v({node}_s)", slave)):
                 if abs(value(name) - level) > tolerance:
                     raise WaveformError(
                         f"code {code}: {name} reads {value(name):.3f} V, commanded {level:.3f} V"

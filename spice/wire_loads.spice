@@ -1,15 +1,16 @@
-* Nahanni-TX estimated wire loads, plain capacitors until the array is drawn
+* Nahanni-TX estimated wire loads of the lines between blocks that are not drawn
 
 .subckt nahanni_wires VSS LO LOB WCK VB VCAS OUTP OUTN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3
-* LO and LOB from the driver across the switch row, about 500 um each
-clo LO VSS 0.1p
-clob LOB VSS 0.1p
-cwck WCK VSS 0.1p
+* LO, LOB and WCK from the driver to the row's centre feed, about 100 um
+* each; the extraction carries them along the row
+clo LO VSS 20f
+clob LOB VSS 20f
+cwck WCK VSS 20f
 
-* bias lines along the source grid
-cvb VB VSS 0.2p
-cvcas VCAS VSS 0.2p
+* bias lines from the bias block to the grid's edge, about 200 um
+cvb VB VSS 40f
+cvcas VCAS VSS 40f
 
 * outputs to their pads
 coutp OUTP VSS 0.15p

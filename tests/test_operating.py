@@ -30,8 +30,8 @@ def point_lines(code, current=None, flip=None, hold=1e-12):
         for flop, name in (("xfa", "a"), ("xfb", "b")):
             state = bit != (cell == flip and flop == "xfa")
             master, slave = (VDDL, 0.0) if state else (0.0, VDDL)
-            node = f"xdut.xarr.x{cell}.{flop}"
-            lines += [f"v({node}.m) = {master:.12e}", f"v({node}.s) = {slave:.12e}", f"i(vhold_{cell}_{name}) = {hold:.12e}"]
+            node = f"xdut.xarr.x{cell}_{flop}"
+            lines += [f"v({node}_m) = {master:.12e}", f"v({node}_s) = {slave:.12e}", f"i(vhold_{cell}_{name}) = {hold:.12e}"]
     return lines
 
 

@@ -75,11 +75,9 @@ def test_start_nodes_exist_in_the_array_netlist():
         assert node in flop
 
 
-def test_start_names_the_nets_of_either_view():
-    schematic = stimulus.start_lines(128)
-    drawn = stimulus.start_lines(128, drawn=True)
-    assert len(drawn) == len(schematic) == 1 + 3 * len(stimulus.CELLS)
-    assert drawn[0] == schematic[0] == ".ic v(xdut.xlo.xfw.m)=0 v(xdut.xlo.xfw.s)={vddl}"
-    assert schematic[1] == ".ic v(xdut.xarr.xt1.xfc.m)={vddl} v(xdut.xarr.xt1.xfc.s)=0"
-    assert drawn[1] == ".ic v(xdut.xarr.xt1_xfc_m)={vddl} v(xdut.xarr.xt1_xfc_s)=0"
-    assert drawn[-1] == ".ic v(xdut.xarr.xb3_xfb_m)=0 v(xdut.xarr.xb3_xfb_s)={vddl}"
+def test_start_names_the_flat_nets_of_the_drawn_array():
+    lines = stimulus.start_lines(128)
+    assert len(lines) == 1 + 3 * len(stimulus.CELLS)
+    assert lines[0] == ".ic v(xdut.xlo.xfw.m)=0 v(xdut.xlo.xfw.s)={vddl}"
+    assert lines[1] == ".ic v(xdut.xarr.xt1_xfc_m)={vddl} v(xdut.xarr.xt1_xfc_s)=0"
+    assert lines[-1] == ".ic v(xdut.xarr.xb3_xfb_m)=0 v(xdut.xarr.xb3_xfb_s)={vddl}"
