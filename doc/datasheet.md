@@ -36,8 +36,15 @@ and B0..B3 after the next one. Reset loads code 128.
 Each cell of weight w carries w units of 18 uA, 4.59 mA at full scale. Its
 data bit is taken by a capture flip-flop on the falling edge of WCK, the word
 clock that the LO driver makes by sampling CLK on the LO rising edge, and is
-then retimed by two static flip-flops, one on each LO edge. A
-transmission-gate multiplexer gives SP = LO ? QA : not QB. With D = 1 the
+then retimed by two static flip-flops, one on each LO edge. Each switch
+gate has its own steering multiplexer, a pair of three-state inverters that
+LO and LOB enable in turn, so the multiplexer restores the logic level. It
+drives the 17 slices of the switch driver, inverters of which w drive the
+cell's switch fingers and the rest dummy fingers, so every weight sees the
+same load per slice. Together they give SP = LO ? QA : not QB and SN its
+complement. The n stack of the multiplexer is stronger than its p stack, so
+the rising switch gate leads the falling one and the pair crosses near the
+top of VDDL, where one switch of the pair always conducts. With D = 1 the
 cell's current flows to OUTP while LO is high and to OUTN while LO is low,
 and with D = 0 the other way round. Code 128 leaves one LSB of carrier, and
 code 255 gives full scale.
