@@ -28,5 +28,6 @@ let rf = v(rf)
 set wr_singlescale
 set wr_vecnames
 wrdata floor.txt rf
+rusage all
 .endc
 .end

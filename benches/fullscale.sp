@@ -27,5 +27,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata fullscale.txt rf lo lob
 wrdata chokes.txt i_choke_p i_choke_n
+rusage all
 .endc
 .end

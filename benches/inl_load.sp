@@ -29,5 +29,6 @@ let i_out_n = i(vmeter_n)
 set wr_singlescale
 set wr_vecnames
 wrdata inl_load.txt i_out_p i_out_n
+rusage all
 .endc
 .end

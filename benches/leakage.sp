@@ -25,5 +25,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata leakage.txt rf
 wrdata chokes.txt i_choke_p i_choke_n
+rusage all
 .endc
 .end

@@ -19,5 +19,6 @@ set num_threads=1
 set filetype=binary
 run
 write stress.raw
+rusage all
 .endc
 .end

@@ -28,5 +28,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata twotone.txt rf vdd_src i_vdd vddl_src i_vddl
 wrdata chokes.txt i_choke_p i_choke_n
+rusage all
 .endc
 .end
