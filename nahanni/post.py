@@ -125,7 +125,7 @@ def leakage(folder):
     cycles = stimulus.MEASURE_CYCLES
     residual = measure.carrier(time, load, timing.LO_DELAY + stimulus.SETTLE, cycles)
     step = timing.d_change(stimulus.RESET_WORDS + stimulus.leakage_mid_words())
-    full = measure.carrier(time, load, step + stimulus.SETTLE, stimulus.REFERENCE_CYCLES)
+    full = measure.carrier(time, load, step + stimulus.STEP_SETTLE, stimulus.REFERENCE_CYCLES)
     figures["residual_uv"] = residual * 1e6
     figures["fullscale_mv"] = full * 1e3
     figures["carrier_dbc"] = measure.carrier_dbc(residual, full)
@@ -134,7 +134,7 @@ def leakage(folder):
 
 def two_tone_window(time, load):
     """Full-scale reference carrier and start of the coherent two-tone record."""
-    start = stimulus.two_tone_reference_start() + stimulus.SETTLE
+    start = stimulus.two_tone_reference_start() + stimulus.STEP_SETTLE
     reference = measure.carrier(time, load, start, stimulus.REFERENCE_CYCLES)
     return reference, stimulus.two_tone_start()
 

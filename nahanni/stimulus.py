@@ -24,23 +24,24 @@ LOAD_CODES = [255, 0, 90, 165]
 LOAD_SLOT_WORDS = 4
 LOAD_BURST_PERIODS = 4
 
-# Every record is read over whole LO periods, SETTLE after the LO starts or
-# after a code step: MEASURE_CYCLES for the figures themselves and
-# REFERENCE_CYCLES for the full-scale carrier they are held against. Four LO
-# periods are two word periods, so the word clock's own feedthrough drops out
-# of every record. The board fixture settles to 1% in 2.5 ns, and SETTLE
-# keeps four times that.
+# Every record is read over an even number of LO periods, which are whole
+# word periods, so the word clock's own feedthrough drops out. The figures
+# themselves take MEASURE_CYCLES, SETTLE after the LO starts. The full-scale
+# carrier takes STEP_SETTLE after its step from code 128 or from the two-tone
+# codes, because only the board has to settle then (1% in 2.5 ns) and the
+# mixing DAC's mean current does not move with the code.
 SETTLE = 4 * timing.T_LO
+STEP_SETTLE = 2 * timing.T_LO
 MEASURE_CYCLES = 4
-REFERENCE_CYCLES = 4
+REFERENCE_CYCLES = 2
 
 
-def hold_words(cycles):
-    """Words that hold a code through SETTLE and a record of whole LO periods."""
-    return math.ceil((SETTLE + cycles * timing.T_LO) / timing.T_CLK - 1e-9)
+def hold_words(cycles, settle):
+    """Words that hold a code through a settling time and a record of whole LO periods."""
+    return math.ceil((settle + cycles * timing.T_LO) / timing.T_CLK - 1e-9)
 
 
-FULLSCALE_WORDS = hold_words(MEASURE_CYCLES)
+FULLSCALE_WORDS = hold_words(MEASURE_CYCLES, STEP_SETTLE)
 
 # Model points: the carrier at codes -N/2, -N/4, +N/4 and +N/2 about
 # mid-scale, each held for MODEL_WORDS words and read over MODEL_CYCLES LO
@@ -50,8 +51,8 @@ FULLSCALE_WORDS = hold_words(MEASURE_CYCLES)
 MODEL_CODES = [191, 255, 64, 0]
 MODEL_WORDS = 4
 MODEL_CYCLES = 4
-LEAKAGE_FULL_WORDS = hold_words(REFERENCE_CYCLES)
-TWO_TONE_REFERENCE_WORDS = hold_words(REFERENCE_CYCLES)
+LEAKAGE_FULL_WORDS = hold_words(REFERENCE_CYCLES, STEP_SETTLE)
+TWO_TONE_REFERENCE_WORDS = hold_words(REFERENCE_CYCLES, STEP_SETTLE)
 
 # The two-tone codes follow the reset code 128 from the word where their
 # envelope crosses zero, so the board sees no step in the carrier or in the
@@ -162,8 +163,8 @@ def two_tone_reference_start():
 
 
 def fullscale_start():
-    """Start of the full-scale record, SETTLE after the step from code 128."""
-    return timing.d_change(RESET_WORDS) + SETTLE
+    """Start of the full-scale record, STEP_SETTLE after the step from code 128."""
+    return timing.d_change(RESET_WORDS) + STEP_SETTLE
 
 
 def model_window(point):
