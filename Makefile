@@ -31,12 +31,15 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
-# datasheet plots from the runs of the last make check
+# datasheet plots and the layout picture from the runs and the drawn array
+# of the last make check
 RUNS := build/signoff/nahanni/spec
 INL_SAMPLE ?= 1
 .PHONY: plots
 plots:
 	@mkdir -p doc/plots
+	@test -s build/layout/dac_array.gds
+	$(ARRAY_PLOT)
 	python3 -m nahanni.plot twotone $(RUNS)/twotone/tt doc/plots/twotone_spectrum.png
 	python3 -m nahanni.plot inl $(RUNS)/inl/tt_sample_$(INL_SAMPLE) doc/plots/inl.png --title "Static INL, LO held, tt, mismatch sample $(INL_SAMPLE)"
 	python3 -m nahanni.plot model $(RUNS)/model/tt doc/plots/model_tt.png --title "Carrier amplitude and phase against code, tt"
@@ -57,11 +60,12 @@ merged: layout
 
 # picture of the drawn array for the docs
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+ARRAY_PLOT = klayout -zz -r layout/plot.py -rd gds=build/layout/dac_array.gds -rd lyp=$(LYP) -rd png=doc/plots/dac_array_layout.png \
+  -rd layers=64/20,65/20,66/20,67/20,68/20,69/20 -rd size=1100x800
 .PHONY: layout-plot
 layout-plot: layout
 	@mkdir -p doc/plots
-	klayout -zz -r layout/plot.py -rd gds=build/layout/dac_array.gds -rd lyp=$(LYP) -rd png=doc/plots/dac_array_layout.png \
-	  -rd layers=64/20,65/20,66/20,67/20,68/20,69/20 -rd size=1100x800
+	$(ARRAY_PLOT)
 
 # Picture of the routed logic from the flow's final GDS. The stock flow only
 # reruns the steps whose inputs changed, which takes seconds when none did.

@@ -12,6 +12,9 @@ vlo lo_src 0 pulse(0 {vddl} {lo_delay} {t_edge} {t_edge} {t_lo/2 - t_edge} {t_lo
 rlo lo_src LO_IN 50
 xbrd OUTP OUTN vdd_src RF nahanni_board
 
+* reltol 2e-3 saves a quarter of the time points and moves the carrier by at
+* most 0.23 dB (simulator rate record)
+.options reltol=2e-3
 .tran 5p {tstop_leakage} 0 20p
 
 .control
