@@ -1,6 +1,59 @@
 # Recorded runs: simulator rate and accuracy
 
-Every run here is on commit f9900ab, at tt, on one ngspice thread with KLU.
+## Tolerance on the drawn array's extraction
+
+These runs are on the merged extraction of the drawn array, one ngspice thread
+with KLU. Each default run is a run folder that `signoff sim
+signoff/nahanni.toml BENCH --corner X` wrote, and each other run is a copy of
+it with reltol=2e-3 added to the `.option` line of its `run.sp`, run by
+`ngspice -b run.sp` with `SPICE_USERINIT_DIR` set to signoff's start-up file,
+then `python3 -m nahanni.post BENCH` on the copy. A mismatch sample is the
+nominal run folder with `MC_MM_SWITCH=1` and the sample's seed, as signoff
+writes it. CPU time is the user time of the ngspice process; the default
+leakage runs at the nominal point were not timed. The machine ran 7 to 14
+other simulations meanwhile, so time points and iterations are the figures to
+compare. Leakage runs on commit 0cd5a51 (13.4 LO cycles), twotone and INL on
+commit 5257d59 (twotone 91.4 LO cycles).
+
+| Bench, corner | reltol | Accepted | Rejected | Iterations | CPU (s) | Figure | Moved by |
+|---|---|---|---|---|---|---|---|
+| leakage, tt | 1e-3 | 4406 | 1631 | 18825 | | carrier -46.228 dBc | |
+| leakage, tt | 2e-3 | 3323 | 1231 | 14346 | 243 | carrier -46.141 dBc | 0.088 dB |
+| leakage, ss_cold | 1e-3 | 3805 | 1455 | 16748 | | carrier -50.741 dBc | |
+| leakage, ss_cold | 2e-3 | 2924 | 1062 | 12839 | 217 | carrier -50.510 dBc | 0.231 dB |
+| leakage, ss_cold sample 6 | 1e-3 | 3694 | 1362 | 16505 | 266 | carrier -49.023 dBc | |
+| leakage, ss_cold sample 6 | 2e-3 | 2844 | 1006 | 12770 | 209 | carrier -48.815 dBc | 0.208 dB |
+| inl, tt sample 6 | 1e-3 | operating points | | | | 0.111141 LSB | |
+| inl, tt sample 6 | 2e-3 | operating points | | | 133 | 0.111141 LSB | 0 |
+| twotone, tt | 1e-3 | 29339 | 11263 | 128736 | 2096 | see below | |
+| twotone, tt | 2e-3 | 22054 | 8148 | 96988 | 1618 | see below | |
+| twotone, ss_cold | 1e-3 | 24632 | 9749 | 111707 | 1748 | see below | |
+| twotone, ss_cold | 2e-3 | 18825 | 6676 | 84423 | 1419 | see below | |
+
+The twotone figures, default against reltol=2e-3:
+
+| Corner | reltol | im3_dbc | im3_circuit_dbc | tone_dbfs | supply_mw |
+|---|---|---|---|---|---|
+| tt | 1e-3 | -49.057 | -62.035 | -12.088 | 17.149 |
+| tt | 2e-3 | -49.286 | -63.071 | -12.086 | 17.162 |
+| ss_cold | 1e-3 | -48.564 | -67.123 | -12.074 | 14.169 |
+| ss_cold | 2e-3 | -48.491 | -66.304 | -12.075 | 14.173 |
+
+reltol=2e-3 cuts the time points by a quarter in both benches and the CPU
+time by 19 to 23% where both runs were timed. In the leakage bench the
+carrier moves by 0.09 to 0.23 dB, against margins of 6.2, 10.7 and 9.0 dB to
+the -40 dBc limit, so the leakage bench takes reltol=2e-3 in its own deck.
+In the twotone bench the circuit's own IM3 moves by 1.0 dB at tt and 0.8 dB at
+ss_cold. At tt that figure misses its -64 dBc row on the extraction with
+either tolerance, so there is no margin for a tolerance to use, and twotone
+keeps the default. The INL bench's operating points do not move at all, and
+it also keeps the default, because its runs are short. Other options
+(chgtol, gear, trtol) were not tried on the extraction.
+
+
+## Step limit and tolerance on the schematic
+
+Every run in the sections below is on commit f9900ab, at tt, on one ngspice thread with KLU.
 Each bench was first run by `signoff sim signoff/nahanni.toml BENCH --corner tt`.
 Its run folder was then copied under `build/rate/`, the `.tran` line or the
 `.option seed=1 klu` line of its `run.sp` was edited, and the copy was run by
