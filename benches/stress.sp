@@ -1,7 +1,9 @@
 Nahanni-TX device stress at full scale
 * The fullscale bench, with every node voltage written over the measured
 * window for the stress post script, which takes the worst |VGS|, |VGD| and
-* |VDS| of every MOS device.
+* |VDS| of every MOS device, and each supply domain's ripple and bounce as the
+* twotone bench prints them, from the die's rails (VDD, VSS, VDDL, VSSL after
+* the bond wires) and the sources' pins (vdd_src, vss_src, vddl_src, vssl_src).
 
 .include benches/harness.spice
 .include benches/start_code128.spice

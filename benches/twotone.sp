@@ -1,8 +1,9 @@
 Nahanni-TX two-tone
 * Code 128 (reset), then the two-tone codes from their envelope's zero: 6
 * words to settle and one coherent period of 32 words (158.8 ns) measured,
-* then code 255 for the full-scale reference. Supply power is taken over the
-* measured period.
+* then code 255 for the full-scale reference. Supply power, each domain's share
+* and each die supply's ripple against its pins (the die's rails after the bond
+* wires, the sources before them) are taken over the measured period.
 
 .include benches/harness.spice
 .include benches/start_code128.spice
@@ -17,16 +18,23 @@ xbrd OUTP OUTN vdd_src RF nahanni_board
 
 .control
 set num_threads=1
-save v(rf) v(vdd_src) v(vddl_src) i(vdd_src) i(vddl_src) i(v.xbrd.xfeedp.vmeter) i(v.xbrd.xfeedn.vmeter)
+save v(rf) v(vdd_src) v(vss_src) v(vdd) v(vss) i(vdd_src)
+save v(vddl_src) v(vssl_src) v(vddl) v(vssl) i(vddl_src)
+save i(v.xbrd.xfeedp.vmeter) i(v.xbrd.xfeedn.vmeter)
 run
 let rf = v(rf)
 let i_vdd = -i(vdd_src)
 let i_vddl = -i(vddl_src)
+let vdd_die = v(vdd)
+let vss_die = v(vss)
+let vddl_die = v(vddl)
+let vssl_die = v(vssl)
 let i_choke_p = i(v.xbrd.xfeedp.vmeter)
 let i_choke_n = i(v.xbrd.xfeedn.vmeter)
 set wr_singlescale
 set wr_vecnames
-wrdata twotone.txt rf vdd_src i_vdd vddl_src i_vddl
+wrdata twotone.txt rf
+wrdata supply.txt vdd_src vss_src vdd_die vss_die i_vdd vddl_src vssl_src vddl_die vssl_die i_vddl
 wrdata chokes.txt i_choke_p i_choke_n
 .endc
 .end

@@ -170,21 +170,71 @@ def floor(folder):
     return figures
 
 
+# Each supply domain: its name, the source's two pins, the die's two rails
+# (after the bond wires) and the current delivered by the source.
+SUPPLY_DOMAINS = (
+    ("vdd", "vdd_src", "vss_src", "vdd_die", "vss_die", "i_vdd"),
+    ("vddl", "vddl_src", "vssl_src", "vddl_die", "vssl_die", "i_vddl"),
+)
+SUPPLY_COLUMNS = [name for domain in SUPPLY_DOMAINS for name in domain[1:]]
+
+
+def supply_deviation(src_hi, src_lo, die_hi, die_lo):
+    """Worst ripple and worst bounce (V) of one supply domain over the samples given.
+
+    The ripple is the worst deviation of the die's supply across its two rails
+    from the source's across its two pins, which is what the die's devices see
+    between their rails. The bounce is the worst deviation of one rail from its
+    own pin, which a device sees against a signal that comes from off the die
+    (CLK, LO_IN, the data lines) or from the other domain.
+    """
+    src_hi, src_lo, die_hi, die_lo = (np.asarray(wave, dtype=float) for wave in (src_hi, src_lo, die_hi, die_lo))
+    if not (len(src_hi) == len(src_lo) == len(die_hi) == len(die_lo)) or len(src_hi) < 2:
+        raise WaveformError("the supply waveforms differ in length or hold fewer than two samples")
+    ripple = np.max(np.abs((die_hi - die_lo) - (src_hi - src_lo)))
+    bounce = max(np.max(np.abs(die_hi - src_hi)), np.max(np.abs(die_lo - src_lo)))
+    return float(ripple), float(bounce)
+
+
+def supply_figures(time, columns, start, stop):
+    """Each domain's power, ripple and bounce over [start, stop], from the columns of supply.txt.
+
+    Power is the source's voltage across its pins times the current it
+    delivers, so the VDD share holds the output current that the chokes take
+    from VDD's source as well as the die's own VDD current.
+    """
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2 or time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise WaveformError(f"the supply record does not cover {start:.4e} to {stop:.4e} s")
+    wave = dict(zip(SUPPLY_COLUMNS, columns))
+    figures = {}
+    total = 0.0
+    for name, src_hi, src_lo, die_hi, die_lo, current in SUPPLY_DOMAINS:
+        pins = wave[src_hi][keep] - wave[src_lo][keep]
+        power = measure.mean_power(time[keep], pins, wave[current][keep])
+        total += power
+        ripple, bounce = supply_deviation(*(wave[column][keep] for column in (src_hi, src_lo, die_hi, die_lo)))
+        figures[f"{name}_mw"] = power * 1e3
+        figures[f"{name}_ripple_mv"] = ripple * 1e3
+        figures[f"{name}_bounce_mv"] = bounce * 1e3
+    figures["supply_mw"] = total * 1e3
+    return figures
+
+
+def read_supply(folder):
+    return read_wrdata(folder / "supply.txt", SUPPLY_COLUMNS)
+
+
 def twotone(folder):
     figures = check_chokes(folder)
-    time, (load, vdd, idd, vddl, iddl) = read_wrdata(
-        folder / "twotone.txt", ["rf", "vdd_src", "i_vdd", "vddl_src", "i_vddl"]
-    )
+    time, (load,) = read_wrdata(folder / "twotone.txt", ["rf"])
     tones, start = two_tone_figures(time, load)
     figures.update(tones)
     figures["stimulus_im3_dbc"] = stimulus.ideal_im3_dbc(stimulus.two_tone_codes())
     figures["im3_circuit_dbc"] = circuit_im3(time, load, start)
 
-    keep = (time >= start) & (time <= start + timing.TWO_TONE_PERIOD)
-    power = measure.mean_power(time[keep], vdd[keep], idd[keep]) + measure.mean_power(
-        time[keep], vddl[keep], iddl[keep]
-    )
-    figures["supply_mw"] = power * 1e3
+    supply_time, columns = read_supply(folder)
+    figures.update(supply_figures(supply_time, columns, start, start + timing.TWO_TONE_PERIOD))
     return figures
 
 

@@ -7,12 +7,18 @@ import sys
 
 import numpy as np
 
+from .post import supply_deviation
 from .waveform import WaveformError
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_01v8")
 TOP_NETLISTS = ["spice/nahanni_tx.spice", "spice/wire_loads.spice"]
 SUPPLY_TOP = 1.98
 CASCODE_LIMIT = 1.8
+# Each supply domain: the source's two pins, then the die's two rails after the bond wires
+SUPPLY_NODES = (
+    ("vdd", ("vdd_src", "vss_src", "vdd", "vss")),
+    ("vddl", ("vddl_src", "vssl_src", "vddl", "vssl")),
+)
 
 
 def logical_lines(text):
@@ -128,13 +134,35 @@ def stress(devices, names, data):
     return worst
 
 
+def supply_ripple(names, data):
+    """Ripple and bounce (mV) of each supply domain over the run, as the twotone bench prints them."""
+    columns = {name: index for index, name in enumerate(names)}
+    result = {}
+    for domain, nodes in SUPPLY_NODES:
+        missing = [node for node in nodes if f"v({node})" not in columns]
+        if missing:
+            raise WaveformError(f"the run saved no voltage of {', '.join(missing)}")
+        ripple, bounce = supply_deviation(*(data[:, columns[f"v({node})"]] for node in nodes))
+        result[f"{domain}_ripple_mv"] = ripple * 1e3
+        result[f"{domain}_bounce_mv"] = bounce * 1e3
+    return result
+
+
 def output_cascodes(devices):
     """Devices whose drain is an output and whose gate is VDD, in either view."""
     return {device for device, model, drain, gate, source in devices if drain in ("outp", "outn") and gate == "vdd"}
 
 
-def figures(worst, cascode_names):
-    """Worst of each voltage over all devices and over the output cascodes."""
+def figures(worst, cascode_names, ripple=None):
+    """Worst of each voltage over all devices and over the output cascodes.
+
+    With the supply ripple given (mV, by domain), devices are also counted
+    against the top of the supply plus the larger domain's ripple, which is
+    the most that a device between its two rails sees from the supply, and
+    against the top plus the larger of every ripple and bounce, which is the
+    most that a device between a rail and a signal from off the die (CLK,
+    LO_IN, the data lines) or from the other domain sees from it.
+    """
     if not worst:
         raise WaveformError("no MOS devices")
     result = {}
@@ -150,6 +178,13 @@ def figures(worst, cascode_names):
     result["devices"] = len(worst)
     result["over_supply"] = sum(1 for row in worst if max(row[1:]) > SUPPLY_TOP)
     result["cascodes_over_limit"] = sum(1 for row in cascodes if max(row[2], row[3]) >= CASCODE_LIMIT)
+    if ripple is not None:
+        result.update(ripple)
+        ripples = [value for name, value in ripple.items() if name.endswith("_ripple_mv")]
+        for label, deviation in (("ripple", max(ripples)), ("bounce", max(ripple.values()))):
+            allowance = SUPPLY_TOP + deviation * 1e-3
+            result[f"{label}_allowance_v"] = allowance
+            result[f"over_{label}_allowance"] = sum(1 for row in worst if max(row[1:]) > allowance)
     return result
 
 
@@ -164,7 +199,7 @@ def main(argv=None):
         ports = subckts["nahanni_tx"][0]
         devices = flatten(subckts, "nahanni_tx", "xdut", {port: port for port in ports})
         names, data = read_raw(raw)
-        result = figures(stress(devices, names, data), output_cascodes(devices))
+        result = figures(stress(devices, names, data), output_cascodes(devices), supply_ripple(names, data))
     except (WaveformError, OSError) as error:
         print(f"error: stress: {error}", file=sys.stderr)
         return 1

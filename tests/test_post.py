@@ -196,3 +196,73 @@ def test_output_loads_refuse_another_frequency_or_a_garbled_file(tmp_path):
     (tmp_path / "fixture_ac.txt").unlink()
     with pytest.raises(WaveformError):
         post.output_loads(tmp_path)
+
+
+def write_supply(folder, time, columns, names=None):
+    names = names or post.SUPPLY_COLUMNS
+    rows = np.column_stack([time] + [np.broadcast_to(column, time.shape) for column in columns])
+    np.savetxt(folder / "supply.txt", rows, header="time " + " ".join(names), comments="")
+
+
+def supply_case(vdd_ripple=0.0, vddl_ripple=0.0, common=0.0):
+    """VDD at 1.8 V drawing 6 mA, VDDL at 1.62 V drawing 3 mA, rails rippling at 806 MHz."""
+    time = np.linspace(0.0, 20e-9, 20001)
+    wave = np.sin(2 * np.pi * 806e6 * time)
+    vdd_die = 1.8 + vdd_ripple / 2 * wave + common * wave
+    vss_die = -vdd_ripple / 2 * wave + common * wave
+    vddl_die = 1.62 + vddl_ripple * wave
+    columns = [1.8, 0.0, vdd_die, vss_die, 6e-3, 1.62, 0.0, vddl_die, np.zeros_like(time), 3e-3]
+    return time, columns
+
+
+def test_supply_figures_known_answer(tmp_path):
+    time, columns = supply_case(vdd_ripple=0.030, vddl_ripple=0.012)
+    write_supply(tmp_path, time, columns)
+    figures = post.supply_figures(*post.read_supply(tmp_path), 2e-9, 18e-9)
+    assert figures["vdd_mw"] == pytest.approx(10.8, rel=1e-6)
+    assert figures["vddl_mw"] == pytest.approx(4.86, rel=1e-6)
+    assert figures["supply_mw"] == pytest.approx(15.66, rel=1e-6)
+    # VDD: each rail moves 15 mV against the other, 30 mV across them
+    assert figures["vdd_ripple_mv"] == pytest.approx(30.0, rel=0.01)
+    assert figures["vdd_bounce_mv"] == pytest.approx(15.0, rel=0.01)
+    assert figures["vddl_ripple_mv"] == pytest.approx(12.0, rel=0.01)
+    assert figures["vddl_bounce_mv"] == pytest.approx(12.0, rel=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_supply_ripple_is_the_peak_deviation_not_half_or_twice(tmp_path, scale):
+    time, columns = supply_case(vddl_ripple=0.020 * scale)
+    write_supply(tmp_path, time, columns)
+    figures = post.supply_figures(*post.read_supply(tmp_path), 2e-9, 18e-9)
+    assert figures["vddl_ripple_mv"] == pytest.approx(20.0 * scale, rel=0.01)
+    assert figures["vddl_ripple_mv"] != pytest.approx(20.0, rel=0.2)
+
+
+def test_both_rails_moving_together_is_bounce_not_ripple(tmp_path):
+    time, columns = supply_case(common=0.025)
+    write_supply(tmp_path, time, columns)
+    figures = post.supply_figures(*post.read_supply(tmp_path), 2e-9, 18e-9)
+    assert figures["vdd_ripple_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["vdd_bounce_mv"] == pytest.approx(25.0, rel=0.01)
+
+
+def test_supply_record_missing_a_column_fails(tmp_path):
+    time, columns = supply_case()
+    names = list(post.SUPPLY_COLUMNS)
+    names[3] = "vss"
+    write_supply(tmp_path, time, columns, names)
+    with pytest.raises(WaveformError):
+        post.read_supply(tmp_path)
+
+
+def test_garbled_supply_record_fails(tmp_path):
+    (tmp_path / "supply.txt").write_text(" time " + " ".join(post.SUPPLY_COLUMNS) + "\n0 1.8 0 nan\n")
+    with pytest.raises(WaveformError):
+        post.read_supply(tmp_path)
+
+
+def test_supply_record_short_of_the_window_fails(tmp_path):
+    time, columns = supply_case()
+    write_supply(tmp_path, time, columns)
+    with pytest.raises(WaveformError):
+        post.supply_figures(*post.read_supply(tmp_path), 2e-9, 30e-9)

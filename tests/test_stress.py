@@ -85,3 +85,40 @@ def test_a_complex_raw_file_is_refused(tmp_path):
     write_raw(tmp_path / "run.raw", ["time", "v(in)"], [[0, 0.0], [1e-9, 1.0]], flags="complex")
     with pytest.raises(WaveformError):
         stress.read_raw(tmp_path / "run.raw")
+
+
+SUPPLY_NAMES = ["time", "v(vdd_src)", "v(vss_src)", "v(vdd)", "v(vss)", "v(vddl_src)", "v(vssl_src)", "v(vddl)", "v(vssl)"]
+
+
+def test_supply_ripple_has_a_known_answer(tmp_path):
+    # VDD sags 20 mV while VSS rises 10 mV; VDDL and VSSL both rise 40 mV together
+    rows = [
+        [0, 1.98, 0.0, 1.98, 0.0, 1.98, 0.0, 1.98, 0.0],
+        [1e-9, 1.98, 0.0, 1.96, 0.01, 1.98, 0.0, 2.02, 0.04],
+        [2e-9, 1.98, 0.0, 1.98, 0.0, 1.98, 0.0, 1.98, 0.0],
+    ]
+    write_raw(tmp_path / "run.raw", SUPPLY_NAMES, rows)
+    ripple = stress.supply_ripple(*stress.read_raw(tmp_path / "run.raw"))
+    assert ripple["vdd_ripple_mv"] == pytest.approx(30.0)
+    assert ripple["vdd_bounce_mv"] == pytest.approx(20.0)
+    assert ripple["vddl_ripple_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert ripple["vddl_bounce_mv"] == pytest.approx(40.0)
+
+
+def test_supply_ripple_needs_every_rail(tmp_path):
+    rows = [[0] + [1.0] * 8, [1e-9] + [1.0] * 8]
+    write_raw(tmp_path / "run.raw", SUPPLY_NAMES[:-1] + ["v(vssl_bond)"], rows)
+    with pytest.raises(WaveformError):
+        stress.supply_ripple(*stress.read_raw(tmp_path / "run.raw"))
+
+
+def test_devices_are_counted_against_the_supply_plus_its_ripple():
+    rows = [("xdut.a", 2.01, 0.5, 1.0), ("xdut.b", 2.05, 0.5, 1.0), ("xdut.c", 1.0, 0.5, 1.9)]
+    ripple = {"vdd_ripple_mv": 20.0, "vdd_bounce_mv": 40.0, "vddl_ripple_mv": 10.0, "vddl_bounce_mv": 5.0}
+    result = stress.figures(rows, {"xdut.c"}, ripple)
+    assert result["ripple_allowance_v"] == pytest.approx(2.0)
+    assert result["bounce_allowance_v"] == pytest.approx(2.02)
+    assert result["over_supply"] == 2
+    assert result["over_ripple_allowance"] == 2
+    assert result["over_bounce_allowance"] == 1
+    assert result["vdd_bounce_mv"] == pytest.approx(40.0)
