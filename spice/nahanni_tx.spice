@@ -19,7 +19,7 @@ xarr VDD VSS VDDL VSSL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 
 xwires VSS LO LOB WCK VB VCAS OUTP OUTN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3 nahanni_wires
 
-* Supply decoupling (design note doc/notes/supply-decoupling.md). Each domain
+* Supply decoupling (design note on the supply decoupling). Each domain
 * reaches its source through two bond wires, L_loop = 2 nH across its rails.
 * The MOS decaps are nfet gates with source, drain and body on the low rail.
 * Their channel and poly resistance is not in the model (no NQS), so each bank
