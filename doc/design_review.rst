@@ -259,28 +259,39 @@ that shows the finding is handled, or that it is still open.
        devices see up to 2.24 V at ff_hot.
      - medium
      - Damped on-die decoupling with each die supply within 50 mV of its
-       pin.
-     - ``make stress`` (``runs/stress.md``). Not fixed yet: the decoupling
-       has not been reworked, and ``stress_over_supply`` stays in
+       pin (design note on the supply decoupling).
+     - ``twotone`` prints ``vddl_ripple_mv`` and ``vdd_ripple_mv``, held
+       at ss_cold and ff_hot by the project rows ``vddl_ripple`` and
+       ``vdd_ripple``; ``make stress`` (``runs/stress.md``). The ripple is
+       met, but the word clock flop's own clock feed-through still takes
+       a device to 2.19 V at ff_hot, so ``stress_over_supply`` stays in
        ``signoff/pending``.
    * - R26
      - A damping resistor in series with the only decap would drop 70 to
        140 mV on each LO edge's charge, and the power items added to more
        than the plan said.
      - medium
-     - An undamped low-resistance decap with a separate damping branch, and
-       a power budget of 18 mW at tt with each domain's share printed.
-     - Not built yet. The twotone bench does not print the ripple or the
-       shares, and the supply row is judged on the schematic
-       (``array_in_benches`` in ``signoff/pending``).
+     - An undamped edge decap of short gates (195 pF on VDDL) and a
+       separate damping branch of 3.5 times that in series with a kit poly
+       resistor near 0.66 of the loop's impedance, on each domain, with a
+       1 ohm poly tie between the grounds. The power budget is 18 mW at tt
+       with each domain's share printed.
+     - ``twotone`` on the merged extraction prints ``vddl_mw``, ``vdd_mw``
+       and the ripple at every corner; the project rows
+       ``supply_power_budget`` (18 mW at tt), ``vddl_ripple`` and
+       ``vdd_ripple``
    * - R27
      - The step limit was named as the first CPU lever, which buys 2 to 5%,
        and no extracted rate was counted.
      - medium
-     - LO cycles are the lever, and the merged extraction is counted at its
-       measured rate.
-     - the merged rate in the design note on the merged extraction; each
-       bench's CPU time in the closing note of every change
+     - LO cycles are the lever, then the tolerance where the figures allow
+       it. The full-scale reference is read two LO periods after its step,
+       which takes leakage from 17.4 to 13.4 LO cycles, fullscale from 15.4
+       to 13.4 and twotone from 91.4 to 87.4, and the leakage bench runs at
+       reltol 2e-3.
+     - ``runs/rate.md`` (tolerance against the default on the extraction,
+       time points, rejected points and CPU); each bench's CPU time in the
+       closing note of every change
    * - R28
      - The model's IM3 on the exact two-tone envelope (-78 dBc at tt) and
        the circuit's own IM3 (-68.8 dBc) differ by about 9 dB, so the static
@@ -289,3 +300,44 @@ that shows the finding is handled, or that it is still open.
      - The model bench prints both figures side by side, and the datasheet
        states the model's reach.
      - Not done yet (``model_reach`` in ``signoff/pending``)
+   * - R29
+     - A wake-up within 1 us cannot hold, because VCAS carries about 83 pF
+       charged only by IBC's 72 uA.
+     - high
+     - VCAS is taken to start from VSS, and the wake-up limit is 5 us at
+       every corner.
+     - Not built: the standby mode belongs to the work beyond the
+       specification, which starts once every row stands on the extracted
+       array.
+   * - R30
+     - With the array's layout key in the whole circuit's configuration,
+       a fault that patches only the cell schematic changes nothing that is
+       simulated, so its row reads the clean value.
+     - high
+     - The output-cascode fault patches the tile's drawing as well (its gate
+       bar split and each half contacted to its own output strap), and its
+       build redraws, extracts and merges the array (design note on the
+       output-cascode fault drawn into the tile).
+     - the faults check of ``signoff run signoff/nahanni.toml`` with the
+       layout key; the model bench at ss_cold on the patched extraction
+       (``inl_rf_lsb`` 2.15 LSB against 0.6)
+   * - R31
+     - The 1 uA standby limit had no leakage budget, and the harness ties
+       the reference's 1 Mohm to the supply the benches read.
+     - medium
+     - The standby figure is the die's pin currents and the choke meters
+       without the reference branch, 5 uA at ff_hot and 0.5 uA at tt.
+     - Not built (standby mode, beyond the specification).
+   * - R32
+     - A standby fault that leaves out the VB or the VCAS pull-down escapes,
+       because the other one still keeps every cell off.
+     - medium
+     - The fault leaves out the switch that stops the PMOS mirror.
+     - Not built (standby mode, beyond the specification).
+   * - R33
+     - The work beyond the specification pushes CI from 359 to about 460
+       to 490 CPU-minutes.
+     - low
+     - Band-edge figures are a recorded make target, the wake-up settles in
+       a bias-block transient, and the tolerance and cycle cuts come first.
+     - Not built; the cuts of R27 are made.
