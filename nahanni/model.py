@@ -151,6 +151,16 @@ def inl_rf_lsb(parameters):
     return abs(alpha3) * 2 * HALF_SCALE**3 / (3 * math.sqrt(3)) / abs(slope)
 
 
+def cubic_for_inl(inl_lsb, alpha1=1.0, compressive=True):
+    """Parameters of a pure cubic whose end-point INL is inl_lsb."""
+    if not inl_lsb > 0 or not alpha1 > 0:
+        raise WaveformError("the INL and alpha1 must be positive")
+    shape = 2 * HALF_SCALE**3 / (3 * math.sqrt(3))
+    sign = -1 if compressive else 1
+    alpha3 = sign * inl_lsb * alpha1 / (shape - sign * inl_lsb * HALF_SCALE**2)
+    return {"alpha1": alpha1, "alpha3": alpha3, "beta0": 0.0, "beta2": 0.0}
+
+
 def read_print(path, name):
     """The value of an ngspice 'print NAME > file' line."""
     try:

@@ -109,6 +109,65 @@ def test_cubic_twice_as_strong_moves_both_by_6_db():
     assert im3[1] - im3[0] == pytest.approx(20 * math.log10(2), abs=0.01)
 
 
+# pure cubic against the four-tone closed form of "Relation Between INL and
+# ACPR of RF DACs" (Section III, Eqs. 8 and 21)
+
+PAPER_INL_LSB = [0.1, 0.3, 0.6, 1.0, 2.0]
+
+# The paper's cubic acts on the RF waveform, so only 3/4 of its third-order
+# term lands around the carrier. Ours acts on the code, which is the
+# envelope itself, so the whole term does.
+ENVELOPE_CUBIC_DB = 20 * math.log10(4 / 3)
+
+
+def paper_inl_normalized(params):
+    """Eq. 8: end-point INL against alpha1 N/2, with N = 255 units."""
+    return abs(params["alpha3"] / params["alpha1"]) * (2 * model.HALF_SCALE) ** 2 / (6 * math.sqrt(3))
+
+
+def paper_four_tone_acpr_db(inl):
+    """Eq. 21, for a compressive cubic."""
+    ratio = 23 * 3**5 / 2**14 * inl**2
+    compression = (1 - 45 * math.sqrt(3) / 64 * inl) ** 2 + (1 - 27 * math.sqrt(3) / 32 * inl) ** 2
+    return 10 * math.log10(ratio / compression)
+
+
+def paper_table():
+    rows = []
+    for inl in PAPER_INL_LSB:
+        params = model.cubic_for_inl(inl)
+        ours, theirs = model.acpr_db(params), paper_four_tone_acpr_db(paper_inl_normalized(params))
+        rows.append((inl, paper_inl_normalized(params), ours, theirs, ours - theirs))
+    return rows
+
+
+def test_cubic_for_inl_gives_that_inl():
+    for inl in PAPER_INL_LSB:
+        for compressive in (True, False):
+            params = model.cubic_for_inl(inl, alpha1=3e-5, compressive=compressive)
+            assert model.inl_rf_lsb(params) == pytest.approx(inl, rel=1e-9)
+            assert (params["alpha3"] < 0) == compressive
+
+
+@pytest.mark.parametrize("inl", [0.0, -0.3, float("nan")])
+def test_cubic_for_a_bad_inl_fails(inl):
+    with pytest.raises(WaveformError):
+        model.cubic_for_inl(inl)
+
+
+def test_paper_closed_form_at_its_own_example():
+    # Section III: 10% of INL gives -26.6 dB by the simpler Eq. 23
+    assert paper_four_tone_acpr_db(0.1) == pytest.approx(-26.6, abs=0.3)
+
+
+def test_four_tone_acpr_sits_2_5_db_above_the_paper():
+    for inl, normalized, ours, theirs, difference in paper_table():
+        params = model.cubic_for_inl(inl)
+        end_point_slope = 1 + params["alpha3"] * model.HALF_SCALE**2 / params["alpha1"]
+        assert normalized == pytest.approx(inl * end_point_slope / model.HALF_SCALE, rel=1e-9)
+        assert difference == pytest.approx(ENVELOPE_CUBIC_DB, abs=0.1)
+
+
 # pure AM/PM against its closed forms
 
 
@@ -239,3 +298,10 @@ def test_figures_reject_a_short_two_tone_period():
     points = carrier_points(parameters())
     with pytest.raises(WaveformError):
         model.figures(points, model.fit(points), two_tone_codes=[128, 191, 128, 64])
+
+
+if __name__ == "__main__":
+    print("| INL (LSB) | INL, Eq. 8 | model ACPR (dB) | Eq. 21 (dB) | difference (dB) |")
+    print("|---|---|---|---|---|")
+    for inl, normalized, ours, theirs, difference in paper_table():
+        print(f"| {inl:.1f} | {normalized:.5f} | {ours:.2f} | {theirs:.2f} | {difference:.2f} |")

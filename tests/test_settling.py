@@ -1,0 +1,96 @@
+import math
+
+import numpy as np
+import pytest
+
+from nahanni import settling, stimulus, timing
+from nahanni.waveform import WaveformError
+
+OMEGA = 2 * math.pi * timing.F_LO
+
+
+def held_carrier(envelope_of_word, repeat, points=400000, phase=0.0, step=None):
+    """A carrier whose amplitude is held for each word, stepping on the cells' LO edges."""
+    time = np.linspace(0, settling.stop_time(repeat), points)
+    if step is None:
+        # half a sample ahead of the cycle grid, so no grid point straddles a step
+        step = settling.first_cycle(0.0) - timing.T_LO / 256
+    word = np.floor((time - step) / timing.T_CLK).astype(int)
+    envelope = np.array([envelope_of_word(n) for n in word])
+    return time, envelope * np.cos(OMEGA * (time - timing.LO_DELAY) + phase)
+
+
+# schedules
+
+
+def test_words_follow_the_twotone_bench():
+    words = stimulus.schedule("twotone")
+    assert settling.schedule(1) == words[: len(settling.schedule(1))]
+    assert settling.record_codes(1) == words[stimulus.two_tone_first_word() :][: timing.TWO_TONE_WORDS]
+
+
+def test_pairs_hold_every_code_for_two_words():
+    codes = settling.record_codes(2)
+    assert len(codes) == 2 * timing.TWO_TONE_WORDS
+    assert codes[0::2] == codes[1::2]
+    assert sorted(set(codes)) == sorted(set(settling.record_codes(1)))
+
+
+def test_both_records_carry_the_stimulus_product():
+    for repeat in (1, 2):
+        assert stimulus.ideal_im3_dbc(settling.record_codes(repeat)) == pytest.approx(-48.8, abs=0.05)
+
+
+def test_pairs_run_lasts_twice_the_record():
+    words = settling.stop_time(1) - settling.record_start()
+    pairs = settling.stop_time(2) - settling.record_start()
+    assert pairs - words == pytest.approx(timing.TWO_TONE_PERIOD)
+
+
+# word carriers
+
+
+@pytest.mark.parametrize("repeat", [1, 2])
+def test_word_carriers_read_each_held_amplitude(repeat):
+    codes = settling.record_codes(repeat)
+    time, current = held_carrier(lambda n: 2 * codes[n] - 255 if 0 <= n < len(codes) else 0.0, repeat, phase=0.5)
+    carriers = settling.word_carriers(time, current, repeat, delay=0.0)
+    assert np.abs(carriers) == pytest.approx(np.abs(2 * np.array(codes) - 255.0), abs=0.02)
+    signs = np.sign(np.array(codes) - 127.5)
+    assert np.angle(carriers * signs) == pytest.approx(np.full(len(codes), 0.5), abs=1e-3)
+
+
+def test_a_short_run_fails():
+    time = np.linspace(0, settling.record_start(), 1000)
+    with pytest.raises(WaveformError):
+        settling.word_carriers(time, np.zeros_like(time), 1)
+
+
+# IM3 of the record
+
+
+def test_quantized_sequence_alone_leaves_no_circuit_product():
+    codes = settling.record_codes(1)
+    time, current = held_carrier(lambda n: 2 * codes[n % 32] - 255, 1, step=settling.record_start() - timing.T_LO / 256)
+    figures = settling.im3_figures(time, current, 1)
+    # the RF image of the held envelope lifts the product a little above -48.8
+    assert figures["im3_dbc"] == pytest.approx(-48.8, abs=0.4)
+    assert figures["im3_circuit_dbc"] < -90
+
+
+@pytest.mark.parametrize("repeat", [1, 2])
+def test_added_third_order_product_is_read_at_its_level(repeat):
+    codes = settling.record_codes(repeat)
+    period = timing.TWO_TONE_WORDS * repeat
+    # a product 60 dB under each tone on the upper side only
+    tone = abs(stimulus.ideal_sidebands(codes, [1])[1])
+    time, current = held_carrier(lambda n: 2 * codes[n % period] - 255, repeat, step=settling.record_start() - timing.T_LO / 256)
+    offset = 3 / (period * timing.T_CLK)
+    current = current + 1e-3 * tone * np.cos((OMEGA + 2 * math.pi * offset) * (time - settling.record_start()))
+    figures = settling.im3_figures(time, current, repeat)
+    assert figures["im3_circuit_dbc"] == pytest.approx(-60.0, abs=0.3)
+
+
+def test_missing_run_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        settling.read_run(tmp_path, "settling_words")
