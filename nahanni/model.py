@@ -73,6 +73,21 @@ def transfer(k, parameters):
     return amplitude * np.exp(1j * (parameters["beta0"] + parameters["beta2"] * k**2))
 
 
+def word_envelope(k, parameters):
+    """G(k) of a periodic word sequence, with the step term when the parameters carry one.
+
+    The step term is gamma k[n] |k[n] - k[n-1]|: the word right after a code
+    step carries an error that grows with the step's size, whatever its sign,
+    and with the new word's own carrier. gamma is complex, in the frame of G.
+    """
+    k = np.asarray(k, dtype=float)
+    envelope = transfer(k, parameters)
+    gamma = complex(parameters.get("gamma", 0.0))
+    if gamma:
+        envelope = envelope + gamma * k * np.abs(k - np.roll(k, 1))
+    return envelope
+
+
 def sidebands(envelope, offsets, hold=True):
     """Sidebands of a word-rate complex envelope, by bin offset from the carrier.
 
@@ -95,7 +110,7 @@ def sidebands(envelope, offsets, hold=True):
 
 def two_tone_im3_dbc(codes, parameters, hold=True):
     """The larger third-order product against the smaller tone, for one period of codes."""
-    envelope = transfer(np.asarray(codes, dtype=float) - HALF_SCALE, parameters)
+    envelope = word_envelope(np.asarray(codes, dtype=float) - HALF_SCALE, parameters)
     values = {m: abs(value) for m, value in sidebands(envelope, [-3, -1, 1, 3], hold).items()}
     tones = min(values[-1], values[1])
     products = max(values[-3], values[3])
@@ -233,6 +248,7 @@ def figures(points, parameters, two_tone_codes=None):
         "phase_excursion_deg": math.degrees(parameters["beta2"] * HALF_SCALE**2),
         "inl_rf_lsb": inl_rf_lsb(parameters),
         "im3_dbc": two_tone_im3_dbc(codes, parameters),
+        # the counterpart of the twotone bench's im3_circuit_dbc
         "im3_circuit_dbc": two_tone_im3_dbc(exact, parameters, hold=False),
         "acpr_db": acpr_db(parameters),
     })

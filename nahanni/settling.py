@@ -6,13 +6,17 @@ import pathlib
 
 import numpy as np
 
-from . import measure, stimulus, timing
+from . import measure, model, model_bench, stimulus, timing
 from .waveform import WaveformError, bin_values, read_wrdata, window
 
 # Each run starts at the reset code and follows the two-tone envelope from its
 # zero, as the twotone bench does, so the board sees no step. It stops at the
 # end of one coherent period and takes no full-scale reference.
 RUNS = {"settling_words": 1, "settling_pairs": 2}
+
+# copies of the settling_words deck with the bias lines or the die supplies
+# held by 1 uF, which name the path of the step term
+DIAGNOSTIC = ["settling_words_held_bias", "settling_words_held_supply"]
 SETTLE_WORDS = stimulus.TWO_TONE_SETTLE_WORDS
 
 # The LO driver's delay from LO_IN to the cells, about 0.3 ns at tt. Word
@@ -117,16 +121,94 @@ def word_carriers(time, current, repeat, delay=CELL_DELAY):
     return (cycles[0::2] + cycles[1::2]) / 2
 
 
+def step_fit(carriers, codes, parameters):
+    """gamma of the step term, and the IM3 of what the static model leaves, from one word per code.
+
+    Each word's carrier is fitted as g0 G(k[n]) + g1 G(k[n-1]) + g0 gamma
+    k[n] |k[n] - k[n-1]|, the sequence taken as periodic. g1 takes the part of
+    the previous word that falls in each record, which is linear and adds no
+    product. gamma is then in the frame of G, as model.word_envelope takes it.
+    """
+    carriers = np.asarray(carriers, dtype=complex)
+    k = np.asarray(codes, dtype=float) - model.HALF_SCALE
+    if len(carriers) != len(k) or len(k) < 8 or not np.all(np.isfinite(carriers)):
+        raise WaveformError("step fit needs one finite carrier for each of at least eight codes")
+    static = model.transfer(k, parameters)
+    columns = [static, np.roll(static, 1), k * np.abs(k - np.roll(k, 1))]
+    (g0, g1, term), *_ = np.linalg.lstsq(np.column_stack(columns), carriers, rcond=None)
+    (s0, s1), *_ = np.linalg.lstsq(np.column_stack(columns[:2]), carriers, rcond=None)
+    left = carriers - s0 * static - s1 * np.roll(static, 1)
+    return {"gamma": complex(term / g0), "static_left": left, "gain": complex(s0)}
+
+
+def envelope_im3_dbc(products, reference):
+    """The larger third-order product of one word-rate envelope against the smaller tone of another."""
+    product = model.sidebands(products, [-3, 3])
+    tone = model.sidebands(reference, [-1, 1])
+    return measure.db20(max(abs(product[-3]), abs(product[3])) / min(abs(tone[-1]), abs(tone[1])))
+
+
 def read_run(folder, name):
     time, (current, load) = read_wrdata(pathlib.Path(folder) / f"{name}.txt", ["i_out", "rf"])
     return time, current, load
+
+
+def figures(folder, name, repeat, parameters):
+    """IM3 at the load and at the die, and the step term fitted from the die's words."""
+    time, current, load = read_run(folder, name)
+    codes = record_codes(repeat)
+    result = {f"load_{key}": value for key, value in im3_figures(time, load, repeat).items()}
+    result.update({f"die_{key}": value for key, value in im3_figures(time, current, repeat).items()})
+    carriers = word_carriers(time, current, repeat)
+    fit = step_fit(carriers, codes, parameters)
+    k = np.asarray(codes, dtype=float) - model.HALF_SCALE
+    result["static_left_dbc"] = envelope_im3_dbc(fit["static_left"], carriers)
+    cycles = cycle_carriers(time, current, repeat)
+    for half, label in ((0, "first"), (1, "second")):
+        left = step_fit(cycles[half::2], codes, parameters)["static_left"]
+        result[f"static_left_{label}_cycle_dbc"] = envelope_im3_dbc(left, cycles[half::2])
+    gamma = fit["gamma"]
+    result["gamma_na"] = abs(gamma) * 1e9
+    result["gamma_deg"] = math.degrees(np.angle(gamma))
+    result["step_term_dbc"] = envelope_im3_dbc(gamma * fit["gain"] * k * np.abs(k - np.roll(k, 1)), carriers)
+    return result, gamma
+
+
+def model_figures(parameters, gamma):
+    """The model's IM3 on the exact envelope, with and without the step term, every word and every other word."""
+    exact = model.HALF_SCALE + model.HALF_SCALE / 2 * np.cos(2 * math.pi * np.arange(timing.TWO_TONE_WORDS) / timing.TWO_TONE_WORDS)
+    with_term = dict(parameters, gamma=gamma)
+    result = {}
+    for repeat in (1, 2):
+        codes = np.repeat(exact, repeat)
+        result[f"model_static_{repeat}_dbc"] = model.two_tone_im3_dbc(codes, parameters, hold=False)
+        result[f"model_step_{repeat}_dbc"] = model.two_tone_im3_dbc(codes, with_term, hold=False)
+    return result
+
+
+def report(model_folder, runs):
+    parameters = model.fit(model_bench.carrier_points(pathlib.Path(model_folder)))
+    for folder in runs:
+        folder = pathlib.Path(folder)
+        name = next((name for name in list(RUNS) + DIAGNOSTIC if (folder / f"{name}.txt").is_file()), None)
+        if name is None:
+            raise WaveformError(f"{folder} holds no settling run")
+        repeat = RUNS.get(name, 1)
+        result, gamma = figures(folder, name, repeat, parameters)
+        result.update(model_figures(parameters, gamma))
+        print(name + ": " + ", ".join(f"{key}={value:.5g}" for key, value in result.items()))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cases", type=pathlib.Path, default=pathlib.Path("tests/cases"))
     parser.add_argument("--plan", type=pathlib.Path, default=pathlib.Path("benches/settling_plan.spice"))
+    parser.add_argument("--model", type=pathlib.Path, help="model bench run folder; report the runs instead of writing")
+    parser.add_argument("runs", nargs="*", type=pathlib.Path)
     args = parser.parse_args(argv)
+    if args.model:
+        report(args.model, args.runs)
+        return
     for path in write(args.cases, args.plan):
         print(path)
 

@@ -94,3 +94,60 @@ def test_added_third_order_product_is_read_at_its_level(repeat):
 def test_missing_run_file_fails(tmp_path):
     with pytest.raises(WaveformError):
         settling.read_run(tmp_path, "settling_words")
+
+
+# step term
+
+
+def static_parameters():
+    return {"alpha1": 45e-6, "alpha3": -5e-12, "beta0": 1e-3, "beta2": -1e-7}
+
+
+@pytest.mark.parametrize("gamma", [6e-9 * np.exp(2.4j), -3e-9 + 1e-9j])
+def test_step_fit_recovers_gamma(gamma):
+    params = static_parameters()
+    codes = settling.record_codes(1)
+    k = np.array(codes) - 127.5
+    gain, blend = 0.9 * np.exp(0.8j), 0.1 * np.exp(-0.4j)
+    static = settling.model.transfer(k, params)
+    carriers = gain * (static + gamma * k * np.abs(k - np.roll(k, 1))) + blend * np.roll(static, 1)
+    fit = settling.step_fit(carriers, codes, params)
+    assert fit["gamma"] == pytest.approx(gamma, rel=1e-6)
+
+
+def test_static_carriers_leave_no_product():
+    params = static_parameters()
+    codes = settling.record_codes(2)
+    carriers = 0.5j * settling.model.transfer(np.array(codes) - 127.5, params)
+    fit = settling.step_fit(carriers, codes, params)
+    assert abs(fit["gamma"]) < 1e-14
+    assert np.max(np.abs(fit["static_left"])) < 1e-12
+
+
+@pytest.mark.parametrize("carriers", [np.ones(31), np.r_[np.ones(31), np.nan]])
+def test_step_fit_of_short_or_garbled_carriers_fails(carriers):
+    with pytest.raises(WaveformError):
+        settling.step_fit(carriers, settling.record_codes(1), static_parameters())
+
+
+def test_step_term_im3_on_the_exact_envelope():
+    # For a cosine of amplitude A, |dk| = 2 A sin(w/2) |sin(phi)| with phi = theta - w/2.
+    # The cos(2 phi) and cos(4 phi) terms of |sin(phi)| (4/(3 pi) and 4/(15 pi))
+    # times cos(phi + w/2) give the third harmonic; the higher terms alias into
+    # the 32 words by under 0.1 dB.
+    amplitude, omega = 127.5 / 2, 2 * math.pi / 32
+    gamma, alpha1 = 1e-9, 45e-6
+    params = {"alpha1": alpha1, "alpha3": 0.0, "beta0": 0.0, "beta2": 0.0, "gamma": gamma}
+    exact = 127.5 + amplitude * np.cos(omega * np.arange(32))
+    harmonic = 2 / math.pi * abs(np.exp(0.5j * omega) / 3 + np.exp(-0.5j * omega) / 15)
+    expected = 20 * math.log10(gamma * amplitude * 2 * math.sin(omega / 2) * harmonic / alpha1)
+    got = settling.model.two_tone_im3_dbc(exact, params, hold=False)
+    assert got == pytest.approx(expected, abs=0.1)
+
+
+def test_step_term_halves_when_every_word_is_given_twice():
+    params = dict(static_parameters(), alpha3=0.0, beta2=0.0, gamma=2e-9j)
+    exact = 127.5 + 63.75 * np.cos(2 * math.pi * np.arange(32) / 32)
+    words = settling.model.two_tone_im3_dbc(exact, params, hold=False)
+    pairs = settling.model.two_tone_im3_dbc(np.repeat(exact, 2), params, hold=False)
+    assert words - pairs == pytest.approx(20 * math.log10(2), abs=0.1)

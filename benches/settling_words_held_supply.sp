@@ -1,0 +1,37 @@
+Nahanni-TX two-tone at the die pins, die supplies held by 1 uF
+* Diagnostic copy of the settling_words deck: 1 uF across the die's VDD and
+* VSS and across VDDL and VSSL holds both supplies against the cells'
+* current steps and the LO edges, so what the circuit IM3 loses here came
+* through the supplies.
+
+.include benches/harness.spice
+.include benches/start_code128.spice
+.include benches/settling_plan.spice
+.model codes d_source(input_file="$ROOT/tests/cases/settling_words_codes.txt")
+.model logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/nahanni_logic.vvp"])
+
+vlo lo_src 0 pulse(0 {vddl} {lo_delay} {t_edge} {t_edge} {t_lo/2 - t_edge} {t_lo})
+rlo lo_src LO_IN 50
+vpin_p OUTP board_p 0
+vpin_n OUTN board_n 0
+xbrd board_p board_n vdd_src RF nahanni_board
+
+cheld_core VDD VSS 1u
+cheld_lo VDDL VSSL 1u
+
+.tran 5p {tstop_settling_words} 0 20p
+
+.control
+set num_threads=1
+save v(rf) i(vpin_p) i(vpin_n) i(v.xbrd.xfeedp.vmeter) i(v.xbrd.xfeedn.vmeter)
+run
+let rf = v(rf)
+let i_out = i(vpin_p) - i(vpin_n)
+let i_choke_p = i(v.xbrd.xfeedp.vmeter)
+let i_choke_n = i(v.xbrd.xfeedn.vmeter)
+set wr_singlescale
+set wr_vecnames
+wrdata settling_words_held_supply.txt i_out rf
+wrdata chokes.txt i_choke_p i_choke_n
+.endc
+.end
