@@ -41,6 +41,29 @@ def record_codes(repeat):
     return stream(repeat)[SETTLE_WORDS : SETTLE_WORDS + record_words(repeat)]
 
 
+# Toggle run: at about k = 64, a code pair one code apart whose switch flips
+# five cells (191 and 192) and a pair 16 codes apart that flips one (186 and
+# 202), each held and then toggled every word. The carrier error of a toggled
+# word then grows with the count of cells that flip, or with the step.
+TOGGLE_PAIRS = [(186, 202), (191, 192)]
+# The first hold is longer because it follows the step from the reset code.
+TOGGLE_HOLD_WORDS = 3
+TOGGLE_FIRST_HOLD_WORDS = 5
+TOGGLE_WORDS = 6
+
+
+def toggle_schedule():
+    words = [128] * stimulus.RESET_WORDS
+    for index, (low, high) in enumerate(TOGGLE_PAIRS):
+        hold = TOGGLE_FIRST_HOLD_WORDS if index == 0 else TOGGLE_HOLD_WORDS
+        words += [low] * hold + [high, low] * (TOGGLE_WORDS // 2) + [high] * TOGGLE_HOLD_WORDS
+    return words
+
+
+def toggle_stop_time():
+    return timing.d_change(len(toggle_schedule())) + timing.T_LO
+
+
 def record_words(repeat):
     return timing.TWO_TONE_WORDS * repeat
 
@@ -55,7 +78,8 @@ def stop_time(repeat):
 
 
 def plan_lines():
-    return [f".param tstop_{name}={stop_time(repeat):.9e}" for name, repeat in RUNS.items()]
+    lines = [f".param tstop_{name}={stop_time(repeat):.9e}" for name, repeat in RUNS.items()]
+    return lines + [f".param tstop_settling_toggle={toggle_stop_time():.9e}"]
 
 
 def write(cases, plan):
@@ -66,6 +90,10 @@ def write(cases, plan):
         lines = stimulus.dsource_lines(schedule(repeat), timing.CLK_EDGE0)
         path.write_text("\n".join([f"* {name} codes, {generator}"] + lines) + "\n")
         written.append(path)
+    path = pathlib.Path(cases) / "settling_toggle_codes.txt"
+    lines = stimulus.dsource_lines(toggle_schedule(), timing.CLK_EDGE0)
+    path.write_text("\n".join([f"* settling_toggle codes, {generator}"] + lines) + "\n")
+    written.append(path)
     plan = pathlib.Path(plan)
     plan.write_text("\n".join([f"* settling run lengths, {generator}"] + plan_lines()) + "\n")
     written.append(plan)
@@ -148,6 +176,44 @@ def envelope_im3_dbc(products, reference):
     return measure.db20(max(abs(product[-3]), abs(product[3])) / min(abs(tone[-1]), abs(tone[1])))
 
 
+def schedule_carriers(time, current, words, delay=CELL_DELAY):
+    """Complex carrier of every word of a schedule after the reset word, on the LO phase of the model's records."""
+    first = round((timing.d_change(stimulus.RESET_WORDS) - timing.LO_DELAY) / timing.T_LO)
+    count = 2 * (len(words) - stimulus.RESET_WORDS)
+    points = measure.POINTS_PER_LO_CYCLE
+    grid = timing.LO_DELAY + first * timing.T_LO + delay + np.arange(count * points) * (timing.T_LO / points)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise WaveformError("the words of the schedule lie outside the run")
+    samples = np.interp(grid, time, current).reshape(count, points)
+    cycles = 2 * (samples @ np.exp(-2j * math.pi * np.arange(points) / points)) / points
+    return (cycles[0::2] + cycles[1::2]) / 2
+
+
+def toggle_figures(time, current):
+    """Carrier error of the toggled words against the same code held, for each pair, in uA and degrees.
+
+    The held carrier is the mean of the last two words of each hold, and the
+    toggled one the mean of the last four toggled words. The phase is taken
+    against the held carrier, so 0 degrees adds to it.
+    """
+    words = toggle_schedule()
+    carriers = schedule_carriers(time, current, words)
+    result = {}
+    index = 0
+    for number, (low, high) in enumerate(TOGGLE_PAIRS):
+        hold = TOGGLE_FIRST_HOLD_WORDS if number == 0 else TOGGLE_HOLD_WORDS
+        held_low = carriers[index + hold - 2 : index + hold].mean()
+        toggled = carriers[index + hold + TOGGLE_WORDS - 4 : index + hold + TOGGLE_WORDS]
+        end = index + hold + TOGGLE_WORDS + TOGGLE_HOLD_WORDS
+        held_high = carriers[end - 2 : end].mean()
+        for code, held, values in ((low, held_low, toggled[1::2]), (high, held_high, toggled[0::2])):
+            error = values.mean() - held
+            result[f"toggle_{code}_ua"] = abs(error) * 1e6
+            result[f"toggle_{code}_deg"] = math.degrees(np.angle(error / held))
+        index = end
+    return result
+
+
 def read_run(folder, name):
     time, (current, load) = read_wrdata(pathlib.Path(folder) / f"{name}.txt", ["i_out", "rf"])
     return time, current, load
@@ -190,6 +256,11 @@ def report(model_folder, runs):
     parameters = model.fit(model_bench.carrier_points(pathlib.Path(model_folder)))
     for folder in runs:
         folder = pathlib.Path(folder)
+        if (folder / "settling_toggle.txt").is_file():
+            time, current, _ = read_run(folder, "settling_toggle")
+            result = toggle_figures(time, current)
+            print("settling_toggle: " + ", ".join(f"{key}={value:.5g}" for key, value in result.items()))
+            continue
         name = next((name for name in list(RUNS) + DIAGNOSTIC if (folder / f"{name}.txt").is_file()), None)
         if name is None:
             raise WaveformError(f"{folder} holds no settling run")

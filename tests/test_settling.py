@@ -151,3 +151,42 @@ def test_step_term_halves_when_every_word_is_given_twice():
     words = settling.model.two_tone_im3_dbc(exact, params, hold=False)
     pairs = settling.model.two_tone_im3_dbc(np.repeat(exact, 2), params, hold=False)
     assert words - pairs == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+# toggle run
+
+
+def toggle_current(errors, points=300000):
+    """Carrier held for each word of the toggle schedule, with an added error on the toggled words."""
+    words = settling.toggle_schedule()
+    first = round((timing.d_change(stimulus.RESET_WORDS) - timing.LO_DELAY) / timing.T_LO)
+    start = timing.LO_DELAY + first * timing.T_LO + settling.CELL_DELAY - timing.T_LO / 256
+    time = np.linspace(0, settling.toggle_stop_time(), points)
+    index = np.clip(np.floor((time - start) / timing.T_CLK).astype(int) + stimulus.RESET_WORDS, 0, len(words) - 1)
+    toggled = np.zeros(len(words), dtype=bool)
+    position = stimulus.RESET_WORDS
+    for number, pair in enumerate(settling.TOGGLE_PAIRS):
+        hold = settling.TOGGLE_FIRST_HOLD_WORDS if number == 0 else settling.TOGGLE_HOLD_WORDS
+        toggled[position + hold : position + hold + settling.TOGGLE_WORDS] = True
+        position += hold + settling.TOGGLE_WORDS + settling.TOGGLE_HOLD_WORDS
+    envelope = np.array([2.0 * code - 255 + (errors[code] if toggled[n] else 0) for n, code in enumerate(words)], dtype=complex)
+    value = envelope[index] * np.exp(1j * OMEGA * (time - timing.LO_DELAY))
+    return time, value.real
+
+
+def test_toggle_errors_are_read_against_the_held_code():
+    errors = {186: 0.5j, 202: -0.3, 191: 0.2 + 0.2j, 192: 0.0}
+    time, current = toggle_current(errors)
+    figures = settling.toggle_figures(time, current)
+    assert figures["toggle_186_ua"] == pytest.approx(0.5e6, rel=0.01)
+    assert figures["toggle_186_deg"] == pytest.approx(90, abs=1)
+    assert figures["toggle_202_ua"] == pytest.approx(0.3e6, rel=0.01)
+    assert abs(figures["toggle_202_deg"]) == pytest.approx(180, abs=1)
+    assert figures["toggle_191_deg"] == pytest.approx(45, abs=1)
+    assert figures["toggle_192_ua"] < 1e3
+
+
+def test_toggle_run_cut_short_fails():
+    time = np.linspace(0, settling.toggle_stop_time() / 2, 1000)
+    with pytest.raises(WaveformError):
+        settling.toggle_figures(time, np.zeros_like(time))

@@ -91,10 +91,9 @@ The band-pass model treats the carrier as G(k) = (α1 k + α3 k³)
 exp(j (β0 + β2 k²)) of the code offset k from mid-scale, after "Relation
 Between INL and ACPR of RF DACs" (Sections II-B, III and V). Its parameters
 are fitted at each corner from the carrier of the die's output current at
-codes 0, 64, 191 and 255, simulated on the schematic through the leaf blocks
-of that corner. Its two-tone IM3 uses the twotone bench's own 32 codes, and
-its ACPR four equal in-phase tones 1 MHz apart with peak envelope at full
-scale.
+codes 0, 64, 191 and 255, simulated through the leaf blocks of that corner.
+Its two-tone IM3 uses the twotone bench's own 32 codes, and its ACPR four
+equal in-phase tones 1 MHz apart with peak envelope at full scale.
 
 | Parameter | tt | ss_cold | Unit |
 |---|---|---|---|
@@ -105,20 +104,88 @@ scale.
 | β2 | -0.0013 | -0.0167 | urad |
 | phase excursion, mid-scale to full scale | -0.0012 | -0.0156 | degrees |
 | end-point INL of the fit | 0.070 | 0.030 | LSB |
-| two-tone IM3 on the twotone codes | -48.61 | -48.71 | dBc |
-| two-tone IM3 on the exact envelope | -81.0 | -87.5 | dBc |
+| two-tone IM3 on the twotone codes (`model.im3_dbc`) | -48.61 | -48.71 | dBc |
 | four-tone ACPR | -70.4 | -76.9 | dB |
 | noise at 4 MHz from the carrier (estimate) | -137.2 | -137.4 | dBc/Hz |
 | noise in the 2 to 6 MHz channel (estimate) | -71.0 | -71.1 | dBc |
 
-The parameters come from the CI run of commit 3642c60. The model's two-tone
+The two figures below are the pair to compare. The model's IM3 on the exact,
+unquantized two-tone envelope and the circuit's own IM3 with the ideal
+quantized sequence taken off both leave out the stimulus's -48.8 dBc product.
+
+| Two-tone IM3 without the stimulus's product | tt | ss_cold | Unit | Source |
+|---|---|---|---|---|
+| model on the exact envelope (`model.im3_circuit_dbc`) | -81.0 | -87.5 | dBc | model |
+| circuit, ideal quantized sequence taken off (`twotone.im3_circuit_dbc`) | -66.1 | -71.6 | dBc | schematic |
+
+Both tables come from the CI run of commit 3642c60, on the schematic with
+the drawn tile's wire loads. The model's two-tone
 IM3 at tt is within 0.77 dB of the twotone bench's -49.37 dBc. Both are set
 by the quantized codes' own product of -48.8 dBc, because the array itself is
 linear to within 0.15% at full scale. The ACPR limit of -28 dB at ss_cold is
-met with 49 dB to spare. The circuit's own IM3 with the stimulus taken off
-(-66.1 dBc at tt) is far above the model's -81.0 dBc on the exact envelope,
-so the static fit does not see the circuit's largest distortion term; which
-term that is has not been isolated yet.
+met with 49 dB to spare.
+
+### What the model can and cannot predict
+
+The model predicts what the array does with a code that stands still: the
+compression and the phase change of the carrier across the code range, the
+end-point INL of the running DAC, and from these the IM3 and ACPR that a
+slowly moving code would see. It also reproduces the quantized stimulus's own
+product exactly, which is why its im3_dbc agrees with the twotone bench.
+
+It does not predict the circuit's own two-tone IM3. The largest term of that
+IM3 lives in the word right after each code step, which a fit to held codes
+never sees. We isolated it at tt on the drawn array's merged extraction with
+the twotone codes read at the die's pins (design note on the step term).
+
+| Figure at tt, merged extraction | data moves every word | every word given twice |
+|---|---|---|
+| circuit IM3 at the load, stimulus taken off | -64.6 dBc | -68.8 dBc |
+| circuit IM3 at the die, stimulus taken off | -65.6 dBc | -69.0 dBc |
+| model on the exact envelope, static fit | -75.7 dBc | -75.8 dBc |
+| model with the step term fitted from the first run | -66.8 dBc | -72.3 dBc |
+
+When the data moves half as often, the circuit's IM3 drops by 3.4 to
+4.2 dB, while a static term would not move. Inside each word, the LO cycle
+right after the step carries a product 11 dB above the next one. The error
+of that word grows as γ k[n] |k[n] - k[n-1]|, with γ about 6.3 nA per code
+squared at about 135 degrees from the carrier, so the word after a 9-code
+step at k = 45 comes about 0.4 ps early and 0.04 LSB short. Holding the bias
+lines or the die supplies with 1 uF leaves this term where it was, so it
+comes through the array itself. With γ added, the model comes within 1.2 to
+3.3 dB of the circuit. The model bench does not fit γ yet, so its printed
+figures are those of the static fit alone. A predistortion table built from
+them would not correct this term, because the term depends on the previous
+code as well as the present one.
+
+### Against the closed form of the paper
+
+For a pure cubic the model's four-tone ACPR sits 2.5 dB above Eq. (21) of
+"Relation Between INL and ACPR of RF DACs" (Section III), at every INL of
+interest. The table uses N = 255 units and the paper's normalization of Eq.
+(8), the end-point INL against α1 N/2, so 1 LSB is about 0.0078.
+
+| End-point INL (LSB) | Eq. (8), normalized | Model ACPR (dB) | Eq. (21) (dB) | Difference (dB) |
+|---|---|---|---|---|
+| 0.1 | 0.00078 | -67.30 | -69.80 | 2.50 |
+| 0.3 | 0.00234 | -57.77 | -60.27 | 2.51 |
+| 0.6 | 0.00465 | -51.76 | -54.28 | 2.52 |
+| 1.0 | 0.00769 | -47.35 | -49.88 | 2.53 |
+| 2.0 | 0.01507 | -41.38 | -43.94 | 2.56 |
+
+The channels, the tone count and the peak envelope are the same in both: four
+tones of N/8 each, the three third-order products on one side against the
+four tones. The 2.5 dB is 20 log(4/3). The paper's cubic acts on the RF
+waveform itself, so only three quarters of its third-order term fall around
+the carrier. In the mixing DAC the code is the envelope, and G acts on it
+directly, so the whole term does. The difference grows by 0.06 dB at 2 LSB
+because the fundamentals' compression carries the same factor. Eq. (21)
+assumes compression (α3 against α1), which is what the fit finds at tt and
+ss_cold. The paper's example that turns 10% into 25.6 LSB counts the INL
+against the whole range N instead, which would put Eq. (21) another 6 dB
+lower. `tests/test_model.py` checks the 2.5 dB and prints the table.
+
+### Noise
 
 The noise floor is an estimate. ngspice has no periodic noise analysis, so a
 `.noise` run of the held full-scale state (LO high, code 255) gives the
