@@ -1,8 +1,8 @@
 Nahanni-TX carrier at the die pins, code pairs held and toggled every word
 * Code 128 (reset), then for each of two code pairs near k = 64 the lower code
 * held (5 words for the first pair, 3 for the second), the pair toggled every
-* word for 6 words, and the upper
-* code held for 3 words. The die's differential output current is saved.
+* word for 6 words, and the upper code held for 3 words. The die's
+* differential output current is saved.
 
 .include benches/harness.spice
 .include benches/start_code128.spice
