@@ -119,11 +119,11 @@ quantized sequence taken off both leave out the stimulus's -48.8 dBc product.
 | circuit, ideal quantized sequence taken off (`twotone.im3_circuit_dbc`) | -66.1 | -71.6 | dBc | schematic |
 
 Both tables come from the CI run of commit 3642c60, on the schematic with
-the drawn tile's wire loads. The model's two-tone
-IM3 at tt is within 0.77 dB of the twotone bench's -49.37 dBc. Both are set
-by the quantized codes' own product of -48.8 dBc, because the array itself is
-linear to within 0.15% at full scale. The ACPR limit of -28 dB at ss_cold is
-met with 49 dB to spare.
+the drawn tile's wire loads. The model's two-tone IM3 at tt is within
+0.77 dB of the twotone bench's -49.37 dBc. Both are set by the quantized
+codes' own product of -48.8 dBc, because the array itself is linear to
+within 0.15% at full scale. The ACPR limit of -28 dB at ss_cold is met with
+49 dB to spare.
 
 ### What the model can and cannot predict
 
@@ -136,14 +136,16 @@ product exactly, which is why its im3_dbc agrees with the twotone bench.
 It does not predict the circuit's own two-tone IM3. The largest term of that
 IM3 lives in the word right after each code step, which a fit to held codes
 never sees. We isolated it at tt on the drawn array's merged extraction with
-the twotone codes read at the die's pins (design note on the step term).
+the twotone codes read at the die's pins, once with the data moving every
+word and once with every word given twice (settling decks of commit f0cc389
+on the circuit of commit 741aa1d, design note on the step term).
 
 | Figure at tt, merged extraction | data moves every word | every word given twice |
 |---|---|---|
 | circuit IM3 at the load, stimulus taken off | -64.6 dBc | -68.8 dBc |
 | circuit IM3 at the die, stimulus taken off | -65.6 dBc | -69.0 dBc |
 | model on the exact envelope, static fit | -75.7 dBc | -75.8 dBc |
-| model with the step term fitted from the first run | -66.8 dBc | -72.3 dBc |
+| model with the step term, γ from the every-word run | -66.8 dBc | -72.3 dBc |
 
 When the data moves half as often, the circuit's IM3 drops by 3.4 to
 4.2 dB, while a static term would not move. Inside each word, the LO cycle
