@@ -14,7 +14,7 @@ import math
 
 import numpy as np
 
-from . import stimulus, timing
+from . import measure, stimulus, timing
 from .waveform import WaveformError
 
 HALF_SCALE = 127.5
@@ -73,18 +73,30 @@ def transfer(k, parameters):
     return amplitude * np.exp(1j * (parameters["beta0"] + parameters["beta2"] * k**2))
 
 
-def word_envelope(k, parameters):
+def flipped_weight(codes):
+    """Weight of the cells whose data changes into each word, the sequence taken as periodic."""
+    codes = np.asarray(codes)
+    if not np.issubdtype(codes.dtype, np.integer) or np.any((codes < 0) | (codes > 255)):
+        raise WaveformError("the flipped weight needs integer codes from 0 to 255")
+    previous = np.roll(codes, 1)
+    unary = 16 * np.abs((codes >> 4) - (previous >> 4))
+    binary = (codes ^ previous) & 15
+    return unary + sum(weight * ((binary >> bit) & 1) for bit, weight in enumerate((1, 2, 4, 8)))
+
+
+def word_envelope(codes, parameters):
     """G(k) of a periodic word sequence, with the step term when the parameters carry one.
 
-    The step term is gamma k[n] |k[n] - k[n-1]|: the word right after a code
-    step carries an error that grows with the step's size, whatever its sign,
-    and with the new word's own carrier. gamma is complex, in the frame of G.
+    The step term is gamma k[n] W[n], where W[n] is the weight of the cells
+    whose data changes into word n: the carrier of the word right after a
+    step moves with the weight that changed, whatever its sign, and with the
+    new word's own carrier. gamma is complex, in the frame of G.
     """
-    k = np.asarray(k, dtype=float)
+    k = np.asarray(codes, dtype=float) - HALF_SCALE
     envelope = transfer(k, parameters)
     gamma = complex(parameters.get("gamma", 0.0))
     if gamma:
-        envelope = envelope + gamma * k * np.abs(k - np.roll(k, 1))
+        envelope = envelope + gamma * k * flipped_weight(codes)
     return envelope
 
 
@@ -110,13 +122,21 @@ def sidebands(envelope, offsets, hold=True):
 
 def two_tone_im3_dbc(codes, parameters, hold=True):
     """The larger third-order product against the smaller tone, for one period of codes."""
-    envelope = word_envelope(np.asarray(codes, dtype=float) - HALF_SCALE, parameters)
+    envelope = word_envelope(codes, parameters)
     values = {m: abs(value) for m, value in sidebands(envelope, [-3, -1, 1, 3], hold).items()}
     tones = min(values[-1], values[1])
     products = max(values[-3], values[3])
     if not tones > 0 or not products > 0:
         raise WaveformError("a tone or product is zero")
     return 20 * math.log10(products / tones)
+
+
+def stimulus_free_im3_dbc(codes, parameters):
+    """IM3 of the model on the quantized codes with their ideal sequence taken off, as the twotone bench reads the circuit."""
+    codes = list(codes)
+    values = sidebands(word_envelope(np.asarray(codes), parameters), [-3, -1, 1, 3])
+    products = measure.circuit_products(values, stimulus.ideal_sidebands(codes, [-3, -1, 1, 3]))
+    return measure.im3_dbc((abs(values[-1]), abs(values[1])), products)
 
 
 def four_tone_envelope(points=FOUR_TONE_POINTS):

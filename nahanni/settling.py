@@ -150,19 +150,21 @@ def word_carriers(time, current, repeat, delay=CELL_DELAY):
 
 
 def step_fit(carriers, codes, parameters):
-    """gamma of the step term, and the IM3 of what the static model leaves, from one word per code.
+    """gamma of the step term, and what the static model leaves, from one word carrier per code.
 
     Each word's carrier is fitted as g0 G(k[n]) + g1 G(k[n-1]) + g0 gamma
-    k[n] |k[n] - k[n-1]|, the sequence taken as periodic. g1 takes the part of
-    the previous word that falls in each record, which is linear and adds no
-    product. gamma is then in the frame of G, as model.word_envelope takes it.
+    k[n] W[n], the sequence taken as periodic, with W[n] the weight of the
+    cells whose data changes into word n. g1 takes the part of the previous
+    word that falls in each record, which is linear and adds no product.
+    gamma is then in the frame of G, as model.word_envelope takes it.
     """
     carriers = np.asarray(carriers, dtype=complex)
-    k = np.asarray(codes, dtype=float) - model.HALF_SCALE
+    codes = np.asarray(codes)
+    k = codes - model.HALF_SCALE
     if len(carriers) != len(k) or len(k) < 8 or not np.all(np.isfinite(carriers)):
         raise WaveformError("step fit needs one finite carrier for each of at least eight codes")
     static = model.transfer(k, parameters)
-    columns = [static, np.roll(static, 1), k * np.abs(k - np.roll(k, 1))]
+    columns = [static, np.roll(static, 1), k * model.flipped_weight(codes)]
     (g0, g1, term), *_ = np.linalg.lstsq(np.column_stack(columns), carriers, rcond=None)
     (s0, s1), *_ = np.linalg.lstsq(np.column_stack(columns[:2]), carriers, rcond=None)
     left = carriers - s0 * static - s1 * np.roll(static, 1)
@@ -236,19 +238,38 @@ def figures(folder, name, repeat, parameters):
     gamma = fit["gamma"]
     result["gamma_na"] = abs(gamma) * 1e9
     result["gamma_deg"] = math.degrees(np.angle(gamma))
-    result["step_term_dbc"] = envelope_im3_dbc(gamma * fit["gain"] * k * np.abs(k - np.roll(k, 1)), carriers)
+    weight = model.flipped_weight(np.asarray(codes))
+    result["step_term_dbc"] = envelope_im3_dbc(gamma * fit["gain"] * k * weight, carriers)
+    term = np.column_stack([model.transfer(k, parameters), np.roll(model.transfer(k, parameters), 1), k * weight])
+    (g0, g1, g2), *_ = np.linalg.lstsq(term, carriers, rcond=None)
+    result["step_left_dbc"] = envelope_im3_dbc(carriers - term @ np.array([g0, g1, g2]), carriers)
     return result, gamma
 
 
+def toggle_gamma(figures):
+    """gamma of the step term from each pair of the toggle run.
+
+    The part of a toggled word's error that takes the same sign for both
+    codes of a pair is the step term. The part that changes sign with the
+    step's direction is linear in the step and adds no product.
+    """
+    result = {}
+    for low, high in TOGGLE_PAIRS:
+        errors = [figures[f"toggle_{code}_ua"] * 1e-6 * np.exp(1j * math.radians(figures[f"toggle_{code}_deg"])) for code in (low, high)]
+        k = (low + high) / 2 - model.HALF_SCALE
+        weight = int(model.flipped_weight(np.array([low, high]))[1])
+        result[(low, high)] = complex(sum(errors) / 2 / (k * weight))
+    return result
+
+
 def model_figures(parameters, gamma):
-    """The model's IM3 on the exact envelope, with and without the step term, every word and every other word."""
-    exact = model.HALF_SCALE + model.HALF_SCALE / 2 * np.cos(2 * math.pi * np.arange(timing.TWO_TONE_WORDS) / timing.TWO_TONE_WORDS)
+    """The model's stimulus-free IM3 on the settling runs' codes, with and without the step term."""
     with_term = dict(parameters, gamma=gamma)
     result = {}
-    for repeat in (1, 2):
-        codes = np.repeat(exact, repeat)
-        result[f"model_static_{repeat}_dbc"] = model.two_tone_im3_dbc(codes, parameters, hold=False)
-        result[f"model_step_{repeat}_dbc"] = model.two_tone_im3_dbc(codes, with_term, hold=False)
+    for name, repeat in RUNS.items():
+        codes = record_codes(repeat)
+        result[f"model_static_{repeat}_dbc"] = model.stimulus_free_im3_dbc(codes, parameters)
+        result[f"model_step_{repeat}_dbc"] = model.stimulus_free_im3_dbc(codes, with_term)
     return result
 
 
@@ -259,6 +280,11 @@ def report(model_folder, runs):
         if (folder / "settling_toggle.txt").is_file():
             time, current, _ = read_run(folder, "settling_toggle")
             result = toggle_figures(time, current)
+            gammas = toggle_gamma(result)
+            for (low, high), value in gammas.items():
+                result[f"gamma_{low}_{high}_na"] = abs(value) * 1e9
+                result[f"gamma_{low}_{high}_deg"] = math.degrees(np.angle(value))
+            result.update(model_figures(parameters, sum(gammas.values()) / len(gammas)))
             print("settling_toggle: " + ", ".join(f"{key}={value:.5g}" for key, value in result.items()))
             continue
         name = next((name for name in list(RUNS) + DIAGNOSTIC if (folder / f"{name}.txt").is_file()), None)

@@ -103,14 +103,15 @@ def static_parameters():
     return {"alpha1": 45e-6, "alpha3": -5e-12, "beta0": 1e-3, "beta2": -1e-7}
 
 
-@pytest.mark.parametrize("gamma", [6e-9 * np.exp(2.4j), -3e-9 + 1e-9j])
+@pytest.mark.parametrize("gamma", [3e-9 * np.exp(2.1j), -2e-9 + 1e-9j])
 def test_step_fit_recovers_gamma(gamma):
     params = static_parameters()
     codes = settling.record_codes(1)
     k = np.array(codes) - 127.5
     gain, blend = 0.9 * np.exp(0.8j), 0.1 * np.exp(-0.4j)
     static = settling.model.transfer(k, params)
-    carriers = gain * (static + gamma * k * np.abs(k - np.roll(k, 1))) + blend * np.roll(static, 1)
+    term = gamma * k * settling.model.flipped_weight(np.array(codes))
+    carriers = gain * (static + term) + blend * np.roll(static, 1)
     fit = settling.step_fit(carriers, codes, params)
     assert fit["gamma"] == pytest.approx(gamma, rel=1e-6)
 
@@ -130,26 +131,26 @@ def test_step_fit_of_short_or_garbled_carriers_fails(carriers):
         settling.step_fit(carriers, settling.record_codes(1), static_parameters())
 
 
-def test_step_term_im3_on_the_exact_envelope():
-    # For a cosine of amplitude A, |dk| = 2 A sin(w/2) |sin(phi)| with phi = theta - w/2.
-    # The cos(2 phi) and cos(4 phi) terms of |sin(phi)| (4/(3 pi) and 4/(15 pi))
-    # times cos(phi + w/2) give the third harmonic; the higher terms alias into
-    # the 32 words by under 0.1 dB.
-    amplitude, omega = 127.5 / 2, 2 * math.pi / 32
-    gamma, alpha1 = 1e-9, 45e-6
-    params = {"alpha1": alpha1, "alpha3": 0.0, "beta0": 0.0, "beta2": 0.0, "gamma": gamma}
-    exact = 127.5 + amplitude * np.cos(omega * np.arange(32))
-    harmonic = 2 / math.pi * abs(np.exp(0.5j * omega) / 3 + np.exp(-0.5j * omega) / 15)
-    expected = 20 * math.log10(gamma * amplitude * 2 * math.sin(omega / 2) * harmonic / alpha1)
-    got = settling.model.two_tone_im3_dbc(exact, params, hold=False)
-    assert got == pytest.approx(expected, abs=0.1)
+def test_flipped_weight_counts_every_cell_that_changes():
+    codes = np.array([191, 192, 186, 202, 202, 0, 255])
+    assert list(settling.model.flipped_weight(codes)) == [64, 31, 31 + 16, 16, 0, 16 * 12 + 10, 255]
+
+
+@pytest.mark.parametrize("codes", [np.array([1.5, 3.0]), np.array([12, 256])])
+def test_flipped_weight_of_bad_codes_fails(codes):
+    with pytest.raises(WaveformError):
+        settling.model.flipped_weight(codes)
+
+
+def test_linear_model_leaves_no_stimulus_free_product():
+    params = {"alpha1": 45e-6, "alpha3": 0.0, "beta0": 0.0, "beta2": 0.0}
+    assert settling.model.stimulus_free_im3_dbc(settling.record_codes(1), params) < -120
 
 
 def test_step_term_halves_when_every_word_is_given_twice():
-    params = dict(static_parameters(), alpha3=0.0, beta2=0.0, gamma=2e-9j)
-    exact = 127.5 + 63.75 * np.cos(2 * math.pi * np.arange(32) / 32)
-    words = settling.model.two_tone_im3_dbc(exact, params, hold=False)
-    pairs = settling.model.two_tone_im3_dbc(np.repeat(exact, 2), params, hold=False)
+    params = {"alpha1": 45e-6, "alpha3": 0.0, "beta0": 0.0, "beta2": 0.0, "gamma": 2e-9j}
+    words = settling.model.stimulus_free_im3_dbc(settling.record_codes(1), params)
+    pairs = settling.model.stimulus_free_im3_dbc(settling.record_codes(2), params)
     assert words - pairs == pytest.approx(20 * math.log10(2), abs=0.1)
 
 
@@ -190,3 +191,16 @@ def test_toggle_run_cut_short_fails():
     time = np.linspace(0, settling.toggle_stop_time() / 2, 1000)
     with pytest.raises(WaveformError):
         settling.toggle_figures(time, np.zeros_like(time))
+
+
+def test_toggle_gamma_takes_the_part_common_to_both_codes():
+    # 3 uA common to both codes of each pair, 70 uA that turns over with the step
+    figures = {}
+    for low, high in settling.TOGGLE_PAIRS:
+        for code, sign in ((low, -1), (high, 1)):
+            error = 3e-6j + sign * 70e-6j
+            figures[f"toggle_{code}_ua"] = abs(error) * 1e6
+            figures[f"toggle_{code}_deg"] = math.degrees(np.angle(error))
+    gammas = settling.toggle_gamma(figures)
+    assert gammas[(186, 202)] == pytest.approx(3e-6j / (66.5 * 16), rel=1e-9)
+    assert gammas[(191, 192)] == pytest.approx(3e-6j / (64.0 * 31), rel=1e-9)
