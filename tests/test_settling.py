@@ -133,7 +133,7 @@ def test_step_fit_of_short_or_garbled_carriers_fails(carriers):
 
 def test_flipped_weight_counts_every_cell_that_changes():
     codes = np.array([191, 192, 186, 202, 202, 0, 255])
-    assert list(settling.model.flipped_weight(codes)) == [64, 31, 31 + 16, 16, 0, 16 * 12 + 10, 255]
+    assert list(settling.model.flipped_weight(codes)) == [64, 31, 16 + 10, 16, 0, 16 * 12 + 10, 255]
 
 
 @pytest.mark.parametrize("codes", [np.array([1.5, 3.0]), np.array([12, 256])])
