@@ -137,28 +137,34 @@ It does not predict the circuit's own two-tone IM3. The largest term of that
 IM3 lives in the word right after each code step, which a fit to held codes
 never sees. We isolated it at tt on the drawn array's merged extraction with
 the twotone codes read at the die's pins, once with the data moving every
-word and once with every word given twice (settling decks of commit f0cc389
+word and once with every word given twice, and named it with a run that
+toggles code pairs every word (settling decks of commits f0cc389 and 054493e
 on the circuit of commit 741aa1d, design note on the step term).
 
-| Figure at tt, merged extraction | data moves every word | every word given twice |
+| Stimulus-free two-tone IM3 at tt, merged extraction | data moves every word | every word given twice |
 |---|---|---|
-| circuit IM3 at the load, stimulus taken off | -64.6 dBc | -68.8 dBc |
-| circuit IM3 at the die, stimulus taken off | -65.6 dBc | -69.0 dBc |
-| model on the exact envelope, static fit | -75.7 dBc | -75.8 dBc |
-| model with the step term, γ from the every-word run | -66.8 dBc | -72.3 dBc |
+| circuit at the load | -64.6 dBc | -68.8 dBc |
+| circuit at the die's pins | -65.6 dBc | -69.0 dBc |
+| model, static fit | -75.9 dBc | -75.9 dBc |
+| model with the step term, γ from the toggle run | -66.6 dBc | -71.2 dBc |
 
 When the data moves half as often, the circuit's IM3 drops by 3.4 to
 4.2 dB, while a static term would not move. Inside each word, the LO cycle
-right after the step carries a product 11 dB above the next one. The error
-of that word grows as γ k[n] |k[n] - k[n-1]|, with γ about 6.3 nA per code
-squared at about 135 degrees from the carrier, so the word after a 9-code
-step at k = 45 comes about 0.4 ps early and 0.04 LSB short. Holding the bias
-lines or the die supplies with 1 uF leaves this term where it was, so it
-comes through the array itself. With γ added, the model comes within 1.2 to
-3.3 dB of the circuit. The model bench does not fit γ yet, so its printed
-figures are those of the static fit alone. A predistortion table built from
-them would not correct this term, because the term depends on the previous
-code as well as the present one.
+right after the step carries a product 11 dB above the next one. The word's
+carrier moves by γ k[n] W[n], where W[n] is the weight of the cells whose
+data changes into that word, whatever the direction. A one-code step from 191
+to 192 (W = 31) moves it twice as much as a 16-code step from 186 to 202
+(W = 16). γ is about 2.5 nA at about 120 degrees from the carrier, so every
+unit of weight that changes turns the whole array's carrier in that word by
+about 50 urad (20 fs). Holding the bias lines or the die supplies with 1 uF
+leaves the term where it was, so it comes through the array itself. With γ
+from the toggle run, which has not seen the two tones, the model comes
+within 1.0 to 2.4 dB of the circuit.
+
+The model bench does not fit γ yet, so its printed figures are those of the
+static fit alone. A predistortion table built from them would not correct
+this term, because the term depends on the previous code as well as the
+present one.
 
 ### Against the closed form of the paper
 
