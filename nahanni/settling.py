@@ -1,4 +1,4 @@
-"""Two-tone runs that read the die's output current word by word, with the data moving every word or every other word."""
+"""Runs that read the die's output current word by word: the two tones with the data moving every word or every other word, and code pairs toggled every word."""
 
 import argparse
 import math
@@ -14,9 +14,9 @@ from .waveform import WaveformError, bin_values, read_wrdata, window
 # end of one coherent period and takes no full-scale reference.
 RUNS = {"settling_words": 1, "settling_pairs": 2}
 
-# copies of the settling_words deck with the bias lines or the die supplies
-# held by 1 uF, which name the path of the step term
-DIAGNOSTIC = ["settling_words_held_bias", "settling_words_held_supply"]
+# copies of the settling_words deck that hold the bias lines or the die
+# supplies by 1 uF, or probe the LO lines, to find the path of the step term
+DIAGNOSTIC = ["settling_words_held_bias", "settling_words_held_supply", "settling_words_probe"]
 SETTLE_WORDS = stimulus.TWO_TONE_SETTLE_WORDS
 
 # The LO driver's delay from LO_IN to the cells, about 0.3 ns at tt. Word
@@ -41,10 +41,11 @@ def record_codes(repeat):
     return stream(repeat)[SETTLE_WORDS : SETTLE_WORDS + record_words(repeat)]
 
 
-# Toggle run: at about k = 64, a code pair one code apart whose switch flips
-# five cells (191 and 192) and a pair 16 codes apart that flips one (186 and
-# 202), each held and then toggled every word. The carrier error of a toggled
-# word then grows with the count of cells that flip, or with the step.
+# Toggle run: at about k = 64, a code pair one code apart whose step changes
+# five cells of weight 31 (191 and 192) and a pair 16 codes apart that changes
+# one cell of weight 16 (186 and 202), each held and then toggled every word,
+# so the two pairs tell whether a toggled word's error goes with the weight
+# that changes or with the step.
 TOGGLE_PAIRS = [(186, 202), (191, 192)]
 # The first hold is longer because it follows the step from the reset code.
 TOGGLE_HOLD_WORDS = 3
