@@ -217,6 +217,25 @@ def toggle_figures(time, current):
     return result
 
 
+def lo_crossing_slopes(time, lo, lob, repeat=1):
+    """Shift of each LO and LOB crossing of a word per unit of changed weight (s), by the crossing's place in the word."""
+    difference = np.asarray(lo) - np.asarray(lob)
+    index = np.where(np.sign(difference[:-1]) != np.sign(difference[1:]))[0]
+    crossings = time[index] - difference[index] * (time[index + 1] - time[index]) / (difference[index + 1] - difference[index])
+    weight = model.flipped_weight(np.array(record_codes(repeat)))
+    offsets = []
+    for word in range(record_words(repeat)):
+        begin = first_cycle(0.0) + word * timing.T_CLK - 0.1e-9
+        inside = crossings[(crossings >= begin) & (crossings < begin + timing.T_CLK)]
+        if len(inside) != 4:
+            raise WaveformError(f"word {word} holds {len(inside)} LO crossings, not 4")
+        offsets.append(inside - (begin + 0.1e-9 + np.arange(4) * timing.T_LO / 2))
+    offsets = np.array(offsets)
+    design = np.column_stack([np.ones(len(weight)), weight])
+    (_, slopes), *_ = np.linalg.lstsq(design, offsets, rcond=None)
+    return slopes
+
+
 def read_run(folder, name):
     time, (current, load) = read_wrdata(pathlib.Path(folder) / f"{name}.txt", ["i_out", "rf"])
     return time, current, load
@@ -288,6 +307,10 @@ def report(model_folder, runs):
             result.update(model_figures(parameters, sum(gammas.values()) / len(gammas)))
             print("settling_toggle: " + ", ".join(f"{key}={value:.5g}" for key, value in result.items()))
             continue
+        if (folder / "settling_words_lines.txt").is_file():
+            time, (lo, lob) = read_wrdata(folder / "settling_words_lines.txt", ["lo", "lob"])
+            slopes = lo_crossing_slopes(time, lo, lob)
+            print("settling_words_probe: " + ", ".join(f"lo_edge_{edge}_fs_per_unit={value * 1e15:.3g}" for edge, value in enumerate(slopes)))
         name = next((name for name in list(RUNS) + DIAGNOSTIC if (folder / f"{name}.txt").is_file()), None)
         if name is None:
             raise WaveformError(f"{folder} holds no settling run")

@@ -204,3 +204,31 @@ def test_toggle_gamma_takes_the_part_common_to_both_codes():
     gammas = settling.toggle_gamma(figures)
     assert gammas[(186, 202)] == pytest.approx(3e-6j / (66.5 * 16), rel=1e-9)
     assert gammas[(191, 192)] == pytest.approx(3e-6j / (64.0 * 31), rel=1e-9)
+
+
+# LO crossings
+
+
+def test_lo_crossing_slope_reads_a_shift_that_follows_the_changed_weight():
+    weight = settling.model.flipped_weight(np.array(settling.record_codes(1)))
+    time = np.linspace(settling.first_cycle(0.0) - 1e-9, settling.stop_time(1), 400000)
+    edges = []
+    for word, changed in enumerate(weight):
+        begin = settling.first_cycle(0.0) + word * timing.T_CLK
+        shifts = [20e-15 * changed, 0.0, 0.0, -5e-15 * changed]
+        edges += [begin + 0.1e-9 + index * timing.T_LO / 2 + shift for index, shift in enumerate(shifts)]
+    # difference of LO and LOB: a ramp of 40 ps through each crossing, alternating in sign
+    difference = -np.ones_like(time)
+    for number, edge in enumerate(edges):
+        sign = 1 if number % 2 == 0 else -1
+        near = np.abs(time - edge) < 20e-12
+        difference[near] = sign * (time[near] - edge) / 20e-12
+        difference[time >= edge + 20e-12] = sign
+    slopes = settling.lo_crossing_slopes(time, difference, np.zeros_like(time))
+    assert slopes == pytest.approx([20e-15, 0.0, 0.0, -5e-15], abs=0.2e-15)
+
+
+def test_missing_lo_crossings_fail():
+    time = np.linspace(0, settling.stop_time(1), 1000)
+    with pytest.raises(WaveformError):
+        settling.lo_crossing_slopes(time, np.ones_like(time), np.zeros_like(time))

@@ -157,7 +157,8 @@ to 192 (W = 31) moves it twice as much as a 16-code step from 186 to 202
 (W = 16). γ is about 2.5 nA at about 120 degrees from the carrier, so every
 unit of weight that changes turns the whole array's carrier in that word by
 about 50 urad (20 fs). Holding the bias lines or the die supplies with 1 uF
-leaves the term where it was, so it comes through the array itself. With γ
+leaves the term where it was, and the LO and LOB crossing at the array does
+not move with W, so it comes through the cells and the outputs they share. With γ
 from the toggle run, which has not seen the two tones, the model comes
 within 1.0 to 2.4 dB of the circuit.
 

@@ -11,19 +11,20 @@ into the word, whatever the direction of the change, and gamma is about
 2.5 nA at about 120 degrees from the carrier. Every unit of weight that
 changes turns the whole array's carrier in that word by about 50 urad (20 fs)
 and shortens it by about 0.003%. The die supplies and the bias lines do not
-carry it.
+carry it, and neither do the LO lines.
 
 ## Runs
 
 Every run is at tt on the merged extraction of the drawn array (the other
 blocks are schematics), with the circuit of commit 741aa1d and the decks of
-commits f0cc389, 9eb4841 and 054493e. The model's parameters come from
+commits f0cc389, 9eb4841, 054493e and 2ff64d9. The model's parameters come from
 `signoff sim signoff/nahanni.toml model --corner tt --out /tmp/runs/model/model_tt`.
 The settling decks are not in the configuration. Each was composed with that
 run's header and netlist as the model bench composes its own decks, and run
 by `ngspice -b run.sp` with `SPICE_USERINIT_DIR` at the start-up file that
 signoff wrote. Every figure below comes from
-`python3 -m nahanni.settling --model MODEL_RUN RUN...`.
+`python3 -m nahanni.settling --model MODEL_RUN RUN...`, apart from the fit
+with sign(k) W, which was a one-off least-squares fit of the same form.
 
 | Deck | What it runs | LO cycles | CPU (min) |
 |---|---|---|---|
@@ -32,6 +33,7 @@ signoff wrote. Every figure below comes from
 | settling_pairs | the same codes with every word given twice, so the data moves half as often, one period of 64 words | 148 | 56.7 |
 | settling_words_held_bias | settling_words with 1 uF from VB and from VCAS to the die's VSS | 84 | 32.0 |
 | settling_words_held_supply | settling_words with 1 uF across the die's VDD and VSS and across VDDL and VSSL | 84 | 34.8 |
+| settling_words_probe | settling_words with LO, LOB and WCK saved at the array's ports | 84 | 33.5 |
 | settling_toggle | near k = 64, codes 186 and 202 (W = 16, one unary cell) and codes 191 and 192 (W = 31, one unary and four binary cells), each pair held and then toggled every word | 60 | 23.3 |
 
 The held decks are diagnostic copies and are not a design. The machine was
@@ -91,9 +93,22 @@ against |dk| the two pairs differ by a factor of 36 and against the count of
 changing cells by a factor of 2.2. So the term goes with the weight that
 changes, which is the number of switch fingers, and their driver slices, that
 skip the LO edge where the new word arrives. Its phase of about 120 degrees
-is mostly a turn of the carrier with some loss. The path inside the array is
-not named yet. LO and LOB, which every slice's multiplexer loads, and the
-outputs that every finger shares are what is left.
+is mostly a turn of the carrier with some loss.
+
+How it scales with k is less sure. The toggle run holds k near 64, and on the
+two tones sign(k) W fits the word errors as well as k W (2.23 against
+2.28 uA rms left), though k W takes off more of the product (-77.3 against
+-72.4 dBc left). We keep k W, which reproduces the IM3.
+
+The path inside the array is not named yet. A copy of settling_words that
+also saves LO, LOB and WCK at the array's ports (settling_words_probe, 84 LO
+cycles, 33.5 CPU-minutes) times every LO and LOB crossing of the record.
+The merged extraction has no resistance, so every cell sees that crossing.
+It moves by 4.7 fs per unit of W on the first edge of each word and by less
+on the other three, within its own scatter of about 7 fs, where a turn of
+the whole carrier by the term would need about 18 fs per unit over the word.
+So LO and LOB do not carry it either. The outputs that every finger shares,
+and the cells' own switch drivers, are what is left.
 
 ## The model with the step term
 
