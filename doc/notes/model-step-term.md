@@ -104,10 +104,11 @@ The path inside the array is not named yet. A copy of settling_words that
 also saves LO, LOB and WCK at the array's ports (settling_words_probe, 84 LO
 cycles, 33.5 CPU-minutes) times every LO and LOB crossing of the record.
 The merged extraction has no resistance, so every cell sees that crossing.
-It moves by 4.7 fs per unit of W on the first edge of each word and by less
-on the other three, within its own scatter of about 7 fs, where a turn of
-the whole carrier by the term would need about 18 fs per unit over the word.
-So LO and LOB do not carry it either. The outputs that every finger shares,
+Against W it moves by 4.7, 4.5, 3.1 and -12.4 fs per unit on the four
+edges of each word, each within one or two standard errors (6 to 11 fs), and
+by 0 on average. A turn of the whole carrier by the term would need about
+18 fs per unit over the word, or about 70 fs on one edge. So LO and LOB do
+not carry it either. The outputs that every finger shares,
 and the cells' own switch drivers, are what is left.
 
 ## The model with the step term
