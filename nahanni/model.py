@@ -14,7 +14,7 @@ import math
 
 import numpy as np
 
-from . import stimulus, timing
+from . import measure, stimulus, timing
 from .waveform import WaveformError
 
 HALF_SCALE = 127.5
@@ -73,6 +73,33 @@ def transfer(k, parameters):
     return amplitude * np.exp(1j * (parameters["beta0"] + parameters["beta2"] * k**2))
 
 
+def flipped_weight(codes):
+    """Weight of the cells whose data changes into each word, the sequence taken as periodic."""
+    codes = np.asarray(codes)
+    if not np.issubdtype(codes.dtype, np.integer) or np.any((codes < 0) | (codes > 255)):
+        raise WaveformError("the flipped weight needs integer codes from 0 to 255")
+    previous = np.roll(codes, 1)
+    unary = 16 * np.abs((codes >> 4) - (previous >> 4))
+    binary = (codes ^ previous) & 15
+    return unary + sum(weight * ((binary >> bit) & 1) for bit, weight in enumerate((1, 2, 4, 8)))
+
+
+def word_envelope(codes, parameters):
+    """G(k) of a periodic word sequence, with the step term when the parameters carry one.
+
+    The step term is gamma k[n] W[n], where W[n] is the weight of the cells
+    whose data changes into word n: the carrier of the word right after a
+    step moves with the weight that changed, whatever its sign, and with the
+    new word's own carrier. gamma is complex, in the frame of G.
+    """
+    k = np.asarray(codes, dtype=float) - HALF_SCALE
+    envelope = transfer(k, parameters)
+    gamma = complex(parameters.get("gamma", 0.0))
+    if gamma:
+        envelope = envelope + gamma * k * flipped_weight(codes)
+    return envelope
+
+
 def sidebands(envelope, offsets, hold=True):
     """Sidebands of a word-rate complex envelope, by bin offset from the carrier.
 
@@ -95,13 +122,21 @@ def sidebands(envelope, offsets, hold=True):
 
 def two_tone_im3_dbc(codes, parameters, hold=True):
     """The larger third-order product against the smaller tone, for one period of codes."""
-    envelope = transfer(np.asarray(codes, dtype=float) - HALF_SCALE, parameters)
+    envelope = word_envelope(codes, parameters)
     values = {m: abs(value) for m, value in sidebands(envelope, [-3, -1, 1, 3], hold).items()}
     tones = min(values[-1], values[1])
     products = max(values[-3], values[3])
     if not tones > 0 or not products > 0:
         raise WaveformError("a tone or product is zero")
     return 20 * math.log10(products / tones)
+
+
+def stimulus_free_im3_dbc(codes, parameters):
+    """IM3 of the model on the quantized codes with their ideal sequence taken off, as the twotone bench reads the circuit."""
+    codes = list(codes)
+    values = sidebands(word_envelope(np.asarray(codes), parameters), [-3, -1, 1, 3])
+    products = measure.circuit_products(values, stimulus.ideal_sidebands(codes, [-3, -1, 1, 3]))
+    return measure.im3_dbc((abs(values[-1]), abs(values[1])), products)
 
 
 def four_tone_envelope(points=FOUR_TONE_POINTS):
@@ -149,6 +184,16 @@ def inl_rf_lsb(parameters):
     alpha1, alpha3 = parameters["alpha1"], parameters["alpha3"]
     slope = alpha1 + alpha3 * HALF_SCALE**2
     return abs(alpha3) * 2 * HALF_SCALE**3 / (3 * math.sqrt(3)) / abs(slope)
+
+
+def cubic_for_inl(inl_lsb, alpha1=1.0, compressive=True):
+    """Parameters of a pure cubic whose end-point INL is inl_lsb."""
+    if not inl_lsb > 0 or not alpha1 > 0:
+        raise WaveformError("the INL and alpha1 must be positive")
+    shape = 2 * HALF_SCALE**3 / (3 * math.sqrt(3))
+    sign = -1 if compressive else 1
+    alpha3 = sign * inl_lsb * alpha1 / (shape - sign * inl_lsb * HALF_SCALE**2)
+    return {"alpha1": alpha1, "alpha3": alpha3, "beta0": 0.0, "beta2": 0.0}
 
 
 def read_print(path, name):
@@ -223,6 +268,7 @@ def figures(points, parameters, two_tone_codes=None):
         "phase_excursion_deg": math.degrees(parameters["beta2"] * HALF_SCALE**2),
         "inl_rf_lsb": inl_rf_lsb(parameters),
         "im3_dbc": two_tone_im3_dbc(codes, parameters),
+        # the counterpart of the twotone bench's im3_circuit_dbc
         "im3_circuit_dbc": two_tone_im3_dbc(exact, parameters, hold=False),
         "acpr_db": acpr_db(parameters),
     })
