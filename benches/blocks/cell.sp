@@ -40,10 +40,10 @@ vnc nc 0 0.4
 cvb vb 0 10p
 cvc vcas 0 10p
 
-* T1 and every binary cell take the data; T2..T15 hold a balanced pattern.
+* T1 takes the data; T2..T8 and every binary cell hold D = 1, T9..T15 D = 0.
 * Outputs to VDD through 100 ohm.
 xdut vdd 0 vddl 0 d vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0
-+ d d d d lo_cells lob_cells wck vb vcas outp outn dac_array
++ vddl vddl vddl vddl lo_cells lob_cells wck vb vcas outp outn dac_array
 rp vdd outp 100
 rn vdd outn 100
 
@@ -77,7 +77,7 @@ xh1 vdd vddl_held lo2 lob2 wck2 vb vcas hold held_pair wt=1
 set num_threads=1
 save v(wire_scale) v(lo) v(lob) v(clk) v(wck) v(d) v(vdd) v(outp)
 + v(xdut.xt1.qc) v(xdut.xt1.com) v(xdut.xt1.ns) v(xdut.xt1.dp)
-+ v(xdut.xt1.sp) v(xdut.xt1.sn) v(xdut.xb3.sp) v(xdut.xb3.sn) v(xdut.xb2.sp) v(xdut.xb2.sn)
++ v(xdut.xt1.sp) v(xdut.xt1.sn) v(xdut.xt2.sp) v(xdut.xt2.sn) v(xdut.xb3.sp) v(xdut.xb3.sn) v(xdut.xb2.sp) v(xdut.xb2.sn)
 + v(xdut.xb1.sp) v(xdut.xb1.sn) v(xdut.xb0.sp) v(xdut.xb0.sn)
 + v(xdut.xb3.com) v(xdut.xb2.com) v(xdut.xb1.com) v(xdut.xb0.com)
 + i(vvddl) i(vvddl_lo) i(vvddl_held) i(vmlo) i(vmlob)
@@ -86,6 +86,16 @@ save v(wire_scale) v(lo) v(lob) v(clk) v(wck) v(d) v(vdd) v(outp)
 + i(v.xh4.vp1) i(v.xh4.vn1) i(v.xh4.vp0) i(v.xh4.vn0)
 + i(v.xh2.vp1) i(v.xh2.vn1) i(v.xh2.vp0) i(v.xh2.vn0)
 + i(v.xh1.vp1) i(v.xh1.vn1) i(v.xh1.vp0) i(v.xh1.vn0)
++ @m.xdut.xt1.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt1.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt2.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt2.xm3n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xt3.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt3.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt4.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt4.xm3n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xt5.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt5.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt6.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt6.xm3n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xt7.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt7.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt8.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt8.xm3n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xt9.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt9.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt10.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt10.xm3n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xt11.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt11.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt12.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt12.xm3n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xt13.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt13.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt14.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt14.xm3n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xt15.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xt15.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb3.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb3.xm3n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xb2.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb2.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb1.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb1.xm3n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xb0.xm3p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xb0.xm3n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xt1.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xt1.xm4p.msky130_fd_pr__nfet_01v8[vdsat]
 tran 5p 28n
@@ -118,9 +128,34 @@ echo "m1_drain_margin_v = $&m1_margin"
 echo "switch_source_margin_v = $&sw_margin"
 echo "output_margin_v = $&out_margin"
 
-* switch crossing of every weight at every LO edge that moves it: time
-* against the unary cell (positive when late), level against VDDL, and the
-* common node's dip below its mean
+* Commutation of every cell at every LO edge: the instant its M3P and M3N
+* drain currents are equal, after the LO/LOB crossing at the cells. Skew is the
+* worst edge's lead or lag against T2, which holds the same data as the
+* binary cells (positive when late). The SP/SN crossing level stays a figure
+* of its own; its instant is not read, because at ss_cold it lies on the flat
+* top of both gate edges.
+let di_t1 = @m.xdut.xt1.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt1.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t2 = @m.xdut.xt2.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt2.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t3 = @m.xdut.xt3.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt3.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t4 = @m.xdut.xt4.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt4.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t5 = @m.xdut.xt5.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt5.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t6 = @m.xdut.xt6.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt6.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t7 = @m.xdut.xt7.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt7.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t8 = @m.xdut.xt8.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt8.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t9 = @m.xdut.xt9.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt9.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t10 = @m.xdut.xt10.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt10.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t11 = @m.xdut.xt11.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt11.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t12 = @m.xdut.xt12.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt12.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t13 = @m.xdut.xt13.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt13.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t14 = @m.xdut.xt14.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt14.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_t15 = @m.xdut.xt15.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xt15.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_b3 = @m.xdut.xb3.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xb3.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_b2 = @m.xdut.xb2.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xb2.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_b1 = @m.xdut.xb1.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xb1.xm3n.msky130_fd_pr__nfet_01v8[id]
+let di_b0 = @m.xdut.xb0.xm3p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xb0.xm3n.msky130_fd_pr__nfet_01v8[id]
+foreach c t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
+  let sum_$c = 0
+end
 let skew8 = 0
 let skew4 = 0
 let skew2 = 0
@@ -135,47 +170,107 @@ let k = 5
 while k lt 19
   meas tran tlo when v(lo)=v(lob) cross=$&k
   let ts = tlo - 20e-12
-  meas tran t16 when v(xdut.xt1.sp)=v(xdut.xt1.sn) cross=1 td=$&ts
-  if (t16 - tlo) lt per/2
-    let edges = edges + 1
-    meas tran v16 find v(xdut.xt1.sp) when v(xdut.xt1.sp)=v(xdut.xt1.sn) cross=1 td=$&ts
-    meas tran t8 when v(xdut.xb3.sp)=v(xdut.xb3.sn) cross=1 td=$&ts
-    meas tran v8 find v(xdut.xb3.sp) when v(xdut.xb3.sp)=v(xdut.xb3.sn) cross=1 td=$&ts
-    meas tran t4 when v(xdut.xb2.sp)=v(xdut.xb2.sn) cross=1 td=$&ts
-    meas tran v4 find v(xdut.xb2.sp) when v(xdut.xb2.sp)=v(xdut.xb2.sn) cross=1 td=$&ts
-    meas tran t2 when v(xdut.xb1.sp)=v(xdut.xb1.sn) cross=1 td=$&ts
-    meas tran v2 find v(xdut.xb1.sp) when v(xdut.xb1.sp)=v(xdut.xb1.sn) cross=1 td=$&ts
-    meas tran tb when v(xdut.xb0.sp)=v(xdut.xb0.sn) cross=1 td=$&ts
-    meas tran vb1 find v(xdut.xb0.sp) when v(xdut.xb0.sp)=v(xdut.xb0.sn) cross=1 td=$&ts
-    if abs(t8 - t16) gt abs(skew8)
-      let skew8 = t8 - t16
-    end
-    if abs(t4 - t16) gt abs(skew4)
-      let skew4 = t4 - t16
-    end
-    if abs(t2 - t16) gt abs(skew2)
-      let skew2 = t2 - t16
-    end
-    if abs(tb - t16) gt abs(skew1)
-      let skew1 = tb - t16
-    end
-    let lvl16 = lvl16 + v16
-    let lvl8 = lvl8 + v8
-    let lvl4 = lvl4 + v4
-    let lvl2 = lvl2 + v2
-    let lvl1 = lvl1 + vb1
+  let edges = edges + 1
+  foreach c t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
+    meas tran tc when di_$c=0 cross=1 td=$&ts
+    let sum_$c = sum_$c + tc - tlo
+    let last_$c = tc
   end
+  if abs(last_b3 - last_t2) gt abs(skew8)
+    let skew8 = last_b3 - last_t2
+  end
+  if abs(last_b2 - last_t2) gt abs(skew4)
+    let skew4 = last_b2 - last_t2
+  end
+  if abs(last_b1 - last_t2) gt abs(skew2)
+    let skew2 = last_b1 - last_t2
+  end
+  if abs(last_b0 - last_t2) gt abs(skew1)
+    let skew1 = last_b0 - last_t2
+  end
+  meas tran v16 find v(xdut.xt2.sp) when v(xdut.xt2.sp)=v(xdut.xt2.sn) cross=1 td=$&ts
+  meas tran v8 find v(xdut.xb3.sp) when v(xdut.xb3.sp)=v(xdut.xb3.sn) cross=1 td=$&ts
+  meas tran v4 find v(xdut.xb2.sp) when v(xdut.xb2.sp)=v(xdut.xb2.sn) cross=1 td=$&ts
+  meas tran v2 find v(xdut.xb1.sp) when v(xdut.xb1.sp)=v(xdut.xb1.sn) cross=1 td=$&ts
+  meas tran vb1 find v(xdut.xb0.sp) when v(xdut.xb0.sp)=v(xdut.xb0.sn) cross=1 td=$&ts
+  let lvl16 = lvl16 + v16
+  let lvl8 = lvl8 + v8
+  let lvl4 = lvl4 + v4
+  let lvl2 = lvl2 + v2
+  let lvl1 = lvl1 + vb1
   let k = k + 1
 end
 let s8 = skew8*1e12
 let s4 = skew4*1e12
 let s2 = skew2*1e12
 let s1 = skew1*1e12
+let m16 = sum_t2/edges*1e12
+let m8 = sum_b3/edges*1e12
+let m4 = sum_b2/edges*1e12
+let m2 = sum_b1/edges*1e12
+let m1 = sum_b0/edges*1e12
 echo "switch_edges = $&edges"
 echo "skew_w8_ps = $&s8"
 echo "skew_w4_ps = $&s4"
 echo "skew_w2_ps = $&s2"
 echo "skew_w1_ps = $&s1"
+echo "comm_w16_ps = $&m16"
+echo "comm_w8_ps = $&m8"
+echo "comm_w4_ps = $&m4"
+echo "comm_w2_ps = $&m2"
+echo "comm_w1_ps = $&m1"
+
+* Carrier delay of every array cell that holds its data: the phase of its switch current's
+* fundamental over t0..t1 against that of LO - LOB at the cells, in ps. Once
+* both switches conduct for long at an edge, the equal-current instant marks
+* only the first half of the commutation, while this delay weighs all of it,
+* as the carrier does.
+let omega = 2*pi/per
+let angle_lo = omega*time
+let lo_cos = (v(lo) - v(lob))*cos(angle_lo)
+let lo_sin = (v(lo) - v(lob))*sin(angle_lo)
+meas tran clo integ lo_cos from=$&t0 to=$&t1
+meas tran slo integ lo_sin from=$&t0 to=$&t1
+let phase_lo = ph(clo - j(slo))
+foreach c t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
+  let cell_cos = di_$c*cos(angle_lo)
+  let cell_sin = di_$c*sin(angle_lo)
+  meas tran cc integ cell_cos from=$&t0 to=$&t1
+  meas tran sc integ cell_sin from=$&t0 to=$&t1
+  let dph = phase_lo - ph(cc - j(sc))
+  let dph = dph - pi*floor(dph/pi + 0.5)
+  let delay_$c = dph/omega*1e12
+end
+* unary spread pooled over the D = 1 and D = 0 groups, whose edges differ
+let one = 0
+let zero = 0
+foreach c t2 t3 t4 t5 t6 t7 t8
+  let one = one + delay_$c/7
+end
+foreach c t9 t10 t11 t12 t13 t14 t15
+  let zero = zero + delay_$c/7
+end
+let unary = (one + zero)/2
+let squares = 0
+foreach c t2 t3 t4 t5 t6 t7 t8
+  let squares = squares + (delay_$c - one)^2
+end
+foreach c t9 t10 t11 t12 t13 t14 t15
+  let squares = squares + (delay_$c - zero)^2
+end
+let spread16 = sqrt(squares/12)
+let d16 = delay_t2
+let d8 = delay_b3
+let d4 = delay_b2
+let d2 = delay_b1
+let d1 = delay_b0
+echo "delay_w16_ps = $&unary"
+echo "delay_t2_ps = $&d16"
+echo "delay_w8_ps = $&d8"
+echo "delay_w4_ps = $&d4"
+echo "delay_w2_ps = $&d2"
+echo "delay_w1_ps = $&d1"
+echo "delay_spread_w16_ps = $&spread16"
 let f16 = lvl16/edges/vsup
 let f8 = lvl8/edges/vsup
 let f4 = lvl4/edges/vsup
@@ -186,6 +281,8 @@ echo "cross_w8_frac = $&f8"
 echo "cross_w4_frac = $&f4"
 echo "cross_w2_frac = $&f2"
 echo "cross_w1_frac = $&f1"
+
+* common node dip below its mean
 meas tran ca16 avg v(xdut.xt1.com) from=$&t0 to=$&t1
 meas tran cm16 min v(xdut.xt1.com) from=$&t0 to=$&t1
 meas tran ca8 avg v(xdut.xb3.com) from=$&t0 to=$&t1
@@ -238,7 +335,8 @@ echo "p_vddl_lo_driver_mw = $&pvddl_lo"
 echo "p_vddl_held_mw = $&pvddl_held"
 
 * carrier of the held-data cells, in units of one unit's square-wave carrier
-* (4 * 18 uA / pi, in phase with LO); the even part (A1 + A0)/2 ignores D
+* (4 * 18 uA / pi, in phase with LO); the even part (A1 + A0)/2 ignores D.
+* Each held cell's carrier delay after its ideal LO edge goes with it.
 let omega = 2*pi/per
 let tref = 0.4e-9 + 30e-12
 let unit = 4*18e-6/pi
@@ -256,6 +354,10 @@ meas tran sp0 integ p0 from=$&t0 to=$&t1
 meas tran sq0 integ q0 from=$&t0 to=$&t1
 let e16 = sqrt((sp1 + sp0)^2 + (sq1 + sq0)^2)*norm/2/16
 let o16 = sqrt((sp1 - sp0)^2 + (sq1 - sq0)^2)*norm/2/16
+let held = ph(sp1 - j(sq1))
+let held16_one = (held - pi*floor(held/pi + 0.5))/omega*1e12
+let held = ph(sp0 - j(sq0))
+let held16_zero = (held - pi*floor(held/pi + 0.5))/omega*1e12
 let id1 = i(v.xh8.vp1) - i(v.xh8.vn1)
 let id0 = i(v.xh8.vp0) - i(v.xh8.vn0)
 let p1 = id1*sin(ang)
@@ -268,6 +370,10 @@ meas tran sp0 integ p0 from=$&t0 to=$&t1
 meas tran sq0 integ q0 from=$&t0 to=$&t1
 let e8 = sqrt((sp1 + sp0)^2 + (sq1 + sq0)^2)*norm/2/8
 let o8 = sqrt((sp1 - sp0)^2 + (sq1 - sq0)^2)*norm/2/8
+let held = ph(sp1 - j(sq1))
+let held8_one = (held - pi*floor(held/pi + 0.5))/omega*1e12
+let held = ph(sp0 - j(sq0))
+let held8_zero = (held - pi*floor(held/pi + 0.5))/omega*1e12
 let id1 = i(v.xh4.vp1) - i(v.xh4.vn1)
 let id0 = i(v.xh4.vp0) - i(v.xh4.vn0)
 let p1 = id1*sin(ang)
@@ -280,6 +386,10 @@ meas tran sp0 integ p0 from=$&t0 to=$&t1
 meas tran sq0 integ q0 from=$&t0 to=$&t1
 let e4 = sqrt((sp1 + sp0)^2 + (sq1 + sq0)^2)*norm/2/4
 let o4 = sqrt((sp1 - sp0)^2 + (sq1 - sq0)^2)*norm/2/4
+let held = ph(sp1 - j(sq1))
+let held4_one = (held - pi*floor(held/pi + 0.5))/omega*1e12
+let held = ph(sp0 - j(sq0))
+let held4_zero = (held - pi*floor(held/pi + 0.5))/omega*1e12
 let id1 = i(v.xh2.vp1) - i(v.xh2.vn1)
 let id0 = i(v.xh2.vp0) - i(v.xh2.vn0)
 let p1 = id1*sin(ang)
@@ -292,6 +402,10 @@ meas tran sp0 integ p0 from=$&t0 to=$&t1
 meas tran sq0 integ q0 from=$&t0 to=$&t1
 let e2 = sqrt((sp1 + sp0)^2 + (sq1 + sq0)^2)*norm/2/2
 let o2 = sqrt((sp1 - sp0)^2 + (sq1 - sq0)^2)*norm/2/2
+let held = ph(sp1 - j(sq1))
+let held2_one = (held - pi*floor(held/pi + 0.5))/omega*1e12
+let held = ph(sp0 - j(sq0))
+let held2_zero = (held - pi*floor(held/pi + 0.5))/omega*1e12
 let id1 = i(v.xh1.vp1) - i(v.xh1.vn1)
 let id0 = i(v.xh1.vp0) - i(v.xh1.vn0)
 let p1 = id1*sin(ang)
@@ -304,6 +418,10 @@ meas tran sp0 integ p0 from=$&t0 to=$&t1
 meas tran sq0 integ q0 from=$&t0 to=$&t1
 let e1 = sqrt((sp1 + sp0)^2 + (sq1 + sq0)^2)*norm/2
 let o1 = sqrt((sp1 - sp0)^2 + (sq1 - sq0)^2)*norm/2
+let held = ph(sp1 - j(sq1))
+let held1_one = (held - pi*floor(held/pi + 0.5))/omega*1e12
+let held = ph(sp0 - j(sq0))
+let held1_zero = (held - pi*floor(held/pi + 0.5))/omega*1e12
 echo "even_w16_per_unit = $&e16"
 echo "even_w8_per_unit = $&e8"
 echo "even_w4_per_unit = $&e4"
@@ -314,5 +432,15 @@ echo "odd_w8_per_unit = $&o8"
 echo "odd_w4_per_unit = $&o4"
 echo "odd_w2_per_unit = $&o2"
 echo "odd_w1_per_unit = $&o1"
+echo "held_w16_one_ps = $&held16_one"
+echo "held_w16_zero_ps = $&held16_zero"
+echo "held_w8_one_ps = $&held8_one"
+echo "held_w8_zero_ps = $&held8_zero"
+echo "held_w4_one_ps = $&held4_one"
+echo "held_w4_zero_ps = $&held4_zero"
+echo "held_w2_one_ps = $&held2_one"
+echo "held_w2_zero_ps = $&held2_zero"
+echo "held_w1_one_ps = $&held1_one"
+echo "held_w1_zero_ps = $&held1_zero"
 .endc
 .end
