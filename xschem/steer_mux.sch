@@ -6,7 +6,7 @@ S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MAP1
 L=0.15
-W=2.52
+W=5.04
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDL}
 T {A branch; data gates wide and next to the rail, where they add no LO load} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MAP2
 L=0.15
-W=1.68
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -41,10 +41,10 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=VDDL}
-T {LO gates at 1.68 next to the output, to keep the LO lines light} 60 180 0 0 0.2 0.2 {}
+T {LO gates at 3.36 next to the output, two thirds of the data width to keep the LO lines lighter} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MAN2
 L=0.15
-W=1.68
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 20 430 0 0 {name=l11 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 sig_type=std_logic lab=VSSL}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MAN1
 L=0.15
-W=2.52
+W=5.04
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,9 +79,10 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l14 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l15 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l16 sig_type=std_logic lab=VSSL}
 T {n stack as wide as the p stack, so one X falls well before the other rises and the rising switch gate leads} 60 580 0 0 0.2 0.2 {}
+T {Every device at twice the first cut, so a threshold step moves the slow rising X by half as many ps} 60 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MBP1
 L=0.15
-W=2.52
+W=5.04
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,7 +101,7 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l20 sig_type=std_logic lab=VDDL}
 T {B branch, mirror of A} 460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MBP2
 L=0.15
-W=1.68
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,7 +119,7 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l23 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l24 sig_type=std_logic lab=VDDL}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MBN2
 L=0.15
-W=1.68
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -136,7 +137,7 @@ C {devices/lab_pin.sym} 420 430 0 0 {name=l27 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l28 sig_type=std_logic lab=VSSL}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MBN1
 L=0.15
-W=2.52
+W=5.04
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
