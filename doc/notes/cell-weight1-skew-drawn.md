@@ -40,3 +40,11 @@ wiring budget. Sizing the weight-1 slice a tenth wider would need a step in
 the slice row's diffusion, which the tile does not draw yet. This is the first
 recorded attempt with the drawn wiring, and the row stays in
 `signoff/pending` as `cell_skew_w1_drawn`.
+
+## On the commutation instant
+
+The cell testbench now reads the skew on the instant the switch currents
+are equal, not on the SP/SN crossing. On that measure the weight-1 cell is
+8.12, 10.79 and 6.00 ps late at tt, ss_cold and ff_hot on commit d46a82b, and
+5.45, 10.04 and 4.18 ps late with the wider multiplexers of commit f82c4bc
+(design note on cell timing under mismatch).

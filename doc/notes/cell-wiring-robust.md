@@ -23,6 +23,10 @@ of the dummy load (17 - wt slices).
 
 The flops, the WCK inverter and the current stack keep their sizes.
 
+The multiplexers were later made twice as wide (5.04 µm data gates, 3.36 µm
+LO gates) to halve their share of the timing spread under mismatch (design
+note on cell timing under mismatch).
+
 ## Why these ratios
 
 At an LO edge one X falls through its multiplexer's n stack and the other
