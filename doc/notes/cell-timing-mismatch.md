@@ -42,7 +42,7 @@ carrier sees. We read the mismatch spread on the delay.
 
 ## Why the drawn array spread more than its schematic
 
-The eight leakage samples at ss_cold were rerun by hand from their run
+The leakage bench's samples at ss_cold were rerun by hand from their run
 folders with every cell's switch currents and gates saved, and stopped at 21
 ns, after the code-128 window (about 3 CPU-minutes a run). The carrier of each
 cell is the fundamental of its M3P minus M3N drain current over the four
@@ -101,9 +101,10 @@ of its eight devices moves the falling switch gate. Every multiplexer device
 is now twice as wide (data gates 5.04 µm, LO gates 3.36 µm), so their
 threshold mismatch is about half and the X edges are faster. The ratio of the
 n and p stacks is kept, and the crossing level moves from 0.988 to 0.970 of
-VDDL at ss_cold and from 0.937 to 0.885 at ff_hot. The layout script drew the wider devices from the cell
-netlist without a change of its own, DRC and LVS pass, and the array grows
-from 88,339 to 90,168 µm². The tile's wire loads were written again from its
+VDDL at ss_cold and from 0.937 to 0.885 at ff_hot. The layout script drew
+the wider devices from the cell netlist without a change of its own, DRC and
+LVS pass (`signoff run signoff/dac_array.toml --only drc,lvs`), and the
+array grows from 88,339 to 90,168 µm². The tile's wire loads were written again from its
 extraction (XP and XN 7.07 fF, QA 4.42 fF). LO and LOB now carry 245 and 226
 fF of wiring, and each cell puts 13.4 µm of gate on each of them.
 
@@ -181,12 +182,18 @@ carrier summed from the cells' switch currents (dBc):
 |---|---|---|---|
 | ss_cold, first multiplexers (commit d46a82b) | -48.18 | -45.83 | -46.14, -46.82, -48.42, -46.35, -47.15, -48.05, -45.83, -47.77 |
 | ss_cold, wider multiplexers (layout of commit f82c4bc) | -47.73 | -45.73 | -46.02, -45.73, -49.18, -48.58, -47.02, -47.53, -46.50, -50.75 |
-| tt, wider multiplexers | ... | ... | ... |
-| ff_hot, wider multiplexers | ... | ... | ... |
+| tt, wider multiplexers | -47.99 | -46.31 | -46.68, -46.31, -49.16, -49.09, -47.13, -47.44, -47.00, -50.41 |
+| ff_hot, wider multiplexers | -48.10 | -46.54 | -46.95, -46.54, -49.36, -48.99, -47.48, -47.86, -47.18, -50.50 |
 
 These are not the bench's own figures, which need the full 43 ns run and its
 post-processing, but they reproduce them: -38.71 against -38.7 dBc for the
 old sample 4.
+
+Seeds 1 to 8 are the samples that `--samples 8` draws, and each run took 3.1
+to 3.6 CPU-minutes (6.5 for two runs at ff_hot while the machine was full).
+On the same runs the unary cells spread by 0.91 ps at tt and 0.30 ps at
+ff_hot, and weights 8, 4, 2 and 1 by 0.95, 1.22, 2.58 and 5.07 ps at tt and
+0.31, 0.19, 1.08 and 2.58 ps at ff_hot.
 
 ## What is left
 
