@@ -114,7 +114,8 @@ def merged_line(fingers, form, demoted=()):
 
     # The mean keeps the group's total junction where Magic put a shared diffusion on one finger.
     mean = {key: value / count for key, value in totals.items()}
-    sizes = f"w={first.width:.10g} l={first.length:.10g} m={count}"
+    # The kit scales a device's mismatch by mult and never by m, so both are written.
+    sizes = f"w={first.width:.10g} l={first.length:.10g} m={count} mult={count}"
     return f"{nets} {junctions(mean)} {sizes}", (first.model, first.width, first.length, 1)
 
 

@@ -52,6 +52,7 @@ def test_m_form_keeps_the_drawn_width_and_the_total_junction(merged):
     assert device["nets"] == ["VDDL", "xt1_xd_x", "xt1_sp", "VDDL"]
     assert float(device["w"]) == pytest.approx(0.42)
     assert device["m"] == "3"
+    assert device["mult"] == "3"
     assert "nf" not in device
 
     # X8 carries a shared diffusion of 3.1 um2, which the mean spreads over the group
