@@ -142,25 +142,30 @@ that the project aims at (twotone runs 29 to 34 minutes a corner and sets the
 wall time).
 
 The cell block bench gives the timing of the array with the drawn tile's
-wire loads (`signoff sim signoff/nahanni.toml cell --corner X` on commit
-b083b6f, schematic):
+wire loads (`signoff sim signoff/nahanni.toml cell --corner X --schematic` on
+commit f82c4bc, schematic). A cell commutes when its two switch currents are
+equal, and its delay is the phase of its switch current's carrier against the
+LO at the cells:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| binary-to-unary switch skew, weights 8, 4, 2 (ps) | -0.12, -0.06, 0.20 | 0.56, 0.96, 1.45 | -0.23, -0.15, 0.35 |
-| weight-1 switch skew (ps) | 2.66 | 4.30 | 3.38 |
-| SP/SN crossing, weight 16 and weight 1 (fraction of VDDL) | 0.972, 0.971 | 0.988, 0.989 | 0.939, 0.935 |
-| common-node dip, weight 16 and weight 1 (mV) | 35, 23 | 29, 24 | 29, 15 |
-| carrier that ignores D, worst weight (unit per unit of weight) | 0.0000051 | 0.000043 | 0.000014 |
-| capture of the word after CLK (ns) | 4.24 | 4.43 | 4.15 |
-| B's hold margin after the LO rising edge (ps) | 510 | 760 | 393 |
-| array VDDL power, 19 cells (mW) | 4.45 | 3.51 | 6.75 |
+| commutation skew against the unary cell, weights 8, 4, 2 (ps) | 0.03, 0.36, 1.10 | -0.33, 0.34, 1.34 | 0.05, 0.34, 1.07 |
+| commutation skew, weight 1 (ps) | 5.45 | 10.04 | 4.18 |
+| carrier delay against the unary cells, weights 8, 4, 2, 1 (ps) | 0.4, 1.5, 3.5, 8.2 | 1.2, 2.7, 5.2, 12.4 | 0.4, 1.1, 2.6, 5.9 |
+| SP/SN crossing, weight 16 and weight 1 (fraction of VDDL) | 0.933, 0.925 | 0.970, 0.968 | 0.885, 0.876 |
+| common-node dip, weight 16 and weight 1 (mV) | 25, 10 | 28, 18 | 24, 25 |
+| carrier that ignores D, worst weight (unit per unit of weight) | 0.000012 | 0.000032 | 0.000014 |
+| capture of the word after CLK (ns) | 4.25 | 4.44 | 4.15 |
+| B's hold margin after the LO rising edge (ps) | 512 | 763 | 394 |
+| array VDDL power, 19 cells (mW) | 4.68 | 3.74 | 6.37 |
 
-The weight-1 cell misses the 3 ps rule at ss_cold and ff_hot, because its one
+The weight-1 cell misses the 3 ps rule at every corner, because its one
 slice has a drain strap of its own on the switch gate (design note on the
 weight-1 cell late on its drawn switch gate); it is listed in
-`signoff/pending`. With every inner net's wiring doubled, every other rule
-still holds at ss_cold and ff_hot.
+`signoff/pending`. Under mismatch at ss_cold the unary cells' carrier delay
+spreads by 1.4 ps on the schematic and 0.9 ps on the extraction, against 2.5
+ps, while weights 2 and 1 spread by about 4 ps (design note on cell timing
+under mismatch), also listed.
 
 The quantized two-tone stimulus has its own third-order product at -48.8 dBc
 (code phase 0), and the twotone bench's floor with exact current sources for
