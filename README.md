@@ -88,7 +88,19 @@ k = 0 against the middle of the fitted excursion. The bench then prints:
 A pure cubic puts the model's four-tone ACPR 10.6 dB above its two-tone IM3
 (10 log 11.5), and a pure AM/PM term gives the Bessel-function IM3 of a phase
 that goes as k². `tests/test_model.py` checks both against their closed
-forms.
+forms, and puts the four-tone ACPR of a pure cubic 2.5 dB (20 log 4/3) above
+Eq. (21) of the paper at every INL from 0.1 to 2 LSB, because the paper's
+cubic acts on the RF waveform and ours on the envelope.
+
+The static fit cannot see the circuit's largest distortion term. The carrier
+of the word after each code step moves by γ k W, where W is the weight of the
+cells whose data changes into that word, and γ is about 2.5 nA at tt
+(`make settling`, design note on the step term). `model.im3_circuit_dbc`
+(the model on the exact envelope) and `twotone.im3_circuit_dbc` (the circuit
+with the quantized sequence taken off) are the pair that shows it, and the
+datasheet's model section gives what the model can and cannot predict. The
+model bench does not fit γ yet, so its printed figures are those of the
+static fit.
 
 ## Results
 
@@ -198,7 +210,8 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `make layout` | draws the cell array in Magic from the cell netlist, into `build/layout/dac_array.gds` |
 | `make merged` | extracts the drawn array (C only) and merges its parallel fingers into the schematic's form, `build/layout/dac_array_merged.spice`, which signoff simulates as the array's extraction |
 | `make layout-plot` | the layout picture `doc/plots/dac_array_layout.png` |
-| `make plots` | the datasheet's two-tone spectrum, INL and model curves from the runs of the last `make check` |
+| `make plots` | the datasheet's two-tone spectrum, INL and model curves and the layout picture from the runs and the drawn array of the last `make check` |
+| `make settling` | the model bench and the settling runs at tt that isolate the model's step term (design note on the step term) |
 | `make logic-plot` | runs the logic's flow and draws the routed logic `doc/plots/logic_layout.png` |
 
 `.ci/run` installs what the build uses and calls `make check`.
