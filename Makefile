@@ -118,15 +118,6 @@ check: netlist logic layout merged test
 	cat build/signoff_dac_array.log; \
 	test $$whole -eq 0 && test $$drawn -eq 0
 
-# the model's step term at tt: the model bench, the two-tone codes at the
-# die's pins every word and every word given twice, and the toggle run
-SETTLING := build/settling/spec
-.PHONY: settling
-settling: netlist logic
-	signoff sim signoff/nahanni.toml model settling_words settling_pairs settling_toggle --corner tt -j 4 --out build/settling
-	python3 -m nahanni.settling --model $(SETTLING)/model/tt $(SETTLING)/settling_words/tt \
-	  $(SETTLING)/settling_pairs/tt $(SETTLING)/settling_toggle/tt
-
 # recorded runs: the twotone bench's numerical floor, the full INL sweep and
 # the block benches at the crossed corners
 .PHONY: floor inl-sweep crossed stress

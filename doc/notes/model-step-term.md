@@ -19,12 +19,10 @@ Every run is at tt on the merged extraction of the drawn array (the other
 blocks are schematics), with the circuit of commit 741aa1d and the decks of
 commits f0cc389, 9eb4841, 054493e and 2ff64d9. The model's parameters come from
 `signoff sim signoff/nahanni.toml model --corner tt --out /tmp/runs/model/model_tt`.
-The settling decks were first composed with that run's header and netlist as
-the model bench composes its own decks, and run by `ngspice -b run.sp` with
-`SPICE_USERINIT_DIR` at the start-up file that signoff wrote. They are now
-benches of the configuration without rows, and `make settling` runs the model
-bench, settling_words, settling_pairs and settling_toggle at tt and reports
-them. Every figure below comes from
+The settling decks are not in the configuration. Each was composed with that
+run's header and netlist as the model bench composes its own decks, and run
+by `ngspice -b run.sp` with `SPICE_USERINIT_DIR` at the start-up file that
+signoff wrote. Every figure below comes from
 `python3 -m nahanni.settling --model MODEL_RUN RUN...`, apart from the fit
 with sign(k) W, which was a one-off least-squares fit of the same form.
 
