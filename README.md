@@ -95,7 +95,7 @@ cubic acts on the RF waveform and ours on the envelope.
 The static fit cannot see the circuit's largest distortion term. The carrier
 of the word after each code step moves by γ k W, where W is the weight of the
 cells whose data changes into that word, and γ is about 2.5 nA at tt
-(`make settling`, design note on the step term). `model.im3_circuit_dbc`
+(design note on the step term). `model.im3_circuit_dbc`
 (the model on the exact envelope) and `twotone.im3_circuit_dbc` (the circuit
 with the quantized sequence taken off) are the pair that shows it, and the
 datasheet's model section gives what the model can and cannot predict. The
@@ -211,7 +211,6 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 | `make merged` | extracts the drawn array (C only) and merges its parallel fingers into the schematic's form, `build/layout/dac_array_merged.spice`, which signoff simulates as the array's extraction |
 | `make layout-plot` | the layout picture `doc/plots/dac_array_layout.png` |
 | `make plots` | the datasheet's two-tone spectrum, INL and model curves and the layout picture from the runs and the drawn array of the last `make check` |
-| `make settling` | the model bench and the settling runs at tt that isolate the model's step term (design note on the step term) |
 | `make logic-plot` | runs the logic's flow and draws the routed logic `doc/plots/logic_layout.png` |
 
 `.ci/run` installs what the build uses and calls `make check`.
