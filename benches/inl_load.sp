@@ -16,8 +16,9 @@ vmeter_n vdd_src load_n 0
 rload_n load_n OUTN 100
 
 * KLU stops this deck with a time step of 1e-23 s at the first burst edge
-* (design note on INL time steps), and Sparse runs it
-.options sparse
+* (design note on INL time steps). With the reworked supply decoupling Sparse
+* stops it too, inside a burst, and gear runs it.
+.options sparse method=gear
 .tran 5p {tstop_inl_load} 0 20p
 
 .control

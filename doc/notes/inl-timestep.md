@@ -87,3 +87,21 @@ Sparse or nudging a source time gets one run past it and fixes nothing, and
 Sparse costs about twice the CPU time. A bench that meets it again should be
 rerun once with Sparse to tell this failure from a real one. A lasting cure
 for the transient benches is not known yet.
+
+## The word-load check after the supply rework
+
+With the reworked supply decoupling (design note on the supply decoupling),
+the word-load check (`inl_load`, LO bursts with the LO held high between
+them) stopped with Sparse as well, at 36.98 ns, with ngspice naming the
+internal drain node of the VDDL damper's MOS decap. Copies of that run
+folder at tt on the merged extraction showed:
+
+| Copy | Result |
+|---|---|
+| Sparse, as the bench was | stopped at 36.98 ns, damper decap's drain |
+| Sparse, decap drain and source resistance taken out (nrd = nrs = 0) | stopped at 19.61 ns, data bridge |
+| KLU | stopped at 19.61 ns, VDD damper's drain |
+| Sparse with method=gear | ran past both instants |
+
+The bench now runs Sparse with gear. Its figure is a count of codes more than
+half an LSB off the line, far coarser than anything gear's damping can move.
