@@ -297,9 +297,15 @@ that shows the finding is handled, or that it is still open.
        the circuit's own IM3 (-68.8 dBc) differ by about 9 dB, so the static
        fit misses the circuit's largest distortion term.
      - low
-     - The model bench prints both figures side by side, and the datasheet
-       states the model's reach.
-     - Not done yet (``model_reach`` in ``signoff/pending``)
+     - Runs that isolate the term name it: the carrier of the word after
+       each code step moves by gamma k W, with W the weight of the cells
+       whose data changes (gamma about 2.5 nA at tt). With it the model
+       comes within 1.0 to 2.4 dB of the circuit. The datasheet states the
+       model's reach and compares its ACPR with Eq. (21) of the paper.
+     - settling runs at tt on the merged extraction (design note on the
+       step term); ``tests/test_model.py`` (the paper comparison). The
+       model bench does not fit gamma in CI yet (``model_reach`` in
+       ``signoff/pending``).
    * - R29
      - A wake-up within 1 us cannot hold, because VCAS carries about 83 pF
        charged only by IBC's 72 uA.
@@ -341,3 +347,23 @@ that shows the finding is handled, or that it is still open.
      - Band-edge figures are a recorded make target, the wake-up settles in
        a bias-block transient, and the tolerance and cycle cuts come first.
      - Not built; the cuts of R27 are made.
+   * - R34
+     - On the extraction the leakage row's worst sample read -38.7 dBc at
+       ss_cold, because the drawn cells' timing spread 2.5 to 3.6 times
+       wider under mismatch than the schematic's, and the SP/SN voltage
+       crossing that the cell rules read sits on the flat top of both
+       edges.
+     - high
+     - The cell bench reads each cell's commutation instant on its switch
+       currents and its carrier delay. The cause was the merged
+       extraction, which wrote each group of driver slices with m alone,
+       while the kit scales mismatch by mult, so every group carried the
+       mismatch of one slice. The merge now writes both, and the steering
+       multiplexers are twice as wide, which halves the unary cells' spread
+       (design note on cell timing under mismatch).
+     - leakage with its eight samples on the merged extraction at every
+       corner; the cell bench at ss_cold with mismatch samples (carrier
+       delay spread per weight). Weights 2 and 1 still spread by about
+       4 ps against 2.5 ps, and the weight-1 cell lags by 4 to 10 ps
+       (``cell_timing_mismatch`` and ``cell_skew_w1_drawn`` in
+       ``signoff/pending``).
