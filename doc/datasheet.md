@@ -8,12 +8,13 @@ the load goes as 2 code - 255 and the output conductance is the same at every
 code.
 
 Every figure on this page names the run that made it and its source: the
-transistor-level schematic, the drawn array after C-only extraction, or the
-band-pass model. The schematic carries the wire loads of the drawn cell tile,
-written from its extraction, and estimated loads on the lines between blocks.
-The whole-circuit rows are still judged on that schematic. The drawn array is
-extracted, its parallel fingers merged into the schematic's form, and judged
-in its own configuration.
+drawn array after C-only extraction, the transistor-level schematic, or the
+band-pass model. The drawn array is extracted, its parallel fingers are
+merged into the schematic's form, and that netlist stands in for the array
+in every bench of the whole circuit. The LO driver and the bias blocks are
+still schematics, with estimated loads on the lines between blocks that are
+not drawn. The schematic array carries the wire loads of the drawn cell
+tile, written from its extraction, and serves the cell testbench.
 
 ## Pins
 
