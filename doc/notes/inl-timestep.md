@@ -101,7 +101,7 @@ folder at tt on the merged extraction showed:
 | Sparse, as the bench was | stopped at 36.98 ns, damper decap's drain |
 | Sparse, decap drain and source resistance taken out (nrd = nrs = 0) | stopped at 19.61 ns, data bridge |
 | KLU | stopped at 19.61 ns, VDD damper's drain |
-| Sparse with method=gear | ran past both instants |
+| Sparse with method=gear | ran to the end, no code off the line, 9900 time points accepted and 2882 rejected, 26 CPU-minutes under load |
 
 The bench now runs Sparse with gear. Its figure is a count of codes more than
 half an LSB off the line, far coarser than anything gear's damping can move.
