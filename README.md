@@ -104,54 +104,50 @@ static fit.
 
 ## Results
 
-All figures in this table come from `signoff run` under `.ci/run` on a clean
-clone of commit 3642c60 (empty HOME, CI=true). The rows of
-`signoff/nahanni.toml` are judged on the transistor-level schematic, which
-carries the drawn cell tile's wire loads (`spice/cell_wire_loads.spice`,
-written from its extraction) and estimated loads on the lines between blocks.
-The drawn array is extracted, merged into the schematic's form and judged in
-its own configuration, `signoff/dac_array.toml`, whose figures are in the
-column "Drawn array". Model figures come from the band-pass model fitted at
-that corner.
+The figures in this table come from `signoff run` under `.ci/run` on a clean
+clone of commit bb232b8 (empty HOME, CI=true, the shared documents beside
+it). Every bench of `signoff/nahanni.toml` runs on the drawn array's merged
+C-only extraction, with the LO driver and the bias blocks as schematics and
+estimated loads on the lines between blocks that are not drawn. The drawn
+array's own configuration, `signoff/dac_array.toml`, gives the column "Drawn
+array". The column "Schematic" holds the figures of the CI run of commit
+3642c60, where the same rows ran on the schematic array with the tile's wire
+loads, the old supply decoupling and the narrower multiplexers. Those runs
+cannot be repeated on this tree with `--schematic`, because the benches' start
+files name the flat nets of the extraction. Model figures come from the
+band-pass model fitted at that corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Drawn array | Status |
-|---|---|---|---|---|---|---|
-| Full-scale power into 50 ohm (dBm) | at least -3 | -1.30 | -1.79 | -1.11 | | met on the schematic |
-| Two-tone IM3 (dBc) | at most -40 | -49.37 | -48.46 | -49.43 | | met on the schematic (stretch -46 met at tt) |
-| Circuit's own IM3, stimulus taken off (dBc, project row) | at most -64 | -66.1 | -71.6 | -64.9 | | met at tt, where it is held |
-| Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.07 | -12.06 | -12.06 | | met |
-| Supply power, two-tone (mW) | at most 20 | 16.6 | 13.7 | 21.2 | | met at tt, where it is held |
-| Carrier at code 128, 8 mismatch samples, worst (dBc) | at most -40 | -45.0 | -43.9 | -45.2 | | met on the schematic |
-| Carrier at code 128, no mismatch (dBc) | at most -40 | -47.47 | -47.58 | -47.53 | -46.28, -49.40, -48.66 | met on the merged extraction; schematic figures from `signoff sim signoff/nahanni.toml leakage --samples 0` on commit b083b6f |
-| Static INL, 10 mismatch samples (LSB) | at most 0.6 | 0.060 to 0.155 | | | | met on the schematic |
-| Model four-tone ACPR (dB) | at most -28 (stretch -35) | -70.4 | -76.9 | | | met at ss_cold, where it is held |
-| Model two-tone IM3 (dBc, stretch row) | at most -40 | -48.61 | -48.71 | | | met |
-| Model agreement, model IM3 against the twotone IM3 at tt (dB) | at most 2 | 0.77 | | | | met |
-| RF INL of the model's fit (LSB, project row) | at most 0.6 | 0.070 | 0.030 | | | met at ss_cold, where it is held |
-| Word-load check, codes off the line (project row) | 0 | 0 | | | | met |
-| Logic testbench failures, unknowns after reset, routing violations | 0 | 0, 0, 0 | | | | met |
-| Routed logic netlist in the testbench: failures, unknowns after reset (project rows) | 0 | 0, 0 | | | | met |
-| Logic setup and hold slack, slow and fast corners (ns) | at least 0 | 0.956, 0.127 | | | | met |
-| Unit current of the bias replica (uA, project row) | 16.2 to 19.8 | 17.60 | 17.25 | 17.85 | | met |
-| Board fixture settling to 1% (ns) | at most 30 | 2.5 | | | | met |
-| Each output's load at 403 MHz (ohm, degrees) | 100 within 5%, 0 within 10 | 99.4 at -0.5, 100.8 at +0.4 | | | | met |
-| Drawn array DRC, LVS | 0 errors, match | | | | 0, match | met |
-| Drawn array area (um2) | | | | | 88,339 | against 338,410 for the first drawn array |
-| Worst inner logic net of the tile (fF, project row) | at most 10 | | | | 6.35 | met |
-| Worst inner net against its device load (project row) | at most 0.333 | | | | 0.692 | missed after three recorded attempts, listed |
-| Worst switch gate against its fingers (project row) | at most 0.333 | | | | 0.353 (weight 1) | missed after three recorded attempts, listed |
-| LO, LOB, WCK wiring (fF, project rows) | at most 500 each | | | | 235, 216, 122 | met |
+| Row | Limit | tt | ss_cold | ff_hot | Drawn array | Schematic, tt, ss_cold, ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Full-scale power into 50 ohm (dBm) | at least -3 | -1.27 | -1.56 | -1.11 | | -1.30, -1.79, -1.11 | met, extracted |
+| Two-tone IM3 (dBc) | at most -40 | -48.22 | -48.21 | -48.40 | | -49.37, -48.46, -49.43 | met, extracted (stretch -46 met at tt) |
+| Circuit's own IM3, stimulus taken off (dBc, project row) | at most -64 | -68.1 | -68.7 | -69.6 | | -66.1, -71.6, -64.9 | met at tt, where it is held |
+| Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.14 | -12.11 | -12.14 | | -12.07, -12.06, -12.06 | met |
+| Supply power, two-tone (mW) | at most 20 (project budget 18) | 17.84 | 14.79 | 22.02 | | 16.6, 13.7, 21.2 | met at tt, where both are held |
+| Power shares VDD, VDDL (mW) | | 8.83, 9.01 | 7.76, 7.02 | 9.87, 12.15 | | | printed |
+| Die supply ripple, VDDL and VDD (mV, project rows) | at most 50 | 12.7, 3.4 | 8.9, 3.3 | 17.7, 3.4 | | | met at ss_cold and ff_hot, where they are held |
+| Carrier at code 128, 8 mismatch samples, worst (dBc) | at most -40 | -46.27 | -46.39 | -46.34 | | -45.0, -43.9, -45.2 | met, extracted |
+| Carrier at code 128, no mismatch (dBc) | at most -40 | | | | -47.32, -47.93, -47.36 | | met, extracted |
+| Static INL, 10 mismatch samples (LSB) | at most 0.6 | 0.082 to 0.177 | | | | 0.060 to 0.155 | met, extracted |
+| Model four-tone ACPR (dB) | at most -28 (stretch -35) | -67.55 | -67.12 | | | -70.4, -76.9 | met at ss_cold, where it is held |
+| Model two-tone IM3 (dBc, stretch row) | at most -40 | -48.64 | -48.66 | | | -48.61, -48.71 | met |
+| Model agreement, model IM3 against the twotone IM3 at tt (dB) | at most 2 | 0.41 | | | | 0.77 | met |
+| RF INL of the model's fit (LSB, project row) | at most 0.6 | 0.033 | 0.023 | | | 0.070, 0.030 | met at ss_cold, where it is held |
+| Word-load check, codes off the line (project row) | 0 | LOAD_ERRORS | | | | 0 | met |
+| Logic testbench failures, unknowns after reset, routing violations | 0 | 0, 0, 0 | | | | 0, 0, 0 | met |
+| Routed logic netlist in the testbench: failures, unknowns after reset (project rows) | 0 | 0, 0 | | | | 0, 0 | met |
+| Logic setup and hold slack, slow and fast corners (ns) | at least 0 | 0.956, 0.127 | | | | 0.956, 0.127 | met |
+| Unit current of the bias replica (uA, project row) | 16.2 to 19.8 | 17.60 | 17.25 | 17.85 | | 17.60, 17.25, 17.85 | met |
+| Board fixture settling to 1% (ns) | at most 30 | 2.5 | | | | 2.5 | met |
+| Each output's load at 403 MHz (ohm, degrees) | 100 within 5%, 0 within 10 | 99.4 at -0.5, 100.8 at +0.4 | | | | 99.4 at -0.5, 100.8 at +0.4 | met |
+| Drawn array DRC, LVS | 0 errors, match | | | | 0, match | | met |
+| Drawn array area (um2) | | | | | 90,168 | | 88,339 before the multiplexers were widened |
+| Worst inner logic net of the tile (fF, project row) | at most 10 | | | | 7.07 | | met |
+| Worst inner net against its device load (project row) | at most 0.333 | | | | 0.692 | | missed after three recorded attempts, listed |
+| Worst switch gate against its fingers (project row) | at most 0.333 | | | | 0.353 (weight 1) | | missed after three recorded attempts, listed |
+| LO, LOB, WCK wiring (fF, project rows) | at most 500 each | | | | 245, 226, 122 | | met |
 
-The three planted faults of the whole circuit (a bias master of eight units,
-an off-by-one thermometer decoder and output cascodes with their gates on
-their own drains) and the drawn array's layout fault (a VB contact at one end
-only) were all caught. `signoff/nahanni.toml` ended SIGNOFF PASS and
-`signoff/dac_array.toml` SIGNOFF OPEN, with the two tile wiring rows listed
-in `signoff/pending`. The supply power of 21.2 mW at ff_hot is over the
-20 mW that the specification holds at tt only. The run took 77 min 37 s of wall
-time and 365 CPU-minutes on 8 cores, over the 45 minutes and 300 CPU-minutes
-that the project aims at (twotone runs 29 to 34 minutes a corner and sets the
-wall time).
+VERDICT_PARAGRAPH
 
 The cell block bench gives the timing of the array with the drawn tile's
 wire loads (`signoff sim signoff/nahanni.toml cell --corner X --schematic` on
@@ -181,8 +177,10 @@ under mismatch), also listed.
 
 The quantized two-tone stimulus has its own third-order product at -48.8 dBc
 (code phase 0), and the twotone bench's floor with exact current sources for
-the die is -86.8 dBc (`runs/floor.md`). The drawn array covers 0.088 mm2.
-Every row that is not met stands in `signoff/pending` with its reason.
+the die is -86.8 dBc (`runs/floor.md`). The drawn array covers 0.090 mm2,
+and the supply decoupling, which is not drawn, needs about 0.18 mm2 of gate
+(design note on the supply decoupling). Every row that is not met stands in
+`signoff/pending` with its reason.
 
 ## Tools
 

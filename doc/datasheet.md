@@ -66,32 +66,35 @@ derate (setup and hold slack below).
 ## Performance
 
 The table comes from `signoff run` under `.ci/run` on a clean clone of commit
-3642c60 (empty HOME, CI=true). The corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The
-schematic carries the drawn cell tile's wire loads.
+bb232b8 (empty HOME, CI=true). The corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
+figure marked extracted was simulated on the drawn array's merged extraction
+with the other blocks as schematics.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| Full-scale output power | code 255, 50 ohm through the balun | -1.30 | -1.79 | -1.11 | dBm | schematic |
-| Two-tone IM3 | tones at fc plus and minus fs/32, each at a quarter of full scale | -49.37 | -48.46 | -49.43 | dBc | schematic |
-| Two-tone IM3, stimulus's own product taken off | as above | -66.1 | -71.6 | -64.9 | dBc | schematic |
-| Tone level | against the same run's full-scale carrier | -12.07 | -12.06 | -12.06 | dBFS | schematic |
-| Supply power | two-tone, VDD and VDDL, including the output current | 16.6 | 13.7 | 21.2 | mW | schematic |
-| Carrier at code 128 | worst of 8 mismatch samples | -45.0 | -43.9 | -45.2 | dBc | schematic |
-| Carrier at code 128 | no mismatch | -46.28 | -49.40 | -48.66 | dBc | extracted array, merged |
-| Static INL, LO held | worst of 10 mismatch samples | 0.155 | | | LSB | schematic |
-| LO edge at the cells | 10 to 90% | 42 | 53 | 39 | ps | schematic |
-| LO/LOB crossing skew | at the cells | 2.5 | 2.3 | 2.6 | ps | schematic |
+| Full-scale output power | code 255, 50 ohm through the balun | -1.27 | -1.56 | -1.11 | dBm | extracted |
+| Two-tone IM3 | tones at fc plus and minus fs/32, each at a quarter of full scale | -48.22 | -48.21 | -48.40 | dBc | extracted |
+| Two-tone IM3, stimulus's own product taken off | as above | -68.1 | -68.7 | -69.6 | dBc | extracted |
+| Tone level | against the same run's full-scale carrier | -12.14 | -12.11 | -12.14 | dBFS | extracted |
+| Supply power | two-tone, VDD and VDDL, including the output current | 17.84 | 14.79 | 22.02 | mW | extracted |
+| Supply power shares | VDD, VDDL | 8.83, 9.01 | 7.76, 7.02 | 9.87, 12.15 | mW | extracted |
+| Die supply ripple | VDDL, VDD, across the rails against the pins | 12.7, 3.4 | 8.9, 3.3 | 17.7, 3.4 | mV | extracted |
+| Carrier at code 128 | worst of 8 mismatch samples | -46.27 | -46.39 | -46.34 | dBc | extracted |
+| Carrier at code 128 | no mismatch, the array's own configuration | -47.32 | -47.93 | -47.36 | dBc | extracted |
+| Static INL, LO held | worst of 10 mismatch samples | 0.177 | | | LSB | extracted |
+| LO edge at the cells | 10 to 90% | 66.8 | 87.0 | 58.6 | ps | extracted |
+| LO/LOB crossing skew | at the cells | 3.5 | 2.2 | 5.2 | ps | extracted |
 | Logic setup and hold slack | slow and fast corners, 5% derate | 0.956, 0.127 | | | ns | routed logic |
 
-The drawn array meets the carrier row at every corner on its merged
-extraction, within 1.3 dB of the schematic with the drawn tile's wire loads
-(-47.47, -47.58 and -47.53 dBc without mismatch, `signoff sim
-signoff/nahanni.toml leakage --samples 0` on commit b083b6f). Its cells
-restore their level in three-state multiplexers and drive each switch finger
-from its own slice, so the switch timing no longer depends on a starved
-device (design note on the cell that drives its own wiring). The supply power
-at ff_hot is over 20 mW, which the specification holds at tt only.
+The supply power at ff_hot is over 20 mW, which the specification holds at
+tt only. The steering multiplexers were widened to twice their width to
+halve the unary cells' timing spread under mismatch (design note on cell
+timing under mismatch), and their gates slow the LO edge at the cells to
+87 ps at ss_cold, over the 80 ps that the LO driver was sized for. The die's
+supplies stay within 18 mV of their pins, but the whole die still moves by
+about 100 mV against the board when the data lines step, which on-die
+decoupling cannot remove (design note on the supply decoupling).
 
 ## Model
 
@@ -105,17 +108,17 @@ equal in-phase tones 1 MHz apart with peak envelope at full scale.
 
 | Parameter | tt | ss_cold | Unit |
 |---|---|---|---|
-| α1 (carrier current per code step) | 45.55 | 43.09 | uA |
-| α3 | -4.00 | -1.63 | pA |
-| compression at full scale, α3 k² / α1 | -0.143 | -0.061 | % |
-| β0 | 0.010 | 0.136 | mrad |
-| β2 | -0.0013 | -0.0167 | urad |
-| phase excursion, mid-scale to full scale | -0.0012 | -0.0156 | degrees |
-| end-point INL of the fit | 0.070 | 0.030 | LSB |
-| two-tone IM3 on the twotone codes (`model.im3_dbc`) | -48.61 | -48.71 | dBc |
-| four-tone ACPR | -70.4 | -76.9 | dB |
-| noise at 4 MHz from the carrier (estimate) | -137.2 | -137.4 | dBc/Hz |
-| noise in the 2 to 6 MHz channel (estimate) | -71.0 | -71.1 | dBc |
+| α1 (carrier current per code step) | 45.53 | 44.09 | uA |
+| α3 | -1.89 | -1.27 | pA |
+| compression at full scale, α3 k² / α1 | -0.068 | -0.047 | % |
+| β0 | -0.93 | -1.01 | mrad |
+| β2 | 0.114 | 0.125 | urad |
+| phase excursion, mid-scale to full scale | 0.106 | 0.116 | degrees |
+| end-point INL of the fit | 0.033 | 0.023 | LSB |
+| two-tone IM3 on the twotone codes (`model.im3_dbc`) | -48.64 | -48.66 | dBc |
+| four-tone ACPR | -67.55 | -67.12 | dB |
+| noise at 4 MHz from the carrier (estimate) | -137.3 | -137.4 | dBc/Hz |
+| noise in the 2 to 6 MHz channel (estimate) | -71.1 | -71.2 | dBc |
 
 The two figures below are the pair to compare. The model's IM3 on the exact,
 unquantized two-tone envelope and the circuit's own IM3 with the ideal
@@ -123,15 +126,15 @@ quantized sequence taken off both leave out the stimulus's -48.8 dBc product.
 
 | Two-tone IM3 without the stimulus's product | tt | ss_cold | Unit | Source |
 |---|---|---|---|---|
-| model on the exact envelope (`model.im3_circuit_dbc`) | -81.0 | -87.5 | dBc | model |
-| circuit, ideal quantized sequence taken off (`twotone.im3_circuit_dbc`) | -66.1 | -71.6 | dBc | schematic |
+| model on the exact envelope (`model.im3_circuit_dbc`) | -78.2 | -77.7 | dBc | model |
+| circuit, ideal quantized sequence taken off (`twotone.im3_circuit_dbc`) | -68.1 | -68.7 | dBc | extracted |
 
-Both tables come from the CI run of commit 3642c60, on the schematic with
-the drawn tile's wire loads. The model's two-tone IM3 at tt is within
-0.77 dB of the twotone bench's -49.37 dBc. Both are set by the quantized
-codes' own product of -48.8 dBc, because the array itself is linear to
-within 0.15% at full scale. The ACPR limit of -28 dB at ss_cold is met with
-49 dB to spare.
+Both tables come from the CI run of commit bb232b8, with the model's
+parameters fitted on the drawn array's merged extraction. The model's
+two-tone IM3 at tt is within 0.41 dB of the twotone bench's -48.22 dBc.
+Both are set by the quantized codes' own product of -48.8 dBc, because the
+array itself is linear to within 0.07% at full scale. The ACPR limit of
+-28 dB at ss_cold is met with 39 dB to spare.
 
 ### What the model can and cannot predict
 
@@ -169,6 +172,12 @@ leaves the term where it was, and the LO and LOB crossing at the array does
 not move with W, so it comes through the cells and the outputs they share. With γ
 from the toggle run, which has not seen the two tones, the model comes
 within 1.0 to 2.4 dB of the circuit.
+
+Those runs predate the reworked supply decoupling and the wider steering
+multiplexers, which together took the twotone bench's circuit IM3 at tt on the
+extraction from -62.0 dBc (rate record) to -68.1 dBc in the CI run of commit
+bb232b8. The settling runs have not been repeated on the present circuit, so γ
+there is not known yet.
 
 The model bench does not fit γ yet, so its printed figures are those of the
 static fit alone. A predistortion table built from them would not correct

@@ -93,15 +93,26 @@ for the transient benches is not known yet.
 With the reworked supply decoupling (design note on the supply decoupling),
 the word-load check (`inl_load`, LO bursts with the LO held high between
 them) stopped with Sparse as well, at 36.98 ns, with ngspice naming the
-internal drain node of the VDDL damper's MOS decap. Copies of that run
-folder at tt on the merged extraction showed:
+internal drain node of the VDDL damper's MOS decap. That is where the second
+burst starts, on the LO_IN falling edge that a CLK rising edge shares. On the
+array of the time (before the multiplexers were widened) a copy of the run
+folder with gear ran through, so the bench took gear. On the widened array in
+the CI run of commit bb232b8 gear stopped at the same instant, and the row was
+not measured. Copies of that CI run folder at tt, each with one change:
 
 | Copy | Result |
 |---|---|
-| Sparse, as the bench was | stopped at 36.98 ns, damper decap's drain |
-| Sparse, decap drain and source resistance taken out (nrd = nrs = 0) | stopped at 19.61 ns, data bridge |
-| KLU | stopped at 19.61 ns, VDD damper's drain |
-| Sparse with method=gear | ran to the end, no code off the line, 9900 time points accepted and 2882 rejected, 26 CPU-minutes under load |
+| Sparse, trap (before gear) | stopped at 36.98 ns, damper decap's drain, earlier array |
+| Sparse, decap drain and source resistance taken out (nrd = nrs = 0), trap | stopped at 19.61 ns, data bridge, earlier array |
+| Sparse, gear, as in the CI run | stopped at 36.98 ns, damper decap's drain |
+| KLU, gear | stopped at 36.98 ns, LO_IN source |
+| Sparse, gear, reltol 2e-3 | stopped at 36.98 ns, damper decap's drain |
+| Sparse, gear, 5 ps step limit | stopped at 36.98 ns, LO driver node |
+| Sparse, trap, 5 ps step limit | stopped at 36.98 ns, LO driver node |
+| Sparse, gear, gmin 1e-10 | ran to the end, no code off the line, 9950 time points accepted and 2918 rejected, 20.8 CPU-minutes |
 
-The bench now runs Sparse with gear. Its figure is a count of codes more than
-half an LSB off the line, far coarser than anything gear's damping can move.
+The bench now runs Sparse with gear and gmin at 1e-10. gmin puts 0.1 nA per
+volt across each junction, and the check counts codes more than 18 uA off the
+line. The failure is numerical and sits on the coincident edges, so a later
+change of the array or the decoupling can bring it back. Moving the burst off
+the CLK edge is the lasting fix, and it has not been tried.
