@@ -133,7 +133,7 @@ band-pass model fitted at that corner.
 | Model two-tone IM3 (dBc, stretch row) | at most -40 | -48.64 | -48.66 | | | -48.61, -48.71 | met |
 | Model agreement, model IM3 against the twotone IM3 at tt (dB) | at most 2 | 0.41 | | | | 0.77 | met |
 | RF INL of the model's fit (LSB, project row) | at most 0.6 | 0.033 | 0.023 | | | 0.070, 0.030 | met at ss_cold, where it is held |
-| Word-load check, codes off the line (project row) | 0 | LOAD_ERRORS | | | | 0 | met |
+| Word-load check, codes off the line (project row) | 0 | 0 (rerun) | | | | 0 | not measured in the CI run; met in the rerun of its run folder with the present options |
 | Logic testbench failures, unknowns after reset, routing violations | 0 | 0, 0, 0 | | | | 0, 0, 0 | met |
 | Routed logic netlist in the testbench: failures, unknowns after reset (project rows) | 0 | 0, 0 | | | | 0, 0 | met |
 | Logic setup and hold slack, slow and fast corners (ns) | at least 0 | 0.956, 0.127 | | | | 0.956, 0.127 | met |
@@ -147,7 +147,23 @@ band-pass model fitted at that corner.
 | Worst switch gate against its fingers (project row) | at most 0.333 | | | | 0.353 (weight 1) | | missed after three recorded attempts, listed |
 | LO, LOB, WCK wiring (fF, project rows) | at most 500 each | | | | 245, 226, 122 | | met |
 
-VERDICT_PARAGRAPH
+The three planted faults of the whole circuit were caught with the array's
+layout key in place: a bias master of eight units (unit current 8.7 to
+9.0 uA), an off-by-one thermometer decoder (2152 failures) and output
+cascodes with their gates on their own drains, drawn into the tile and
+re-extracted (model_inl 1.86 LSB at ss_cold). The drawn array's layout fault
+(a VB contact at one end only) was caught by LVS. `signoff/dac_array.toml`
+ended SIGNOFF OPEN, with the two tile wiring rows listed in
+`signoff/pending`. `signoff/nahanni.toml` ended SIGNOFF FAIL on one row, so
+that run did not pass: the word-load check stopped with 'timestep too small'
+at 36.98 ns, where an LO_IN burst edge and a CLK edge coincide. The bench now
+runs gear with gmin at 1e-10, and a copy of that run folder with this option
+line ran through with no code off the line (design note on INL time steps).
+Every other row of the whole circuit was met on the extraction. The run took
+61 min 20 s of wall time and 272 CPU-minutes on 8 cores, inside the 300
+CPU-minutes and over the 45 minutes that the project aims at. The supply
+power of 22.0 mW at ff_hot is over the 20 mW that the specification holds at
+tt only.
 
 The cell block bench gives the timing of the array with the drawn tile's
 wire loads (`signoff sim signoff/nahanni.toml cell --corner X --schematic` on
