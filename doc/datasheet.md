@@ -221,31 +221,32 @@ harmonics and the switches' own noise during their edges are not included.
 
 ## Plots
 
-All curves come from the CI run of commit 3642c60, drawn by `make plots`.
+All curves come from the CI run of commit bb232b8, drawn by `make plots`
+(`INL_SAMPLE=8`), with the drawn array's merged extraction in every run.
 
 ![Two-tone spectrum at tt](plots/twotone_spectrum.png)
 
-The two-tone spectrum at the 50 ohm load (tt, schematic), relative to the
+The two-tone spectrum at the 50 ohm load (tt, extracted), relative to the
 full-scale carrier of the same run.
 
 ![Static INL at tt](plots/inl.png)
 
-Static INL with the LO held (tt, schematic), mismatch sample 6, the worst of
-the ten at 0.155 LSB.
+Static INL with the LO held (tt, extracted), mismatch sample 8, the worst of
+the ten at 0.177 LSB.
 
 ![Carrier against code at tt](plots/model_tt.png)
 
 ![Carrier against code at ss_cold](plots/model_ss_cold.png)
 
 The carrier of the die's output current at the four model codes, with the
-model's fit, at tt and ss_cold (schematic). The amplitude is shown less the
+model's fit, at tt and ss_cold (extracted). The amplitude is shown less the
 fit's end-point line, in LSB, and the phase less its baseline. The points
 stray from the odd fit by a few hundredths of an LSB, the carrier's even
 part, which the model leaves out.
 
 ![Drawn cell array](plots/dac_array_layout.png)
 
-The drawn cell array (Magic, 0.088 mm2), diffusion, poly and the lower metals.
+The drawn cell array (Magic, 0.090 mm2), diffusion, poly and the lower metals.
 
 ![Routed logic](plots/logic_layout.png)
 
