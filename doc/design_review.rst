@@ -325,8 +325,8 @@ that shows the finding is handled, or that it is still open.
        build redraws, extracts and merges the array (design note on the
        output-cascode fault drawn into the tile).
      - the faults check of ``signoff run signoff/nahanni.toml`` with the
-       layout key; the model bench at ss_cold on the patched extraction
-       (``inl_rf_lsb`` 2.15 LSB against 0.6)
+       layout key (CI run of commit bb232b8: ``model_inl`` 1.86 LSB at
+       ss_cold against 0.6, all three faults caught)
    * - R31
      - The 1 uA standby limit had no leakage budget, and the harness ties
        the reference's 1 Mohm to the supply the benches read.
@@ -362,7 +362,8 @@ that shows the finding is handled, or that it is still open.
        multiplexers are twice as wide, which halves the unary cells' spread
        (design note on cell timing under mismatch).
      - leakage with its eight samples on the merged extraction at every
-       corner; the cell bench at ss_cold with mismatch samples (carrier
+       corner (CI run of commit bb232b8: worst -46.27, -46.39 and
+       -46.34 dBc at tt, ss_cold and ff_hot); the cell bench at ss_cold with mismatch samples (carrier
        delay spread per weight). Weights 2 and 1 still spread by about
        4 ps against 2.5 ps, and the weight-1 cell lags by 4 to 10 ps
        (``cell_timing_mismatch`` and ``cell_skew_w1_drawn`` in

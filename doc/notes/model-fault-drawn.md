@@ -37,4 +37,6 @@ it (`signoff sim signoff/nahanni.toml model --corner ss_cold`, commit
 | im3_dbc | -43.8 dBc |
 
 So model_inl fails on the drawn array, as it did on the schematic (1.54 LSB
-there), and the clean figure comes from the CI run named in the README.
+there). In the CI run of commit bb232b8, with the wider multiplexers and the
+reworked decoupling, the fault's own run read 1.86 LSB against a clean
+0.023 LSB at ss_cold.
