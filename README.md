@@ -157,8 +157,10 @@ ended SIGNOFF OPEN, with the two tile wiring rows listed in
 `signoff/pending`. `signoff/nahanni.toml` ended SIGNOFF FAIL on one row, so
 that run did not pass: the word-load check stopped with 'timestep too small'
 at 36.98 ns, where an LO_IN burst edge and a CLK edge coincide. The bench now
-runs gear with gmin at 1e-10, and a copy of that run folder with this option
-line ran through with no code off the line (design note on INL time steps).
+runs gear with gmin at 1e-10 and has 60 minutes before signoff's time-out.
+A copy of that run folder with this option line ran through with no code off
+the line (design note on INL time steps), and the whole CI has not been run
+again since.
 Every other row of the whole circuit was met on the extraction. The run took
 61 min 20 s of wall time and 272 CPU-minutes on 8 cores, inside the 300
 CPU-minutes and over the 45 minutes that the project aims at. The supply
