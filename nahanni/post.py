@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import measure, operating, stimulus, timing
+from . import measure, operating, retime, stimulus, timing
 from .waveform import WaveformError, read_wrdata
 
 CHOKE_TOLERANCE = 50e-6
@@ -303,6 +303,22 @@ def inl_load(folder):
     return figures
 
 
+def retime_flops(folder):
+    """Flops A and B of every cell against the LO edges that the word timing names."""
+    columns = ["lo", "vddl_src", "vssl_src"] + [
+        f"{cell}_{flop}" for cell in stimulus.CELLS for flop in ("qc", "qa", "qb")
+    ]
+    time, waves = read_wrdata(folder / "retime.txt", columns)
+    wave = dict(zip(columns, waves))
+    vddl = float(np.median(wave["vddl_src"] - wave["vssl_src"]))
+    codes = stimulus.schedule("retime")
+    first = stimulus.RESET_WORDS - 1
+    bits = {cell: [stimulus.cell_bits(code)[k] for code in codes[first:]] for k, cell in enumerate(stimulus.CELLS)}
+    flops = {cell: tuple(wave[f"{cell}_{flop}"] for flop in ("qc", "qa", "qb")) for cell in stimulus.CELLS}
+    named = [timing.d_change(word) - timing.T_LO / 2 for word in range(stimulus.RESET_WORDS, len(codes))]
+    return retime.word_timing(time, wave["lo"], flops, bits, named, vddl)
+
+
 def output_loads(folder):
     """Magnitude (ohm) and phase (degrees) of the load that each output sees at the carrier."""
     names = ["outp_re", "outp_im", "outn_re", "outn_im"]
@@ -350,6 +366,7 @@ BENCHES = {
     "inl": inl,
     "inl_sweep": inl_sweep,
     "inl_load": inl_load,
+    "retime": retime_flops,
     "fixture": fixture,
     "floor": floor,
 }

@@ -61,6 +61,10 @@ TWO_TONE_FIRST_CODE = 8
 TWO_TONE_SETTLE_WORDS = 6
 FIXTURE_STEP = 20e-9
 
+# Word timing check: every cell's data falls and rises at least once, and is
+# held for a word in both states.
+RETIME_CODES = [255, 0, 0, 255, 255, 0]
+
 
 def two_tone_codes(phase=0.0, words=timing.TWO_TONE_WORDS):
     """Two tones at fs/32 around the carrier, each at a quarter of full scale."""
@@ -135,6 +139,8 @@ def schedule(bench, phase=0.0):
         return reset + [code for code in LOAD_CODES for _ in range(LOAD_SLOT_WORDS)]
     if bench == "model":
         return reset + [code for code in MODEL_CODES for _ in range(MODEL_WORDS)]
+    if bench == "retime":
+        return reset + RETIME_CODES
     raise ValueError(f"no schedule for bench {bench}")
 
 
@@ -214,9 +220,14 @@ def load_lo_lines():
 
 
 def stop_time(bench):
-    """End of a bench's transient: where a word after its last one would reach the switches."""
+    """End of a bench's transient: where a word after its last one would reach the switches.
+
+    The word timing check runs half an LO period further, past the LO rising
+    edge where flop B would take that word behind the LO driver's delay.
+    """
     words = len(schedule(bench))
-    return timing.d_change(words - 1) + timing.T_CLK
+    extra = timing.T_LO / 2 if bench == "retime" else 0.0
+    return timing.d_change(words - 1) + timing.T_CLK + extra
 
 
 def plan_params():
@@ -263,7 +274,7 @@ def write_cases(folder, plan):
     return written
 
 
-BENCHES = ["fullscale", "leakage", "twotone", "inl_load", "model"]
+BENCHES = ["fullscale", "leakage", "twotone", "inl_load", "model", "retime"]
 
 # capture and retiming flops of every cell in the die: a master node that
 # holds D and a slave node that holds its complement

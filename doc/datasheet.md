@@ -58,7 +58,7 @@ code 255 gives full scale.
 | WCK falling edge after the launching CLK edge | 3.7 ns | the LO rising edge after it |
 | capture of the word after CLK | 4.15 to 4.43 ns | cell block bench at ff_hot and ss_cold, drawn tile's wire loads |
 | logic outputs stable after CLK | 3.8 to 4.5 ns | the window the logic's flow is constrained with |
-| code[7:0] taken on CLK edge n reaches the switches | 6.2 ns after edge n + 1, plus the LO driver's delay | output register on edge n + 1, then capture, flop A on the next LO falling edge and flop B on the rising edge after it |
+| code[7:0] taken on CLK edge n reaches the switches | 6.2 ns after edge n + 1, plus the LO driver's delay | at tt and ff_hot: output register on edge n + 1, then capture, flop A on the next LO falling edge and flop B on the rising edge after it. At ss_cold flop A takes the word one LO period late, and near 0 C at 1.62 V on slow silicon it fails timing and the two-tone IM3 can miss -40 dBc |
 
 The routed logic meets this window at its slow and fast corners with a 5%
 derate (setup and hold slack below).
