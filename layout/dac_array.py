@@ -760,36 +760,42 @@ def draw_group(tile, group, y0, columns, rank, spans, rows_needed):
 
 
 # Flops and the WCK inverter at standard-cell density. A dense group is an n row and a p row
-# across a gap that holds two pad lanes, L beside the n row and U beside the p row. A pair that
-# shares its gate stands on one vertical poly, neighbours share their diffusion where their nets
-# meet, and the inner nets run in li1 along the lanes. The clock pair of each flop is joined on a
-# metal1 line in the middle of the gap and a metal2 line over the n row.
+# across a gap that holds three pad lanes, L beside the n row, U beside the p row and M between
+# them. A pair that shares its gate stands on one vertical poly, neighbours share their diffusion
+# where their nets meet, a stacked pair shares it with no contact, and the inner nets run in li1
+# along the lanes. The clock pair of each flop is joined on a metal1 line in the middle of the gap
+# and a metal2 line over the n row.
 
-GAP = 1.38
+GAP = 1.53
 PAD_GAP = 0.265
 STEP_GAP = 0.2
 LANE = 0.32
-LINE_M1 = 0.69
+LANE_MID = 0.765
+LINE_M1 = 0.765
+# contact-free diffusion between two stacked gates, wide enough for both gates' pads on lane L
+SERIES = 0.17
 
 # (n device, p device, n terminal on the left, p terminal on the left, pad) in the flop's own
-# order, D on the left. A pad is "split" for a pair with two gates, or a lane, or a lane and the
-# side of a long gate it sits at.
+# order, D on the left. A pad is "split" for a pair with two gates, or a lane. Each latch's
+# keeper is a clocked pair (G, H) stacked on its inverter (F, K).
 FLOP_CHAINS = [
-    [("MTN", "MTP", "d", "s", "split"), ("MFN", "MFP", "d", "d", ("L", 1)), ("MIN", "MIP", "s", "s", "U"),
-     ("MSN", "MSP", "d", "s", "split"), ("MKN", "MKP", "d", "d", ("L", 1)), ("MQN", "MQP", "s", "s", "U")],
+    [("MTN", "MTP", "d", "s", "split"), ("MGN", "MGP", "d", "d", "split"), ("MFN", "MFP", "d", "d", "L"),
+     ("MIN", "MIP", "s", "s", "M"), ("MSN", "MSP", "d", "s", "split"), ("MHN", "MHP", "d", "d", "split"),
+     ("MKN", "MKP", "d", "d", "L"), ("MQN", "MQP", "s", "s", "M")],
     [("MRN", "MRP", "d", "d", None), ("MON", "MOP", "s", "s", "L")],
 ]
 WCK_CHAIN = [("XMWN", "XMWP", "s", "s", "U")]
 
 # inner routing of a flop by (chain, contact or gate): li1 on a lane, poly between two gates with
-# only contacts between them, metal1 on a lane where a strap stands in the way
-FLOP_LI = [("U", ("c", 0, 1), ("g", 0, 2)), ("L", ("g", 0, 1), ("c", 0, 3)),
-           ("U", ("c", 0, 4), ("g", 0, 5)), ("L", ("g", 0, 4), ("c", 0, 6))]
-FLOP_POLY = [(("g", 0, 5), ("g", 1, 0))]
-FLOP_M1 = [("L", ("c", 0, 6), ("g", 1, 1))]
-# clock pads: CK on the n gate of S and the p gate of T, CKB on the n gate of T and the p gate of S
-FLOP_CK = [(0, 3, "n"), (0, 0, "p")]
-FLOP_CKB = [(0, 0, "n"), (0, 3, "p")]
+# only contacts between them, metal1 on a lane where a strap stands in the way. m and s cross the
+# split keeper clocks on lane M, which no clock pad uses.
+FLOP_LI = [("M", ("c", 0, 1), ("g", 0, 3)), ("L", ("g", 0, 2), ("c", 0, 4)),
+           ("M", ("c", 0, 5), ("g", 0, 7)), ("L", ("g", 0, 6), ("c", 0, 8))]
+FLOP_POLY = [(("g", 0, 7), ("g", 1, 0))]
+FLOP_M1 = [("L", ("c", 0, 8), ("g", 1, 1))]
+# clock pads: CK on the n gates of S and G and the p gates of T and H, CKB on the others
+FLOP_CK = [(0, 4, "n"), (0, 1, "n"), (0, 0, "p"), (0, 5, "p")]
+FLOP_CKB = [(0, 0, "n"), (0, 5, "n"), (0, 4, "p"), (0, 1, "p")]
 
 
 class Frame:
@@ -849,17 +855,23 @@ def dense_chains(devices, prefix, spec, start=0.0):
                 role = "supply"
             elif n_net == p_net and n_net not in SUPPLIES:
                 role = "strap"
+            elif 0 < k < len(gates) and not {n_net, p_net} & set(SUPPLIES):
+                role = "series"
             else:
                 sys.exit(f"{prefix}: contact {k} joins {n_net} and {p_net}")
             beside = [gates[j] for j in (k - 1, k) if 0 <= j < len(gates)]
             widths = {kind: [finger(g[kind][0]) for g in beside] for kind in ("n", "p")}
-            contacts.append({"net": n_net, "role": role, "widths": widths,
-                             "step": any(len(set(w)) > 1 for w in widths.values())})
+            step = any(len(set(w)) > 1 for w in widths.values())
+            if role == "series" and step:
+                sys.exit(f"{prefix}: the stacked pair at contact {k} differs in width")
+            contacts.append({"net": n_net, "role": role, "widths": widths, "step": step})
 
         # side gaps: wider beside a strap where the gate has its pad at the gate, and at a step
         def side(gate, contact):
+            if contact["role"] == "series":
+                return SERIES
             gap = DENSE
-            if gate["pad"] and gate["l"] < 0.6 and contact["role"] == "strap":
+            if gate["pad"] and contact["role"] == "strap":
                 gap = PAD_GAP
             return max(gap, STEP_GAP) if contact["step"] else gap
 
@@ -890,11 +902,7 @@ def pad_place(group, gate, kind):
         return None
     if pad == "split":
         return gate["x"], "L" if kind == "n" else "U"
-    lane, toward = pad if isinstance(pad, tuple) else (pad, 0)
-    x = gate["x"]
-    if toward and gate["l"] >= 0.6:
-        x += toward * (gate["l"] / 2 - 0.25)
-    return x, lane
+    return gate["x"], pad
 
 
 def draw_dense_chain(group, view, chain):
@@ -905,13 +913,7 @@ def draw_dense_chain(group, view, chain):
         p_low, p_high = band(group, "p", wp)
         view.rect("ndiff", x - length / 2, n_low, x + length / 2, n_high)
         view.rect("pdiff", x - length / 2, p_low, x + length / 2, p_high)
-        if gate["shared"] and length >= 0.6:
-            # a long gate crosses the gap on a neck at its pad, so the lanes pass it over field
-            neck = (pad_place(group, gate, "n") or (x, None))[0]
-            view.rect("poly", x - length / 2, n_low - 0.13, x + length / 2, n_high + 0.13)
-            view.rect("poly", x - length / 2, p_low - 0.13, x + length / 2, p_high + 0.13)
-            view.rect("poly", neck - 0.165, n_high, neck + 0.165, p_low)
-        elif gate["shared"]:
+        if gate["shared"]:
             view.rect("poly", x - length / 2, n_low - 0.13, x + length / 2, p_high + 0.13)
         else:
             view.rect("poly", x - length / 2, n_low - 0.13, x + length / 2, group.lane["L"] + 0.165)
@@ -925,6 +927,11 @@ def draw_dense_chain(group, view, chain):
 
     for contact in chain["contacts"]:
         x, left, right = contact["x"], contact["left"], contact["right"]
+        if contact["role"] == "series":
+            for kind, layer in (("n", "ndiff"), ("p", "pdiff")):
+                low, high = band(group, kind, min(contact["widths"][kind]))
+                view.rect(layer, left, low, right, high)
+            continue
         for kind, layer, cut in (("n", "ndiff", "ndc"), ("p", "pdiff", "pdc")):
             widths = contact["widths"][kind]
             narrow = min(widths)
@@ -970,11 +977,13 @@ def shift(chains, dx):
             contact["right"] += dx
 
 
-def flop_part(devices, instance, anchor, x_anchor, sign, inverter=False):
+def flop_part(devices, instance, anchor, x_anchor, sign, inverter=False, reach=0.0):
     """One flop as a part of a dense group, D on the left in its own order; the contact named by
-    anchor ("D" or "Q") is put at x_anchor, and sign -1 mirrors it. The capture flop carries the
-    WCK inverter on its D side, WCKB next to the T gates."""
+    anchor ("D" or "Q") is put at x_anchor, and sign -1 mirrors it. reach moves the output
+    inverters that much further out. The capture flop carries the WCK inverter on its D side,
+    WCKB next to the T gates."""
     chains = dense_chains(devices, f"{instance}/X", FLOP_CHAINS)
+    shift(chains[1:], reach)
     extra = []
     if inverter:
         extra = dense_chains(devices, "", [WCK_CHAIN])
@@ -1001,7 +1010,7 @@ class DenseGroup:
         self.ntop = 0.42 + TAP_SPACE + self.wn
         self.yp = self.ntop + GAP
         self.height = self.yp + self.wp + TAP_SPACE
-        self.lane = {"L": self.ntop + LANE, "U": self.yp - LANE}
+        self.lane = {"L": self.ntop + LANE, "M": self.ntop + LANE_MID, "U": self.yp - LANE}
         self.line = {"m1": self.ntop + LINE_M1, "m2": self.ntop - self.wn / 2}
 
 
@@ -1041,7 +1050,7 @@ def draw_dense_group(tile, group, y0, columns, outputs):
             view.rect("li", min(xs) - 0.085, y - 0.085, max(xs) + 0.085, y + 0.085)
         for start, end in FLOP_POLY:
             xs = [locate(chains, ref)["x"] for ref in (start, end)]
-            y = group.lane["U"]
+            y = group.lane["M"]
             view.rect("poly", min(xs), y - 0.1, max(xs), y + 0.1)
         for lane, start, end in FLOP_M1:
             xs = [ref_x(group, chains, ref) for ref in (start, end)]
@@ -1128,12 +1137,17 @@ def dense_pad_to_line(group, view, x, lane, layer):
         view.rect("m2", x - 0.1, min(y, line), x + 0.1, max(y, line))
 
 
+# The retiming flops' outputs stand beyond the capture flop's D column, which lies over them,
+# so that their own columns find room outside the clock pads.
+OUTPUT_REACH = 1.6
+
+
 def dense_groups(devices, width):
     """Retiming flops B (left, mirrored) and A (right) on one diffusion that shares QC in the middle
     of the tile, and above them the capture flop, mirrored, with its Q over that contact."""
     middle = width / 2
-    retime = DenseGroup("retime", [flop_part(devices, "XFB", "D", middle, -1),
-                                   flop_part(devices, "XFA", "D", middle, 1)], True,
+    retime = DenseGroup("retime", [flop_part(devices, "XFB", "D", middle, -1, reach=OUTPUT_REACH),
+                                   flop_part(devices, "XFA", "D", middle, 1, reach=OUTPUT_REACH)], True,
                         {"m1": "LOB", "m2": "LO"})
     capture = DenseGroup("capture", [flop_part(devices, "XFC", "Q", middle, -1, inverter=True)], False,
                          {"m1": "WCKB", "m2": "WCK"})
