@@ -174,21 +174,21 @@ tt only.
 
 The cell block bench gives the timing of the array with the drawn tile's
 wire loads (`signoff sim signoff/nahanni.toml cell --corner X --schematic` on
-commit f82c4bc, schematic). A cell commutes when its two switch currents are
+commit 092d1b8, schematic). A cell commutes when its two switch currents are
 equal, and its delay is the phase of its switch current's carrier against the
 LO at the cells:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| commutation skew against the unary cell, weights 8, 4, 2 (ps) | 0.03, 0.36, 1.10 | -0.33, 0.34, 1.34 | 0.05, 0.34, 1.07 |
-| commutation skew, weight 1 (ps) | 5.45 | 10.04 | 4.18 |
-| carrier delay against the unary cells, weights 8, 4, 2, 1 (ps) | 0.4, 1.5, 3.5, 8.2 | 1.2, 2.7, 5.2, 12.4 | 0.4, 1.1, 2.6, 5.9 |
-| SP/SN crossing, weight 16 and weight 1 (fraction of VDDL) | 0.933, 0.925 | 0.970, 0.968 | 0.885, 0.876 |
-| common-node dip, weight 16 and weight 1 (mV) | 25, 10 | 28, 18 | 24, 25 |
-| carrier that ignores D, worst weight (unit per unit of weight) | 0.000012 | 0.000032 | 0.000014 |
-| capture of the word after CLK (ns) | 4.25 | 4.44 | 4.15 |
-| B's hold margin after the LO rising edge (ps) | 512 | 763 | 394 |
-| array VDDL power, 19 cells (mW) | 4.68 | 3.74 | 6.37 |
+| commutation skew against the unary cell, weights 8, 4, 2 (ps) | 0.03, 0.41, 1.26 | -0.12, 0.33, 1.34 | 0.04, 0.26, 0.78 |
+| commutation skew, weight 1 (ps) | 6.68 | 9.01 | 4.20 |
+| carrier delay against the unary cells, weights 8, 4, 2, 1 (ps) | 0.4, 1.5, 3.5, 8.2 | 0.4, 1.8, 4.3, 11.6 | 0.4, 1.2, 2.6, 5.9 |
+| SP/SN crossing, weight 16 and weight 1 (fraction of VDDL) | 0.936, 0.929 | 0.969, 0.966 | 0.887, 0.877 |
+| common-node dip, weight 16 and weight 1 (mV) | 25, 10 | 28, 17 | 23, 24 |
+| carrier that ignores D, worst weight (unit per unit of weight) | 0.000020 | 0.000002 | 0.000014 |
+| capture of the word after CLK (ns) | 4.26 | 4.46 | 4.16 |
+| B's hold margin after the LO rising edge (ps) | 511 | 762 | 393 |
+| array VDDL power, 19 cells (mW) | 4.67 | 3.71 | 6.36 |
 
 The weight-1 cell misses the 3 ps rule at every corner, because its one
 slice has a drain strap of its own on the switch gate (design note on the

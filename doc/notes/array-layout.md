@@ -14,7 +14,7 @@ for M3 and M4, whose drain contacts line up. `make layout-plot` draws `doc/plots
 
 The 255 unit current sources (M1, one 3 µm finger at L = 2) sit in a 16 by
 16 grid with a ring of dummies, 18 by 18 places at 3.6 µm by 10.2 µm. The
-nineteen cell tiles stand side by side above it, 19.1 µm wide and 40.4 µm
+nineteen cell tiles stand side by side above it, 18.8 µm wide and 45.8 µm
 tall, in the row order below. The grid is centred under the row, and each
 cell's NS node is carried from its units to the middle of its tile over a fan
 of metal2 tracks. Where a tile's NS riser would stand over another cell's
@@ -83,36 +83,42 @@ the left, where flop B's outputs come down, and QA and QAN on the right.
 **Flops.** The three flops and the WCK inverter are drawn at standard-cell
 density, in two groups that share a rail: the retiming flops above the
 multiplexers and the capture flop above them. A group is an n row and a p row
-1.38 µm apart. Each complementary pair stands on one vertical poly gate where
-it shares its gate (MI, MF, MQ, MK, MO, MR and the WCK inverter), and the
-transmission gates MT and MS have a short gate from each row. Devices share
-their diffusion in signal order (D, MT, m, MF, VSSL, MI, mb, MS, s, MK, VSSL,
-MQ, t, then Q, MR, VSSL, MO, QN after a break), so every inner net except
-the outputs is one contact. The gap holds two pad lanes, L beside the n row and U beside
-the p row, which carry the gate pads and the inner nets in li1:
+1.53 µm apart. Each complementary pair stands on one vertical poly gate where
+it shares its gate (MF, MI, MK, MQ, MO, MR and the WCK inverter), and the
+transmission gates MT and MS and the keeper clocks MG and MH have a short gate
+from each row. Devices share their diffusion in signal order (D, MT, m, MG,
+MF, VSSL, MI, mb, MS, s, MH, MK, VSSL, MQ, t, then Q, MR, VSSL, MO, QN after a
+break), so every inner net except the outputs is one contact. Each keeper
+clock is stacked on its keeper inverter on 0.34 µm of diffusion with no
+contact, which leaves room for both gates' pads on lane L. The gap holds three
+pad lanes, L beside the n row, U beside the p row and M between them, which
+carry the gate pads and the inner nets in li1:
 
 | Net | Route |
 |---|---|
-| m | li1 on lane U from its contact over the keeper MF to the pad of MI |
+| m | li1 on lane M from its contact over MG and MF to the pad of MI |
 | mb | li1 on lane L from the pad of MF to its contact |
-| s | li1 on lane U to the pad of MQ, then poly under the t and Q contacts to the gate of MR |
+| s | li1 on lane M to the pad of MQ, then poly on lane M under the t contact to the gate of MR |
 | t | li1 on lane L from the pad of MK to its contact, then metal1 over the Q contact to the pad of MO |
 | CK, CKB | LOB and WCKB on a metal1 line in the middle of the gap, LO and WCK on a metal2 line over the n row |
 
-The 2 µm keeper gates cross the gap on a 0.33 µm neck at their pad, so the
-lanes pass them over field. A pad at a short gate keeps its neighbouring
-contacts 0.265 µm from the gate, and a contact where the p row steps from 0.84
-to 0.42 µm stands 0.2 µm from both gates, which holds the 0.25 µm diffusion
-overhang of the wider gate. Flops A and B stand mirrored on one diffusion and share their D
+Lane M carries no clock pad, so m and s pass the split gates of MG and MH
+there. A pad at a short gate keeps its neighbouring contacts 0.265 µm from
+the gate, and a contact where the p row steps from 0.84 to 0.42 µm stands
+0.2 µm from both gates, which holds the 0.25 µm diffusion overhang of the
+wider gate. Flops A and B stand mirrored on one diffusion and share their D
 contact in the middle of the tile. The capture flop is mirrored above it with
 its Q contact on the same column, and QC runs straight up from one to the
 other in li1 through a gap in the tap strip of the rail between them (its
-metal1 runs on). The capture flop's inverter stands beside its D contact, so
-WCKB reaches the MT and MS gates on the metal1 line in the gap. QA, QAN, QB and
-QBN leave the retiming flops on a metal2 jog over the p row at one of two
-heights and drop to the multiplexer tracks on their metal3 columns. D comes
-down its column onto the capture flop's D contact, and WCK, LO and LOB come
-down theirs onto the clock lines of the group.
+metal1 runs on). The capture flop's D contact then lies over the retiming
+flops' Q contacts, so their output inverters stand 1.6 µm further out, where
+the columns of QA, QAN, QB and QBN find room clear of the clock pads. The
+capture flop's inverter stands beside its D contact, so WCKB reaches the
+clock gates on the metal1 line in the gap. QA, QAN, QB and QBN leave the
+retiming flops on a metal2 jog over the p row at one of two heights and drop
+to the multiplexer tracks on their metal3 columns. D comes down its column
+onto the capture flop's D contact, and WCK, LO and LOB come down theirs onto
+the clock lines of the group.
 
 Only the supplies, LO, LOB, WCK, the data line, VB, VCAS, NS, OUTP and OUTN
 cross a tile's edge: on the buses in the table below, on the data column at
