@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from . import measure, operating, retime, stimulus, timing
-from .waveform import WaveformError, read_wrdata
+from .waveform import WaveformError, level_crossings, read_wrdata
 
 CHOKE_TOLERANCE = 50e-6
 
@@ -40,16 +40,6 @@ def check_chokes(folder):
             f"{error*1e6:.1f} uA from half of full scale: the run did not start at code 128"
         )
     return figures
-
-
-def level_crossings(time, values, level, rising):
-    above = values >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def edge_times(time, values, low, high, rising):

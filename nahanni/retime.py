@@ -13,22 +13,14 @@ selected, misses.
 import numpy as np
 
 from . import timing
-from .waveform import WaveformError
+from .waveform import WaveformError, level_crossings
 
 SETTLE_FRACTION = 0.1
 
 
-def crossings(time, values, level, rising):
-    """Interpolated times at which a waveform crosses a level in one direction."""
-    above = values >= level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def lo_edge_after(time, lo, level, after, rising):
     """First LO crossing of one direction at or after a time, within one LO period."""
-    edges = crossings(time, lo, level, rising)
+    edges = level_crossings(time, lo, level, rising)
     edges = edges[(edges >= after) & (edges < after + timing.T_LO)]
     if not len(edges):
         direction = "rising" if rising else "falling"
@@ -80,7 +72,7 @@ def check_flop(time, output, old, new, edge, select, stop, vddl):
     if old == new:
         return miss, None, None
     window = (time >= edge) & (time <= stop)
-    moves = crossings(time[window], output[window], middle, bool(new))
+    moves = level_crossings(time[window], output[window], middle, bool(new))
     delay = float(moves[0] - edge) if len(moves) else float(stop - edge)
     margin = select - settle_time(time, output, target, band, edge, stop)
     return miss, delay, margin
@@ -118,7 +110,7 @@ def word_timing(time, lo, flops, bits, named_edges, vddl):
                 changes += 1
                 # QC's last move toward the new bit before flop A's edge, or its first after it
                 window = (time >= a_edge - 1.5 * timing.T_LO) & (time <= a_edge + timing.T_LO / 2)
-                moves = crossings(time[window], qc[window], middle, bool(new))
+                moves = level_crossings(time[window], qc[window], middle, bool(new))
                 if len(moves):
                     ahead = moves[moves <= a_edge]
                     setups.append(a_edge - (ahead[-1] if len(ahead) else moves[0]))

@@ -50,6 +50,17 @@ def read_wrdata(path, names, scale="time", least=2):
     return time, columns
 
 
+def level_crossings(time, values, level, rising):
+    """Interpolated times at which a waveform crosses a level in one direction."""
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def window(time, values, start, length, points):
     """Uniform samples of a piecewise-linear waveform over [start, start + length).
 

@@ -89,3 +89,20 @@ def test_pair_of_unequal_lengths_cannot_share_a_gate_column():
                                     "XMIP mb m VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.3")
     with pytest.raises(SystemExit, match="gate column"):
         layout.draw_tile(subcircuits(text), 16, 18.8, {})
+
+
+def test_stacked_pair_of_unequal_widths_fails():
+    text = CASE.read_text().replace("XMGP m CKB fp VDDL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42",
+                                    "XMGP m CKB fp VDDL sky130_fd_pr__pfet_01v8 L=0.15 W=0.84")
+    with pytest.raises(SystemExit, match="stacked pair"):
+        layout.draw_tile(subcircuits(text), 16, 18.8, {})
+
+
+def test_keeper_clock_stands_on_its_inverter_without_a_contact():
+    retime, _ = layout.dense_groups(layout.Devices(subcircuits(), 16), 18.8)
+    chain = retime.parts[1]["flop"][0]
+    roles = [contact["role"] for contact in chain["contacts"]]
+    assert roles == ["strap", "strap", "series", "supply", "strap", "strap", "series", "supply", "strap"]
+    gates = chain["gates"]
+    # both gates' pads sit on lane L, a poly pad and its spacing apart
+    assert gates[2]["x"] - gates[1]["x"] == pytest.approx(0.49)
