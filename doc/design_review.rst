@@ -368,3 +368,10 @@ that shows the finding is handled, or that it is still open.
        4 ps against 2.5 ps, and the weight-1 cell lags by 4 to 10 ps
        (``cell_timing_mismatch`` and ``cell_skew_w1_drawn`` in
        ``signoff/pending``).
+   * - R35
+     - At ss, 1.62 V, -20 to 10 C flop A missed its LO falling edge, its
+       keeper holding the old value.
+     - high
+     - Clocked keepers in every flop.
+     - ``retime`` (``flop_a_timing``); ``twotone`` at 0.5 C
+       (``im3_ss_0c5``).

@@ -47,12 +47,12 @@ that launched a word. Each cell's capture flop C takes its data bit on that
 WCK edge (4.1 to 4.4 ns after CLK across the corners), flop A takes it from
 C on the next LO falling edge and flop B on the LO rising edge after that.
 The switches follow flop A while LO is high and flop B while it is low, so a
-word reaches them 6.2 ns plus the LO driver's delay after its CLK edge. This
-holds at tt and ff_hot only. At ss_cold flop A takes the word one LO period
-late, and near 0 C at 1.62 V on slow silicon it fails timing: it takes the
-word late or resolves inside the LO-high half that selects it, where the
-two-tone IM3 can miss -40 dBc (retime bench; design note on flop A late on
-slow silicon). The
+word reaches them 6.2 ns plus the LO driver's delay after its CLK edge. Each
+latch of the three flops has a clocked keeper, which is off while its pass
+gate is on, so the master latch follows D without a fight even on slow
+silicon at 1.62 V. The retime bench checks that flops A and B of every cell
+take each word on their named edges and hold it through the half periods in
+which the switches follow them. The
 logic's outputs must be stable from 3.8 to 4.5 ns after CLK, and the stock
 flow is constrained with exactly that window (`flow/constraint.sdc`).
 

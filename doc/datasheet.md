@@ -37,7 +37,9 @@ and B0..B3 after the next one. Reset loads code 128.
 Each cell of weight w carries w units of 18 uA, 4.59 mA at full scale. Its
 data bit is taken by a capture flip-flop on the falling edge of WCK, the word
 clock that the LO driver makes by sampling CLK on the LO rising edge, and is
-then retimed by two static flip-flops, one on each LO edge. Each switch
+then retimed by two static flip-flops, one on each LO edge. Each latch of the
+three flip-flops holds its state through a keeper that is clocked off while
+its pass gate is on. Each switch
 gate has its own steering multiplexer, a pair of three-state inverters that
 LO and LOB enable in turn, so the multiplexer restores the logic level. It
 drives the 17 slices of the switch driver, inverters of which w drive the
@@ -58,7 +60,9 @@ code 255 gives full scale.
 | WCK falling edge after the launching CLK edge | 3.7 ns | the LO rising edge after it |
 | capture of the word after CLK | 4.15 to 4.43 ns | cell block bench at ff_hot and ss_cold, drawn tile's wire loads |
 | logic outputs stable after CLK | 3.8 to 4.5 ns | the window the logic's flow is constrained with |
-| code[7:0] taken on CLK edge n reaches the switches | 6.2 ns after edge n + 1, plus the LO driver's delay | at tt and ff_hot: output register on edge n + 1, then capture, flop A on the next LO falling edge and flop B on the rising edge after it. At ss_cold flop A takes the word one LO period late, and near 0 C at 1.62 V on slow silicon it fails timing and the two-tone IM3 can miss -40 dBc |
+| code[7:0] taken on CLK edge n reaches the switches | 6.2 ns after edge n + 1, plus the LO driver's delay | output register on edge n + 1, then capture, flop A on the next LO falling edge and flop B on the rising edge after it |
+| flop A output after its LO falling edge | 384 to 389 ps | slow silicon at 1.62 V from -20 to 10 C; retime bench on the extraction of commit 092d1b8 |
+| flop A settled before the LO rising edge that selects it | 592 ps or more | slow silicon at 1.62 V from -20 to 10 C, same runs |
 
 The routed logic meets this window at its slow and fast corners with a 5%
 derate (setup and hold slack below).
