@@ -15,12 +15,6 @@ rload_p load_p OUTP 100
 vmeter_n vdd_src load_n 0
 rload_n load_n OUTN 100
 
-* KLU stops this deck with a time step of 1e-23 s at the first burst edge
-* (design note on INL time steps). With the reworked supply decoupling Sparse
-* and gear stop it too where a burst starts on a CLK edge, and only gear with
-* gmin at 1e-10 runs it. That is 0.1 nA per volt across each junction, far
-* under the half LSB (18 uA) that the check resolves.
-.options sparse method=gear gmin=1e-10
 .tran 5p {tstop_inl_load} 0 20p
 
 .control

@@ -23,6 +23,10 @@ INL_REPEAT = 0
 LOAD_CODES = [255, 0, 90, 165]
 LOAD_SLOT_WORDS = 4
 LOAD_BURST_PERIODS = 4
+# A burst edge written to seven digits lands within a femtosecond of the CLK
+# edge it shares, and ngspice then stops on a time step of 1e-23 s, so every
+# burst runs this much behind that edge.
+LOAD_BURST_LAG = 2e-12
 
 # Every record is read over an even number of LO periods, which are whole
 # word periods, so the word clock's own feedthrough drops out. The figures
@@ -197,7 +201,7 @@ def load_burst_start(slot):
     rising edges sample CLK half an LO period away from every CLK edge.
     """
     word = RESET_WORDS + slot * LOAD_SLOT_WORDS
-    return timing.CLK_DELAY + (word + 2) * timing.T_CLK
+    return timing.CLK_DELAY + (word + 2) * timing.T_CLK + LOAD_BURST_LAG
 
 
 def load_check_time(slot):

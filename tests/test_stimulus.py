@@ -81,3 +81,15 @@ def test_start_names_the_flat_nets_of_the_drawn_array():
     assert lines[0] == ".ic v(xdut.xlo.xfw.m)=0 v(xdut.xlo.xfw.s)={vddl}"
     assert lines[1] == ".ic v(xdut.xarr.xt1_xfc_m)={vddl} v(xdut.xarr.xt1_xfc_s)=0"
     assert lines[-1] == ".ic v(xdut.xarr.xb3_xfb_m)=0 v(xdut.xarr.xb3_xfb_s)={vddl}"
+
+def test_load_bursts_stand_clear_of_the_clk_edges():
+    """Each burst edge lies a picosecond or more from any CLK edge, and no more than 5 ps behind
+    the CLK edge it shares, so the LO timing that loads the words is unchanged."""
+    clk_edges = [timing.CLK_DELAY + k * timing.T_CLK / 2 for k in range(60)]
+    for slot in range(len(stimulus.LOAD_CODES)):
+        start = stimulus.load_burst_start(slot)
+        nearest = min(clk_edges, key=lambda edge: abs(edge - start))
+        assert 1e-12 <= start - nearest <= 5e-12
+        for period in range(stimulus.LOAD_BURST_PERIODS):
+            for edge in (start + period * timing.T_LO, start + (period + 0.5) * timing.T_LO):
+                assert min(abs(edge - clk) for clk in clk_edges) >= 1e-12

@@ -116,3 +116,18 @@ volt across each junction, and the check counts codes more than 18 uA off the
 line. The failure is numerical and sits on the coincident edges, so a later
 change of the array or the decoupling can bring it back. Moving the burst off
 the CLK edge is the lasting fix, and it has not been tried.
+
+## The cause: breakpoints a rounding error apart
+
+The clocked keepers of the retiming flops (design note on flop A late on
+slow silicon) brought the stop back: in the CI run of commit 05a1bd2 gear
+with gmin 1e-10 stopped at 36.98 ns again, with a time step of 2.5e-23 s at
+the damper decap's drain. The burst source is a PWL whose times are written
+to seven digits, so its edge at 36.98015 ns lies within a femtosecond of the
+CLK pulse edge that ngspice computes from the clock plan, and two breakpoints
+that close force a step no solver can take. Every burst now starts 2 ps
+behind the CLK edge it shares. A copy of that run folder with the late bursts
+and the configured KLU and trapezoidal integration ran through with no code
+off the line: 7842 time points accepted and 1903 rejected, 4.9 CPU-minutes
+against 21 to 30 with gear. The bench therefore runs with the configuration's
+options again.
