@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l25 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=mb}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l27 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=VSSL}
-T {keeper, minimum size: it only holds m against leakage} 1260 -20 0 0 0.2 0.2 {}
+T {keeper, minimum size, holds m against leakage only} 1260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MFP
 L=0.15
 W=0.42

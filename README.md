@@ -44,17 +44,18 @@ CLK rises on an LO_IN falling edge at every corner. The word clock flop in the
 LO driver samples CLK on each LO rising edge, half an LO period away from
 either CLK edge, so WCK falls on the LO rising edge 3.7 ns after the CLK edge
 that launched a word. Each cell's capture flop C takes its data bit on that
-WCK edge (4.1 to 4.4 ns after CLK across the corners), flop A takes it from
+WCK edge (4.2 to 4.5 ns after CLK across the corners), flop A takes it from
 C on the next LO falling edge and flop B on the LO rising edge after that.
 The switches follow flop A while LO is high and flop B while it is low, so a
-word reaches them 6.2 ns plus the LO driver's delay after its CLK edge. Each
-latch of the three flops has a clocked keeper, which is off while its pass
-gate is on, so the master latch follows D without a fight even on slow
-silicon at 1.62 V. The retime bench checks that flops A and B of every cell
-take each word on their named edges and hold it through the half periods in
-which the switches follow them. The
+word reaches them 6.2 ns plus the LO driver's delay after its CLK edge. The
 logic's outputs must be stable from 3.8 to 4.5 ns after CLK, and the stock
 flow is constrained with exactly that window (`flow/constraint.sdc`).
+
+Each latch of the three flops has a clocked keeper, which is off while its
+pass gate is on, so the master latch follows D without a fight even on slow
+silicon at 1.62 V. The retime bench checks that flops A and B of every cell
+take each word on their named edges and hold it through the half periods in
+which the switches follow them.
 
 Each steering multiplexer is a pair of three-state inverters, so it restores
 the logic level, and it drives the 17 slices of one switch driver directly.
@@ -110,7 +111,7 @@ static fit.
 ## Results
 
 The figures in this table come from `signoff run` under `.ci/run` on a clean
-clone of commit bb232b8 (empty HOME, CI=true, the shared documents beside
+clone of commit ac1357f (empty HOME, CI=true, the shared documents beside
 it). Every bench of `signoff/nahanni.toml` runs on the drawn array's merged
 C-only extraction, with the LO driver and the bias blocks as schematics and
 estimated loads on the lines between blocks that are not drawn. The drawn
@@ -124,21 +125,23 @@ band-pass model fitted at that corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Drawn array | Schematic, tt, ss_cold, ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale power into 50 ohm (dBm) | at least -3 | -1.27 | -1.56 | -1.11 | | -1.30, -1.79, -1.11 | met, extracted |
-| Two-tone IM3 (dBc) | at most -40 | -48.22 | -48.21 | -48.40 | | -49.37, -48.46, -49.43 | met, extracted (stretch -46 met at tt) |
-| Circuit's own IM3, stimulus taken off (dBc, project row) | at most -64 | -68.1 | -68.7 | -69.6 | | -66.1, -71.6, -64.9 | met at tt, where it is held |
-| Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.14 | -12.11 | -12.14 | | -12.07, -12.06, -12.06 | met |
-| Supply power, two-tone (mW) | at most 20 (project budget 18) | 17.84 | 14.79 | 22.02 | | 16.6, 13.7, 21.2 | met at tt, where both are held |
-| Power shares VDD, VDDL (mW) | | 8.83, 9.01 | 7.76, 7.02 | 9.87, 12.15 | | | printed |
-| Die supply ripple, VDDL and VDD (mV, project rows) | at most 50 | 12.7, 3.4 | 8.9, 3.3 | 17.7, 3.4 | | | met at ss_cold and ff_hot, where they are held |
-| Carrier at code 128, 8 mismatch samples, worst (dBc) | at most -40 | -46.27 | -46.39 | -46.34 | | -45.0, -43.9, -45.2 | met, extracted |
-| Carrier at code 128, no mismatch (dBc) | at most -40 | | | | -47.32, -47.93, -47.36 | | met, extracted |
-| Static INL, 10 mismatch samples (LSB) | at most 0.6 | 0.082 to 0.177 | | | | 0.060 to 0.155 | met, extracted |
-| Model four-tone ACPR (dB) | at most -28 (stretch -35) | -67.55 | -67.12 | | | -70.4, -76.9 | met at ss_cold, where it is held |
-| Model two-tone IM3 (dBc, stretch row) | at most -40 | -48.64 | -48.66 | | | -48.61, -48.71 | met |
-| Model agreement, model IM3 against the twotone IM3 at tt (dB) | at most 2 | 0.41 | | | | 0.77 | met |
-| RF INL of the model's fit (LSB, project row) | at most 0.6 | 0.033 | 0.023 | | | 0.070, 0.030 | met at ss_cold, where it is held |
-| Word-load check, codes off the line (project row) | 0 | 0 (rerun) | | | | 0 | not measured in the CI run; met in the rerun of its run folder with the present options |
+| Full-scale power into 50 ohm (dBm) | at least -3 | -1.27 | -1.55 | -1.11 | | -1.30, -1.79, -1.11 | met, extracted |
+| Two-tone IM3 (dBc) | at most -40 | -48.33 | -48.24 | -48.28 | | -49.37, -48.46, -49.43 | met, extracted (stretch -46 met at tt) |
+| Circuit's own IM3, stimulus taken off (dBc, project row) | at most -64 | -68.2 | -67.5 | -70.8 | | -66.1, -71.6, -64.9 | met at tt, where it is held |
+| Tone level against full scale (dBFS, ideal -12.04) | -13.5 to -10.5 | -12.14 | -12.13 | -12.14 | | -12.07, -12.06, -12.06 | met |
+| Supply power, two-tone (mW) | at most 20 (project budget 18) | 17.97 | 14.87 | 22.18 | | 16.6, 13.7, 21.2 | met at tt, where both are held |
+| Power shares VDD, VDDL (mW) | | 8.83, 9.14 | 7.77, 7.10 | 9.87, 12.31 | | | printed |
+| Die supply ripple, VDDL and VDD (mV, project rows) | at most 50 | 12.8, 3.4 | 9.0, 3.4 | 17.9, 3.4 | | | met at ss_cold and ff_hot, where they are held |
+| Carrier at code 128, 8 mismatch samples, worst (dBc) | at most -40 | -45.89 | -44.69 | -46.11 | | -45.0, -43.9, -45.2 | met, extracted |
+| Carrier at code 128, no mismatch (dBc) | at most -40 | | | | -47.07, -47.50, -47.18 | | met, extracted |
+| Static INL, 10 mismatch samples (LSB) | at most 0.6 | 0.083 to 0.191 | | | | 0.060 to 0.155 | met, extracted |
+| Model four-tone ACPR (dB) | at most -28 (stretch -35) | -68.66 | -66.43 | | | -70.4, -76.9 | met at ss_cold, where it is held |
+| Model two-tone IM3 (dBc, stretch row) | at most -40 | -48.65 | -48.62 | | | -48.61, -48.71 | met |
+| Model agreement, model IM3 against the twotone IM3 at tt (dB) | at most 2 | 0.32 | | | | 0.77 | met |
+| RF INL of the model's fit (LSB, project row) | at most 0.6 | 0.032 | 0.038 | | | 0.070, 0.030 | met at ss_cold, where it is held |
+| Word-load check, codes off the line (project row) | 0 | 0 | | | | 0 | met |
+| Flop A on its named LO edges, cell-words missed at ss and 1.62 V, -20, 0.5 and 10 C (project row) | 0 | | 0, 0, 0 | | | | met, extracted |
+| Two-tone IM3 at ss, 1.62 V, 0.5 C (dBc, project row) | at most -40 | | -48.25 | | | | met, extracted |
 | Logic testbench failures, unknowns after reset, routing violations | 0 | 0, 0, 0 | | | | 0, 0, 0 | met |
 | Routed logic netlist in the testbench: failures, unknowns after reset (project rows) | 0 | 0, 0 | | | | 0, 0 | met |
 | Logic setup and hold slack, slow and fast corners (ns) | at least 0 | 0.956, 0.127 | | | | 0.956, 0.127 | met |
@@ -146,31 +149,23 @@ band-pass model fitted at that corner.
 | Board fixture settling to 1% (ns) | at most 30 | 2.5 | | | | 2.5 | met |
 | Each output's load at 403 MHz (ohm, degrees) | 100 within 5%, 0 within 10 | 99.4 at -0.5, 100.8 at +0.4 | | | | 99.4 at -0.5, 100.8 at +0.4 | met |
 | Drawn array DRC, LVS | 0 errors, match | | | | 0, match | | met |
-| Drawn array area (um2) | | | | | 90,168 | | 88,339 before the multiplexers were widened |
-| Worst inner logic net of the tile (fF, project row) | at most 10 | | | | 7.07 | | met |
-| Worst inner net against its device load (project row) | at most 0.333 | | | | 0.692 | | missed after three recorded attempts, listed |
+| Drawn array area (um2) | | | | | 88,859 | | |
+| Worst inner logic net of the tile (fF, project row) | at most 10 | | | | 7.14 | | met |
+| Worst inner net against its device load (project row) | at most 0.333 | | | | 0.686 | | missed after three recorded attempts, listed |
 | Worst switch gate against its fingers (project row) | at most 0.333 | | | | 0.353 (weight 1) | | missed after three recorded attempts, listed |
-| LO, LOB, WCK wiring (fF, project rows) | at most 500 each | | | | 245, 226, 122 | | met |
+| LO, LOB, WCK wiring (fF, project rows) | at most 500 each | | | | 264, 263, 133 | | met |
 
 The three planted faults of the whole circuit were caught with the array's
-layout key in place: a bias master of eight units (unit current 8.7 to
-9.0 uA), an off-by-one thermometer decoder (2152 failures) and output
+layout key in place: a bias master of eight units (unit current 8.67 to
+8.97 uA), an off-by-one thermometer decoder (2152 failures) and output
 cascodes with their gates on their own drains, drawn into the tile and
-re-extracted (model_inl 1.86 LSB at ss_cold). The drawn array's layout fault
-(a VB contact at one end only) was caught by LVS. `signoff/dac_array.toml`
-ended SIGNOFF OPEN, with the two tile wiring rows listed in
-`signoff/pending`. `signoff/nahanni.toml` ended SIGNOFF FAIL on one row, so
-that run did not pass: the word-load check stopped with 'timestep too small'
-at 36.98 ns, where an LO_IN burst edge and a CLK edge coincide. The bench now
-runs gear with gmin at 1e-10 and has 60 minutes before signoff's time-out.
-A copy of that run folder with this option line ran through with no code off
-the line (design note on INL time steps), and the whole CI has not been run
-again since.
-Every other row of the whole circuit was met on the extraction. The run took
-61 min 20 s of wall time and 272 CPU-minutes on 8 cores, inside the 300
-CPU-minutes and over the 45 minutes that the project aims at. The supply
-power of 22.0 mW at ff_hot is over the 20 mW that the specification holds at
-tt only.
+re-extracted (model_inl 1.73 LSB at ss_cold). The drawn array's layout fault
+(a VB contact at one end only) was caught by LVS. `signoff/nahanni.toml`
+ended SIGNOFF PASS, and `signoff/dac_array.toml` ended SIGNOFF OPEN, with the
+two tile wiring rows listed in `signoff/pending`. The run took 57 min 36 s of
+wall time and 227 CPU-minutes on 8 cores, inside the 300 CPU-minutes and
+over the 45 minutes that the project aims at. The supply power of 22.2 mW at
+ff_hot is over the 20 mW that the specification holds at tt only.
 
 The cell block bench gives the timing of the array with the drawn tile's
 wire loads (`signoff sim signoff/nahanni.toml cell --corner X --schematic` on
@@ -200,7 +195,7 @@ under mismatch), also listed.
 
 The quantized two-tone stimulus has its own third-order product at -48.8 dBc
 (code phase 0), and the twotone bench's floor with exact current sources for
-the die is -86.8 dBc (`runs/floor.md`). The drawn array covers 0.090 mm2,
+the die is -86.8 dBc (`runs/floor.md`). The drawn array covers 0.089 mm2,
 and the supply decoupling, which is not drawn, needs about 0.18 mm2 of gate
 (design note on the supply decoupling). Every row that is not met stands in
 `signoff/pending` with its reason.

@@ -58,7 +58,7 @@ code 255 gives full scale.
 |---|---|---|
 | CLK rising edge | on an LO_IN falling edge | every corner; the word clock flop then samples CLK half an LO period from either CLK edge |
 | WCK falling edge after the launching CLK edge | 3.7 ns | the LO rising edge after it |
-| capture of the word after CLK | 4.15 to 4.43 ns | cell block bench at ff_hot and ss_cold, drawn tile's wire loads |
+| capture of the word after CLK | 4.16 to 4.46 ns | cell block bench at ff_hot and ss_cold, drawn tile's wire loads, commit 092d1b8 |
 | logic outputs stable after CLK | 3.8 to 4.5 ns | the window the logic's flow is constrained with |
 | code[7:0] taken on CLK edge n reaches the switches | 6.2 ns after edge n + 1, plus the LO driver's delay | output register on edge n + 1, then capture, flop A on the next LO falling edge and flop B on the rising edge after it |
 | flop A output after its LO falling edge | 384 to 389 ps | slow silicon at 1.62 V from -20 to 10 C; retime bench on the extraction of commit 092d1b8 |
@@ -70,33 +70,33 @@ derate (setup and hold slack below).
 ## Performance
 
 The table comes from `signoff run` under `.ci/run` on a clean clone of commit
-bb232b8 (empty HOME, CI=true). The corners are tt (1.8 V, 27 C), ss_cold
+ac1357f (empty HOME, CI=true). The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
 figure marked extracted was simulated on the drawn array's merged extraction
 with the other blocks as schematics.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| Full-scale output power | code 255, 50 ohm through the balun | -1.27 | -1.56 | -1.11 | dBm | extracted |
-| Two-tone IM3 | tones at fc plus and minus fs/32, each at a quarter of full scale | -48.22 | -48.21 | -48.40 | dBc | extracted |
-| Two-tone IM3, stimulus's own product taken off | as above | -68.1 | -68.7 | -69.6 | dBc | extracted |
-| Tone level | against the same run's full-scale carrier | -12.14 | -12.11 | -12.14 | dBFS | extracted |
-| Supply power | two-tone, VDD and VDDL, including the output current | 17.84 | 14.79 | 22.02 | mW | extracted |
-| Supply power shares | VDD, VDDL | 8.83, 9.01 | 7.76, 7.02 | 9.87, 12.15 | mW | extracted |
-| Die supply ripple | VDDL, VDD, across the rails against the pins | 12.7, 3.4 | 8.9, 3.3 | 17.7, 3.4 | mV | extracted |
-| Carrier at code 128 | worst of 8 mismatch samples | -46.27 | -46.39 | -46.34 | dBc | extracted |
-| Carrier at code 128 | no mismatch, the array's own configuration | -47.32 | -47.93 | -47.36 | dBc | extracted |
-| Static INL, LO held | worst of 10 mismatch samples | 0.177 | | | LSB | extracted |
-| LO edge at the cells | 10 to 90% | 66.8 | 87.0 | 58.6 | ps | extracted |
-| LO/LOB crossing skew | at the cells | 3.5 | 2.2 | 5.2 | ps | extracted |
+| Full-scale output power | code 255, 50 ohm through the balun | -1.27 | -1.55 | -1.11 | dBm | extracted |
+| Two-tone IM3 | tones at fc plus and minus fs/32, each at a quarter of full scale | -48.33 | -48.24 | -48.28 | dBc | extracted |
+| Two-tone IM3, stimulus's own product taken off | as above | -68.2 | -67.5 | -70.8 | dBc | extracted |
+| Tone level | against the same run's full-scale carrier | -12.14 | -12.13 | -12.14 | dBFS | extracted |
+| Supply power | two-tone, VDD and VDDL, including the output current | 17.97 | 14.87 | 22.18 | mW | extracted |
+| Supply power shares | VDD, VDDL | 8.83, 9.14 | 7.77, 7.10 | 9.87, 12.31 | mW | extracted |
+| Die supply ripple | VDDL, VDD, across the rails against the pins | 12.8, 3.4 | 9.0, 3.4 | 17.9, 3.4 | mV | extracted |
+| Carrier at code 128 | worst of 8 mismatch samples | -45.89 | -44.69 | -46.11 | dBc | extracted |
+| Carrier at code 128 | no mismatch, the array's own configuration | -47.07 | -47.50 | -47.18 | dBc | extracted |
+| Static INL, LO held | worst of 10 mismatch samples | 0.191 | | | LSB | extracted |
+| LO edge at the cells | 10 to 90% | 70.5 | 92.4 | 61.5 | ps | extracted |
+| LO/LOB crossing skew | at the cells | 3.8 | 1.5 | 6.2 | ps | extracted |
 | Logic setup and hold slack | slow and fast corners, 5% derate | 0.956, 0.127 | | | ns | routed logic |
 
 The supply power at ff_hot is over 20 mW, which the specification holds at
 tt only. The steering multiplexers were widened to twice their width to
 halve the unary cells' timing spread under mismatch (design note on cell
-timing under mismatch), and their gates slow the LO edge at the cells to
-87 ps at ss_cold, over the 80 ps that the LO driver was sized for. The die's
-supplies stay within 18 mV of their pins, but the whole die still moves by
+timing under mismatch), and with the flops' clocked keepers their gates slow
+the LO edge at the cells to 92 ps at ss_cold, over the 80 ps that the LO
+driver was sized for. The die's supplies stay within 18 mV of their pins, but the whole die still moves by
 about 100 mV against the board when the data lines step, which on-die
 decoupling cannot remove (design note on the supply decoupling).
 
@@ -112,15 +112,15 @@ equal in-phase tones 1 MHz apart with peak envelope at full scale.
 
 | Parameter | tt | ss_cold | Unit |
 |---|---|---|---|
-| α1 (carrier current per code step) | 45.53 | 44.09 | uA |
-| α3 | -1.89 | -1.27 | pA |
-| compression at full scale, α3 k² / α1 | -0.068 | -0.047 | % |
-| β0 | -0.93 | -1.01 | mrad |
-| β2 | 0.114 | 0.125 | urad |
-| phase excursion, mid-scale to full scale | 0.106 | 0.116 | degrees |
-| end-point INL of the fit | 0.033 | 0.023 | LSB |
-| two-tone IM3 on the twotone codes (`model.im3_dbc`) | -48.64 | -48.66 | dBc |
-| four-tone ACPR | -67.55 | -67.12 | dB |
+| α1 (carrier current per code step) | 45.52 | 44.10 | uA |
+| α3 | -1.81 | -2.08 | pA |
+| compression at full scale, α3 k² / α1 | -0.065 | -0.077 | % |
+| β0 | -0.81 | -1.06 | mrad |
+| β2 | 0.100 | 0.130 | urad |
+| phase excursion, mid-scale to full scale | 0.093 | 0.121 | degrees |
+| end-point INL of the fit | 0.032 | 0.038 | LSB |
+| two-tone IM3 on the twotone codes (`model.im3_dbc`) | -48.65 | -48.62 | dBc |
+| four-tone ACPR | -68.66 | -66.43 | dB |
 | noise at 4 MHz from the carrier (estimate) | -137.3 | -137.4 | dBc/Hz |
 | noise in the 2 to 6 MHz channel (estimate) | -71.1 | -71.2 | dBc |
 
@@ -130,12 +130,12 @@ quantized sequence taken off both leave out the stimulus's -48.8 dBc product.
 
 | Two-tone IM3 without the stimulus's product | tt | ss_cold | Unit | Source |
 |---|---|---|---|---|
-| model on the exact envelope (`model.im3_circuit_dbc`) | -78.2 | -77.7 | dBc | model |
-| circuit, ideal quantized sequence taken off (`twotone.im3_circuit_dbc`) | -68.1 | -68.7 | dBc | extracted |
+| model on the exact envelope (`model.im3_circuit_dbc`) | -79.3 | -77.0 | dBc | model |
+| circuit, ideal quantized sequence taken off (`twotone.im3_circuit_dbc`) | -68.2 | -67.5 | dBc | extracted |
 
-Both tables come from the CI run of commit bb232b8, with the model's
+Both tables come from the CI run of commit ac1357f, with the model's
 parameters fitted on the drawn array's merged extraction. The model's
-two-tone IM3 at tt is within 0.41 dB of the twotone bench's -48.22 dBc.
+two-tone IM3 at tt is within 0.32 dB of the twotone bench's -48.33 dBc.
 Both are set by the quantized codes' own product of -48.8 dBc, because the
 array itself is linear to within 0.07% at full scale. The ACPR limit of
 -28 dB at ss_cold is met with 39 dB to spare.
@@ -225,8 +225,8 @@ harmonics and the switches' own noise during their edges are not included.
 
 ## Plots
 
-All curves come from the CI run of commit bb232b8, drawn by `make plots`
-(`INL_SAMPLE=8`), with the drawn array's merged extraction in every run.
+All curves come from the CI run of commit ac1357f, drawn by `make plots`
+(`INL_SAMPLE=6`), with the drawn array's merged extraction in every run.
 
 ![Two-tone spectrum at tt](plots/twotone_spectrum.png)
 
@@ -235,8 +235,8 @@ full-scale carrier of the same run.
 
 ![Static INL at tt](plots/inl.png)
 
-Static INL with the LO held (tt, extracted), mismatch sample 8, the worst of
-the ten at 0.177 LSB.
+Static INL with the LO held (tt, extracted), mismatch sample 6, the worst of
+the ten at 0.191 LSB.
 
 ![Carrier against code at tt](plots/model_tt.png)
 
@@ -250,7 +250,7 @@ part, which the model leaves out.
 
 ![Drawn cell array](plots/dac_array_layout.png)
 
-The drawn cell array (Magic, 0.090 mm2), diffusion, poly and the lower metals.
+The drawn cell array (Magic, 0.089 mm2), diffusion, poly and the lower metals.
 
 ![Routed logic](plots/logic_layout.png)
 
