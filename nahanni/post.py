@@ -295,18 +295,17 @@ def inl_load(folder):
 
 def retime_flops(folder):
     """Flops A and B of every cell against the LO edges that the word timing names."""
-    columns = ["lo", "vddl_src", "vssl_src"] + [
-        f"{cell}_{flop}" for cell in stimulus.CELLS for flop in ("qc", "qa", "qb")
-    ]
+    nodes = {(cell, flop): f"xdut.xarr.x{cell}_{flop}" for cell in stimulus.CELLS for flop in ("qc", "qa", "qb")}
+    columns = ["xdut.lo", "vddl_src", "vssl_src"] + list(nodes.values())
     time, waves = read_wrdata(folder / "retime.txt", columns)
     wave = dict(zip(columns, waves))
     vddl = float(np.median(wave["vddl_src"] - wave["vssl_src"]))
-    codes = stimulus.schedule("retime")
-    first = stimulus.RESET_WORDS - 1
-    bits = {cell: [stimulus.cell_bits(code)[k] for code in codes[first:]] for k, cell in enumerate(stimulus.CELLS)}
-    flops = {cell: tuple(wave[f"{cell}_{flop}"] for flop in ("qc", "qa", "qb")) for cell in stimulus.CELLS}
-    named = [timing.d_change(word) - timing.T_LO / 2 for word in range(stimulus.RESET_WORDS, len(codes))]
-    return retime.word_timing(time, wave["lo"], flops, bits, named, vddl)
+    schedule = stimulus.schedule("retime")
+    words = [dict(zip(stimulus.CELLS, stimulus.cell_bits(code))) for code in schedule[stimulus.RESET_WORDS - 1 :]]
+    bits = {cell: [word[cell] for word in words] for cell in stimulus.CELLS}
+    flops = {cell: tuple(wave[nodes[cell, flop]] for flop in ("qc", "qa", "qb")) for cell in stimulus.CELLS}
+    named = [timing.d_change(word) - timing.T_LO / 2 for word in range(stimulus.RESET_WORDS, len(schedule))]
+    return retime.word_timing(time, wave["xdut.lo"], flops, bits, named, vddl)
 
 
 def output_loads(folder):

@@ -111,11 +111,10 @@ not measured. Copies of that CI run folder at tt, each with one change:
 | Sparse, trap, 5 ps step limit | stopped at 36.98 ns, LO driver node |
 | Sparse, gear, gmin 1e-10 | ran to the end, no code off the line, 9950 time points accepted and 2918 rejected, 20.8 CPU-minutes |
 
-The bench now runs Sparse with gear and gmin at 1e-10. gmin puts 0.1 nA per
+The bench then ran Sparse with gear and gmin at 1e-10. gmin puts 0.1 nA per
 volt across each junction, and the check counts codes more than 18 uA off the
 line. The failure is numerical and sits on the coincident edges, so a later
-change of the array or the decoupling can bring it back. Moving the burst off
-the CLK edge is the lasting fix, and it has not been tried.
+change of the array could bring it back, and did (next section).
 
 ## The cause: breakpoints a rounding error apart
 
